@@ -1,0 +1,40 @@
+# Kudzu-drive build
+
+BUILD := build
+
+.PHONY: all rtl clean
+
+all: rtl
+
+clean:
+	rm -rf $(BUILD)
+
+# Sequencer netlist. The port order is given here because read_slang can number ports out of order.
+SEQ_PORTS := CLK,RST_N,PD_REQ,TRK_REQ,PD,TRK,TRK_N,RDY
+
+rtl: $(BUILD)/rtl/kd_seq.spice
+
+$(BUILD)/rtl/kd_seq.spice: rtl/kd_seq.sv scripts/synth_seq.tcl scripts/seq_to_spice.py
+	mkdir -p $(@D)
+	SEQ_RTL=$< SEQ_JSON=$(@D)/kd_seq.json yosys -q -l $(@D)/kd_seq.log -c scripts/synth_seq.tcl
+	python3 scripts/seq_to_spice.py --ports $(SEQ_PORTS) $(@D)/kd_seq.json $@
+
+# Tests and sign-off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test pytest signoff main
+
+test: pytest signoff
+
+pytest: rtl
+	python3 -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Whole-circuit run at the typical corner
+main: rtl
+	signoff sim signoff/kudzu.toml top --corner tt

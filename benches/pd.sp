@@ -1,0 +1,50 @@
+Kudzu-drive power-down current testbench
+.include cells/kd_opamp.spice
+.include cells/kd_top.spice
+
+* supplies and reference
+vdd VDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+vref VREF 0 {vdd}
+iref VREF IREF 10u
+
+* clock running, power-down requested
+vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
+xbclk CLK CLKI DVDD 0 sg13g2_buf_2
+vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
+xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
+vpdr PDRI 0 {dvdd}
+xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
+vtrkr TRKRI 0 0
+xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
+
+* column source at both ends of the range
+vsrc SRC 0 pwl(0 0.10 700n 0.10 701n 0.40)
+rsrc SRC VIN 10k
+
+* parked driver with its sequencer and the sampler
+xtop VDD 0 DVDD VIN OUT IREF CLK RST_N PD_REQ TRK_REQ TRK TRK_N RDY kd_top
+xs VDD 0 OUT CS TRK TRK_N kd_sampler
+
+.control
+set num_threads=1
+save i(vdd) i(vdvdd)
+tran 0.1n 1400n
+
+* average over whole clock periods at each level
+meas tran vdd_low avg i(vdd) from=400n to=700n
+meas tran vdd_high avg i(vdd) from=1100n to=1400n
+meas tran dvdd_low avg i(vdvdd) from=400n to=700n
+meas tran dvdd_high avg i(vdvdd) from=1100n to=1400n
+let worst = -1e6 * vdd_low
+if -1e6 * vdd_high > worst
+  let worst = -1e6 * vdd_high
+end
+let logic = -1e6 * dvdd_low
+if -1e6 * dvdd_high > logic
+  let logic = -1e6 * dvdd_high
+end
+echo "i_pd_ua = $&worst"
+echo "dvdd_pd_ua = $&logic"
+.endc
+.end
