@@ -30,6 +30,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* saturation margins of stage 1 at both ends of the range (model vds - vdss)
+alter vsrc dc = 0.10
+op
+let low_end = vector(6)
+let low_end[0] = @n.xdut.xs1.xsk1.nsg13_lv_nmos[vsat]
+let low_end[1] = @n.xdut.xs1.xsk2.nsg13_lv_nmos[vsat]
+let low_end[2] = @n.xdut.xs1.xcn1.nsg13_lv_nmos[vsat]
+let low_end[3] = @n.xdut.xs1.xcn2.nsg13_lv_nmos[vsat]
+let low_end[4] = @n.xdut.xs1.xup.nsg13_lv_pmos[vsat]
+let low_end[5] = @n.xdut.xs1.xun.nsg13_lv_pmos[vsat]
+let margin_bottom = 1e3 * vecmin(low_end)
+echo "margin_bottom_mv = $&margin_bottom"
+alter vsrc dc = 0.40
+op
+let high_end = vector(3)
+let high_end[0] = @n.xdut.xs1.xtail.nsg13_lv_pmos[vsat]
+let high_end[1] = @n.xdut.xs1.xup.nsg13_lv_pmos[vsat]
+let high_end[2] = @n.xdut.xs1.xun.nsg13_lv_pmos[vsat]
+let margin_top = 1e3 * vecmin(high_end)
+echo "margin_top_mv = $&margin_top"
+
 * output at 0.10 V
 alter vsrc dc = 0.10
 alter vinj acmag = 1

@@ -2,9 +2,10 @@ Kudzu-drive whole-circuit testbench
 .include cells/kd_opamp.spice
 .include cells/kd_top.spice
 
-* supplies and reference
-vdd VDD 0 {vdd}
-vdvdd DVDD 0 {dvdd}
+* supplies ramp up in reset, because the operating point of the whole circuit
+* with its logic does not converge at ss_cold
+vdd VDD 0 pwl(0 0 10n {vdd})
+vdvdd DVDD 0 pwl(0 0 10n {dvdd})
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
@@ -44,11 +45,20 @@ meas tran ref_high find v(cs) at=1781n
 meas tran held_down find v(cs) at=1991n
 
 * check the sequence: RDY up, PD low while holding, parked at the end
-let half = 0.5 * v(dvdd)[0]
+let half = 0.5 * vecmax(v(dvdd))
 meas tran rdy_rise when v(rdy)=$&half rise=1
 meas tran pd_hold find v(xtop.pd) at=1991n
 meas tran pd_end find v(xtop.pd) at=2090n
-let sequence_ok = (rdy_rise < 300n) & (pd_hold < half) & (pd_end > half)
+let sequence_ok = 1
+if rdy_rise > 300e-9
+  let sequence_ok = 0
+end
+if pd_hold > half
+  let sequence_ok = 0
+end
+if pd_end < half
+  let sequence_ok = 0
+end
 
 let err_up = 100 * abs(held_up - ref_high) / ref_high
 let err_down = 100 * abs(held_down - ref_low) / ref_low

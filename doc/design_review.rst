@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification, its locked
+rows and the plan. Each finding below was shown with a failing case and has a test or run in this
+project that covers it. DR-7 came from a second reading of the plan and was checked against the
+first-cut circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - TRK gated by RDY kept the old row's level on the sample until 210 to 220 ns after PD_REQ
+       fell, and a bench that drives PD directly with the switch closed hid it.
+     - Breaks a function
+     - TRK is TRK_REQ and not PD. RDY is status only and rises 18 clocks after PD falls. Wake-up
+       is measured on kd_top from PD_REQ with TRK_REQ high and the sample preset to the far end.
+     - ``wake`` bench (kd_top with kd_seq as kit cells, both directions), row ``wake_up`` at every
+       corner
+   * - DR-2
+     - At ff_hot with OUT = 0.10 V the folding node has no room between the sink's saturation
+       voltage, the cascode under O1 and the composite's upper device, so stage 1 loses gain.
+     - Blocks a row
+     - Sinks and NMOS cascodes in weak inversion, VCASN placing F near 0.18 V, stage-2 NMOS at
+       short length. The window still does not close with 30 mV (see ``doc/failures.md``).
+     - ``loop`` bench prints ``margin_bottom_mv`` and ``margin_top_mv`` at every corner, project
+       rows ``headroom_bottom`` and ``headroom_top``, row ``dc_gain``
+   * - DR-3
+     - Crossover budgeted as gm1/(2 pi Cc) ignored stage 2's low gain at OUT = 0.10 V and gave
+       35 to 41 MHz at ss_hot.
+     - Blocks a row
+     - gm1 of at least 0.75 mS (tail 100 uA, composites at gm/Id near 15), crossover taken from
+       the loop-break at OUT = 0.10 V.
+     - ``loop`` bench at five output levels, row ``ugb`` (worst level and corner)
+   * - DR-4
+     - The bias wake was one 60 ns charge, while VBP carried 7 to 22 pF and VBN had to charge from
+       IREF first, so the wake took 160 ns to 1.1 us.
+     - Blocks a row
+     - Tail at an inversion coefficient of at least 3, the stage-2 load on its own bias VBP2, the
+       IREF diode conducting in power-down so VBN is ready, and a start-up that kicks VCASN and
+       VBP on every wake.
+     - ``wake`` bench at ss_cold and every other corner, row ``wake_up``; ``startup`` bench
+   * - DR-5
+     - Weak-inversion PMOS sources with their gates at VDD leaked 1 to 13 uA at ff, 1.32 V, 85 C.
+     - Blocks a row
+     - PMOS sources at an inversion coefficient of at least 3, minimum-length series switches in
+       the bias branches, and stage 1's mirror gate parked at VSS so the parked cascodes hold
+       no drain voltage.
+     - ``pd`` bench at 85 C at every process corner, row ``pd_current``
+   * - DR-6
+     - PD_REQ rising (or RST_N falling) during a track parked O1 with the switch closed and moved
+       the sample by 0.14 to 0.23 V through Cc.
+     - Breaks a function
+     - kd_seq defers PD while TRK_REQ is high, and TRK falls before PD rises. An asynchronous
+       RST_N during a track still spoils that row's sample, which the datasheet states.
+     - ``top`` bench row with PD_REQ raised mid-track, rows ``main_tt`` and ``main``
+   * - DR-7
+     - With PD raised one clock after TRK fell, OUT is parked at VSS while the sample is held,
+       and the switch's NMOS at Vgs = 0 leaks the 2 pF by 15 to 50 mV/us during the conversion.
+       A reading taken early in the hold misses it.
+     - Breaks a function
+     - kd_seq keeps PD low until TRK has been low for 16 full clocks (the conversion hold, 160 ns
+       at 100 MHz), so the driver holds OUT at the sample's level until the conversion ends.
+     - ``top`` bench reads every held sample 155 ns after TRK falls, in the PD_REQ row too, and
+       checks that PD is still low then and high at the end

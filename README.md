@@ -1,0 +1,84 @@
+# Kudzu-drive
+
+Kudzu-drive is the column-ADC driver of an image sensor, built on IHP SG13G2 sg13_lv devices. It is a
+two-stage op-amp in unity-gain feedback that settles a column step onto the ADC's 2 pF sample through a
+transmission-gate switch. The first stage is a PMOS-input folded cascode whose input devices are
+self-cascode composites: a triode lower device under a saturated upper device that shares its gate, the
+two lower devices in one n-well tied to the tail, and each upper device in an n-well of its own tied to
+its own source. The second stage is a class A NMOS common source with a cap_cmim Miller capacitor and an
+rppd nulling resistor. A wide-swing cascode bias with a start-up, park switches and a small sequencer
+(kd_seq) let the driver power down between rows and wake in under 200 ns.
+
+```
+          10 kOhm (bench)        kd_opamp, unity gain (INN = OUT)            kd_sampler (the load)
+ column --/\/\/--+-- VIN -->[ kd_stage1 ]--O1-->[ kd_stage2 ]--+-- OUT --[TG]--+-- CS (2 pF cap_cmim)
+                 |          composite PMOS      NMOS common     |          |
+                 |          pair, folded        source, Cc+Rz   |      TRK, TRK_N
+                 +-- INN <------------------------------------------+       |
+  IREF 10 uA -->[ kd_bias ]-- VBN VCASN VBP VCASP VBP2   [ kd_startup ]   [ kd_seq ] <- CLK RST_N PD_REQ TRK_REQ
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) with the kit's ngspice models, in
+`signoff run signoff/kudzu.toml` on the tree of the commit that brings this table. CI repeats that run on
+every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt
+(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+
+| row | limit | tt | worst | worst corner | view |
+|---|---|---|---|---|---|
+| settling | at most 50 ns | 24.0 ns | 28.8 ns | ss_hot | schematic |
+| ugb | at least 40 MHz | 66.9 MHz | 53.4 MHz | ss_hot | schematic |
+| phase_margin | at least 55 deg | 68.3 deg | 61.5 deg | ff_hot | schematic |
+| dc_gain | at least 66 dB | 55.2 dB | **47.9 dB (unmet)** | ff_hot | schematic |
+| wake_up | at most 200 ns | 77.7 ns | 84.4 ns | ff_hot | schematic |
+| pd_current (85 C) | at most 1 uA | 0.024 uA | 0.096 uA | ff_hot | schematic |
+| active_current | at most 1.6 mA (tt) | 0.71 mA | | tt only | schematic |
+| main_tt | at most 0.1 % | 0.021 % | | tt only | schematic |
+| main | at most 0.1 % | 0.021 % | MAIN_WORST | MAIN_CORNER | schematic |
+| startup | at most 5 mV | 1.3 mV | 2.9 mV | ff_hot | schematic |
+| model_agreement | at most 15 % | not built | | | model |
+| logic_bench, logic slack and route | see the limits | not built | | | |
+| offset_sigma (stretch) | at most 4 mV | 1.38 mV (30 samples) | | tt only | schematic |
+| input_noise (stretch) | at most 15 nV/rtHz | 13.5 nV/rtHz | **15.6 nV/rtHz** | ss_hot | schematic |
+
+The open-loop gain is short at the bottom of the output range, where stage 1's NMOS cascode has almost
+no room under O1. The attempts so far are in `doc/failures.md`. Every row that is not met, and every part
+that is not built yet, stands in `signoff/pending`, which CI prints.
+
+The loop bench also prints the saturation margins of stage 1 at both ends of the range, held by the
+project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 9.9 mV (ff_hot, OUT =
+0.10 V) and 19.9 mV (ss_cold, OUT = 0.40 V).
+
+## Using it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, Python 3 with NumPy and
+pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
+signed off. While rows are pending a run ends SIGNOFF OPEN.
+
+Build the sequencer netlist and run the whole circuit at the typical corner (kd_top with kd_seq as kit
+cells, four rows with a PD_REQ raised during a track), which prints its figures:
+
+```
+make main
+```
+
+Run the tests and the whole sign-off on every configuration in `signoff/`:
+
+```
+make test
+```
+
+CI runs `.ci/run`, which installs what it needs, builds everything from source and then runs `make test`.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels |
+| rtl/ | kd_seq in SystemVerilog |
+| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements |
+| benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
+| doc/ | datasheet, design review and design failures |

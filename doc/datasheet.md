@@ -1,0 +1,48 @@
+# Kudzu-drive datasheet
+
+Kudzu-drive buffers a column line onto the 2 pF sample of a column ADC. The column source (10 kOhm) feeds
+VIN, the driver follows it in unity gain, and kd_seq closes the sampling switch while a track is requested.
+Between rows the driver can be parked, and it is ready again within 200 ns of the park request falling.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | analog supply |
+| DVDD | supply | equal to VDD | sequencer supply |
+| VIN | input | 0.10 to 0.40 V | column line, through its 10 kOhm source |
+| OUT | output | 0.10 to 0.40 V | driver output, to the sampling switch |
+| IREF | input | 10 uA into the pin | reference current from the system's own supply, kept on while parked |
+| CLK | input | 100 MHz | sequencer clock |
+| RST_N | input | low resets | asynchronous reset, parks the driver and opens the switch at once |
+| PD_REQ | input | high parks | park request, synchronised by two flops |
+| TRK_REQ | input | synchronous to CLK | track request from the sensor's timing generator |
+| TRK, TRK_N | output | DVDD | sampling switch gates |
+| RDY | output | DVDD | status, high 18 clocks after the driver is released |
+
+## Operation
+
+While PD_REQ is low the driver is active and OUT follows VIN. TRK is TRK_REQ gated by the park state, and
+TRK_N is its complement from a matched NAND gate, so the switch closes for exactly the requested track.
+The sample is held when TRK_REQ falls.
+
+A rise of PD_REQ parks the driver only once no track is requested and the conversion hold has passed:
+TRK must have been low for 16 full clocks (160 ns at 100 MHz), and PD rises on the next clock edge. You
+should make the ADC's conversion fit in that hold, because parking pulls OUT to VSS and the open switch
+then leaks the held sample. Do not start a track on the clock edge at which PD rises, because TRK can
+then pulse for a gate delay.
+
+A fall of PD_REQ releases the driver two to three clocks later. The bias start-up runs on every release,
+the sample is within 1 % of its final value within 200 ns of PD_REQ falling, and RDY rises 18 clocks
+after release.
+
+RST_N parks the driver and opens the switch at once. A reset during a track therefore spoils that row's
+sample.
+
+## Figures
+
+The figures of every specification row, with their corner and view, are in the results table of the
+README. They come from the schematic at the four corners of the sign-off. No figure comes from the model
+or from an extracted layout yet, because neither exists. The held sample carries the switch's own charge
+injection (about 5 mV at 0.10 V in the whole-circuit run at tt), which is common to every row and is not
+counted as driver error.

@@ -1,0 +1,57 @@
+# Design failures
+
+Each entry names what failed, why, and what was done. Figures are from schematic simulations with
+the kit's models at the corner named.
+
+## Open-loop gain short of 66 dB at the bottom of the range
+
+The loop-break bench gives 47.9 dB at ff_hot with OUT = 0.10 V (50.4 dB at ss_hot, 55.2 dB at tt),
+against the 66 dB of the `dc_gain` row. Stage 1 gives about 42.5 dB and stage 2 only 5 to 12 dB at
+OUT = 0.10 V. The NMOS side of the folded cascode limits stage 1 to about 170 kOhm, because the
+folding node sits near 0.18 V and O1 (the stage-2 gate) near 0.3 to 0.35 V, which leaves the sink
+and its cascode about 0.17 V each. The kit's lv NMOS reaches a gm/gds of only 13 to 20 there, and the
+cascode is at the edge of saturation at ff_hot (`margin_bottom_mv` of 10 mV).
+
+Attempts, each at all four corners unless noted:
+
+1. Sinks from 50 to 200 um at L = 1 to 2 um, cascodes from 15 to 60 um at L = 0.5 to 1 um, and O1
+   raised to 0.40 to 0.70 V with a stand-in stage 2. Stage 1 gave 40 to 46 dB.
+2. Stage-2 NMOS from 40 um at L = 0.13 um to 144 um at L = 0.3 um, with Rz and Cc as drawn. The
+   worst loop gain moved from 47.9 dB to between 46.6 and 50.1 dB at ff_hot (tt and ff_hot run).
+
+The row stays in `signoff/pending` with its best figure.
+
+## Sink unit too narrow for the bottom window
+
+With the first VBN unit (5 um per 10 uA at L = 1 um) the sinks ran at gm/Id 12.3, and their
+saturation voltage did not fit under the folding node at ff_hot. The unit was widened to 15 um per
+10 uA and the VCASN unit to 12 um per 10 uA at L = 0.5 um, and kd_bias was resized to follow.
+
+## Wide fingers give wrong device currents
+
+A 40 um single-finger PMOS showed a threshold of 0.58 V against 0.40 V for the same device in 4 um
+fingers, and a 50 um single-finger sink carried 179 uA against 96 uA in 5 um fingers. Every device is
+now split into fingers of 2.5 to 6 um, and each mirrored device uses the finger width of its
+reference (5 um for VBN devices, 3 um for VCASN, 4 um for VBP and VCASP, 2.5 um for VBP2).
+
+## Mirror gate parked at VDD leaked 0.9 uA
+
+With stage 1's mirror gate parked at VDD as first planned, the INN-side NMOS cascode leaked about
+0.9 uA from that node into the still-biased sink at ff, 1.32 V, 85 C. The gate is now parked at VSS
+through an NMOS switch, so the mirror devices conduct into cascodes that are off with no drain
+voltage across them. Stage 1 then draws 31 nA in power-down.
+
+## Phase margin of 41 degrees with a small nulling resistor
+
+With Rz near 1/gm2 (about 380 Ohm) the phase margin was 41 degrees at tt, because the output pole of
+stage 2 into the switch and 2 pF lies close to the crossover. Rz was raised to about 1.6 kOhm, which
+places its zero near the crossover. The worst phase margin is now 61.5 degrees (ff_hot) and the
+worst settling time 28.8 ns (ss_hot).
+
+## Settling measurement passed a stuck output
+
+While the benches were brought up on a stand-in stage 1 of the wrong polarity, the sample sat at
+VDD and the settling measurement reported 0 ns for every step, because a node that never moves never
+leaves its band. The measurement now requires the sample to move by the source step within a
+quarter of it, and the wake measurement requires the sample to end within 10 % of the source. Both
+cases have tests.
