@@ -29,7 +29,7 @@ xs VDD 0 OUT CS TRK TRK_N kd_sampler
 .control
 set num_threads=1
 save i(vdd) i(vdvdd)
-tran 0.1n 1400n
+tran 1n 1400n
 
 * average over whole clock periods at each level
 meas tran vdd_low avg i(vdd) from=400n to=700n

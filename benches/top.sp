@@ -36,7 +36,7 @@ xs VDD 0 OUT CS TRK TRK_N kd_sampler
 .control
 set num_threads=1
 save v(cs) v(xtop.pd) v(rdy) v(dvdd)
-tran 0.1n 2100n
+tran 0.5n 2100n
 
 * read every held sample at the end of its 155 ns hold
 meas tran ref_low find v(cs) at=911n

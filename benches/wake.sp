@@ -35,14 +35,14 @@ set wr_vecnames
 save v(pd_req) v(cs) v(src)
 
 * settle down to the bottom of the range
-tran 0.1n 600n
+tran 0.5n 600n
 wrdata wake_down.txt v(pd_req) v(cs) v(src)
 
 * settle up to the top of the range
 alterparam vlevel=0.40
 alterparam cspre=0.10
 reset
-tran 0.1n 600n
+tran 0.5n 600n
 wrdata wake_up.txt v(pd_req) v(cs) v(src)
 .endc
 .end
