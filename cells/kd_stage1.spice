@@ -1,4 +1,4 @@
-* kd_stage1 folded-cascode input stage
+* Kudzu-drive input stage
 .subckt kd_stage1 VDD VSS INP INN VBP VCASP VCASN VBN O1 PD PDB
 
 * tail
@@ -13,12 +13,31 @@ XUP F1 INP XP XP sg13_lv_pmos w=120u l=0.2u ng=24 $ Vsg 0.48 V at ss_cold, gm/Id
 XUN F2 INN XN XN sg13_lv_pmos w=120u l=0.2u ng=24 $ Vsg 0.48 V at ss_cold, gm/Id 16 at ss_hot
 
 * folding sinks
-XSK1 F1 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, Vdsat 0.15 V at ff_hot for F at 0.18 V
-XSK2 F2 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, Vdsat 0.15 V at ff_hot for F at 0.18 V
+XSK1 F1 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, still saturated by 35 mV at ss_hot for F at 0.18 V
+XSK2 F2 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, still saturated by 35 mV at ss_hot for F at 0.18 V
 
-* folding cascodes
-XCN1 O1 VCASN F1 VSS sg13_lv_nmos w=60u l=0.5u ng=20 $ Vdsat 0.14 V at ff_hot under O1 at 0.35 V
-XCN2 G VCASN F2 VSS sg13_lv_nmos w=60u l=0.5u ng=20 $ Vdsat 0.14 V at ff_hot under O1 at 0.35 V
+* regulated folding cascodes
+XCN1 O1 CG1 F1 VSS sg13_lv_nmos w=30u l=0.5u ng=10 $ half the plain cascode, its gate load sets the booster speed
+XCN2 G CG2 F2 VSS sg13_lv_nmos w=30u l=0.5u ng=10 $ half the plain cascode, its gate load sets the booster speed
+
+* folding-node reference
+XRFF RFD VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ two VBP units against one sink unit, so the sink sets the current
+XRFC RFD VCASN REF VSS sg13_lv_nmos w=6u l=0.5u ng=2 $ twice the cascode current density puts REF 25 mV low, headroom for XCN1 at ff_hot
+XRFS REF VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 $ one VBN unit
+
+* cascode boosters
+* Keep the pair wells on VDD. The body effect lifts BT by about 0.1 V, which keeps
+* the pair saturated against the cascode gate at ss_hot.
+XBT1 BT1 VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ four VBP units, unity gain near 0.3 GHz into the cascode gate
+XBI1 CG1 F1 BT1 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ gain 12 to 15 with the mirror load
+XBR1 BD1 REF BT1 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ matches XBI1
+XBD1 BD1 BD1 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ long for output resistance
+XBL1 CG1 BD1 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ matches XBD1
+XBT2 BT2 VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ four VBP units, unity gain near 0.3 GHz into the cascode gate
+XBI2 CG2 F2 BT2 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ gain 12 to 15 with the mirror load
+XBR2 BD2 REF BT2 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ matches XBI2
+XBD2 BD2 BD2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ long for output resistance
+XBL2 CG2 BD2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ matches XBD2
 
 * wide-swing mirror, diode on the INN side
 XMP1 M1 G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ bias unit, 4u per 10 uA
@@ -35,6 +54,8 @@ XSO O1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, O1 is the dominant
 XSXP XP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, fast node
 XSXN XN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, fast node
 XSG G PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, mirror gate node
+XSC1 CG1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, cascode gate
+XSC2 CG2 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, cascode gate
 
 * wire loads
 XCWT T VSS cparasitic c=10f
@@ -43,4 +64,11 @@ XCWXN XN VSS cparasitic c=5f
 XCWF1 F1 VSS cparasitic c=5f
 XCWF2 F2 VSS cparasitic c=5f
 XCWO O1 VSS cparasitic c=10f
+XCWCG1 CG1 VSS cparasitic c=5f
+XCWCG2 CG2 VSS cparasitic c=5f
+XCWBT1 BT1 VDD cparasitic c=3f
+XCWBT2 BT2 VDD cparasitic c=3f
+XCWBD1 BD1 VSS cparasitic c=3f
+XCWBD2 BD2 VSS cparasitic c=3f
+XCWREF REF VSS cparasitic c=5f
 .ends kd_stage1

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification, its locked
 rows and the plan. Each finding below was shown with a failing case and has a test or run in this
 project that covers it. DR-7 came from a second reading of the plan and was checked against the
-first-cut circuit.
+first-cut circuit. BR-1 to BR-4 came from a review of the regulated folding cascodes, which were added
+to stage 1 after the plain cascodes left the open-loop gain at 48 to 55 dB (``doc/failures.md``). That
+reviewer had the specification, the plan and the changed block, and simulated the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -69,3 +71,29 @@ first-cut circuit.
        at 100 MHz), so the driver holds OUT at the sample's level until the conversion ends.
      - ``top`` bench reads every held sample 155 ns after TRK falls, in the PD_REQ row too, and
        checks that PD is still low then and high at the end
+   * - BR-1
+     - At ff, 1.32 V, 85 C with res and cap wcs (a crossing, not a lock corner) the booster
+       reference follows VCASN, which an rppd sets, so F rises to 0.27 V, the cascode under O1 leaves
+       saturation by 64 mV and the loop gain at OUT = 0.10 V falls to 56.4 dB.
+     - Blocks a row at a crossing
+     - None yet. A reference made from transistors alone (a sink replica under a long diode) is the
+       planned fix.
+     - Listed in ``signoff/pending`` (``booster_crossing``) until the crossing runs are closed
+   * - BR-2
+     - At ff, 1.08 V, 85 C the loop gain is 66.5 dB, and a 3-sigma booster offset (7 mV) takes it to
+       65.8 dB.
+     - Blocks a row under mismatch
+     - None yet. A larger booster mirror load lowers the offset.
+     - Listed in ``signoff/pending`` (``booster_offset_margin``)
+   * - BR-3
+     - Mismatch at ss_hot, OUT = 0.10 V: 2 of 72 samples give 65.94 and 65.98 dB against 66 dB.
+     - Degrades a margin
+     - None yet. More stage-1 gain (a longer or cascoded booster load) is needed for margin.
+     - Listed in ``signoff/pending`` (``booster_offset_margin``)
+   * - BR-4
+     - The cascode under O1 leaves saturation at ff_hot for OUT of 0.25 V and more (-32 mV at 0.40 V,
+       where stage 2 still gives the gain), and the booster input device keeps only 7 mV at ss_hot.
+       The loop bench took stage 1's margins at OUT = 0.10 V only.
+     - Degrades a margin
+     - None yet. A wider cascode or a larger booster Vsg restores the room.
+     - Listed in ``signoff/pending`` (``booster_headroom``)

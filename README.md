@@ -6,7 +6,8 @@ transmission-gate switch. The first stage is a PMOS-input folded cascode whose i
 self-cascode composites: a triode lower device under a saturated upper device that shares its gate, the
 two lower devices in one n-well tied to the tail, and each upper device in an n-well of its own tied to
 its own source. The second stage is a class A NMOS common source with a cap_cmim Miller capacitor and an
-rppd nulling resistor. A wide-swing cascode bias with a start-up, park switches and a small sequencer
+rppd nulling resistor. Each NMOS folding cascode of stage 1 is regulated by a small booster that holds
+its folding node at a replica level. A wide-swing cascode bias with a start-up, park switches and a small sequencer
 (kd_seq) let the driver power down between rows and wake in under 200 ns.
 
 ```
@@ -27,28 +28,33 @@ every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. 
 
 | row | limit | tt | worst | worst corner | view |
 |---|---|---|---|---|---|
-| settling | at most 50 ns | 24.0 ns | 28.8 ns | ss_hot | schematic |
-| ugb | at least 40 MHz | 66.9 MHz | 53.4 MHz | ss_hot | schematic |
-| phase_margin | at least 55 deg | 68.3 deg | 61.5 deg | ff_hot | schematic |
-| dc_gain | at least 66 dB | 55.2 dB | **47.9 dB (unmet)** | ff_hot | schematic |
-| wake_up | at most 200 ns | 77.7 ns | 84.4 ns | ff_hot | schematic |
-| pd_current (85 C) | at most 1 uA | 0.024 uA | 0.096 uA | ff_hot | schematic |
-| active_current | at most 1.6 mA (tt) | 0.71 mA | | tt only | schematic |
-| main_tt | at most 0.1 % | 0.021 % | | tt only | schematic |
-| main | at most 0.1 % | 0.021 % | MAIN_WORST | MAIN_CORNER | schematic |
-| startup | at most 5 mV | 1.3 mV | 2.9 mV | ff_hot | schematic |
+| settling | at most 50 ns | 19.1 ns | 22.5 ns | ss_hot | schematic |
+| ugb | at least 40 MHz | 79.6 MHz | 63.5 MHz | ss_hot | schematic |
+| phase_margin | at least 55 deg | 66.5 deg | 59.0 deg | ff_hot | schematic |
+| dc_gain | at least 66 dB | 74.9 dB | 67.0 dB | ss_hot | schematic |
+| wake_up | at most 200 ns | 73.6 ns | 78.5 ns | ff_hot | schematic |
+| pd_current (85 C) | at most 1 uA | 0.028 uA | 0.107 uA | ff_hot | schematic |
+| active_current | at most 1.6 mA (tt) | 0.80 mA | | tt only | schematic |
+| main_tt | at most 0.1 % | 0.010 % | | tt only | schematic |
+| main | at most 0.1 % | 0.010 % | 0.011 % | ss_hot | schematic |
+| startup | at most 5 mV | 0.17 mV | 0.39 mV | ff_hot | schematic |
 | model_agreement | at most 15 % | not built | | | model |
 | logic_bench, logic slack and route | see the limits | not built | | | |
-| offset_sigma (stretch) | at most 4 mV | 1.38 mV (30 samples) | | tt only | schematic |
-| input_noise (stretch) | at most 15 nV/rtHz | 13.5 nV/rtHz | **15.6 nV/rtHz** | ss_hot | schematic |
+| offset_sigma (stretch) | at most 4 mV | 1.57 mV (30 samples) | | tt only | schematic |
+| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
 
-The open-loop gain is short at the bottom of the output range, where stage 1's NMOS cascode has almost
-no room under O1. The attempts so far are in `doc/failures.md`. Every row that is not met, and every part
-that is not built yet, stands in `signoff/pending`, which CI prints.
+Every locked transistor row is met on the schematic. The model, the logic's bench and flow, the drawn
+core and the planted faults are not built yet. They stand in `signoff/pending`, which CI prints, together
+with every figure that is not met. The input noise at ss_hot misses its stretch row, which gates nothing. A review of the
+regulated cascodes found that the gain row fails at one of the passive crossings that must be run
+before the corners count as closed (56.4 dB at ff, 1.32 V, 85 C with wcs passives) and holds on 1 dB
+under mismatch at ss_hot. Those cases are listed in `signoff/pending` and `doc/design_review.rst`.
 
 The loop bench also prints the saturation margins of stage 1 at both ends of the range, held by the
-project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 9.9 mV (ff_hot, OUT =
-0.10 V) and 19.9 mV (ss_cold, OUT = 0.40 V).
+project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 6.3 mV (ff_hot, OUT =
+0.10 V, the folding cascode under O1) and 20.0 mV (ss_cold, OUT = 0.40 V, the tail), both pending. The
+folding cascodes are regulated by small boosters, which keep the gain although the cascode under O1
+sits at the edge of the model's saturation voltage (`doc/failures.md`).
 
 ## Using it
 

@@ -5,12 +5,12 @@ the kit's models at the corner named.
 
 ## Open-loop gain short of 66 dB at the bottom of the range
 
-The loop-break bench gives 47.9 dB at ff_hot with OUT = 0.10 V (50.4 dB at ss_hot, 55.2 dB at tt),
-against the 66 dB of the `dc_gain` row. Stage 1 gives about 42.5 dB and stage 2 only 5 to 12 dB at
-OUT = 0.10 V. The NMOS side of the folded cascode limits stage 1 to about 170 kOhm, because the
-folding node sits near 0.18 V and O1 (the stage-2 gate) near 0.3 to 0.35 V, which leaves the sink
-and its cascode about 0.17 V each. The kit's lv NMOS reaches a gm/gds of only 13 to 20 there, and the
-cascode is at the edge of saturation at ff_hot (`margin_bottom_mv` of 10 mV).
+With plain NMOS cascodes the loop-break bench gave 47.9 dB at ff_hot with OUT = 0.10 V (50.4 dB at
+ss_hot, 55.2 dB at tt), against the 66 dB of the `dc_gain` row. Stage 1 gave about 42.5 dB and stage 2
+only 5 to 12 dB at OUT = 0.10 V. The NMOS side of the folded cascode limited stage 1 to about
+170 kOhm, because the folding node sat near 0.18 V and O1 (the stage-2 gate) near 0.3 to 0.35 V,
+which left the sink and its cascode about 0.17 V each. The kit's lv NMOS reaches a gm/gds of only 13 to 20 there, and the
+cascode was at the edge of saturation at ff_hot (`margin_bottom_mv` of 10 mV).
 
 Attempts, each at all four corners unless noted:
 
@@ -18,8 +18,22 @@ Attempts, each at all four corners unless noted:
    raised to 0.40 to 0.70 V with a stand-in stage 2. Stage 1 gave 40 to 46 dB.
 2. Stage-2 NMOS from 40 um at L = 0.13 um to 144 um at L = 0.3 um, with Rz and Cc as drawn. The
    worst loop gain moved from 47.9 dB to between 46.6 and 50.1 dB at ff_hot (tt and ff_hot run).
+3. Regulated folding cascodes. Each NMOS cascode gate is driven by a small booster (a PMOS pair
+   with a mirror load, gain 11 to 15) that holds its folding node at a reference made by a replica
+   sink and follower. The NMOS side rises from about 170 kOhm to 1.1 to 2.8 MOhm, and the least loop
+   gain is 67.0 dB (ss_hot, OUT = 0.10 V). The boosters cost 90 to 107 uA and 2 to 10 degrees of
+   phase margin (59.0 degrees worst, ff_hot at OUT = 0.40 V), and add about 11 nA in power-down.
 
-The row stays in `signoff/pending` with its best figure.
+The third attempt meets the row and is the design now. Its margins are thin (1 dB of gain at ss_hot,
+4 degrees of phase margin at ff_hot), so the capacitance of the folding nodes and cascode gates must
+be kept small when the core is drawn.
+
+## Booster reference tied to a resistor
+
+The booster reference REF is made by a follower on VCASN, and VCASN is set by an rppd in kd_bias. At
+ff, 1.32 V, 85 C with wcs resistors the reference rises by 83 mV, the booster lifts the folding node to
+0.27 V, and the loop gain at OUT = 0.10 V falls to 56.4 dB. This crossing lies outside the four lock
+corners, so the sign-off does not see it. It is listed as open until REF is made from transistors alone.
 
 ## Sink unit too narrow for the bottom window
 
