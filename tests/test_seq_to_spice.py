@@ -13,7 +13,6 @@ SCRIPT = ROOT / "scripts" / "seq_to_spice.py"
 CASES = ROOT / "tests" / "cases"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-needs_kit = pytest.mark.skipif(not KIT_CELLS.exists(), reason="sg13g2 cell netlist not found")
 
 
 def run(json_path, output, cells=KIT_CELLS, *options):
@@ -22,7 +21,6 @@ def run(json_path, output, cells=KIT_CELLS, *options):
         capture_output=True, text=True)
 
 
-@needs_kit
 def test_known_answer(tmp_path):
     output = tmp_path / "seq_tiny.spice"
     result = run(CASES / "seq_tiny.json", output)
@@ -60,7 +58,6 @@ def test_missing_input_fails(tmp_path):
     assert not output.exists()
 
 
-@needs_kit
 @pytest.mark.parametrize("change", ["unknown_cell", "unknown_pin", "missing_pin", "constant"])
 def test_bad_netlist_fails(tmp_path, change):
     design = json.loads((CASES / "seq_tiny.json").read_text())
@@ -82,7 +79,6 @@ def test_bad_netlist_fails(tmp_path, change):
     assert not output.exists()
 
 
-@needs_kit
 def test_port_order_option(tmp_path):
     output = tmp_path / "out.spice"
     result = run(CASES / "seq_tiny.json", output, KIT_CELLS, "--ports", "Q,A,CLK,RST_N")
