@@ -13,31 +13,36 @@ XUP F1 INP XP XP sg13_lv_pmos w=120u l=0.2u ng=24 $ Vsg 0.48 V at ss_cold, gm/Id
 XUN F2 INN XN XN sg13_lv_pmos w=120u l=0.2u ng=24 $ Vsg 0.48 V at ss_cold, gm/Id 16 at ss_hot
 
 * folding sinks
-XSK1 F1 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, still saturated by 35 mV at ss_hot for F at 0.18 V
-XSK2 F2 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, still saturated by 35 mV at ss_hot for F at 0.18 V
+XSK1 F1 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, saturated by 38 mV or more with F on REF
+XSK2 F2 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, saturated by 38 mV or more with F on REF
 
 * regulated folding cascodes
-XCN1 O1 CG1 F1 VSS sg13_lv_nmos w=30u l=0.5u ng=10 $ half the plain cascode, its gate load sets the booster speed
-XCN2 G CG2 F2 VSS sg13_lv_nmos w=30u l=0.5u ng=10 $ half the plain cascode, its gate load sets the booster speed
+XCN1 O1 CG1 F1 VSS sg13_lv_nmos w=45u l=0.5u ng=15 $ lower Vdsat for O1 near 0.32 V at ff_hot, its gate load sets the booster speed
+XCN2 G CG2 F2 VSS sg13_lv_nmos w=45u l=0.5u ng=15 $ lower Vdsat for O1 near 0.32 V at ff_hot, its gate load sets the booster speed
 
 * folding-node reference
+* Take REF from transistors only. A short dense diode against a long wide follower
+* puts REF one sink saturation voltage plus about 40 mV up at every corner, with no
+* resistor in the path. VCASN stays on the port list for the bias interface.
+XRFP RG VBP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ one VBP unit
+XRFG RG RG VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ short for a high Vth, tracks the sink Vdsat against the 1u follower
 XRFF RFD VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ two VBP units against one sink unit, so the sink sets the current
-XRFC RFD VCASN REF VSS sg13_lv_nmos w=6u l=0.5u ng=2 $ twice the cascode current density puts REF 25 mV low, headroom for XCN1 at ff_hot
+XRFC RFD RG REF VSS sg13_lv_nmos w=35u l=1u ng=7 $ sink length and fingers, its width sets the 40 mV margin
 XRFS REF VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 $ one VBN unit
 
 * cascode boosters
 * Keep the pair wells on VDD. The body effect lifts BT by about 0.1 V, which keeps
 * the pair saturated against the cascode gate at ss_hot.
 XBT1 BT1 VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ four VBP units, unity gain near 0.3 GHz into the cascode gate
-XBI1 CG1 F1 BT1 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ gain 12 to 15 with the mirror load
+XBI1 CG1 F1 BT1 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ saturated by 26 mV or more with the wider cascode
 XBR1 BD1 REF BT1 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ matches XBI1
-XBD1 BD1 BD1 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ long for output resistance
-XBL1 CG1 BD1 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ matches XBD1
+XBD1 BD1 BD1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ long for booster gain at ss_hot with bcs passives
+XBL1 CG1 BD1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ matches XBD1
 XBT2 BT2 VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ four VBP units, unity gain near 0.3 GHz into the cascode gate
-XBI2 CG2 F2 BT2 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ gain 12 to 15 with the mirror load
+XBI2 CG2 F2 BT2 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ saturated by 26 mV or more with the wider cascode
 XBR2 BD2 REF BT2 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ matches XBI2
-XBD2 BD2 BD2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ long for output resistance
-XBL2 CG2 BD2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 $ matches XBD2
+XBD2 BD2 BD2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ long for booster gain at ss_hot with bcs passives
+XBL2 CG2 BD2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ matches XBD2
 
 * wide-swing mirror, diode on the INN side
 XMP1 M1 G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ bias unit, 4u per 10 uA
@@ -71,4 +76,5 @@ XCWBT2 BT2 VDD cparasitic c=3f
 XCWBD1 BD1 VSS cparasitic c=3f
 XCWBD2 BD2 VSS cparasitic c=3f
 XCWREF REF VSS cparasitic c=5f
+XCWRG RG VSS cparasitic c=3f
 .ends kd_stage1

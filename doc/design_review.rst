@@ -76,24 +76,27 @@ reviewer had the specification, the plan and the changed block, and simulated th
        reference follows VCASN, which an rppd sets, so F rises to 0.27 V, the cascode under O1 leaves
        saturation by 64 mV and the loop gain at OUT = 0.10 V falls to 56.4 dB.
      - Blocks a row at a crossing
-     - None yet. A reference made from transistors alone (a sink replica under a long diode) is the
-       planned fix.
-     - Listed in ``signoff/pending`` (``booster_crossing``) until the crossing runs are closed
+     - REF is made from transistors alone (a short dense diode driving a long follower over a sink
+       unit). The crossing gives 70.7 dB.
+     - Run outside CI at the crossing (ff, 1.32 V, 85 C, wcs passives); the crossing runs of every
+       block stay listed in ``signoff/pending`` (``crossing_runs``)
    * - BR-2
      - At ff, 1.08 V, 85 C the loop gain is 66.5 dB, and a 3-sigma booster offset (7 mV) takes it to
        65.8 dB.
      - Blocks a row under mismatch
-     - None yet. A larger booster mirror load lowers the offset.
+     - Booster loads lengthened to 2 um. The corner gives 67.9 dB nominal, and the offset case
+       has not been run again.
      - Listed in ``signoff/pending`` (``booster_offset_margin``)
    * - BR-3
      - Mismatch at ss_hot, OUT = 0.10 V: 2 of 72 samples give 65.94 and 65.98 dB against 66 dB.
      - Degrades a margin
-     - None yet. More stage-1 gain (a longer or cascoded booster load) is needed for margin.
+     - The least gain at ss_hot is now 68.2 dB. The mismatch run has not been repeated.
      - Listed in ``signoff/pending`` (``booster_offset_margin``)
    * - BR-4
      - The cascode under O1 leaves saturation at ff_hot for OUT of 0.25 V and more (-32 mV at 0.40 V,
        where stage 2 still gives the gain), and the booster input device keeps only 7 mV at ss_hot.
        The loop bench took stage 1's margins at OUT = 0.10 V only.
      - Degrades a margin
-     - None yet. A wider cascode or a larger booster Vsg restores the room.
+     - Cascodes widened to 45 um. The booster input now keeps 26 mV or more, but the cascode under
+       O1 still reads 14 and 26 mV out of saturation at ff_hot for OUT = 0.25 and 0.40 V.
      - Listed in ``signoff/pending`` (``booster_headroom``)

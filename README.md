@@ -28,31 +28,30 @@ every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. 
 
 | row | limit | tt | worst | worst corner | view |
 |---|---|---|---|---|---|
-| settling | at most 50 ns | 19.1 ns | 22.5 ns | ss_hot | schematic |
-| ugb | at least 40 MHz | 79.6 MHz | 63.5 MHz | ss_hot | schematic |
-| phase_margin | at least 55 deg | 66.5 deg | 59.0 deg | ff_hot | schematic |
-| dc_gain | at least 66 dB | 74.9 dB | 67.0 dB | ss_hot | schematic |
-| wake_up | at most 200 ns | 73.6 ns | 78.5 ns | ff_hot | schematic |
-| pd_current (85 C) | at most 1 uA | 0.028 uA | 0.107 uA | ff_hot | schematic |
-| active_current | at most 1.6 mA (tt) | 0.80 mA | | tt only | schematic |
-| main_tt | at most 0.1 % | 0.010 % | | tt only | schematic |
-| main | at most 0.1 % | 0.010 % | 0.011 % | ss_hot | schematic |
-| startup | at most 5 mV | 0.17 mV | 0.39 mV | ff_hot | schematic |
+| settling | at most 50 ns | 18.9 ns | 23.0 ns | ss_hot | schematic |
+| ugb | at least 40 MHz | 80.5 MHz | 64.2 MHz | ss_hot | schematic |
+| phase_margin | at least 55 deg | 63.4 deg | 56.0 deg | ff_hot | schematic |
+| dc_gain | at least 66 dB | 76.4 dB | 68.2 dB | ss_hot | schematic |
+| wake_up | at most 200 ns | 67.9 ns | 70.7 ns | ff_hot | schematic |
+| pd_current (85 C) | at most 1 uA | 0.029 uA | 0.109 uA | ff_hot | schematic |
+| active_current | at most 1.6 mA (tt) | 0.81 mA | | tt only | schematic |
+| main_tt | at most 0.1 % | 0.0022 % | | tt only | schematic |
+| main | at most 0.1 % | 0.0022 % | 0.0026 % | ss_hot | schematic |
+| startup | at most 5 mV | 0.15 mV | 0.35 mV | ff_hot | schematic |
 | model_agreement | at most 15 % | not built | | | model |
 | logic_bench, logic slack and route | see the limits | not built | | | |
-| offset_sigma (stretch) | at most 4 mV | 1.57 mV (30 samples) | | tt only | schematic |
+| offset_sigma (stretch) | at most 4 mV | 1.36 mV (30 samples) | | tt only | schematic |
 | input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
 
 Every locked transistor row is met on the schematic. The model, the logic's bench and flow, the drawn
 core and the planted faults are not built yet. They stand in `signoff/pending`, which CI prints, together
-with every figure that is not met. The input noise at ss_hot misses its stretch row, which gates nothing. A review of the
-regulated cascodes found that the gain row fails at one of the passive crossings that must be run
-before the corners count as closed (56.4 dB at ff, 1.32 V, 85 C with wcs passives) and holds on 1 dB
-under mismatch at ss_hot. Those cases are listed in `signoff/pending` and `doc/design_review.rst`.
+with every figure that is not met. The input noise at ss_hot misses its stretch row, which gates nothing. The phase margin at ff_hot
+keeps only 1 degree, so the capacitance of the folding nodes and cascode gates must stay small when
+the core is drawn. A review of the regulated cascodes and its cases are in `doc/design_review.rst`.
 
 The loop bench also prints the saturation margins of stage 1 at both ends of the range, held by the
-project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 6.3 mV (ff_hot, OUT =
-0.10 V, the folding cascode under O1) and 20.0 mV (ss_cold, OUT = 0.40 V, the tail), both pending. The
+project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 12.1 mV (ff_hot, OUT =
+0.10 V, the folding cascode under O1) and 20.1 mV (ss_cold, OUT = 0.40 V, the tail), both pending. The
 folding cascodes are regulated by small boosters, which keep the gain although the cascode under O1
 sits at the edge of the model's saturation voltage (`doc/failures.md`).
 

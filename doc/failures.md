@@ -24,16 +24,20 @@ Attempts, each at all four corners unless noted:
    gain is 67.0 dB (ss_hot, OUT = 0.10 V). The boosters cost 90 to 107 uA and 2 to 10 degrees of
    phase margin (59.0 degrees worst, ff_hot at OUT = 0.40 V), and add about 11 nA in power-down.
 
-The third attempt meets the row and is the design now. Its margins are thin (1 dB of gain at ss_hot,
-4 degrees of phase margin at ff_hot), so the capacitance of the folding nodes and cascode gates must
-be kept small when the core is drawn.
+The third attempt meets the row and is the design now. After the reference change below, the least
+gain is 68.2 dB (ss_hot) and the least phase margin 56.0 degrees (ff_hot), so the capacitance of the
+folding nodes and cascode gates must be kept small when the core is drawn.
 
 ## Booster reference tied to a resistor
 
-The booster reference REF is made by a follower on VCASN, and VCASN is set by an rppd in kd_bias. At
-ff, 1.32 V, 85 C with wcs resistors the reference rises by 83 mV, the booster lifts the folding node to
-0.27 V, and the loop gain at OUT = 0.10 V falls to 56.4 dB. This crossing lies outside the four lock
-corners, so the sign-off does not see it. It is listed as open until REF is made from transistors alone.
+The booster reference REF was first made by a follower on VCASN, and VCASN is set by an rppd in
+kd_bias. At ff, 1.32 V, 85 C with wcs resistors the reference rose by 83 mV, the booster lifted the
+folding node to 0.27 V, and the loop gain at OUT = 0.10 V fell to 56.4 dB. This crossing lies outside
+the four lock corners, so the sign-off did not see it. REF now comes from transistors alone: a short
+dense NMOS diode fed by one VBP unit drives a long wide follower over a sink unit, which puts REF one
+sink saturation voltage plus about 40 mV up at every corner. The crossing now gives 70.7 dB, and the
+cascodes were widened to 45 um and the booster loads lengthened to 2 um for headroom and gain. The cost
+is phase margin, 56.0 degrees at ff_hot (59.0 before).
 
 ## Sink unit too narrow for the bottom window
 
