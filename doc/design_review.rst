@@ -6,7 +6,9 @@ rows and the plan. Each finding below was shown with a failing case and has a te
 project that covers it. DR-7 came from a second reading of the plan and was checked against the
 first-cut circuit. BR-1 to BR-4 came from a review of the regulated folding cascodes, which were added
 to stage 1 after the plain cascodes left the open-loop gain at 48 to 55 dB (``doc/failures.md``). That
-reviewer had the specification, the plan and the changed block, and simulated the cases below.
+reviewer had the specification, the plan and the changed block, and simulated the cases below on the
+schematic with the project's benches, outside CI. The fixes were checked the same way at the cases
+named, and the lock corners are checked by every CI run.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry names what failed, why, and what was done. Figures are from schematic simulations with
-the kit's models at the corner named.
+the kit's models at the corner named, made while designing with the project's benches (by
+`signoff sim` or the same decks run by hand), not by CI. The present figures are in the README.
 
 ## Open-loop gain short of 66 dB at the bottom of the range
 
