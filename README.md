@@ -49,7 +49,7 @@ with every figure that is not met. The input noise at ss_hot misses its stretch 
 keeps only 1 degree, so the capacitance of the folding nodes and cascode gates must stay small when
 the core is drawn. A review of the regulated cascodes and its cases are in `doc/design_review.rst`.
 
-The loop bench also prints the saturation margins of stage 1 at both ends of the range, held by the
+In the same run the loop bench also prints the saturation margins of stage 1 at both ends of the range, held by the
 project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 12.1 mV (ff_hot, OUT =
 0.10 V, the folding cascode under O1) and 20.1 mV (ss_cold, OUT = 0.40 V, the tail), both pending. The
 folding cascodes are regulated by small boosters, which keep the gain although the cascode under O1

@@ -74,3 +74,11 @@ VDD and the settling measurement reported 0 ns for every step, because a node th
 leaves its band. The measurement now requires the sample to move by the source step within a
 quarter of it, and the wake measurement requires the sample to end within 10 % of the source. Both
 cases have tests.
+
+## Whole-circuit operating point failed at ss_cold
+
+The top bench, with kd_top and kd_seq as kit cells, stopped at ss_cold because the operating point
+did not converge ("timestep too small" after gmin and source stepping), so no figure came out. The
+bench now ramps VDD and DVDD from zero over the first 10 ns while RST_N is low, so the operating point
+is the trivial one and the bias start-up runs as on a real power-up. The bench then gives its figures
+at every corner.
