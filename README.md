@@ -11,12 +11,15 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 (kd_seq) let the driver power down between rows and wake in under 200 ns.
 
 ```
-          10 kOhm (bench)        kd_opamp, unity gain (INN = OUT)            kd_sampler (the load)
- column --/\/\/--+-- VIN -->[ kd_stage1 ]--O1-->[ kd_stage2 ]--+-- OUT --[TG]--+-- CS (2 pF cap_cmim)
-                 |          composite PMOS      NMOS common     |          |
-                 |          pair, folded        source, Cc+Rz   |      TRK, TRK_N
-                 +-- INN <------------------------------------------+       |
-  IREF 10 uA -->[ kd_bias ]-- VBN VCASN VBP VCASP VBP2   [ kd_startup ]   [ kd_seq ] <- CLK RST_N PD_REQ TRK_REQ
+         10 kOhm (bench)    stage 1                  stage 2
+ column --/\/\/-- VIN --->+----------------+        +--------------+
+                          | kd_core        |--O1--->| kd_stage2    |---+--- OUT ---[ kd_sampler ]--- CS
+                 +- INN ->| kd_boost       |        | NMOS CS,     |   |           TG + 2 pF cap_cmim
+                 |        | (F1 F2 CG1 CG2)|        | Cc + Rz      |   |             ^ TRK, TRK_N
+                 |        +----------------+        +--------------+   |             |
+                 +-----------------------------------------------------+         [ kd_seq ] <- CLK RST_N
+                                                                                           PD_REQ TRK_REQ
+  IREF 10 uA -->[ kd_bias ]-- VBN VCASN VBP VCASP VBP2     [ kd_startup ]
 ```
 
 ## Results
