@@ -29,10 +29,15 @@ test: pytest signoff
 pytest: rtl
 	python3 -m pytest -q tests
 
+# Print the wall time of each configuration, because CI has a time budget
 signoff: rtl
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  start=$$(date +%s); \
+	  status=0; \
+	  signoff run $$config || status=$$?; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 # Whole-circuit run at the typical corner

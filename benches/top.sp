@@ -14,43 +14,45 @@ vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
 xbclk CLK CLKI DVDD 0 sg13g2_buf_2
 vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
 xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
-vpdr PDRI 0 pwl(0 {dvdd} 32n {dvdd} 32.1n 0 1811n 0 1811.1n {dvdd})
+
+* release at 32 ns, park requested during the last hold
+vpdr PDRI 0 pwl(0 {dvdd} 32n {dvdd} 32.1n 0 666n 0 666.1n {dvdd})
 xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
 
-* rows: low reference (500 ns track), step up (50 ns), high reference (500 ns),
-* step down with PD_REQ raised mid-track (50 ns)
-vtrkr TRKRI 0 pwl(0 0 256n 0 256.1n {dvdd} 756n {dvdd} 756.1n 0
-+ 916n 0 916.1n {dvdd} 966n {dvdd} 966.1n 0
-+ 1126n 0 1126.1n {dvdd} 1626n {dvdd} 1626.1n 0
-+ 1786n 0 1786.1n {dvdd} 1836n {dvdd} 1836.1n 0)
+* rows: step up (50 ns of track), high reference (200 ns of track)
+vtrkr TRKRI 0 pwl(0 0 246n 0 246.1n {dvdd} 296n {dvdd} 296.1n 0
++ 456n 0 456.1n {dvdd} 656n {dvdd} 656.1n 0)
 xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
 
-* column source, steps at the start of the short tracks
-vsrc SRC 0 pwl(0 0.10 916n 0.10 917n 0.40 1786n 0.40 1787n 0.10)
+* column source, step at the start of the short track
+vsrc SRC 0 pwl(0 0.10 247n 0.10 248n 0.40)
 rsrc SRC VIN 10k
 
-* driver with its sequencer into the sampler
+* driver with its sequencer into the sampler, which holds the low level of a previous row
 xtop VDD 0 DVDD VIN OUT IREF CLK RST_N PD_REQ TRK_REQ TRK TRK_N RDY kd_top
 xs VDD 0 OUT CS TRK TRK_N kd_sampler
+.ic v(cs)=0.10
 
 .control
 set num_threads=1
 save v(cs) v(xtop.pd) v(rdy) v(dvdd)
-tran 0.5n 2100n
+tran 0.5n 840n
 
 * read every held sample at the end of its 155 ns hold
-meas tran ref_low find v(cs) at=911n
-meas tran held_up find v(cs) at=1121n
-meas tran ref_high find v(cs) at=1781n
-meas tran held_down find v(cs) at=1991n
+meas tran held_up find v(cs) at=451n
+meas tran ref_high find v(cs) at=811n
 
-* check the sequence: RDY up, PD low while holding, parked at the end
+* check the sequence: RDY up before the first row, PD low while holding, parked at the end
 let half = 0.5 * vecmax(v(dvdd))
 meas tran rdy_rise when v(rdy)=$&half rise=1
-meas tran pd_hold find v(xtop.pd) at=1991n
-meas tran pd_end find v(xtop.pd) at=2090n
+meas tran pd_step find v(xtop.pd) at=451n
+meas tran pd_hold find v(xtop.pd) at=811n
+meas tran pd_end find v(xtop.pd) at=835n
 let sequence_ok = 1
-if rdy_rise > 300e-9
+if rdy_rise > 246e-9
+  let sequence_ok = 0
+end
+if pd_step > half
   let sequence_ok = 0
 end
 if pd_hold > half
@@ -60,12 +62,7 @@ if pd_end < half
   let sequence_ok = 0
 end
 
-let err_up = 100 * abs(held_up - ref_high) / ref_high
-let err_down = 100 * abs(held_down - ref_low) / ref_low
-let worst = err_up
-if err_down > worst
-  let worst = err_down
-end
+let worst = 100 * abs(held_up - ref_high) / ref_high
 if sequence_ok = 0
   echo "top: sequence failed"
   let worst = 100

@@ -14,7 +14,8 @@ vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
 xbclk CLK CLKI DVDD 0 sg13g2_buf_2
 vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
 xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
-vpdr PDRI 0 pwl(0 {dvdd} 102n {dvdd} 102.1n 0)
+* release at 42 ns, and end each run 300 ns later so that the last 5 ns give the settled value
+vpdr PDRI 0 pwl(0 {dvdd} 42n {dvdd} 42.1n 0)
 xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
 vtrkr TRKRI 0 {dvdd}
 xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
@@ -35,14 +36,14 @@ set wr_vecnames
 save v(pd_req) v(cs) v(src)
 
 * settle down to the bottom of the range
-tran 0.5n 600n
+tran 0.5n 342n
 wrdata wake_down.txt v(pd_req) v(cs) v(src)
 
 * settle up to the top of the range
 alterparam vlevel=0.40
 alterparam cspre=0.10
 reset
-tran 0.5n 600n
+tran 0.5n 342n
 wrdata wake_up.txt v(pd_req) v(cs) v(src)
 .endc
 .end
