@@ -19,7 +19,7 @@ vtrkr TRKRI 0 0
 xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
 
 * column source at both ends of the range
-vsrc SRC 0 pwl(0 0.10 700n 0.10 701n 0.40)
+vsrc SRC 0 pwl(0 0.10 300n 0.10 301n 0.40)
 rsrc SRC VIN 10k
 
 * parked driver with its sequencer and the sampler
@@ -29,13 +29,13 @@ xs VDD 0 OUT CS TRK TRK_N kd_sampler
 .control
 set num_threads=1
 save i(vdd) i(vdvdd)
-tran 1n 1400n
+tran 1n 600n
 
-* average over whole clock periods at each level
-meas tran vdd_low avg i(vdd) from=400n to=700n
-meas tran vdd_high avg i(vdd) from=1100n to=1400n
-meas tran dvdd_low avg i(vdvdd) from=400n to=700n
-meas tran dvdd_high avg i(vdvdd) from=1100n to=1400n
+* average over ten whole clock periods at each level, 200 ns after the start and after the step
+meas tran vdd_low avg i(vdd) from=200n to=300n
+meas tran vdd_high avg i(vdd) from=500n to=600n
+meas tran dvdd_low avg i(vdvdd) from=200n to=300n
+meas tran dvdd_high avg i(vdvdd) from=500n to=600n
 let worst = -1e6 * vdd_low
 if -1e6 * vdd_high > worst
   let worst = -1e6 * vdd_high
