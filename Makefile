@@ -40,6 +40,6 @@ signoff: rtl
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-# Whole-circuit run at the typical corner
+# Whole-circuit runs at the typical corner
 main: rtl
-	signoff sim signoff/kudzu.toml top --corner tt
+	signoff sim signoff/kudzu.toml top top_pd --corner tt

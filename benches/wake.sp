@@ -38,12 +38,5 @@ save v(pd_req) v(cs) v(src)
 * settle down to the bottom of the range
 tran 0.5n 342n
 wrdata wake_down.txt v(pd_req) v(cs) v(src)
-
-* settle up to the top of the range
-alterparam vlevel=0.40
-alterparam cspre=0.10
-reset
-tran 0.5n 342n
-wrdata wake_up.txt v(pd_req) v(cs) v(src)
 .endc
 .end

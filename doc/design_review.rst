@@ -63,7 +63,8 @@ named, and the lock corners are checked by every CI run.
      - Breaks a function
      - kd_seq defers PD while TRK_REQ is high, and TRK falls before PD rises. An asynchronous
        RST_N during a track still spoils that row's sample, which the datasheet states.
-     - ``top`` bench row with PD_REQ raised mid-track, rows ``main_tt`` and ``main``
+     - ``top_pd`` bench, whose row raises PD_REQ mid-track, project row ``main_pd_request`` at
+       every corner
    * - DR-7
      - With PD raised one clock after TRK fell, OUT is parked at VSS while the sample is held,
        and the switch's NMOS at Vgs = 0 leaks the 2 pF by 15 to 50 mV/us during the conversion.
@@ -71,8 +72,8 @@ named, and the lock corners are checked by every CI run.
      - Breaks a function
      - kd_seq keeps PD low until TRK has been low for 16 full clocks (the conversion hold, 160 ns
        at 100 MHz), so the driver holds OUT at the sample's level until the conversion ends.
-     - ``top`` bench reads every held sample 155 ns after TRK falls, in the PD_REQ row too, and
-       checks that PD is still low then and high at the end
+     - ``top`` and ``top_pd`` benches read every held sample 155 ns after TRK falls, and check
+       that PD is still low then and high at the end
    * - BR-1
      - At ff, 1.32 V, 85 C with res and cap wcs (a crossing, not a lock corner) the booster
        reference follows VCASN, which an rppd sets, so F rises to 0.27 V, the cascode under O1 leaves

@@ -1,0 +1,42 @@
+Kudzu-drive wake-up testbench, rising
+.include cells/kd_opamp.spice
+.include cells/kd_top.spice
+.param vlevel=0.40 cspre=0.10
+
+* supplies and reference
+vdd VDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+vref VREF 0 {vdd}
+iref VREF IREF 10u
+
+* clock, reset and requests through kit buffers
+vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
+xbclk CLK CLKI DVDD 0 sg13g2_buf_2
+vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
+xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
+* release at 42 ns, and end each run 300 ns later so that the last 5 ns give the settled value
+vpdr PDRI 0 pwl(0 {dvdd} 42n {dvdd} 42.1n 0)
+xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
+vtrkr TRKRI 0 {dvdd}
+xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
+
+* column source
+vsrc SRC 0 dc {vlevel}
+rsrc SRC VIN 10k
+
+* driver with its sequencer into the sampler, sample preset to the far end
+xtop VDD 0 DVDD VIN OUT IREF CLK RST_N PD_REQ TRK_REQ TRK TRK_N RDY kd_top
+xs VDD 0 OUT CS TRK TRK_N kd_sampler
+.ic v(cs)={cspre}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pd_req) v(cs) v(src)
+
+* settle up to the top of the range
+tran 0.5n 342n
+wrdata wake_up.txt v(pd_req) v(cs) v(src)
+.endc
+.end

@@ -61,14 +61,17 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang
 pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
 signed off. While rows are pending a run ends SIGNOFF OPEN.
 
-Build the sequencer netlist and run the whole circuit at the typical corner (kd_top with kd_seq as kit
-cells, four rows with a PD_REQ raised during a track), which prints its figures:
+Build the sequencer netlist and run the whole circuit at the typical corner, which prints its figures.
+It runs kd_top with kd_seq as kit cells in two testbenches at once: `top` steps the input up for a 50 ns
+track and holds it against a 200 ns reference track, and `top_pd` steps it down with PD_REQ raised in the
+middle of the track. Each held sample is read 155 ns after TRK falls.
 
 ```
 make main
 ```
 
-Run the tests and the whole sign-off on every configuration in `signoff/`:
+Run the tests and the whole sign-off on every configuration in `signoff/`, which prints the time that
+each configuration took:
 
 ```
 make test
