@@ -26,6 +26,10 @@ rsrc SRC VIN 10k
 xtop VDD 0 DVDD VIN OUT IREF CLK RST_N PD_REQ TRK_REQ TRK TRK_N RDY kd_top
 xs VDD 0 OUT CS TRK TRK_N kd_sampler
 
+* KLU factors this matrix far faster than the default solver, most of all at ss_cold,
+* and gives the same figures
+.options klu
+
 .control
 set num_threads=1
 save i(vdd) i(vdvdd)

@@ -33,6 +33,10 @@ xtop VDD 0 DVDD VIN OUT IREF CLK RST_N PD_REQ TRK_REQ TRK TRK_N RDY kd_top
 xs VDD 0 OUT CS TRK TRK_N kd_sampler
 .ic v(cs)=0.10
 
+* KLU factors this matrix far faster than the default solver, most of all at ss_cold,
+* and gives the same figures
+.options klu
+
 .control
 set num_threads=1
 save v(cs) v(xtop.pd) v(rdy) v(dvdd)

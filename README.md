@@ -44,10 +44,18 @@ every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. 
 | input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
 
 Every locked transistor row is met on the schematic. The model, the logic's bench and flow, the drawn
-core and the planted faults are not built yet. They stand in `signoff/pending`, which CI prints, together
+core and three of the four planted faults are not built yet. They stand in `signoff/pending`, which CI prints, together
 with every figure that is not met. The input noise at ss_hot misses its stretch row, which gates nothing. The phase margin at ff_hot
 keeps only 1 degree, so the capacitance of the folding nodes and cascode gates must stay small when
 the core is drawn. A review of the regulated cascodes and its cases are in `doc/design_review.rst`.
+
+The main_tt and main figures above come from the single whole-circuit testbench that was used before.
+These rows now read the `top` testbench alone. The row with PD_REQ raised mid-track and the wake-up
+towards the top of the range run in testbenches of their own, held by the project's rows
+main_pd_request and wake_up_rising. The clean pass of `signoff run signoff/kudzu.toml --only faults`
+(schematic, every corner) gave 0.00072 % for main (ss_hot), 0.0024 % for main_pd_request (ss_hot) and
+58.7 ns for wake_up_rising (ss_cold). The planted fault `no_nulling_resistor` leaves Rz out of kd_stage2,
+and the phase_margin row catches it at every corner (19.4 to 27.1 deg).
 
 In the same run the loop bench also prints the saturation margins of stage 1 at both ends of the range, held by the
 project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 12.1 mV (ff_hot, OUT =

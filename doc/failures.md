@@ -82,3 +82,28 @@ did not converge ("timestep too small" after gmin and source stepping), so no fi
 bench now ramps VDD and DVDD from zero over the first 10 ns while RST_N is low, so the operating point
 is the trivial one and the bias start-up runs as on a real power-up. The bench then gives its figures
 at every corner.
+
+## Whole-circuit testbenches over the time budget
+
+A testbench that runs kd_seq as kit cells costs about 0.2 s of CPU at tt, and up to 0.4 s at ss_cold,
+for every nanosecond simulated. Each edge of the 100 MHz clock takes about a hundred time points of
+some 15 ps, and most of the devices evaluated at each point are the logic's, so a larger time step or a
+slower clock edge at the source saves nothing (both tried at tt on 200 ns of the top testbench). With
+`signoff sim` on the schematic at ss_cold, on a machine that ran 10 to 13 other simulations on its 8
+cores, the wake testbench with its two 600 ns runs took 500 s and a 990 ns draft of the testbench with
+PD_REQ raised mid-track took 330 s, against 6 minutes a testbench at one corner.
+
+The stimulus was shortened and the checks kept. The whole-circuit rows run in two testbenches at once
+(`top` with the step up, `top_pd` with the step down and PD_REQ raised mid-track), with 200 ns reference
+tracks, the sample preset to the level of a previous row, and the first row 10 ns after RDY. Every held
+sample is still read 155 ns after TRK falls. The wake testbench runs one direction each in `wake` and
+`wake_rise`, each run ending 300 ns after the release, and the power-down testbench averages ten clock
+periods at each level (600 ns in all). In `signoff run signoff/kudzu.toml --only faults -j 3`, whose clean
+pass runs the whole spec group, `top_pd` still took 350 s at ss_cold.
+
+The rest was the linear solver. At ss_cold the default sparse solver spent 121 s of a 348 s `top_pd` run
+factoring the matrix (13 s at tt, for the same number of iterations). KLU takes 7 s there, and the run
+gives the same time points, iterations and figures, so the whole-circuit, wake and power-down
+testbenches select it. It is not set for the whole project, because .noise is kept on the default solver. Times of
+`signoff sim` on the schematic with KLU, with other work on the machine:
+
