@@ -70,7 +70,7 @@ pytest, and `signoff`, the project's sign-off command. Only a run whose last lin
 signed off. While rows are pending a run ends SIGNOFF OPEN.
 
 Build the sequencer netlist and run the whole circuit at the typical corner, which prints its figures.
-It runs kd_top with kd_seq as kit cells in two testbenches at once: `top` steps the input up for a 50 ns
+It runs kd_top with kd_seq as kit cells in two testbenches: `top` steps the input up for a 50 ns
 track and holds it against a 200 ns reference track, and `top_pd` steps it down with PD_REQ raised in the
 middle of the track. Each held sample is read 155 ns after TRK falls.
 

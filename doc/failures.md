@@ -88,7 +88,8 @@ at every corner.
 A testbench that runs kd_seq as kit cells costs about 0.2 s of CPU at tt, and up to 0.4 s at ss_cold,
 for every nanosecond simulated. Each edge of the 100 MHz clock takes about a hundred time points of
 some 15 ps, and most of the devices evaluated at each point are the logic's, so a larger time step or a
-slower clock edge at the source saves nothing (both tried at tt on 200 ns of the top testbench). With
+slower clock edge at the source saves nothing (a 2 ns step on the whole top testbench and a 0.3 ns
+clock edge on its first 200 ns, both at tt). With
 `signoff sim` on the schematic at ss_cold, on a machine that ran 10 to 13 other simulations on its 8
 cores, the wake testbench with its two 600 ns runs took 500 s and a 990 ns draft of the testbench with
 PD_REQ raised mid-track took 330 s, against 6 minutes a testbench at one corner.
@@ -101,9 +102,20 @@ sample is still read 155 ns after TRK falls. The wake testbench runs one directi
 periods at each level (600 ns in all). In `signoff run signoff/kudzu.toml --only faults -j 3`, whose clean
 pass runs the whole spec group, `top_pd` still took 350 s at ss_cold.
 
-The rest was the linear solver. At ss_cold the default sparse solver spent 121 s of a 348 s `top_pd` run
-factoring the matrix (13 s at tt, for the same number of iterations). KLU takes 7 s there, and the run
+The rest was the linear solver. At ss_cold the default sparse solver spent 121 s of a 348 s run of the
+`top_pd` deck factoring the matrix (13 s at tt, for the same number of iterations). KLU takes 7 s there, and the run
 gives the same time points, iterations and figures, so the whole-circuit, wake and power-down
-testbenches select it. It is not set for the whole project, because .noise is kept on the default solver. Times of
-`signoff sim` on the schematic with KLU, with other work on the machine:
+testbenches select it. It is not set for the whole project, because .noise is kept on the default
+solver. Times on the schematic with KLU, with other work on the machine:
 
+| testbench | simulated | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| top | 840 ns | 138 s | 152 s | 150 s | 134 s |
+| top_pd | 905 ns | 118 s | 135 s | 123 s | 138 s |
+| wake | 342 ns | 61 s | 67 s | 66 s | 58 s |
+| wake_rise | 342 ns | 49 s | 60 s | 48 s | 47 s |
+| pd (85 C) | 600 ns | 65 s | 65 s | 57 s | 52 s |
+
+These come from the clean pass of `signoff run signoff/kudzu.toml --only faults -j 3`, which ran the
+whole spec group in 718 s. Single `signoff sim` runs of `top` and `top_pd` at ss_cold took 182 s and
+203 s while the machine was busier, so the times can move by half with the load.
