@@ -29,12 +29,17 @@ test: pytest signoff
 pytest: rtl
 	python3 -m pytest -q tests
 
+# Print the wall time of each configuration, because CI has a time budget
 signoff: rtl
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  start=$$(date +%s); \
+	  status=0; \
+	  signoff run $$config || status=$$?; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-# Whole-circuit run at the typical corner
+# Whole-circuit runs at the typical corner
 main: rtl
-	signoff sim signoff/kudzu.toml top --corner tt
+	signoff sim signoff/kudzu.toml top top_pd --corner tt
