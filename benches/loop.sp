@@ -25,31 +25,108 @@ vinj Y X dc 0 ac 1
 iinj 0 X dc 0 ac 0
 xs VDD 0 X CS TRK TRKB kd_sampler
 
+* replicas of the core's devices, biased from its node voltages after each op
+vrf1 RF1 0 dc 0
+vrf2 RF2 0 dc 0
+vrvbn RVBN 0 dc 0
+vro1 RO1 0 dc 0
+vrcg1 RCG1 0 dc 0
+vrcg2 RCG2 0 dc 0
+vrg RG 0 dc 0
+vrxp RXP 0 dc 0
+vrxn RXN 0 dc 0
+vrt RT 0 dc 0
+vrvbp RVBP 0 dc 0
+vrinp RINP 0 dc 0
+vrinn RINN 0 dc 0
+xrsk1 RF1 RVBN 0 0 sg13_lv_nmos w=150u l=1u ng=30 $ XSK1
+xrsk2 RF2 RVBN 0 0 sg13_lv_nmos w=150u l=1u ng=30 $ XSK2
+xrcn1 RO1 RCG1 RF1 0 sg13_lv_nmos w=45u l=0.5u ng=15 $ XCN1
+xrcn2 RG RCG2 RF2 0 sg13_lv_nmos w=45u l=0.5u ng=15 $ XCN2
+xrup RF1 RINP RXP RXP sg13_lv_pmos w=120u l=0.2u ng=24 $ XUP
+xrun RF2 RINN RXN RXN sg13_lv_pmos w=120u l=0.2u ng=24 $ XUN
+xrtail RT RVBP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10 $ XTAIL
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* saturation margins of stage 1 at both ends of the range (model vds - vdss)
-alter vsrc dc = 0.10
-op
-let low_end = vector(6)
-let low_end[0] = @n.xdut.xs1.xsk1.nsg13_lv_nmos[vsat]
-let low_end[1] = @n.xdut.xs1.xsk2.nsg13_lv_nmos[vsat]
-let low_end[2] = @n.xdut.xs1.xcn1.nsg13_lv_nmos[vsat]
-let low_end[3] = @n.xdut.xs1.xcn2.nsg13_lv_nmos[vsat]
-let low_end[4] = @n.xdut.xs1.xup.nsg13_lv_pmos[vsat]
-let low_end[5] = @n.xdut.xs1.xun.nsg13_lv_pmos[vsat]
-let margin_bottom = 1e3 * vecmin(low_end)
-echo "margin_bottom_mv = $&margin_bottom"
-alter vsrc dc = 0.40
-op
-let high_end = vector(3)
-let high_end[0] = @n.xdut.xs1.xtail.nsg13_lv_pmos[vsat]
-let high_end[1] = @n.xdut.xs1.xup.nsg13_lv_pmos[vsat]
-let high_end[2] = @n.xdut.xs1.xun.nsg13_lv_pmos[vsat]
-let margin_top = 1e3 * vecmin(high_end)
-echo "margin_top_mv = $&margin_top"
+* saturation margins (vds - vdss) at five output levels
+* Read the core's devices through bench replicas biased from its node voltages, because
+* an extracted core renumbers its devices and a direct probe would void the run.
+foreach level 100 175 250 325 400
+  let source = $level / 1000
+  alter vsrc dc = $&source
+  op
+  let node = v(xdut.f1)
+  alter vrf1 dc = $&node
+  let node = v(xdut.f2)
+  alter vrf2 dc = $&node
+  let node = v(xdut.vbn)
+  alter vrvbn dc = $&node
+  let node = v(xdut.o1)
+  alter vro1 dc = $&node
+  let node = v(xdut.cg1)
+  alter vrcg1 dc = $&node
+  let node = v(xdut.cg2)
+  alter vrcg2 dc = $&node
+  let node = v(xdut.xs1.g)
+  alter vrg dc = $&node
+  let node = v(xdut.xs1.xp)
+  alter vrxp dc = $&node
+  let node = v(xdut.xs1.xn)
+  alter vrxn dc = $&node
+  let node = v(xdut.xs1.t)
+  alter vrt dc = $&node
+  let node = v(xdut.vbp)
+  alter vrvbp dc = $&node
+  let node = v(vin)
+  alter vrinp dc = $&node
+  let node = v(y)
+  alter vrinn dc = $&node
+  op
+
+  let sink1 = 1e3 * @n.xrsk1.nsg13_lv_nmos[vsat]
+  let sink2 = 1e3 * @n.xrsk2.nsg13_lv_nmos[vsat]
+  let cascode1 = 1e3 * @n.xrcn1.nsg13_lv_nmos[vsat]
+  let cascode2 = 1e3 * @n.xrcn2.nsg13_lv_nmos[vsat]
+  let upper1 = 1e3 * @n.xrup.nsg13_lv_pmos[vsat]
+  let upper2 = 1e3 * @n.xrun.nsg13_lv_pmos[vsat]
+  let tail = 1e3 * @n.xrtail.nsg13_lv_pmos[vsat]
+  let booster1 = 1e3 * @n.xdut.xbst.xbi1.nsg13_lv_pmos[vsat]
+  let booster2 = 1e3 * @n.xdut.xbst.xbi2.nsg13_lv_pmos[vsat]
+  echo "sat_sk1_p{$level}_mv = $&sink1"
+  echo "sat_sk2_p{$level}_mv = $&sink2"
+  echo "sat_cn1_p{$level}_mv = $&cascode1"
+  echo "sat_cn2_p{$level}_mv = $&cascode2"
+  echo "sat_up_p{$level}_mv = $&upper1"
+  echo "sat_un_p{$level}_mv = $&upper2"
+  echo "sat_tail_p{$level}_mv = $&tail"
+  echo "sat_bi1_p{$level}_mv = $&booster1"
+  echo "sat_bi2_p{$level}_mv = $&booster2"
+
+  * keep the headroom windows as the project rows read them
+  let bottom = vector(6)
+  let bottom[0] = sink1
+  let bottom[1] = sink2
+  let bottom[2] = cascode1
+  let bottom[3] = cascode2
+  let bottom[4] = upper1
+  let bottom[5] = upper2
+  let low = vecmin(bottom)
+  let top = vector(3)
+  let top[0] = tail
+  let top[1] = upper1
+  let top[2] = upper2
+  let high = vecmin(top)
+  if $level = 100
+    echo "margin_bottom_mv = $&low"
+  end
+  if $level = 400
+    echo "margin_top_mv = $&high"
+  end
+end
 
 * output at 0.10 V
 alter vsrc dc = 0.10

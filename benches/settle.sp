@@ -30,8 +30,8 @@ xs VDD 0 OUT CS TRK TRKB kd_sampler
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(cs)
+save v(src) v(vin) v(cs)
 tran 0.05n 2300n
-wrdata settle.txt v(src) v(cs)
+wrdata settle.txt v(src) v(vin) v(cs)
 .endc
 .end

@@ -109,6 +109,17 @@ def settle_time(time, signal, start, end, fraction, tail=5e-9, change=None):
     return crossing - start, final
 
 
+# Overshoot
+
+def overshoot(time, signal, start, end, level, rising):
+    """Peak excursion of signal beyond level in the step's direction, from start to end, in volts."""
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few points in the window")
+    beyond = signal[inside] - level if rising else level - signal[inside]
+    return max(0.0, float(beyond.max()))
+
+
 # Loop gain by double injection
 
 def loop_gain(v_return, v_forward, i_probe):
@@ -161,17 +172,27 @@ def run_settle(args):
     time = column(names, data, "time")
     source = column(names, data, args.source)
     sample = column(names, data, args.node)
+    line = column(names, data, args.input)
     found = edges(time, source)
     if len(found) != args.steps:
         raise MeasureError(f"found {len(found)} steps, expected {args.steps}")
-    worst = 0.0
+    worst = {"settle": 0.0, "overshoot": 0.0, "kick": 0.0}
     for number, (start, before, after) in enumerate(found):
         end = found[number + 1][0] if number + 1 < len(found) else time[-1]
         settle, final = settle_time(time, sample, start, end, args.fraction, change=after - before)
+        rising = after > before
+        peak = overshoot(time, sample, start, end, final, rising)
+        kick = overshoot(time, line, start, end, after, rising)
         label = f"{before:.2f}_{after:.2f}".replace(".", "p")
         report(f"t_{label}_ns", settle * 1e9)
-        worst = max(worst, settle)
-    report("t_settle_ns", worst * 1e9)
+        report(f"os_{label}_mv", peak * 1e3)
+        report(f"kick_{label}_mv", kick * 1e3)
+        worst["settle"] = max(worst["settle"], settle)
+        worst["overshoot"] = max(worst["overshoot"], peak)
+        worst["kick"] = max(worst["kick"], kick)
+    report("t_settle_ns", worst["settle"] * 1e9)
+    report("overshoot_mv", worst["overshoot"] * 1e3)
+    report("kick_mv", worst["kick"] * 1e3)
 
 
 def run_wake(args):
@@ -227,6 +248,7 @@ def main(argv=None):
     settle.add_argument("--file", default="settle.txt")
     settle.add_argument("--source", default="v(src)")
     settle.add_argument("--node", default="v(cs)")
+    settle.add_argument("--input", default="v(vin)")
     settle.add_argument("--steps", type=int, required=True)
     settle.add_argument("--fraction", type=float, default=1e-3)
     settle.set_defaults(run=run_settle)

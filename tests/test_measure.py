@@ -76,7 +76,7 @@ def test_settle_fails_when_not_settled():
 @pytest.mark.parametrize("taus", [(2e-9, 6e-9), (6e-9, 2e-9)])
 def test_settle_command_takes_worst_in_both_orders(taus, tmp_path, monkeypatch, capsys):
     time, source, response = exponential_steps([0.1, 0.4, 0.1], list(taus))
-    write_table(tmp_path / "settle.txt", ["time", "v(src)", "v(cs)"], [time, source, response])
+    write_table(tmp_path / "settle.txt", ["time", "v(src)", "v(vin)", "v(cs)"], [time, source, source, response])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["settle", "--steps", "2"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -86,9 +86,89 @@ def test_settle_command_takes_worst_in_both_orders(taus, tmp_path, monkeypatch, 
 
 def test_settle_command_counts_steps(tmp_path, monkeypatch):
     time, source, response = exponential_steps([0.1, 0.4, 0.1], [2e-9, 2e-9])
-    write_table(tmp_path / "settle.txt", ["time", "v(src)", "v(cs)"], [time, source, response])
+    write_table(tmp_path / "settle.txt", ["time", "v(src)", "v(vin)", "v(cs)"], [time, source, source, response])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["settle", "--steps", "3"]) == 1
+
+
+# Overshoot and input kick
+
+def ringing_steps(levels, overshoots, kicks, period=200e-9, first=20e-9, points=40000):
+    """Source steps, a sample that passes each final value by a set fraction and a line kicked past it."""
+    time = np.linspace(0, first + period * (len(levels) - 1), points)
+    source = np.full_like(time, levels[0])
+    sample = np.full_like(time, levels[0])
+    line = np.full_like(time, levels[0])
+    zeta = 0.5
+    omega = 2 * np.pi * 100e6
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    for number in range(1, len(levels)):
+        start = first + period * (number - 1)
+        after = time >= start
+        elapsed = time[after] - start
+        step = levels[number] - levels[number - 1]
+        source[after] = levels[number]
+        # second-order response scaled so its first peak passes the final value by the given fraction
+        natural = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+        decay = np.exp(-zeta * omega * elapsed) * (np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+        sample[after] = levels[number] - step * decay * overshoots[number - 1] / natural
+        # a triangular kick of the line past the new source level, 2 ns wide
+        pulse = np.clip(1 - np.abs(elapsed - 3e-9) / 1e-9, 0, None)
+        line[after] = levels[number] + math.copysign(kicks[number - 1], step) * pulse
+    return time, source, line, sample
+
+
+def test_overshoot_rising_and_falling():
+    time, source, line, sample = ringing_steps([0.1, 0.4, 0.1], [0.02, 0.05], [0.01, 0.03])
+    rise = measure.overshoot(time, sample, 20e-9, 220e-9, 0.4, True)
+    fall = measure.overshoot(time, sample, 220e-9, time[-1], 0.1, False)
+    assert rise == pytest.approx(0.02 * 0.3, rel=0.02)
+    assert fall == pytest.approx(0.05 * 0.3, rel=0.02)
+
+
+def test_overshoot_is_zero_for_a_monotonic_step():
+    time, source, response = exponential_steps([0.1, 0.4], [4e-9])
+    assert measure.overshoot(time, response, 20e-9, time[-1], 0.4, True) == 0.0
+
+
+def test_overshoot_fails_on_empty_window():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(time, time, 50e-9, 55e-9, 0.1, True)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settle_command_reports_overshoot_and_kick(order, tmp_path, monkeypatch, capsys):
+    overshoots = [0.01, 0.04] if order == 0 else [0.04, 0.01]
+    kicks = [0.052, 0.02] if order == 0 else [0.02, 0.052]
+    time, source, line, sample = ringing_steps([0.1, 0.4, 0.1], overshoots, kicks)
+    write_table(tmp_path / "settle.txt", ["time", "v(src)", "v(vin)", "v(cs)"], [time, source, line, sample])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["settle", "--steps", "2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["os_0p10_0p40_mv"]) == pytest.approx(overshoots[0] * 300, rel=0.02)
+    assert float(printed["os_0p40_0p10_mv"]) == pytest.approx(overshoots[1] * 300, rel=0.02)
+    assert float(printed["kick_0p10_0p40_mv"]) == pytest.approx(kicks[0] * 1e3, rel=0.01)
+    assert float(printed["kick_0p40_0p10_mv"]) == pytest.approx(kicks[1] * 1e3, rel=0.01)
+    assert float(printed["overshoot_mv"]) == pytest.approx(12.0, rel=0.02)
+    assert float(printed["kick_mv"]) == pytest.approx(52.0, rel=0.01)
+
+
+def test_kick_against_the_step_is_not_counted(tmp_path, monkeypatch, capsys):
+    time, source, line, sample = ringing_steps([0.1, 0.4], [0.02], [0.03])
+    lagging = np.where(time > 20e-9, 2 * source - line, line)
+    write_table(tmp_path / "settle.txt", ["time", "v(src)", "v(vin)", "v(cs)"], [time, source, lagging, sample])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["settle", "--steps", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["kick_mv"]) == 0.0
+
+
+def test_settle_command_needs_the_line(tmp_path, monkeypatch):
+    time, source, line, sample = ringing_steps([0.1, 0.4], [0.02], [0.03])
+    write_table(tmp_path / "settle.txt", ["time", "v(src)", "v(cs)"], [time, source, sample])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["settle", "--steps", "1"]) == 1
 
 
 # Wake time
@@ -169,6 +249,6 @@ def test_garbled_file_fails(name):
 
 def test_missing_column_fails(tmp_path, monkeypatch):
     time, source, response = exponential_steps([0.1, 0.4], [2e-9])
-    write_table(tmp_path / "settle.txt", ["time", "v(in)", "v(cs)"], [time, source, response])
+    write_table(tmp_path / "settle.txt", ["time", "v(in)", "v(vin)", "v(cs)"], [time, source, source, response])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["settle", "--steps", "1"]) == 1
