@@ -38,3 +38,9 @@ signoff: rtl
 # Whole-circuit run at the typical corner
 main: rtl
 	signoff sim signoff/kudzu.toml top --corner tt
+
+# Crossing runs outside CI, recorded in doc/crossings.md
+.PHONY: crossings
+
+crossings: rtl
+	python3 scripts/crossings.py

@@ -3,12 +3,12 @@
 
 * folding-node reference
 * Take REF from transistors only. A short dense diode against a long wide follower
-* puts REF one sink saturation voltage plus about 40 mV up at every corner, with no
+* puts REF one sink saturation voltage plus about 30 mV up at every corner, with no
 * resistor in the path.
 XRFP RG VBP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ one VBP unit
 XRFG RG RG VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ short for a high Vth, tracks the sink Vdsat against the 1u follower
 XRFF RFD VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ two VBP units against one sink unit, so the sink sets the current
-XRFC RFD RG REF VSS sg13_lv_nmos w=35u l=1u ng=7 $ sink length and fingers, its width sets the 40 mV margin
+XRFC RFD RG REF VSS sg13_lv_nmos w=25u l=1u ng=5 $ sink length and fingers, its width shares the bottom window between the sinks and the cascode under O1 at ff_hot
 XRFS REF VBN VSS VSS sg13_lv_nmos w=15u l=1u ng=3 $ one VBN unit
 
 * cascode boosters
