@@ -42,5 +42,7 @@ main: rtl
 # Crossing runs outside CI, recorded in doc/crossings.md
 .PHONY: crossings
 
+CROSSING_JOBS ?= 3
+
 crossings: rtl
-	python3 scripts/crossings.py
+	python3 scripts/crossings.py -j $(CROSSING_JOBS)
