@@ -24,7 +24,7 @@ XRCN CNS VSS VSS rppd w=0.5u l=17.1u $ 8.9k at 20 uA puts the sink drains near 0
 XMCPS SCP VBN VSS VSS sg13_lv_nmos w=45u l=1u ng=9 $ three VBN units, 30 uA into the large VCASP load
 XMCPE SCP PDB VCASP VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ minimum length, off when parked
 XMCPD VCASP VCASP CPS VDD sg13_lv_pmos w=12u l=0.5u ng=3 $ three VCASP units
-XRCP VDD CPS VSS rppd w=0.5u l=12.8u $ 6.7k at 30 uA leaves the mirror devices 0.2 V
+XRCP VDD CPS VSS rppd w=0.5u l=16.5u $ 8.6k at 30 uA leaves the mirror devices 0.26 V, saturated at ss_hot with bcs resistors
 
 * VBP2 diode
 XMB2S SB2 VBN VSS VSS sg13_lv_nmos w=30u l=1u ng=6 $ two VBN units, 20 uA

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification, its locked
 rows and the plan. Each finding below was shown with a failing case and has a test or run in this
 project that covers it. DR-7 came from a second reading of the plan and was checked against the
-first-cut circuit. BR-1 to BR-4 came from a review of the regulated folding cascodes, which were added
+first-cut circuit. DR-8 to DR-10 came from the review of the split of stage 1 into the matched core
+and the boosters, and were checked against that schematic. BR-1 to BR-4 came from a review of the regulated folding cascodes, which were added
 to stage 1 after the plain cascodes left the open-loop gain at 48 to 55 dB (``doc/failures.md``). That
 reviewer had the specification, the plan and the changed block, and simulated the cases below on the
 schematic with the project's benches, outside CI. The fixes were checked the same way at the cases
@@ -73,6 +74,32 @@ named, and the lock corners are checked by every CI run.
        at 100 MHz), so the driver holds OUT at the sample's level until the conversion ends.
      - ``top`` bench reads every held sample 155 ns after TRK falls, in the PD_REQ row too, and
        checks that PD is still low then and high at the end
+   * - DR-8
+     - A phase margin of 56.0 degrees at ff_hot with OUT = 0.40 V left about 1 degree for the
+       capacitance that the drawn core adds on F1, F2, CG1, CG2, the mirror gate G and O1.
+     - Blocks a row
+     - Cc raised by 24 % with Rz kept, so the zero stays at its place relative to the crossover.
+       The schematic keeps 60 degrees or more at every lock corner and crossing
+       (``doc/failures.md``, ``doc/crossings.md``).
+     - ``loop`` bench at every corner, row ``phase_margin``; ``make crossings``
+   * - DR-9
+     - O1 falls as OUT rises while the folding node stays at REF, so the cascode under O1 leaves
+       saturation at ff_hot for OUT of 0.25 V and more, and the loop bench read stage 1 at 0.10 V
+       only.
+     - Degrades a margin
+     - The loop bench prints the margins of the sinks, cascodes, upper composite devices, tail and
+       booster inputs at all five output levels. REF was lowered to share the bottom window between
+       the sinks and the cascode. The cascode still reads -12 mV at OUT = 0.40 V at ff_hot, and the
+       loop-break shows that it costs no row there.
+     - ``loop`` bench margins at five levels at every corner, rows ``headroom_bottom``,
+       ``dc_gain`` and ``phase_margin``
+   * - DR-10
+     - A booster's input offset moves its folding node one for one, and no sampled run looked at
+       the gain.
+     - Degrades a margin
+     - Booster devices of 8 um2 each. A row holds every one of 30 fixed-seed mismatch samples of the
+       loop gain to 66 dB at ss_hot and ff_hot.
+     - Row ``dc_gain_mismatch`` (30 samples, ss_hot and ff_hot)
    * - BR-1
      - At ff, 1.32 V, 85 C with res and cap wcs (a crossing, not a lock corner) the booster
        reference follows VCASN, which an rppd sets, so F rises to 0.27 V, the cascode under O1 leaves

@@ -82,3 +82,95 @@ did not converge ("timestep too small" after gmin and source stepping), so no fi
 bench now ramps VDD and DVDD from zero over the first 10 ns while RST_N is low, so the operating point
 is the trivial one and the bias start-up runs as on a real power-up. The bench then gives its figures
 at every corner.
+
+## Phase margin of 55.8 degrees left nothing for the drawn core
+
+With Cc at 1.44 pF the loop bench gave 55.8 degrees at ff_hot with OUT = 0.40 V (63.2 at tt), which
+meets the 55 degrees of the `phase_margin` row on the schematic but leaves no room for the
+capacitance that the drawn core adds on F1, F2, CG1, CG2, G and O1. A non-dominant pole near 1 GHz
+loses about 0.5 degrees for every 10 % of capacitance added on its node, so the schematic must keep
+60 degrees at every lock corner and crossing. The least crossover was 64.2 MHz (ss_hot), 60 % above
+the 40 MHz row, so the margin was bought with Cc. Rz was kept, because the zero
+1/(2 pi Cc (Rz - 1/gm2)) then moves with the crossover, which also scales as 1/Cc.
+
+Attempts, with the loop bench on the schematic at the four lock corners and the six crossings of
+`doc/crossings.md` (the same decks run by hand while designing):
+
+1. Cc of 1.70 pF (33.7 um square, 18 % up). The least phase margin is 62.8 degrees (ff_hot, OUT =
+   0.40 V) and 61.5 degrees at the crossing ff, 1.32 V, 85 C with wcs passives. The least crossover is
+   59.2 MHz (ss_hot), and the settling time at ss_hot grows from 23.0 to 31.8 ns.
+2. Cc of 1.70 pF with Rz of 7 um (about 1.8 kOhm). The zero moves below the crossover and lifts the
+   crossover to 68 MHz at ss_hot and 123 MHz at ss_cold, and the phase margin at ss_cold falls to
+   62.3 degrees. Rz of 5.5 um gives 61.9 degrees at ff_hot. Rz stays at 6 um.
+3. Cc of 1.79 pF (34.5 um square, 24 % up). The least phase margin is 64.7 degrees at the lock
+   corners (ff_hot, OUT = 0.40 V) and 62.8 degrees at the crossings (ff, 1.32 V, 85 C, wcs). The
+   least crossover is 57.9 MHz (ss_hot) and the settling time at ss_hot is 33.9 ns.
+
+The third attempt is the design now. The settling time rises faster than the crossover falls,
+because the larger phase margin makes the recovery of the 0.40 to 0.10 V step overdamped, with a
+tail that crosses the 0.1 mV band late. It stays inside the 35 ns of the budget at every lock corner.
+
+## Bottom headroom window short of 30 mV at ff_hot
+
+The project row `headroom_bottom` holds the least saturation margin of stage 1's sinks, cascodes and
+upper composite devices at OUT = 0.10 V to 30 mV. It read 12.1 mV at ff_hot, set by the folding
+cascode under O1 (XCN1), while the sinks kept 43 to 45 mV at every lock corner. The window is O1 at
+ff_hot (the stage-2 gate, lowest at the fast corner) less the saturation voltages of sink and cascode,
+and it is about 60 mV short of two 30 mV margins at ff_hot.
+
+Attempts (loop bench, schematic, lock corners):
+
+1. Sink unit widened from 5 to 15 um per 10 uA (see "Sink unit too narrow for the bottom window").
+2. Folding cascodes widened to 45 um with the booster reference on transistors alone (see "Booster
+   reference tied to a resistor"), 12.1 mV at ff_hot.
+3. The reference follower XRFC narrowed from 35 to 25 um, which lowers REF, and with it both folding
+   nodes, by about 13 mV. The sinks give up margin to the cascode under O1. The window now reads
+   25.9 mV at ff_hot (XCN1) and 30.1 mV at ss_hot (the sinks), and the least gain rises from 68.2 to
+   68.6 dB (ss_hot). A narrower follower only moves the shortfall to the sinks at ss_hot, so REF alone
+   can balance the window at about 28 mV and no higher.
+
+The row stays pending. Closing it needs O1 higher at ff_hot or a lower saturation voltage of the
+cascode under O1, both of which change the core or the stage-2 gain at OUT = 0.10 V.
+
+The same cascode reads 8, 0, -6 and -12 mV at OUT = 0.175, 0.25, 0.325 and 0.40 V at ff_hot, because O1
+falls as OUT rises. The booster holds its folding node, and the loop bench shows that it costs no
+row there: the gain is 82.5 dB or more and the phase margin 64.7 degrees or more at those levels at
+ff_hot, and the gain under mismatch is held by the row `dc_gain_mismatch`.
+
+## Top headroom window short of 30 mV at ss_cold
+
+The project row `headroom_top` holds the least saturation margin of the tail and the upper composite
+devices at OUT = 0.40 V to 30 mV. The tail reads 20.1 mV at ss_cold, because the tail node sits at
+0.40 V plus the composite's source-gate voltage, and 1.08 V leaves the tail little more than its
+saturation voltage. The loss costs no locked row (dc_gain 79.7 dB at ss_cold, 88.2 dB at
+OUT = 0.40 V). Every size that sets this window is in kd_core, which is frozen while it is drawn, so
+attempts 2 and 3 were run on a copy of the loop deck at ss_cold and ff_hot, with the present Cc and
+REF, and were not committed.
+
+1. Tail at an inversion coefficient near 7 (40 um, 10 fingers, L = 0.5 um) and composites of
+   120 um at L = 0.2 um, the first cut: 20.1 mV.
+2. Tail widened to 60 um in 15 fingers. The tail mirrors VBP, so it carries 1.5 times the current,
+   the composite's source-gate voltage grows, and the margin falls to 3.5 mV at ss_cold. The tail's
+   saturation voltage is set by the VBP diode in kd_bias, which biases the boosters and REF as well.
+3. Composites lengthened to L = 0.3 um at 180 um (36 fingers), whose threshold is lower in this kit.
+   The margin rises to 42 mV at ss_cold, but the crossover falls to 46.6 MHz and the phase margin to
+   57.6 degrees at ff_hot, against the 50 MHz and 60 degrees of the budget.
+
+The row stays pending. A composite length between 0.2 and 0.3 um, with Cc lowered to give back the
+crossover, is the change to try when the core may change again.
+
+## Gain under mismatch short of 66 dB at ss with bcs passives
+
+The crossing ss, 1.08 V, 85 C with res and cap bcs (`make crossings`, schematic) gave a loop gain of
+66.7 dB at OUT = 0.10 V, and 3 of the 30 mismatch samples of `dc_gain_mismatch` fell under 66 dB
+(65.7 dB least). The lock corner ss_hot, with wcs passives, gave 68.6 dB. VCASP is set by an rppd in
+kd_bias, so the drop that it leaves across the mirror devices of stage 1 follows the sheet
+resistance, while their saturation voltage follows the transistors. With bcs resistors at ss the
+mirror devices ran 13 to 23 mV out of saturation, and the PMOS side of stage 1 lost output
+resistance. XRCP was lengthened from 12.8 to 16.5 um (6.7 to 8.6 kOhm), which leaves the mirror
+devices 0.26 V. The mirror devices then keep 20 mV or more at that crossing, and the gain there rises
+to 68.7 dB. The cost falls on the cascode on the diode side of the mirror (XCP2), which runs further
+into triode at ff_hot (-92 mV against -36 mV before) and takes 0.5 degrees of phase margin (64.2
+degrees at ff_hot). The systematic offset at ff_hot moves from -0.35 to -0.42 mV (offset bench,
+nominal). A VCASP that tracks the PMOS saturation voltage, made from transistors as REF is, would
+remove the trade.
