@@ -113,19 +113,22 @@ named, and the lock corners are checked by every CI run.
      - At ff, 1.08 V, 85 C the loop gain is 66.5 dB, and a 3-sigma booster offset (7 mV) takes it to
        65.8 dB.
      - Blocks a row under mismatch
-     - Booster loads lengthened to 2 um. The corner gives 67.9 dB nominal, and the offset case
-       has not been run again.
-     - Listed in ``signoff/pending`` (``booster_offset_margin``)
+     - Booster loads lengthened to 2 um, REF lowered and the VCASP resistor lengthened. The
+       crossing gives 69.3 dB nominal and 68.7 dB or more in each of 30 mismatch samples.
+     - ``make crossings`` (``doc/crossings.md``), row ``dc_gain_mismatch`` at that crossing
    * - BR-3
      - Mismatch at ss_hot, OUT = 0.10 V: 2 of 72 samples give 65.94 and 65.98 dB against 66 dB.
      - Degrades a margin
-     - The least gain at ss_hot is now 68.2 dB. The mismatch run has not been repeated.
-     - Listed in ``signoff/pending`` (``booster_offset_margin``)
+     - The least gain at ss_hot is now 69.5 dB, and every one of 30 mismatch samples gives
+       68.9 dB or more.
+     - Row ``dc_gain_mismatch`` (30 samples, ss_hot and ff_hot)
    * - BR-4
      - The cascode under O1 leaves saturation at ff_hot for OUT of 0.25 V and more (-32 mV at 0.40 V,
        where stage 2 still gives the gain), and the booster input device keeps only 7 mV at ss_hot.
        The loop bench took stage 1's margins at OUT = 0.10 V only.
      - Degrades a margin
-     - Cascodes widened to 45 um. The booster input now keeps 26 mV or more, but the cascode under
-       O1 still reads 14 and 26 mV out of saturation at ff_hot for OUT = 0.25 and 0.40 V.
-     - Listed in ``signoff/pending`` (``booster_headroom``)
+     - Cascodes widened to 45 um and REF lowered. The booster inputs keep 30 mV or more at every
+       lock corner and level. The cascode under O1 still reads -12 mV at ff_hot for OUT = 0.40 V,
+       where the gain is 87.3 dB and the phase margin 64.2 degrees, so it costs no row.
+     - ``loop`` bench margins at five levels (``sat_cn1_p400_mv``), rows ``dc_gain``,
+       ``phase_margin`` and ``dc_gain_mismatch``

@@ -2,6 +2,7 @@
 """Kudzu-drive crossing runs"""
 
 import argparse
+import glob
 import os
 import re
 import subprocess
@@ -60,10 +61,12 @@ def run_corner(corner, out, jobs):
     judged = verdicts(result.stdout)
     if not judged:
         raise CrossingError(f"{corner}: signoff sim printed no row (exit {result.returncode}), see {out}/{corner}.log")
+    # read the nominal runs only; a row with its own temperature runs in pd/CORNER_temp_85
     logs = []
     for bench in BENCHES:
         for name in ("run.log", "post.log"):
-            logs.append(os.path.join(folder, "spec", bench, corner, name))
+            found = glob.glob(os.path.join(folder, "spec", bench, f"{corner}*", name))
+            logs += sorted(path for path in found if "_sample_" not in path)
     return judged, figures(logs)
 
 
@@ -96,7 +99,8 @@ def write_table(path, corners, results, commit):
         f"The command for each corner is `signoff sim {CONFIG} {' '.join(BENCHES)} --corner CORNER`.",
         f"It was made on commit {commit}. The verdicts are signoff's, against the specification's limits and",
         "the project's headroom rows. A row that the lock holds at tt alone (active_current) is printed",
-        "here at every crossing as a check.",
+        "here at every crossing as a check. pd_current runs at 85 C at each crossing, as its row asks, and",
+        "dc_gain_mismatch gives the least of its 30 fixed-seed mismatch samples.",
         "",
         "| corner | process, supply, temperature, passives |",
         "|---|---|",
