@@ -21,39 +21,59 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with the kit's ngspice models, in
-`signoff run signoff/kudzu.toml` on the tree of the commit that brings this table. CI repeats that run on
-every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt
-(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+Every figure below comes from the schematic (no block is drawn yet) with the kit's ngspice models. The
+rows of the loop, settle, idd, offset, startup, pd and wake benches were run with `signoff sim
+signoff/kudzu.toml BENCH --corner CORNER` (one bench at one corner, as CI loads it) on the cells of the
+commit that brings this table. The wake, pd and startup benches were run at the corners named only,
+and the whole-circuit and noise figures come from the earlier whole run, before Cc was raised. CI
+runs everything on every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The
+corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 
 | row | limit | tt | worst | worst corner | view |
 |---|---|---|---|---|---|
-| settling | at most 50 ns | 18.9 ns | 23.0 ns | ss_hot | schematic |
-| ugb | at least 40 MHz | 80.5 MHz | 64.2 MHz | ss_hot | schematic |
-| phase_margin | at least 55 deg | 63.4 deg | 56.0 deg | ff_hot | schematic |
-| dc_gain | at least 66 dB | 76.4 dB | 68.2 dB | ss_hot | schematic |
-| wake_up | at most 200 ns | 67.9 ns | 70.7 ns | ff_hot | schematic |
-| pd_current (85 C) | at most 1 uA | 0.029 uA | 0.109 uA | ff_hot | schematic |
-| active_current | at most 1.6 mA (tt) | 0.81 mA | | tt only | schematic |
-| main_tt | at most 0.1 % | 0.0022 % | | tt only | schematic |
-| main | at most 0.1 % | 0.0022 % | 0.0026 % | ss_hot | schematic |
-| startup | at most 5 mV | 0.15 mV | 0.35 mV | ff_hot | schematic |
+| settling | at most 50 ns | 24.6 ns | 33.9 ns | ss_hot | schematic |
+| ugb | at least 40 MHz | 73.7 MHz | 58.0 MHz | ss_hot | schematic |
+| phase_margin | at least 55 deg | 71.3 deg | 64.2 deg | ff_hot | schematic |
+| dc_gain | at least 66 dB | 77.2 dB | 69.5 dB | ss_hot | schematic |
+| dc_gain_mismatch (30 samples) | at least 66 dB | | 68.9 dB | ss_hot (ff_hot 71.3 dB) | schematic |
+| dc_gain_mismatch_low_supply (30 samples) | at least 66 dB | | 68.7 dB | ff_hot at 1.08 V | schematic |
+| wake_up | at most 200 ns | | 74.5 ns | ff_hot (ss_cold 66.3 ns) | schematic |
+| pd_current (85 C) | at most 1 uA | | 0.109 uA | ff_hot | schematic |
+| active_current | at most 1.6 mA (tt) | 0.80 mA | | tt only | schematic |
+| main_tt | at most 0.1 % | 0.0022 % (earlier run) | | tt only | schematic |
+| main | at most 0.1 % | 0.0022 % (earlier run) | 0.0026 % (earlier run) | ss_hot | schematic |
+| startup | at most 5 mV | | 0.42 mV | ff_hot | schematic |
 | model_agreement | at most 15 % | not built | | | model |
 | logic_bench, logic slack and route | see the limits | not built | | | |
-| offset_sigma (stretch) | at most 4 mV | 1.36 mV (30 samples) | | tt only | schematic |
-| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
+| offset_sigma (stretch) | at most 4 mV | 1.34 mV (30 samples) | | tt only | schematic |
+| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz (earlier run) | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
 
-Every locked transistor row is met on the schematic. The model, the logic's bench and flow, the drawn
-core and the planted faults are not built yet. They stand in `signoff/pending`, which CI prints, together
-with every figure that is not met. The input noise at ss_hot misses its stretch row, which gates nothing. The phase margin at ff_hot
-keeps only 1 degree, so the capacitance of the folding nodes and cascode gates must stay small when
-the core is drawn. A review of the regulated cascodes and its cases are in `doc/design_review.rst`.
+Every locked transistor row that was run is met on the schematic, with a phase margin of 60 degrees
+or more at every corner and crossing, which leaves room for the capacitance that the drawn core adds
+(`doc/failures.md`). The model, the logic's bench and flow, the drawn core and the planted faults are
+not built yet. They stand in `signoff/pending`, which CI prints, together with every figure that is
+not met. The input noise at ss_hot misses its stretch row, which gates nothing. A review of the
+regulated cascodes and its cases are in `doc/design_review.rst`.
 
-In the same run the loop bench also prints the saturation margins of stage 1 at both ends of the range, held by the
-project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 12.1 mV (ff_hot, OUT =
-0.10 V, the folding cascode under O1) and 20.1 mV (ss_cold, OUT = 0.40 V, the tail), both pending. The
-folding cascodes are regulated by small boosters, which keep the gain although the cascode under O1
-sits at the edge of the model's saturation voltage (`doc/failures.md`).
+The loop bench also prints the saturation margin (vds - vdss) of the sinks, the folding cascodes, the
+upper composite devices, the tail and the booster inputs at all five output levels
+(`sat_DEVICE_pLEVEL_mv`). The core's devices are read through replicas in the bench, biased from the
+core's node voltages, so the figures stay valid once the core is extracted. The project's rows
+`headroom_bottom` and `headroom_top` (30 mV each) hold the least of them at both ends of the range.
+They are 25.9 mV (ff_hot, OUT = 0.10 V, the folding cascode under O1) and 20.1 mV (ss_cold, OUT =
+0.40 V, the tail), both pending after three recorded attempts each. The cascode under O1 also runs
+up to 12 mV out of saturation at ff_hot for OUT of 0.25 V and more, where its booster keeps the gain
+at 85 dB or more.
+
+The settle bench prints, for each step, the peak overshoot of the sample beyond its final value
+(`os_STEP_mv`) and the excursion of VIN beyond the new source level in the direction of the step
+(`kick_STEP_mv`), which is the kick that the column line sees. The worst are 59 mV and 73 mV, both on
+the 0.10 to 0.40 V step at ff_hot, where the sample follows the kicked input.
+
+`make crossings` runs the loop, settle, startup, idd and pd benches at ff 1.08 V 85 C, ss 1.32 V
+-40 C, ff 1.32 V -40 C and with passives crossed against transistors, and writes `doc/crossings.md`.
+There every locked row is met, with a phase margin of 63.2 degrees or more. Only the headroom rows
+miss there, and they are listed in `signoff/pending`.
 
 ## Using it
 
@@ -76,14 +96,22 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds everything from source and then runs `make test`.
 
+Run the crossings outside CI (about 40 minutes on two cores) and rewrite `doc/crossings.md`, failures
+included. Commit the table with the tree that made it, because it names its commit:
+
+```
+make crossings CROSSING_JOBS=2
+```
+
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels |
 | rtl/ | kd_seq in SystemVerilog |
-| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements |
+| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, crossing runs |
 | benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, design review, design failures and the crossing table |

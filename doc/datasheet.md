@@ -46,3 +46,9 @@ README. They come from the schematic at the four corners of the sign-off. No fig
 or from an extracted layout yet, because neither exists. The held sample carries the switch's own charge
 injection (about 5 mV at 0.10 V in the whole-circuit run at tt), which is common to every row and is not
 counted as driver error.
+
+During a large step the driver's input draws current through the column source, so the column line
+is kicked past its new level before it settles. On the 0.10 to 0.40 V step VIN passes the source level
+by up to 73 mV, and the sample follows it past its final value by up to 59 mV (ff_hot, settle bench,
+schematic). Both still settle within the settling row. If another load shares the column line, you
+should allow for this kick.

@@ -134,7 +134,7 @@ cascode under O1, both of which change the core or the stage-2 gain at OUT = 0.1
 
 The same cascode reads 8, 0, -6 and -12 mV at OUT = 0.175, 0.25, 0.325 and 0.40 V at ff_hot, because O1
 falls as OUT rises. The booster holds its folding node, and the loop bench shows that it costs no
-row there: the gain is 82.5 dB or more and the phase margin 64.7 degrees or more at those levels at
+row there: the gain is 82.8 dB or more and the phase margin 64.2 degrees or more at those levels at
 ff_hot, and the gain under mismatch is held by the row `dc_gain_mismatch`.
 
 ## Top headroom window short of 30 mV at ss_cold
@@ -174,3 +174,16 @@ into triode at ff_hot (-92 mV against -36 mV before) and takes 0.5 degrees of ph
 degrees at ff_hot). The systematic offset at ff_hot moves from -0.35 to -0.42 mV (offset bench,
 nominal). A VCASP that tracks the PMOS saturation voltage, made from transistors as REF is, would
 remove the trade.
+
+## Booster loops cross over close to the folding pole
+
+Each booster loop should cross over well above the main loop's crossover and below the folding pole.
+The booster loop on the O1 side was broken at its output (the cascode gate) with the same double
+injection as the loop bench, in a copy of the loop deck with the main loop closed, at ff_hot and
+ss_hot. It crosses over at 186 to 198 MHz, two to three times the main crossover at the same corner
+and level, with a loop gain of 22 to 24 dB and a phase margin of only 39 to 42 degrees. The folding
+pole that the booster sees therefore lies near its own crossover, not above it. Halving the booster
+input pair (8 um in 2 fingers) gives the booster loop 47 to 50 degrees at 169 to 178 MHz, but takes
+1.5 degrees from the main loop at ff_hot (62.7 degrees), because the booster's doublet moves toward
+the main crossover. The sizes were kept. The main loop's phase margin includes both booster loops,
+and the booster loops are not measured by any bench of the project yet.
