@@ -21,13 +21,13 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with the kit's ngspice models. The
-rows of the loop, settle, idd, offset, startup, pd and wake benches were run with `signoff sim
-signoff/kudzu.toml BENCH --corner CORNER` (one bench at one corner, as CI loads it) on the cells of the
-commit that brings this table. The wake, pd and startup benches were run at the corners named only,
-and the whole-circuit and noise figures come from the earlier whole run, before Cc was raised. CI
-runs everything on every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The
-corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+Every figure below comes from the schematic (no block is drawn yet) with the kit's ngspice models. They
+were run with `signoff sim signoff/kudzu.toml BENCH --corner CORNER` (one bench at one corner, as CI
+loads it) on the cells of the commit that brings this table. The wake, pd, startup, top and noise
+benches were run at the corners named only, and the worst figure of the `main` row at the other
+corners comes from the earlier whole run, made before Cc was raised. CI runs everything on every
+landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V,
+27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
 
 | row | limit | tt | worst | worst corner | view |
 |---|---|---|---|---|---|
@@ -40,13 +40,13 @@ corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) an
 | wake_up | at most 200 ns | | 74.5 ns | ff_hot (ss_cold 66.3 ns) | schematic |
 | pd_current (85 C) | at most 1 uA | | 0.109 uA | ff_hot | schematic |
 | active_current | at most 1.6 mA (tt) | 0.80 mA | | tt only | schematic |
-| main_tt | at most 0.1 % | 0.0022 % (earlier run) | | tt only | schematic |
-| main | at most 0.1 % | 0.0022 % (earlier run) | 0.0026 % (earlier run) | ss_hot | schematic |
+| main_tt | at most 0.1 % | 0.0023 % | | tt only | schematic |
+| main | at most 0.1 % | 0.0023 % | 0.0026 % (earlier run) | ss_hot | schematic |
 | startup | at most 5 mV | | 0.42 mV | ff_hot | schematic |
 | model_agreement | at most 15 % | not built | | | model |
 | logic_bench, logic slack and route | see the limits | not built | | | |
 | offset_sigma (stretch) | at most 4 mV | 1.34 mV (30 samples) | | tt only | schematic |
-| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz (earlier run) | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
+| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
 
 Every locked transistor row that was run is met on the schematic, with a phase margin of 60 degrees
 or more at every corner and crossing, which leaves room for the capacitance that the drawn core adds
