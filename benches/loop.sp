@@ -26,6 +26,8 @@ iinj 0 X dc 0 ac 0
 xs VDD 0 X CS TRK TRKB kd_sampler
 
 * replicas of the core's devices, biased from its node voltages after each op
+* Keep each replica at its core device's W, L and fingers. In a mismatch run a replica
+* draws its own sample, so its margin is not that sample's core device.
 vrf1 RF1 0 dc 0
 vrf2 RF2 0 dc 0
 vrvbn RVBN 0 dc 0
