@@ -72,8 +72,11 @@ the 0.10 to 0.40 V step at ff_hot, where the sample follows the kicked input.
 
 `make crossings` runs the loop, settle, startup, idd and pd benches at ff 1.08 V 85 C, ss 1.32 V
 -40 C, ff 1.32 V -40 C and with passives crossed against transistors, and writes `doc/crossings.md`.
-There every locked row is met, with a phase margin of 63.2 degrees or more. Only the headroom rows
-miss there, and they are listed in `signoff/pending`.
+There every locked row and both gain rows under mismatch are met, with a phase margin of 63.2
+degrees or more (ff, 1.32 V, 85 C with wcs passives) and a least gain of 67.9 dB under mismatch (ss,
+1.08 V, 85 C with bcs passives). The row `dc_gain_mismatch_low_supply` runs at 1.08 V at every
+crossing, as its row asks. Only the headroom rows miss there, and they are listed in
+`signoff/pending`.
 
 ## Using it
 
@@ -96,7 +99,7 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds everything from source and then runs `make test`.
 
-Run the crossings outside CI (about 40 minutes on two cores) and rewrite `doc/crossings.md`, failures
+Run the crossings outside CI (about 50 minutes on two cores) and rewrite `doc/crossings.md`, failures
 included. Commit the table with the tree that made it, because it names its commit:
 
 ```

@@ -4,9 +4,10 @@ This table is written by `scripts/crossings.py` (run it with `make crossings`), 
 hand. Each block's shortest benches (loop, settle, startup, idd and pd) are run on the schematic
 at the crossings of process, supply, temperature and passives that the four lock corners leave out.
 The command for each corner is `signoff sim crossings/kudzu_crossings.toml loop settle startup idd pd --corner CORNER`.
-It was made on commit ed53b0d. The verdicts are signoff's, against the specification's limits and
+It was made on commit 19ffc5d. The verdicts are signoff's, against the specification's limits and
 the project's headroom rows. A row that the lock holds at tt alone (active_current) is printed
-here at every crossing as a check.
+here at every crossing as a check. pd_current runs at 85 C at each crossing, as its row asks, and
+dc_gain_mismatch gives the least of its 30 fixed-seed mismatch samples.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -29,6 +30,7 @@ here at every crossing as a check.
 | headroom_bottom | 25.0881 mV (missed) | 42.9428 mV (met) | 34.7706 mV (met) | 25.9541 mV (missed) | 33.4477 mV (met) | 30.3846 mV (met) |
 | headroom_top | 129.09 mV (met) | 253.948 mV (met) | 349.158 mV (met) | 43.1195 mV (met) | 26.1395 mV (missed) | 343.298 mV (met) |
 | dc_gain_mismatch | 68.6778 dB (met) | 83.6604 dB (met) | 83.1311 dB (met) | 67.9207 dB (met) | 78.8627 dB (met) | 70.6944 dB (met) |
+| dc_gain_mismatch_low_supply | 68.6778 dB (met) | 79.4759 dB (met) | 80.2263 dB (met) | 67.9207 dB (met) | 78.8627 dB (met) | 68.0053 dB (met) |
 
 Figures without a row:
 
@@ -37,4 +39,4 @@ Figures without a row:
 | overshoot_mv | 49.96 | 36.57 | 60.03 | 26.8 | 22.47 | 38.83 |
 | kick_mv | 72.98 | 57.48 | 67.66 | 66.09 | 62.16 | 64.55 |
 | i_startup_ua | 0.007366 | 4.138e-05 | 0.0003705 | 0.0001823 | 2.024e-05 | 0.008123 |
-| dvdd_pd_ua | not printed | not printed | not printed | not printed | not printed | not printed |
+| dvdd_pd_ua | 28.87 | 32.62 | 36.85 | 26.12 | 26.12 | 36.85 |
