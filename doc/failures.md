@@ -187,3 +187,10 @@ input pair (8 um in 2 fingers) gives the booster loop 47 to 50 degrees at 169 to
 1.5 degrees from the main loop at ff_hot (62.7 degrees), because the booster's doublet moves toward
 the main crossover. The sizes were kept. The main loop's phase margin includes both booster loops,
 and the booster loops are not measured by any bench of the project yet.
+
+## Start-up error read as a missing unit at a crossing
+
+At the crossing ss, 1.32 V, -40 C (`make crossings`, schematic) the start-up bench gave an error of
+0.094 mV, and signoff took a figure that far under its 5 mV limit for one printed in the wrong unit,
+so the row was not measured. The figure is right (OUT at 0.24991 V for 0.25 V), so the bench lists
+`err_mv` in `as_printed` beside `i_startup_ua`. The row is met at every crossing.
