@@ -43,3 +43,11 @@ signoff: rtl
 # Whole-circuit runs at the typical corner
 main: rtl
 	signoff sim signoff/kudzu.toml top top_pd --corner tt
+
+# Crossing runs outside CI, recorded in doc/crossings.md
+.PHONY: crossings
+
+CROSSING_JOBS ?= 3
+
+crossings: rtl
+	python3 scripts/crossings.py -j $(CROSSING_JOBS)
