@@ -1,0 +1,298 @@
+# kd_core layout
+
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kd_core.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+}
+LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
+
+# Wiring pitch: 0.29 um wires (a via with 0.05 um enclosure) on a 0.52 um track grid
+WIRE = 0.29
+HALF = WIRE / 2
+TRACK0 = 0.45
+PITCH = 0.52
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("kd_core")
+        self.m2 = {}
+        self.m3 = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, x, y))
+
+    # Label a port on the middle of one of its Metal2 tracks
+    def label_track(self, net, y, group=""):
+        xs = self.m2[(net, round(y, 3), group)]
+        self.label("m2", net, (min(xs) + max(xs)) / 2, y)
+
+    def pcell(self, name, params, x, y):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        return cell
+
+    def shapes_of(self, cell, layer):
+        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
+        return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()), key=lambda b: b.left)
+
+    # Connect a point on Metal1 to the Metal2 track of a net
+    def via1(self, net, x, y, group=""):
+        self.square("via1", x, y, 0.19)
+        self.square("m1", x, y, WIRE)
+        self.m2.setdefault((net, round(y, 3), group), []).append(x)
+
+    # Run a Metal3 riser of a net through Metal2 tracks at the given heights
+    def riser(self, net, x, heights, group=""):
+        for height in heights:
+            y, part = height if isinstance(height, tuple) else (height, group)
+            self.square("via2", x, y, 0.19)
+            self.m2.setdefault((net, round(y, 3), part), []).append(x)
+            self.m3.setdefault((net, x), []).append(y)
+
+    # Place one MOS unit, its gate bar on one side, and tie its strips to tracks
+    def mos(self, kind, finger, length, fingers, x, y, source, drain, gate, side, tracks, dummy=False, groups=None):
+        groups = groups or {}
+        cell = self.pcell(kind, {"w": f"{finger * fingers:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)}, x, y)
+        strips = [b.moved(db.DVector(x, y)) for b in self.shapes_of(cell, "m1")]
+        gates = [b.moved(db.DVector(x, y)) for b in self.shapes_of(cell, "poly")]
+        height = finger
+
+        # Draw the gate bar below or above the fingers
+        sign = -1 if side == "bottom" else 1
+        edge = y if side == "bottom" else y + height
+        bar_y = edge + sign * 0.48
+        left = min(gates[0].left, gates[0].center().x - 0.15)
+        right = max(gates[-1].right, gates[-1].center().x + 0.15)
+        for gate_box in gates:
+            self.box("poly", gate_box.left, edge + sign * 0.17, gate_box.right, edge + sign * 0.31)
+        self.box("poly", left, edge + sign * 0.30, right, edge + sign * 0.66)
+        for gate_box in gates:
+            self.square("cont", gate_box.center().x, bar_y, 0.16)
+        first, last = gates[0].center().x, gates[-1].center().x
+        self.box("m1", first - 0.13, bar_y - 0.13, last + 0.13, bar_y + 0.13)
+        if dummy:
+            self.box("m1", strips[0].left, bar_y - 0.13, first, bar_y + 0.13)
+            self.box("m1", strips[0].left, bar_y, strips[0].right, edge)
+        else:
+            self.via1(gate, (first + last) / 2, bar_y, groups.get(gate, ""))
+
+        # Tie source and drain strips to their tracks
+        for index, strip in enumerate(strips):
+            net = source if index % 2 == 0 else drain
+            for track in tracks[net]:
+                if not strip.bottom <= track <= strip.top:
+                    self.box("m1", strip.left, min(strip.bottom, track), strip.right, max(strip.top, track))
+                self.via1(net, strip.center().x, track, groups.get(net, ""))
+        return cell
+
+    def tap(self, kind, x, y, width, height, net, heights, xs=None, group=""):
+        self.pcell(kind, {"w": f"{width:.3f}u", "l": f"{height:.3f}u"}, x, y)
+        for track in heights:
+            for point in xs or [x + width / 2]:
+                self.via1(net, point, track, group)
+
+    # Draw every Metal2 track and Metal3 riser, then refuse shorts between nets
+    def finish(self):
+        for (net, y, _), xs in self.m2.items():
+            self.box("m2", min(xs) - HALF, y - HALF, max(xs) + HALF, y + HALF)
+        for (net, x), ys in self.m3.items():
+            self.box("m3", x - HALF, min(ys) - HALF, x + HALF, max(ys) + HALF)
+        for layer, wires in (("m2", self.m2), ("m3", self.m3)):
+            pieces = {}
+            for key, points in wires.items():
+                net = key[0]
+                if layer == "m2":
+                    box = db.DBox(min(points) - HALF, key[1] - HALF, max(points) + HALF, key[1] + HALF)
+                else:
+                    box = db.DBox(key[1] - HALF, min(points) - HALF, key[1] + HALF, max(points) + HALF)
+                pieces.setdefault(net, db.Region()).insert(box.to_itype(self.layout.dbu))
+            nets = sorted(pieces)
+            for i, one in enumerate(nets):
+                for other in nets[i + 1:]:
+                    near = pieces[one].sized(105) & pieces[other].sized(105)
+                    if not near.is_empty():
+                        raise SystemExit(f"kd_core: {layer} of {one} and {other} come too close at {near.bbox().to_dtype(0.001)}")
+
+
+def tracks(y, **nets):
+    return {net: [round(y + TRACK0 + PITCH * k, 3) for k in ks] for net, ks in nets.items()}
+
+
+core = Core()
+UNIT_GAP = 0.42
+
+# Rows, bottom to top
+Y_S1, Y_S2, Y_C = 3.0, 9.2, 15.4
+Y_UB, Y_L, Y_UA = 22.0, 30.3, 38.6
+Y_CP, Y_MP = 47.0, 52.5
+Y_PD = 1.7
+X_VSS = 25.85
+X_VDD = 28.65
+
+# Sinks, ABBA in two rows that mirror each other, with dummies at the row ends
+sink_pitch = 5 * 1.38 + 0.3
+dummy_width = 1.68
+for y, order in ((Y_S1, "ABBAAB"), (Y_S2, "BAABBA")):
+    rails = tracks(y, VSS=[0, 8], F1=[3], F2=[6])
+    span = 6 * sink_pitch + 5 * UNIT_GAP + 2 * (dummy_width + UNIT_GAP)
+    x = -span / 2
+    core.mos("nmos", 5, 1, 1, x, y, "VSS", "VSS", "VSS", "bottom", rails, dummy=True)
+    x += dummy_width + UNIT_GAP
+    for device in order:
+        drain = "F1" if device == "A" else "F2"
+        core.mos("nmos", 5, 1, 5, x, y, "VSS", drain, "VBN", "bottom", rails)
+        x += sink_pitch + UNIT_GAP
+    core.mos("nmos", 5, 1, 1, x, y, "VSS", "VSS", "VSS", "bottom", rails, dummy=True)
+    for side in (-1, 1):
+        core.tap("ptap1", side * X_VSS - 0.5, y, 1.0, 5.0, "VSS", rails["VSS"])
+
+# Folding cascodes beside each other above the sinks
+rails = tracks(Y_C, F1=[1], F2=[1], O1=[3], G=[3])
+core.mos("nmos", 3, 0.5, 15, -14.0, Y_C, "F1", "O1", "CG1", "bottom", rails)
+core.mos("nmos", 3, 0.5, 15, 0.5, Y_C, "F2", "G", "CG2", "bottom", rails)
+
+# Park switches at the ends of the cascode row
+rails = tracks(Y_C, VSS=[0], XP=[2], T=[2], O1=[3], G=[3], XN=[4])
+for x, width, drain in ((-17.0, 0.5, "O1"), (-19.0, 0.3, "XP"), (16.0, 0.5, "G"), (18.0, 0.3, "XN"), (20.0, 0.5, "T")):
+    part = "left" if x < 0 else "right"
+    core.mos("nmos", width, 0.13, 1, x, Y_C, "VSS", drain, "PD", "bottom", rails, groups={"VSS": part, "PD": part})
+for side, part in ((-1, "left"), (1, "right")):
+    core.tap("ptap1", side * X_VSS - 0.5, Y_C, 1.0, 3.0, "VSS", rails["VSS"], group=part)
+
+# Substrate ties above and below the NMOS
+core.tap("ptap1", -X_VSS - 0.5, 0.0, 2 * X_VSS + 1.0, 1.0, "VSS", [0.5], xs=[-X_VSS, X_VSS])
+core.tap("ptap1", -X_VSS - 0.5, 19.4, 2 * X_VSS + 1.0, 1.0, "VSS", [19.9], xs=[-X_VSS, X_VSS])
+
+# Lower composite devices interdigitated in the well on T
+lower_width = 4 * 0.58 + 0.3
+rails = tracks(Y_L, T=[0, 6], XP=[2], XN=[4])
+x = -(12 * lower_width + 11 * UNIT_GAP) / 2
+for device in "ABBAABBAABBA":
+    if device == "A":
+        core.mos("pmos", 5, 0.2, 4, x, Y_L, "T", "XP", "INP", "bottom", rails)
+    else:
+        core.mos("pmos", 5, 0.2, 4, x, Y_L, "T", "XN", "INN", "top", rails)
+    x += lower_width + UNIT_GAP
+lower_edge = x - UNIT_GAP
+for side in (-1, 1):
+    tap_x = side * (lower_edge + 0.6 + 0.5) - 0.5
+    core.tap("ntap1", tap_x, Y_L, 1.0, 5.0, "T", rails["T"])
+well_t = lower_edge + 1.6 + 0.31
+core.box("nwell", -well_t, Y_L - 0.31, well_t, Y_L + 5.31)
+
+# Upper composite devices, each split over two wells placed crosswise about the centre
+upper_width = 12 * 0.58 + 0.3
+for y, left, right, gate_side in ((Y_UB, "N", "P", "top"), (Y_UA, "P", "N", "bottom")):
+    for side, device in ((-1, left), (1, right)):
+        source, drain, gate = ("XP", "F1", "INP") if device == "P" else ("XN", "F2", "INN")
+        rails = tracks(y, **{source: [1], drain: [5]})
+        x = 1.61 if side > 0 else -1.61 - upper_width
+        core.mos("pmos", 5, 0.2, 12, x, y, source, drain, gate, gate_side, rails)
+        tap_x = 9.47 if side > 0 else -10.47
+        core.tap("ntap1", tap_x, y, 1.0, 5.0, source, rails[source])
+        core.box("nwell", side * 1.3, y - 0.31, side * 10.78, y + 5.31)
+
+# Tail in two halves flanking the pair
+rails = tracks(Y_L, T=[0, 6], VDD=[2, 4])
+tail_width = 5 * 0.88 + 0.3
+for side in (-1, 1):
+    x = 22.85 if side > 0 else -22.85 - tail_width
+    part = "left" if side < 0 else "right"
+    core.mos("pmos", 4, 0.5, 5, x, Y_L, "VDD", "T", "VBP", "top", rails, groups={"VDD": part})
+    core.tap("ntap1", side * X_VDD - 0.5, Y_L, 1.0, 4.0, "VDD", rails["VDD"], group=part)
+    core.box("nwell", side * 22.54, Y_L - 0.31, side * 29.46, Y_L + 4.31)
+
+# Mirror and its cascodes, ABBA with dummies, in one well on VDD
+mirror_width = 0.88 + 0.3
+order = "ABBAABBAAB"
+span = 12 * mirror_width + 11 * UNIT_GAP
+for y, kind in ((Y_CP, "cascode"), (Y_MP, "mirror")):
+    if kind == "cascode":
+        rails = tracks(y, M1=[0], VDD=[1], M2=[2], O1=[4], G=[6])
+    else:
+        rails = tracks(y, VDD=[0], M1=[2], M2=[4])
+    x = -span / 2
+    core.mos("pmos", 4, 0.5, 1, x, y, "VDD", "VDD", "VDD", "bottom", rails, dummy=True)
+    x += mirror_width + UNIT_GAP
+    for device in order:
+        if kind == "cascode":
+            source, drain, gate = ("M1", "O1", "VCASP") if device == "A" else ("M2", "G", "VCASP")
+        else:
+            source, drain, gate = ("VDD", "M1", "G") if device == "A" else ("VDD", "M2", "G")
+        core.mos("pmos", 4, 0.5, 1, x, y, source, drain, gate, "bottom", rails)
+        x += mirror_width + UNIT_GAP
+    core.mos("pmos", 4, 0.5, 1, x, y, "VDD", "VDD", "VDD", "bottom", rails, dummy=True)
+    for side in (-1, 1):
+        core.tap("ntap1", side * (span / 2 + 1.1) - 0.5, y, 1.0, 4.0, "VDD", rails["VDD"])
+core.box("nwell", -(span / 2 + 1.91), Y_CP - 0.31, span / 2 + 1.91, Y_MP + 4.31)
+
+
+def at(y, k):
+    return round(y + TRACK0 + PITCH * k, 3)
+
+
+# Risers between rows
+core.riser("XP", -2.5, [at(Y_UA, 1), at(Y_L, 2)])
+core.riser("XP", 2.5, [at(Y_UB, 1), at(Y_L, 2)])
+core.riser("XP", -18.34, [at(Y_L, 2), at(Y_C, 2)])
+core.riser("XN", 5.5, [at(Y_UA, 1), at(Y_L, 4)])
+core.riser("XN", -5.5, [at(Y_UB, 1), at(Y_L, 4)])
+core.riser("XN", 18.66, [at(Y_L, 4), at(Y_C, 4)])
+core.riser("T", 20.66, [at(Y_L, 0), at(Y_C, 2)])
+core.riser("INP", -3.5, [Y_UA - 0.48, Y_L - 0.48])
+core.riser("INP", 3.5, [Y_UB + 5.48, Y_L - 0.48])
+core.riser("INN", 6.5, [Y_UA - 0.48, Y_L + 5.48])
+core.riser("INN", -6.5, [Y_UB + 5.48, Y_L + 5.48])
+core.riser("F1", -4.5, [at(Y_UA, 5), at(Y_C, 1), at(Y_S2, 3), at(Y_S1, 3)])
+core.riser("F1", 4.5, [at(Y_UB, 5), at(Y_S2, 3), at(Y_S1, 3)])
+core.riser("F2", 7.5, [at(Y_UA, 5), at(Y_C, 1), at(Y_S2, 6), at(Y_S1, 6)])
+core.riser("F2", -7.5, [at(Y_UB, 5), at(Y_S2, 6), at(Y_S1, 6)])
+core.riser("O1", -8.5, [at(Y_C, 3), at(Y_CP, 4)])
+core.riser("G", 8.5, [at(Y_C, 3), at(Y_CP, 6), Y_MP - 0.48])
+core.riser("M1", -1.0, [at(Y_CP, 0), at(Y_MP, 2)])
+core.riser("M2", 1.0, [at(Y_CP, 2), at(Y_MP, 4)])
+core.riser("VBN", -22.0, [Y_S1 - 0.48, Y_S2 - 0.48])
+core.riser("VBN", 22.0, [Y_S1 - 0.48, Y_S2 - 0.48])
+core.riser("PD", -20.0, [(Y_C - 0.48, "left"), Y_PD])
+core.riser("PD", 21.5, [(Y_C - 0.48, "right"), Y_PD])
+for side, part in ((-1, "left"), (1, "right")):
+    core.riser("VSS", side * X_VSS, [0.5, at(Y_S1, 0), at(Y_S1, 8), at(Y_S2, 0), at(Y_S2, 8), (at(Y_C, 0), part), 19.9])
+    core.riser("VDD", side * X_VDD, [(at(Y_L, 2), part), (at(Y_L, 4), part), at(Y_CP, 1), at(Y_MP, 0)])
+
+# Port labels in the top cell
+for layer, net, x, y in (
+    ("m3", "VDD", X_VDD, 40.0), ("m3", "VSS", -X_VSS, 10.0),
+    ("m3", "INP", -3.5, 34.0), ("m3", "INN", -6.5, 31.0),
+    ("m3", "O1", -8.5, 30.0), ("m3", "F1", -4.5, 20.0), ("m3", "F2", 7.5, 20.0),
+):
+    core.label(layer, net, x, y)
+for net, y in (("VBP", Y_L + 4.48), ("VCASP", Y_CP - 0.48), ("VBN", Y_S1 - 0.48), ("CG1", Y_C - 0.48),
+               ("CG2", Y_C - 0.48), ("PD", Y_PD)):
+    core.label_track(net, y)
+
+core.finish()
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+core.layout.write(OUTPUT)
+box = core.top.dbbox()
+print(f"kd_core: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um")
