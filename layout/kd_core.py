@@ -13,7 +13,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kd_core.gds"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "psd": (14, 0),
 }
 LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 
@@ -90,12 +90,13 @@ class Core:
         for gate_box in gates:
             self.square("cont", gate_box.center().x, bar_y, 0.16)
         first, last = gates[0].center().x, gates[-1].center().x
-        self.box("m1", first - 0.13, bar_y - 0.13, last + 0.13, bar_y + 0.13)
+        middle = (first + last) / 2
+        self.box("m1", min(first - 0.13, middle - 0.18), bar_y - 0.13, max(last + 0.13, middle + 0.18), bar_y + 0.13)
         if dummy:
             self.box("m1", strips[0].left, bar_y - 0.13, first, bar_y + 0.13)
             self.box("m1", strips[0].left, bar_y, strips[0].right, edge)
         else:
-            self.via1(gate, (first + last) / 2, bar_y, groups.get(gate, ""))
+            self.via1(gate, middle, bar_y, groups.get(gate, ""))
 
         # Tie source and drain strips to their tracks
         for index, strip in enumerate(strips):
@@ -115,7 +116,8 @@ class Core:
     # Draw every Metal2 track and Metal3 riser, then refuse shorts between nets
     def finish(self):
         for (net, y, _), xs in self.m2.items():
-            self.box("m2", min(xs) - HALF, y - HALF, max(xs) + HALF, y + HALF)
+            middle = (min(xs) + max(xs)) / 2
+            self.box("m2", min(min(xs) - HALF, middle - 0.26), y - HALF, max(max(xs) + HALF, middle + 0.26), y + HALF)
         for (net, x), ys in self.m3.items():
             self.box("m3", x - HALF, min(ys) - HALF, x + HALF, max(ys) + HALF)
         for layer, wires in (("m2", self.m2), ("m3", self.m3)):
@@ -123,7 +125,7 @@ class Core:
             for key, points in wires.items():
                 net = key[0]
                 if layer == "m2":
-                    box = db.DBox(min(points) - HALF, key[1] - HALF, max(points) + HALF, key[1] + HALF)
+                    box = db.DBox(min(points) - 0.26, key[1] - HALF, max(points) + 0.26, key[1] + HALF)
                 else:
                     box = db.DBox(key[1] - HALF, min(points) - HALF, key[1] + HALF, max(points) + HALF)
                 pieces.setdefault(net, db.Region()).insert(box.to_itype(self.layout.dbu))
@@ -195,6 +197,7 @@ for device in "ABBAABBAABBA":
         core.mos("pmos", 5, 0.2, 4, x, Y_L, "T", "XN", "INN", "top", rails)
     x += lower_width + UNIT_GAP
 lower_edge = x - UNIT_GAP
+core.box("psd", -lower_edge - 0.18, Y_L - 0.3, lower_edge + 0.18, Y_L + 5.3)
 for side in (-1, 1):
     tap_x = side * (lower_edge + 0.6 + 0.5) - 0.5
     core.tap("ntap1", tap_x, Y_L, 1.0, 5.0, "T", rails["T"])
@@ -243,8 +246,13 @@ for y, kind in ((Y_CP, "cascode"), (Y_MP, "mirror")):
         core.mos("pmos", 4, 0.5, 1, x, y, source, drain, gate, "bottom", rails)
         x += mirror_width + UNIT_GAP
     core.mos("pmos", 4, 0.5, 1, x, y, "VDD", "VDD", "VDD", "bottom", rails, dummy=True)
+    core.box("psd", -span / 2 - 0.18, y - 0.3, span / 2 + 0.18, y + 4.3)
     for side in (-1, 1):
-        core.tap("ntap1", side * (span / 2 + 1.1) - 0.5, y, 1.0, 4.0, "VDD", rails["VDD"])
+        core.via1("VDD", side * (span / 2 + 1.1), rails["VDD"][0])
+
+# Share one tap column between both mirror rows, since nBuLay pieces must stay 1.5 um apart
+for side in (-1, 1):
+    core.pcell("ntap1", {"w": "1.000u", "l": f"{Y_MP + 4 - Y_CP:.3f}u"}, side * (span / 2 + 1.1) - 0.5, Y_CP)
 core.box("nwell", -(span / 2 + 1.91), Y_CP - 0.31, span / 2 + 1.91, Y_MP + 4.31)
 
 
