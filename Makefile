@@ -2,9 +2,9 @@
 
 BUILD := build
 
-.PHONY: all rtl clean
+.PHONY: all rtl layout wiring image clean
 
-all: rtl
+all: rtl layout
 
 clean:
 	rm -rf $(BUILD)
@@ -19,6 +19,28 @@ $(BUILD)/rtl/kd_seq.spice: rtl/kd_seq.sv scripts/synth_seq.tcl scripts/seq_to_sp
 	SEQ_RTL=$< SEQ_JSON=$(@D)/kd_seq.json yosys -q -l $(@D)/kd_seq.log -c scripts/synth_seq.tcl
 	python3 scripts/seq_to_spice.py --ports $(SEQ_PORTS) $(@D)/kd_seq.json $@
 
+# Drawn core. The rules are measured before the GDS takes its place, so a failed check leaves no stale layout.
+LAYOUT_PYTHON ?= python3
+
+layout: $(BUILD)/layout/kd_core.gds
+
+$(BUILD)/layout/kd_core.gds: layout/kd_core.py layout/rules.py
+	mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/kd_core.py $(@:.gds=.new.gds)
+	python3 layout/rules.py $(@:.gds=.new.gds)
+	mv $(@:.gds=.new.gds) $@
+
+# Extracted wiring of the core against the schematic's wire loads
+wiring: layout
+	signoff extract signoff/kudzu_core.toml kd_core
+	python3 scripts/wiring.py $(BUILD)/extracted/kd_core.spice
+
+# Picture of the core for the documents
+image: doc/kd_core.png
+
+doc/kd_core.png: layout/snapshot.py $(BUILD)/layout/kd_core.gds
+	$(LAYOUT_PYTHON) layout/snapshot.py $(BUILD)/layout/kd_core.gds $@
+
 # Tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -26,10 +48,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: pytest signoff
 
-pytest: rtl
+pytest: rtl layout
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

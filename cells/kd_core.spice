@@ -36,10 +36,4 @@ XSXP XP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, fast node
 XSXN XN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, fast node
 XSG G PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, mirror gate node
 
-* wire loads
-XCWT T VSS cparasitic c=10f
-XCWXP XP VSS cparasitic c=5f
-XCWXN XN VSS cparasitic c=5f
-XCWO O1 VSS cparasitic c=10f
-XCWG G VSS cparasitic c=5f
 .ends kd_core

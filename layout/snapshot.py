@@ -1,0 +1,32 @@
+# Picture of a layout
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+# Load the layout with the kit's colours, all levels shown
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+
+# Hide the marker and text-only layers that cover the drawing
+hidden = {(63, 0), (51, 0), (40, 0), (32, 0)}
+layer = view.begin_layers()
+while not layer.at_end():
+    node = layer.current()
+    if (node.source_layer, node.source_datatype) in hidden:
+        node.visible = False
+    layer.next()
+
+view.save_image(png, 900, 880)
+print(f"snapshot: wrote {png}, {os.path.getsize(png) // 1024} kB")
