@@ -87,13 +87,14 @@ class Core:
         for gate_box in gates:
             self.box("poly", gate_box.left, edge + sign * 0.17, gate_box.right, edge + sign * 0.31)
         self.box("poly", left, edge + sign * 0.30, right, edge + sign * 0.66)
-        for gate_box in gates:
-            self.square("cont", gate_box.center().x, bar_y, 0.16)
+
+        # Contact the bar once in its middle, since Metal1 along the bar only adds gate capacitance
         first, last = gates[0].center().x, gates[-1].center().x
         middle = (first + last) / 2
-        self.box("m1", min(first - 0.13, middle - 0.18), bar_y - 0.13, max(last + 0.13, middle + 0.18), bar_y + 0.13)
+        self.square("cont", middle, bar_y, 0.16)
+        self.box("m1", middle - 0.18, bar_y - 0.13, middle + 0.18, bar_y + 0.13)
         if dummy:
-            self.box("m1", strips[0].left, bar_y - 0.13, first, bar_y + 0.13)
+            self.box("m1", strips[0].left, bar_y - 0.13, middle, bar_y + 0.13)
             self.box("m1", strips[0].left, bar_y, strips[0].right, edge)
         else:
             self.via1(gate, middle, bar_y, groups.get(gate, ""))
