@@ -55,6 +55,31 @@ project's own rows `headroom_bottom` and `headroom_top` (30 mV each). They are 1
 folding cascodes are regulated by small boosters, which keep the gain although the cascode under O1
 sits at the edge of the model's saturation voltage (`doc/failures.md`).
 
+## Drawn core
+
+kd_core is drawn by `layout/kd_core.py`, which places the kit's SG13_dev PCells one at a time and
+writes `build/layout/kd_core.gds`. The lower devices of both composites are interdigitated ABBA in one
+n-well on T. Each upper device is split over two wells of its own, placed crosswise about the centre
+so that the pair is common-centroid, and each of those wells is tied to its device's source with
+metal. The sinks are interdigitated over two mirrored rows with shorted dummies at the row ends, the
+folding cascodes sit side by side in the row above them, and the tail flanks the pair in two halves.
+The mirror and its cascodes share one well at the top, with dummies at the row ends. Substrate ties
+ring the NMOS, the core has one VSS, and every port is labelled on metal in the top cell.
+
+![kd_core](doc/kd_core.png)
+
+`signoff/kudzu_core.toml` holds the core to the kit's DRC, to LVS against `cells/kd_core.spice` and
+to its own row, the input transconductance on the extracted core (at least 0.75 mS at every corner of
+that file). Its bench (`benches/core_gm.sp`) attaches the kd_boost schematic on F1, F2, CG1 and CG2
+and makes VBP, VBN and VCASP from bench currents into diode-connected kit devices. kd_boost has no
+layout yet, so signoff counts that row as met on a schematic and the run ends SIGNOFF OPEN with the
+row in `signoff/pending`. Every bench of `signoff/kudzu.toml` simulates kd_core extracted
+(capacitance only), so kd_core carries no wire loads of its own in its schematic.
+
+`make layout` also measures LU.b and the wide-metal spacing on the GDS (`layout/rules.py`) and keeps
+no layout that breaks either. `make wiring` extracts the core and prints the wiring capacitance of
+each net against the load that the schematic carried. `make image` redraws the picture above.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, Python 3 with NumPy and
@@ -85,5 +110,6 @@ CI runs `.ci/run`, which installs what it needs, builds everything from source a
 | scripts/ | sequencer synthesis and its SPICE writer, waveform measurements |
 | benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
+| layout/ | the core's layout script, its rule measurements and its picture |
+| tests/ | pytest tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review and design failures |
