@@ -150,7 +150,6 @@ Y_S1, Y_S2, Y_C = 3.0, 9.2, 15.4
 Y_UB, Y_L, Y_UA = 22.0, 30.3, 38.6
 Y_CP, Y_MP = 47.0, 52.5
 Y_PD = 1.7
-Y_VBP = 36.7
 X_VSS = 25.85
 X_VDD = 28.65
 
@@ -224,10 +223,7 @@ tail_width = 5 * 0.88 + 0.3
 for side in (-1, 1):
     x = 22.85 if side > 0 else -22.85 - tail_width
     part = "left" if side < 0 else "right"
-    core.mos("pmos", 4, 0.5, 5, x, Y_L, "VDD", "T", "VBP", "top", rails, groups={"VDD": part, "VBP": part})
-
-    # Lift VBP over the pair's well, so it crosses no T, XP or XN strip
-    core.riser("VBP", x + tail_width / 2, [(Y_L + 4.48, part), Y_VBP])
+    core.mos("pmos", 4, 0.5, 5, x, Y_L, "VDD", "T", "VBP", "top", rails, groups={"VDD": part})
     core.tap("ntap1", side * X_VDD - 0.5, Y_L, 1.0, 4.0, "VDD", rails["VDD"], group=part)
     core.box("nwell", side * 22.54, Y_L - 0.31, side * 29.46, Y_L + 4.31)
 
@@ -300,7 +296,7 @@ for layer, net, x, y in (
     ("m3", "O1", -8.5, 30.0), ("m3", "F1", -4.5, 20.0), ("m3", "F2", 7.5, 20.0),
 ):
     core.label(layer, net, x, y)
-for net, y in (("VBP", Y_VBP), ("VCASP", Y_CP - 0.48), ("VBN", Y_S1 - 0.48), ("CG1", Y_C - 0.48),
+for net, y in (("VBP", Y_L + 4.48), ("VCASP", Y_CP - 0.48), ("VBN", Y_S1 - 0.48), ("CG1", Y_C - 0.48),
                ("CG2", Y_C - 0.48), ("PD", Y_PD)):
     core.label_track(net, y)
 
