@@ -24,7 +24,9 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 Every figure below comes from the schematic (no block is drawn yet) with the kit's ngspice models, in
 `signoff run signoff/kudzu.toml` on the tree of the commit that brings this table. CI repeats that run on
 every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt
-(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). kd_core has
+since been drawn, and every bench now simulates it extracted. The loop and settling figures that moved
+with it are given under Drawn core below.
 
 | row | limit | tt | worst | worst corner | view |
 |---|---|---|---|---|---|
@@ -75,6 +77,33 @@ and makes VBP, VBN and VCASP from bench currents into diode-connected kit device
 layout yet, so signoff counts that row as met on a schematic and the run ends SIGNOFF OPEN with the
 row in `signoff/pending`. Every bench of `signoff/kudzu.toml` simulates kd_core extracted
 (capacitance only), so kd_core carries no wire loads of its own in its schematic.
+
+The core is 58.9 by 56.8 um (3349 um2). It passes the kit's DRC and matches its schematic in LVS. The
+extracted wiring (`make wiring`, every capacitor on the net, coupling included) is far above the loads
+that the schematic carried on the folding nodes and the pair's inner nodes. Most of it is the coupling
+between the PCells' own source and drain strips and to the gates beside them, which no routing can
+remove at these finger counts.
+
+| net | extracted wiring | schematic wire load |
+|---|---|---|
+| F1, F2 | 43.8, 45.5 fF | 5 fF each (kd_opamp) |
+| CG1, CG2 | 7.0, 7.0 fF | 5 fF each (kd_opamp) |
+| G | 20.5 fF | 5 fF |
+| O1 | 14.0 fF | 20 fF (10 in kd_core, 10 in kd_opamp) |
+| T | 51.4 fF | 10 fF |
+| XP, XN | 38.5, 38.6 fF | 5 fF each |
+
+The phase margin is therefore re-budgeted from the extracted figures. The loop bench gives the
+following with kd_core extracted, against the schematic with its old wire loads. Settling to 0.1 %
+slows by 5 to 8 ns. About 4 ns of that at tt comes with the extracted devices alone (per-finger
+devices with drawn junctions), and the rest with the wiring, about half of it through coupling.
+
+| corner | phase margin | UGB | DC gain | settling |
+|---|---|---|---|---|
+| tt | 62.5 deg (63.2) | 86.1 MHz (80.4) | 76.4 dB (76.4) | 25.9 ns (18.9) |
+| ss_cold | 61.9 deg (65.5) | 117.5 MHz (105.3) | 79.4 dB (79.4) | 30.6 ns (22.2) |
+| ss_hot | 63.9 deg (65.2) | 67.5 MHz (64.2) | 68.2 dB (68.2) | 27.8 ns (23.0) |
+| ff_hot | 55.6 deg (55.8) | 72.1 MHz (68.7) | 71.0 dB (71.0) | 22.1 ns (19.5) |
 
 `make layout` also measures LU.b and the wide-metal spacing on the GDS (`layout/rules.py`) and keeps
 no layout that breaks either. `make wiring` extracts the core and prints the wiring capacitance of
