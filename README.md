@@ -89,6 +89,58 @@ main_pd_request and wake_up_rising. The clean pass of `signoff run signoff/kudzu
 58.7 ns for wake_up_rising (ss_cold). The planted fault `no_nulling_resistor` leaves Rz out of kd_stage2,
 and the phase_margin row catches it at every corner (19.4 to 27.1 deg).
 
+## Drawn core
+
+kd_core is drawn by `layout/kd_core.py`, which places the kit's SG13_dev PCells one at a time and
+writes `build/layout/kd_core.gds`. The lower devices of both composites are interdigitated ABBA in one
+n-well on T. Each upper device is split over two wells of its own, placed crosswise about the centre
+so that the pair is common-centroid, and each of those wells is tied to its device's source with
+metal. The sinks are interdigitated over two mirrored rows with shorted dummies at the row ends, the
+folding cascodes sit side by side in the row above them, and the tail flanks the pair in two halves.
+The mirror and its cascodes share one well at the top, with dummies at the row ends. Substrate ties
+ring the NMOS, the core has one VSS, and every port is labelled on metal in the top cell.
+
+![kd_core](doc/kd_core.png)
+
+`signoff/kudzu_core.toml` holds the core to the kit's DRC, to LVS against `cells/kd_core.spice` and
+to its own row, the input transconductance on the extracted core (at least 0.75 mS at every corner of
+that file). Its bench (`benches/core_gm.sp`) attaches the kd_boost schematic on F1, F2, CG1 and CG2
+and makes VBP, VBN and VCASP from bench currents into diode-connected kit devices. kd_boost has no
+layout yet, so signoff counts that row as met on a schematic and the run ends SIGNOFF OPEN with the
+row in `signoff/pending`. Every bench of `signoff/kudzu.toml` simulates kd_core extracted
+(capacitance only), so kd_core carries no wire loads of its own in its schematic.
+
+The core is 58.9 by 56.8 um (3349 um2). It passes the kit's DRC and matches its schematic in LVS. The
+extracted wiring (`make wiring`, every capacitor on the net, coupling included) is far above the loads
+that the schematic carried on the folding nodes and the pair's inner nodes. Most of it is the coupling
+between the PCells' own source and drain strips and to the gates beside them, which no routing can
+remove at these finger counts.
+
+| net | extracted wiring | schematic wire load |
+|---|---|---|
+| F1, F2 | 43.8, 45.5 fF | 5 fF each (kd_opamp) |
+| CG1, CG2 | 7.0, 7.0 fF | 5 fF each (kd_opamp) |
+| G | 20.5 fF | 5 fF |
+| O1 | 14.0 fF | 20 fF (10 in kd_core, 10 in kd_opamp) |
+| T | 51.4 fF | 10 fF |
+| XP, XN | 38.5, 38.6 fF | 5 fF each |
+
+The phase margin is therefore re-budgeted from the extracted figures. The loop bench gives the
+following with kd_core extracted, against the schematic with its old wire loads. Settling to 0.1 %
+slows by 5 to 8 ns. About 4 ns of that at tt comes with the extracted devices alone (per-finger
+devices with drawn junctions), and the rest with the wiring, about half of it through coupling.
+
+| corner | phase margin | UGB | DC gain | settling |
+|---|---|---|---|---|
+| tt | 62.5 deg (63.2) | 86.1 MHz (80.4) | 76.4 dB (76.4) | 25.9 ns (18.9) |
+| ss_cold | 61.9 deg (65.5) | 117.5 MHz (105.3) | 79.4 dB (79.4) | 30.6 ns (22.2) |
+| ss_hot | 63.9 deg (65.2) | 67.5 MHz (64.2) | 68.2 dB (68.2) | 27.8 ns (23.0) |
+| ff_hot | 55.6 deg (55.8) | 72.1 MHz (68.7) | 71.0 dB (71.0) | 22.1 ns (19.5) |
+
+`make layout` also measures LU.b and the wide-metal spacing on the GDS (`layout/rules.py`) and keeps
+no layout that breaks either. `make wiring` extracts the core and prints the wiring capacitance of
+each net against the load that the schematic carried. `make image` redraws the picture above.
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, Python 3 with NumPy and
