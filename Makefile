@@ -71,5 +71,5 @@ main: rtl layout
 
 CROSSING_JOBS ?= 3
 
-crossings: rtl
+crossings: rtl layout
 	python3 scripts/crossings.py -j $(CROSSING_JOBS)
