@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification, its locked
 rows and the plan. Each finding below was shown with a failing case and has a test or run in this
 project that covers it. DR-7 came from a second reading of the plan and was checked against the
-first-cut circuit. DR-8 to DR-10 came from the review of the split of stage 1 into the matched core
-and the boosters, and were checked against that schematic. BR-1 to BR-4 came from a review of the regulated folding cascodes, which were added
+first-cut circuit. DR-8 to DR-12 came from the review of the split of stage 1 into the matched core
+and the boosters, and were checked against that schematic. R-1 to R-5 came from a review of the first
+cut as a whole, read from its netlists, a clean-clone CI run and the settling waveforms at ss_hot.
+BR-1 to BR-4 came from a review of the regulated folding cascodes, which were added
 to stage 1 after the plain cascodes left the open-loop gain at 48 to 55 dB (``doc/failures.md``). That
 reviewer had the specification, the plan and the changed block, and simulated the cases below on the
 schematic with the project's benches, outside CI. The fixes were checked the same way at the cases
@@ -82,7 +84,9 @@ named, and the lock corners are checked by every CI run.
      - Cc raised by 24 % with Rz kept, so the zero stays at its place relative to the crossover.
        The schematic keeps 60 degrees or more at every lock corner and crossing
        (``doc/failures.md``, ``doc/crossings.md``).
-     - ``loop`` bench at every corner, row ``phase_margin``; ``make crossings``
+     - ``loop`` bench at every corner with kd_core extracted, row ``phase_margin``; ``make
+       crossings``; ``make wiring`` (run by ``.ci/run``) prints the extracted wiring of F1, F2,
+       CG1, CG2, G and O1 against the schematic's wire loads
    * - DR-9
      - O1 falls as OUT rises while the folding node stays at REF, so the cascode under O1 leaves
        saturation at ff_hot for OUT of 0.25 V and more, and the loop bench read stage 1 at 0.10 V
@@ -101,6 +105,59 @@ named, and the lock corners are checked by every CI run.
      - Booster devices of 8 um2 each. A row holds every one of 30 fixed-seed mismatch samples of the
        loop gain to 66 dB at ss_hot and ff_hot.
      - Row ``dc_gain_mismatch`` (30 samples, ss_hot and ff_hot)
+   * - DR-11
+     - The whole-circuit bench took 9 to 12 minutes a corner against 6, with two wake-ups, a 500 ns
+       reference track and a 160 ns hold at 100 MHz in one deck.
+     - Degrades a margin (CI time)
+     - One deck per case (``top``, ``top_pd``, ``wake``, ``wake_rise``), 200 ns reference tracks,
+       and KLU in the decks that carry kd_seq, which cut the matrix factoring of a ``top_pd`` run
+       at ss_cold from 121 s to 7 s. Each case that moved keeps its limit as a project row at every corner.
+     - ``.ci/run`` prints the time of each configuration's run; rows ``main_pd_request`` and
+       ``wake_up_rising``
+   * - DR-12
+     - kd_core alone leaves CG1 and CG2 undriven, and fixed sources on them would measure another
+       circuit.
+     - Blocks a row
+     - The core's own row is taken on the extracted kd_core with the kd_boost schematic attached, and
+       its bias is made in the bench from current sources into kit diode devices.
+     - ``core`` bench of ``signoff/kudzu_core.toml``, row ``core_gm1``; pending while kd_boost has
+       no layout
+   * - R-1
+     - The first cut kept 56.0 degrees of phase margin at ff_hot (OUT = 0.40 V) before any layout
+       parasitic, while UGB and settling had 60 % and 54 % to spare.
+     - Blocks a row
+     - As DR-8. Cc raised by 24 %, 60 degrees or more on the schematic at every lock corner and
+       crossing.
+     - ``loop`` bench with kd_core extracted at every corner, row ``phase_margin``;
+       ``doc/crossings.md``
+   * - R-2
+     - The 0.40 to 0.10 V step kicked VIN 52 mV under the source at ss_hot, and the sample followed
+       it, which no figure showed.
+     - Degrades a margin
+     - The settle bench prints the overshoot of the sample (``os_STEP_mv``) and the excursion of
+       VIN beyond the source in the direction of the step (``kick_STEP_mv``) for every step, and the
+       datasheet gives the worst.
+     - ``settle`` bench at every corner, figures ``overshoot_mv`` and ``kick_mv``
+   * - R-3
+     - The cascode under O1 ran 14 and 26 mV out of saturation at ff_hot for OUT = 0.25 and 0.40 V,
+       where the phase margin was worst, and the loop bench looked at OUT = 0.10 V only.
+     - Degrades a margin
+     - As DR-9. Margins of every stage-1 device and the booster inputs at five output levels,
+       read through bench replicas so that they hold with the core extracted. The remaining loss
+       (-12 mV at OUT = 0.40 V, ff_hot) costs no row there.
+     - ``loop`` bench figures ``sat_DEVICE_pLEVEL_mv``; rows ``dc_gain``, ``phase_margin``,
+       ``headroom_bottom`` (pending)
+   * - R-4
+     - The whole-circuit bench took about 10 minutes a corner (879 s for the spec group), which
+       left no room for the extracted core.
+     - Degrades a margin (CI time)
+     - As DR-11.
+     - ``.ci/run`` prints the time of each configuration's run
+   * - R-5
+     - The README's block diagram returned INN past OUT and named the old stage-1 block.
+     - Documentation
+     - Diagram redrawn with kd_core and kd_boost, INN returned from OUT.
+     - README
    * - BR-1
      - At ff, 1.32 V, 85 C with res and cap wcs (a crossing, not a lock corner) the booster
        reference follows VCASN, which an rppd sets, so F rises to 0.27 V, the cascode under O1 leaves
