@@ -52,3 +52,26 @@ is kicked past its new level before it settles. On the 0.10 to 0.40 V step VIN p
 by up to 73 mV, and the sample follows it past its final value by up to 59 mV (ff_hot, settle bench,
 schematic). Both still settle within the settling row. If another load shares the column line, you
 should allow for this kick.
+
+## Crossings
+
+The four sign-off corners leave out some combinations that the supply, temperature and passive ranges
+allow. Each block's shortest testbenches (loop, settle, startup, idd and pd) were run once at those
+crossings on the schematic, before the core was drawn, with `make crossings` (which runs
+`signoff sim crossings/kudzu_crossings.toml loop settle startup idd pd --corner CORNER` for each) on
+commit 19ffc5d. The full table, with both gain rows under mismatch, is `doc/crossings.md`.
+
+| crossing | settling | UGB | phase margin | DC gain | PD current (85 C) | start-up |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C, bcs | 17.4 ns | 60.3 MHz | 65.7 deg | 69.3 dB | 0.098 uA | 0.28 mV |
+| ss, 1.32 V, -40 C, wcs | 30.4 ns | 106.8 MHz | 69.3 deg | 84.3 dB | 0.010 uA | 0.09 mV |
+| ff, 1.32 V, -40 C, bcs | 21.0 ns | 92.7 MHz | 68.5 deg | 83.9 dB | 0.108 uA | 0.17 mV |
+| ss, 1.08 V, 85 C, bcs | 17.1 ns | 55.9 MHz | 67.6 deg | 68.7 dB | 0.008 uA | 0.10 mV |
+| ss, 1.08 V, -40 C, bcs | 17.9 ns | 85.9 MHz | 69.9 deg | 79.7 dB | 0.008 uA | 0.01 mV |
+| ff, 1.32 V, 85 C, wcs | 30.2 ns | 67.2 MHz | 63.2 deg | 71.3 dB | 0.108 uA | 0.61 mV |
+
+Every row of the specification is met at every crossing. The headroom of stage 1 (the project's own
+30 mV rows) is short at three of them: 25.1 mV at ff, 1.08 V, 85 C and 26.0 mV at ss, 1.08 V, 85 C with
+bcs passives at the bottom of the range, and 26.1 mV at ss, 1.08 V, -40 C with bcs passives at the top.
+The gain holds there (68.7 dB or more), and these misses are listed with the headroom rows.
+
