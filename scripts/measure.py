@@ -142,6 +142,9 @@ def loop_figures(freq, gain):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1:
         raise MeasureError("loop gain below one at the lowest frequency")
+    if gain[0].real <= 0:
+        raise MeasureError(f"loop gain at the lowest frequency has a phase of {phase[0]:.1f} deg, "
+                           "so the injection or the loop is reversed")
     a0_db = 20 * math.log10(magnitude[0])
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
@@ -218,26 +221,56 @@ def run_wake(args):
     report("t_wake_ns", worst * 1e9)
 
 
+def read_loop(name, args):
+    voltage_names, voltage = read_table(data_path(name + "_v.txt"))
+    current_names, current = read_table(data_path(name + "_i.txt"))
+    freq = column(voltage_names, voltage, "frequency")
+    if not np.allclose(freq, column(current_names, current, "frequency")):
+        raise MeasureError(f"{name}: the two runs have different frequencies")
+    gain = loop_gain(complex_column(voltage_names, voltage, args.ret),
+                     complex_column(voltage_names, voltage, args.fwd),
+                     complex_column(current_names, current, args.probe))
+    try:
+        return loop_figures(freq, gain)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+
+
+def report_loop(name, figures):
+    a0_db, ugb, phase_margin = figures
+    report(f"a0_{name}_db", a0_db)
+    report(f"ugb_{name}_mhz", ugb / 1e6)
+    report(f"pm_{name}_deg", phase_margin)
+
+
 def run_loop(args):
-    worst = None
+    if args.reference and len(args.reference) != len(args.file):
+        raise MeasureError(f"{len(args.reference)} reference runs for {len(args.file)} runs")
+
+    # figures of each run and the worst of them
+    runs = {}
     for name in args.file:
-        voltage_names, voltage = read_table(data_path(name + "_v.txt"))
-        current_names, current = read_table(data_path(name + "_i.txt"))
-        freq = column(voltage_names, voltage, "frequency")
-        if not np.allclose(freq, column(current_names, current, "frequency")):
-            raise MeasureError(f"{name}: the two runs have different frequencies")
-        gain = loop_gain(complex_column(voltage_names, voltage, args.ret),
-                         complex_column(voltage_names, voltage, args.fwd),
-                         complex_column(current_names, current, args.probe))
-        a0_db, ugb, phase_margin = loop_figures(freq, gain)
-        report(f"a0_{name}_db", a0_db)
-        report(f"ugb_{name}_mhz", ugb / 1e6)
-        report(f"pm_{name}_deg", phase_margin)
-        figures = (a0_db, ugb, phase_margin)
-        worst = figures if worst is None else tuple(min(pair) for pair in zip(worst, figures))
-    report("a0_db", worst[0])
-    report("ugb_mhz", worst[1] / 1e6)
-    report("pm_deg", worst[2])
+        runs[name] = read_loop(name, args)
+        report_loop(name, runs[name])
+    worst = tuple(min(column) for column in zip(*runs.values()))
+    report(f"{args.prefix}a0_db", worst[0])
+    report(f"{args.prefix}ugb_mhz", worst[1] / 1e6)
+    report(f"{args.prefix}pm_deg", worst[2])
+    if not args.reference:
+        return
+
+    # crossover of each run over that of its reference loop
+    references = {}
+    for name in args.reference:
+        if name not in references:
+            references[name] = read_loop(name, args)
+            report_loop(name, references[name])
+    ratios = []
+    for name, reference in zip(args.file, args.reference):
+        ratio = runs[name][1] / references[reference][1]
+        report(f"ratio_{name}", ratio)
+        ratios.append(ratio)
+    report(f"{args.prefix}ugb_ratio", min(ratios))
 
 
 def main(argv=None):
@@ -266,6 +299,9 @@ def main(argv=None):
     loop.add_argument("--ret", default="v(y)")
     loop.add_argument("--fwd", default="v(x)")
     loop.add_argument("--probe", default="i(vinj)")
+    loop.add_argument("--prefix", default="", help="put before the names of the worst figures")
+    loop.add_argument("--reference", nargs="+", default=[],
+                      help="one run for each run, whose crossover divides that run's")
     loop.set_defaults(run=run_loop)
 
     args = parser.parse_args(argv)

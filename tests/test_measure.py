@@ -252,3 +252,116 @@ def test_missing_column_fails(tmp_path, monkeypatch):
     write_table(tmp_path / "settle.txt", ["time", "v(in)", "v(vin)", "v(cs)"], [time, source, source, response])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["settle", "--steps", "1"]) == 1
+
+
+# Loop command on double-injection files
+
+def write_loop_runs(folder, name, amplifier, freq):
+    """Write NAME_v.txt and NAME_i.txt as the deck would for a loaded amplifier."""
+    z_out = 500.0 + 0j
+    z_in = 1.0 / (2j * np.pi * freq * 1e-12) + 2e3
+    v_return = 1.0 / (1.0 + (amplifier * z_in + z_out) / z_in)
+    v_forward = v_return - 1.0
+    node = 1.0 / (1.0 / z_in + (1.0 + amplifier) / z_out)
+    i_probe = -node / z_in
+    write_table(folder / f"{name}_v.txt", ["frequency", "fwd", "fwd", "ret", "ret"],
+                [freq, v_forward.real, v_forward.imag, v_return.real, v_return.imag])
+    write_table(folder / f"{name}_i.txt", ["frequency", "probe", "probe"], [freq, i_probe.real, i_probe.imag])
+    return amplifier * z_in / (z_in + z_out)
+
+
+def analytic_crossing(gain_of):
+    """Unity crossing and phase margin of a loop gain, on a fine grid."""
+    freq = np.logspace(5, 10, 500001)
+    gain = gain_of(freq)
+    index = np.nonzero(np.abs(gain) < 1)[0][0]
+    return freq[index], 180 + math.degrees(np.unwrap(np.angle(gain))[index])
+
+
+LOOP_ARGS = ["--ret", "ret", "--fwd", "fwd", "--probe", "probe"]
+
+
+def booster(p2):
+    return lambda freq: two_pole(freq, 15.0, 12e6, p2)
+
+
+def main_loop(p1):
+    return lambda freq: two_pole(freq, 3000.0, p1, 400e6)
+
+
+def loaded(gain_of):
+    """The loop gain that the double injection sees, with the load of write_loop_runs."""
+    return lambda freq: gain_of(freq) * (1 / (2j * np.pi * freq * 1e-12) + 2e3) / (1 / (2j * np.pi * freq * 1e-12) + 2.5e3)
+
+
+def test_loop_command_prefix_and_ratio(tmp_path, monkeypatch, capsys):
+    freq = np.logspace(1, 10, 181)
+    write_loop_runs(tmp_path, "boost", booster(300e6)(freq), freq)
+    write_loop_runs(tmp_path, "main", main_loop(25e3)(freq), freq)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", "boost", *LOOP_ARGS, "--prefix", "boost_", "--reference", "main"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    ugb, pm = analytic_crossing(loaded(booster(300e6)))
+    main_ugb, _ = analytic_crossing(loaded(main_loop(25e3)))
+    assert float(printed["boost_a0_db"]) == pytest.approx(20 * math.log10(15.0), abs=0.01)
+    assert float(printed["boost_ugb_mhz"]) == pytest.approx(ugb / 1e6, rel=0.01)
+    assert float(printed["boost_pm_deg"]) == pytest.approx(pm, abs=0.5)
+    assert float(printed["ugb_main_mhz"]) == pytest.approx(main_ugb / 1e6, rel=0.01)
+    assert float(printed["boost_ugb_ratio"]) == pytest.approx(ugb / main_ugb, rel=0.02)
+    assert "ugb_mhz" not in printed
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_loop_command_takes_worst_in_both_orders(order, tmp_path, monkeypatch, capsys):
+    freq = np.logspace(1, 10, 181)
+    poles = [150e6, 600e6] if order == 0 else [600e6, 150e6]
+    references = [20e3, 40e3] if order == 0 else [40e3, 20e3]
+    for number in range(2):
+        write_loop_runs(tmp_path, f"boost{number}", booster(poles[number])(freq), freq)
+        write_loop_runs(tmp_path, f"main{number}", main_loop(references[number])(freq), freq)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", "boost0", "boost1", *LOOP_ARGS, "--prefix", "boost_",
+                         "--reference", "main0", "main1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    # the 150 MHz pole gives the least margin and crossover, the 40 kHz main pole the fastest main loop
+    slow_ugb, slow_pm = analytic_crossing(loaded(booster(150e6)))
+    ratios = [analytic_crossing(loaded(booster(poles[number])))[0]
+              / analytic_crossing(loaded(main_loop(references[number])))[0] for number in range(2)]
+    assert float(printed["boost_pm_deg"]) == pytest.approx(slow_pm, abs=0.5)
+    assert float(printed["boost_ugb_mhz"]) == pytest.approx(slow_ugb / 1e6, rel=0.01)
+    assert float(printed["boost_ugb_ratio"]) == pytest.approx(min(ratios), rel=0.02)
+    assert abs(ratios[0] - ratios[1]) > 0.2 * min(ratios)
+
+
+def test_loop_figures_fails_on_reversed_loop():
+    freq = np.logspace(1, 10, 181)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(freq, -two_pole(freq, 15.0, 12e6, 300e6))
+
+
+def test_loop_command_fails_on_reversed_loop(tmp_path, monkeypatch):
+    freq = np.logspace(1, 10, 181)
+    write_loop_runs(tmp_path, "boost", -booster(300e6)(freq), freq)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", "boost", *LOOP_ARGS]) == 1
+
+
+@pytest.mark.parametrize("damage", ["no_current_run", "no_reference", "garbled", "count"])
+def test_loop_command_fails_on_bad_input(damage, tmp_path, monkeypatch):
+    freq = np.logspace(1, 10, 181)
+    write_loop_runs(tmp_path, "boost", booster(300e6)(freq), freq)
+    write_loop_runs(tmp_path, "main", main_loop(25e3)(freq), freq)
+    references = ["main"]
+    if damage == "no_current_run":
+        os.remove(tmp_path / "boost_i.txt")
+    elif damage == "no_reference":
+        os.remove(tmp_path / "main_v.txt")
+    elif damage == "garbled":
+        text = (tmp_path / "main_i.txt").read_text().splitlines()
+        text[40] = text[40].replace("e", "x", 1)
+        (tmp_path / "main_i.txt").write_text("\n".join(text) + "\n")
+    else:
+        references = ["main", "main"]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", "boost", *LOOP_ARGS, "--reference", *references]) == 1
