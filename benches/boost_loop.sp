@@ -63,8 +63,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* run each loop at the bottom and top of the output range
-foreach level 100 400
+* run each loop at the bottom, middle and top of the output range
+foreach level 100 250 400
   let source = $level / 1000
   alter vsrc dc = $&source
 
