@@ -215,15 +215,41 @@ remove the trade.
 ## Booster loops cross over close to the folding pole
 
 Each booster loop should cross over well above the main loop's crossover and below the folding pole.
-The booster loop on the O1 side was broken at its output (the cascode gate) with the same double
+The booster loop on the O1 side was first broken at its output (the cascode gate) with the same double
 injection as the loop bench, in a copy of the loop deck with the main loop closed, at ff_hot and
-ss_hot. It crosses over at 186 to 198 MHz, two to three times the main crossover at the same corner
-and level, with a loop gain of 22 to 24 dB and a phase margin of only 39 to 42 degrees. The folding
-pole that the booster sees therefore lies near its own crossover, not above it. Halving the booster
-input pair (8 um in 2 fingers) gives the booster loop 47 to 50 degrees at 169 to 178 MHz, but takes
-1.5 degrees from the main loop at ff_hot (62.7 degrees), because the booster's doublet moves toward
-the main crossover. The sizes were kept. The main loop's phase margin includes both booster loops,
-and the booster loops are not measured by any bench of the project yet.
+ss_hot on the schematic. It crossed over at 186 to 198 MHz, two to three times the main crossover at
+the same corner and level, with a loop gain of 22 to 24 dB and a phase margin of only 39 to 42 degrees.
+The folding pole that the booster sees therefore lies near its own crossover, not above it. Halving the
+booster input pair (8 um in 2 fingers) gives the booster loop 47 to 50 degrees at 169 to 178 MHz, but
+takes 1.5 degrees from the main loop at ff_hot (62.7 degrees), because the booster's doublet moves
+toward the main crossover. The sizes were kept.
+
+The `boost_loop` testbench now measures both booster loops. It breaks one loop at a time between
+kd_boost's output and kd_core's cascode gate, with the other booster loop and the main loop closed, at
+OUT = 0.10, 0.25 and 0.40 V. The worst phase margin is printed as `boost_pm_deg` and held by the
+project row `booster_phase_margin` (45 degrees). The testbench also breaks the main loop at each level
+and prints the least ratio of a booster crossover to the main crossover at the same level
+(`boost_ugb_ratio`), which no row holds. The figures below come from
+`signoff sim signoff/kudzu.toml boost_loop --corner CORNER` with kd_core extracted and kd_boost as its
+schematic. Each range covers both loops at the three levels.
+
+| corner | loop gain (dB) | crossover (MHz) | phase margin (deg) | worst loop and level | least crossover ratio |
+|---|---|---|---|---|---|
+| tt | 23.9 to 24.6 | 204 to 212 | 29.4 to 35.9 | CG2, 0.25 V | 1.96 |
+| ss_cold | 23.2 to 23.4 | 228 to 242 | 28.1 to 35.5 | CG2, 0.25 V | 1.72 |
+| ss_hot | 22.2 to 22.9 | 174 to 182 | 32.7 to 38.5 | CG2, 0.25 V | 1.88 |
+| ff_hot | 23.5 to 24.7 | 185 to 203 | 33.1 to 40.1 | CG2, 0.25 V | 1.89 |
+
+The row misses at every lock corner and is pending. With kd_core as its schematic (`--schematic`)
+the same testbench gives 186.6 to 198.3 MHz and 39.2 to 42.3 degrees on the O1 side at 0.10 and 0.40 V
+at ss_hot and ff_hot, the figures of the first hand run, and 36.8 degrees (ss_hot) and 36.6 degrees
+(ff_hot) at worst. The drawn core therefore costs the booster loops 2 to 4 degrees and 9 to 18 MHz of
+crossover, which fits the capacitance that the layout adds on the folding nodes and cascode gates.
+The loop on the mirror side (CG2) keeps 1 to 5 degrees less than the O1 side at the same corner and
+level, and the middle of the range is the worst level at every corner. The booster crossover is 2.0
+to 3.2 times the main crossover at 0.10 V but only 1.7 to 2.1 times at 0.25 and 0.40 V, where the
+main loop crosses over at 92 to 135 MHz. The main loop keeps 64.5 degrees or more (ff_hot, 0.40 V) in
+the same runs, so its phase margin includes both booster loops as they are.
 
 ## Start-up error read as a missing unit at a crossing
 
