@@ -25,6 +25,12 @@ XBR2 BD2 REF BT2 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ matches XBI2
 XBD2 BD2 BD2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ long for booster gain at ss_hot with bcs passives
 XBL2 CG2 BD2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ matches XBD2
 
+* booster compensation
+* Load each cascode gate with 96 fF. The folding node and the booster's mirror node both
+* sit near 0.4 to 0.5 GHz, so the booster must cross over near 0.11 to 0.15 GHz to keep 45 deg.
+XCB1 CG1 VSS cap_cmim w=8u l=8u $ 96 fF, booster loop 47 deg or more with the drawn core
+XCB2 CG2 VSS cap_cmim w=8u l=8u $ 96 fF, matches XCB1
+
 * park switches
 XSC1 CG1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, cascode gate
 XSC2 CG2 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, cascode gate

@@ -251,6 +251,16 @@ to 3.2 times the main crossover at 0.10 V but only 1.7 to 2.1 times at 0.25 and 
 main loop crosses over at 92 to 135 MHz. The main loop keeps 64.5 degrees or more (ff_hot, 0.40 V) in
 the same runs, so its phase margin includes both booster loops as they are.
 
+Second attempt, kept: a 96 fF cap_cmim (8 by 8 um) from each cascode gate to VSS in kd_boost, which
+lowers each booster's crossover below its two non-dominant poles (the folding node and its own mirror
+node, both near 0.4 to 0.5 GHz). With kd_core extracted (`signoff sim signoff/kudzu.toml boost_loop
+--corner CORNER --samples 0`), the worst booster phase margin is 49.3 degrees at tt, 51.7 at ss_cold,
+53.5 at ss_hot and 47.4 at ff_hot, with crossovers of 110 to 150 MHz. The cost falls on the main loop
+at the fast corner: its phase margin at ff_hot goes from 64.5 to 60.7 degrees (loop bench, extracted
+core), because the booster crossover now lies only 1.2 to 1.3 times above the main crossover at OUT
+= 0.40 V. Settling is unchanged within 0.4 ns (34.9 ns at ss_hot, 30.8 ns at ss_cold, 21.5 ns at
+ff_hot), DC gain is unchanged, and the wake-up is 73.9 ns at ff_hot and 63.5 ns rising at ss_cold.
+
 ## Start-up error read as a missing unit at a crossing
 
 At the crossing ss, 1.32 V, -40 C (`make crossings`, schematic) the start-up bench gave an error of
