@@ -10,7 +10,7 @@ import sys
 import tomllib
 
 CONFIG = "crossings/kudzu_crossings.toml"
-BENCHES = ["loop", "settle", "startup", "idd", "pd"]
+BENCHES = ["loop", "boost_loop", "settle", "startup", "idd", "pd"]
 EXTRA = ["overshoot_mv", "kick_mv", "i_startup_ua", "dvdd_pd_ua"]
 
 VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: (.*?)(?: at (\w+))?(?:;.*)?$")
@@ -94,11 +94,12 @@ def write_table(path, corners, results, commit):
         "# Crossing runs",
         "",
         "This table is written by `scripts/crossings.py` (run it with `make crossings`), and is not edited by",
-        "hand. Each block's shortest benches (loop, settle, startup, idd and pd) are run on the schematic",
-        "at the crossings of process, supply, temperature and passives that the four lock corners leave out.",
+        f"hand. Each block's shortest benches ({', '.join(BENCHES)}) are run with kd_core extracted and the",
+        "other blocks as schematics, at the crossings of process, supply, temperature and passives that the",
+        "four lock corners leave out.",
         f"The command for each corner is `signoff sim {CONFIG} {' '.join(BENCHES)} --corner CORNER`.",
         f"It was made on commit {commit}. The verdicts are signoff's, against the specification's limits and",
-        "the project's headroom rows. A row that the lock holds at tt alone (active_current) is printed",
+        "the project's own rows (headroom, booster loops, gain under mismatch). A row that the lock holds at tt alone (active_current) is printed",
         "here at every crossing as a check. pd_current runs at 85 C at each crossing, as its row asks, and",
         "dc_gain_mismatch gives the least of its 30 fixed-seed mismatch samples.",
         "",
