@@ -212,7 +212,7 @@ degrees at ff_hot). The systematic offset at ff_hot moves from -0.35 to -0.42 mV
 nominal). A VCASP that tracks the PMOS saturation voltage, made from transistors as REF is, would
 remove the trade.
 
-## Booster loops cross over close to the folding pole
+## Booster loops crossed over close to the folding pole
 
 Each booster loop should cross over well above the main loop's crossover and below the folding pole.
 The booster loop on the O1 side was first broken at its output (the cascode gate) with the same double
@@ -240,7 +240,7 @@ schematic. Each range covers both loops at the three levels.
 | ss_hot | 22.2 to 22.9 | 174 to 182 | 32.7 to 38.5 | CG2, 0.25 V | 1.88 |
 | ff_hot | 23.5 to 24.7 | 185 to 203 | 33.1 to 40.1 | CG2, 0.25 V | 1.89 |
 
-The row misses at every lock corner and is pending. With kd_core as its schematic (`--schematic`)
+These figures are from before the compensation below, when the row missed at every lock corner. With kd_core as its schematic (`--schematic`)
 the same testbench gives 186.6 to 198.3 MHz and 39.2 to 42.3 degrees on the O1 side at 0.10 and 0.40 V
 at ss_hot and ff_hot, the figures of the first hand run, and 36.8 degrees (ss_hot) and 36.6 degrees
 (ff_hot) at worst. The drawn core therefore costs the booster loops 2 to 4 degrees and 9 to 18 MHz of
