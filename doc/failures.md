@@ -261,6 +261,12 @@ core), because the booster crossover now lies only 1.2 to 1.3 times above the ma
 = 0.40 V. Settling is unchanged within 0.4 ns (34.9 ns at ss_hot, 30.8 ns at ss_cold, 21.5 ns at
 ff_hot), DC gain is unchanged, and the wake-up is 73.9 ns at ff_hot and 63.5 ns rising at ss_cold.
 
+A smaller cap of 73.5 fF (7 by 7 um) was tried as a third point. It leaves the booster loops at
+41.7 degrees (ff, 1.32 V, -40 C with bcs passives, a crossing), 44.4 at ff_hot and 45.2 at tt, and
+gives the main loop no margin back where it is least (56.0 degrees at ff, 1.32 V, 85 C with wcs
+passives, against 56.3 with 96 fF), so the 96 fF cap was kept. At that crossing the main loop's
+margin is set by the wcs Miller capacitor and nulling resistor, not by the booster caps.
+
 ## Start-up error read as a missing unit at a crossing
 
 At the crossing ss, 1.32 V, -40 C (`make crossings`, schematic) the start-up bench gave an error of
