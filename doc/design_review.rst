@@ -82,8 +82,11 @@ named, and the lock corners are checked by every CI run.
        capacitance that the drawn core adds on F1, F2, CG1, CG2, the mirror gate G and O1.
      - Blocks a row
      - Cc raised by 24 % with Rz kept, so the zero stays at its place relative to the crossover.
-       The schematic keeps 60 degrees or more at every lock corner and crossing
-       (``doc/failures.md``, ``doc/crossings.md``).
+       The schematic kept 60 degrees or more at every lock corner and crossing before the core was
+       drawn. The drawn core carries 44 to 46 fF on F1 and F2, 7 fF on CG1 and CG2 and 21 fF on G,
+       above the schematic's 5 fF each, so the margin is budgeted from the extracted loop-break:
+       60.7 degrees at ff_hot and 56.3 degrees at the worst crossing (ff, 1.32 V, 85 C, wcs), with the
+       booster compensation included (``doc/failures.md``, ``doc/crossings.md``).
      - ``loop`` bench at every corner with kd_core extracted, row ``phase_margin``; ``make
        crossings``; ``make wiring`` (run by ``.ci/run``) prints the extracted wiring of F1, F2,
        CG1, CG2, G and O1 against the schematic's wire loads
@@ -126,8 +129,8 @@ named, and the lock corners are checked by every CI run.
      - The first cut kept 56.0 degrees of phase margin at ff_hot (OUT = 0.40 V) before any layout
        parasitic, while UGB and settling had 60 % and 54 % to spare.
      - Blocks a row
-     - As DR-8. Cc raised by 24 %, 60 degrees or more on the schematic at every lock corner and
-       crossing.
+     - As DR-8. Cc raised by 24 %. The CI run with kd_core extracted gives 60.7 degrees or more at
+       every lock corner.
      - ``loop`` bench with kd_core extracted at every corner, row ``phase_margin``;
        ``doc/crossings.md``
    * - R-2

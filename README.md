@@ -24,70 +24,73 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with the kit's ngspice models. They
-were run with `signoff sim signoff/kudzu.toml BENCH --corner CORNER` (one bench at one corner, as CI
-loads it) on the cells of the commit that brings this table. The wake, pd, startup, top and noise
-benches were run at the corners named only, and the worst figure of the `main` row at the other
-corners comes from the earlier whole run, made before Cc was raised. CI runs everything on every
-landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V,
-27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+Every figure below comes from `signoff run signoff/kudzu.toml` in the clean-clone CI run of commit
+6a274e1 (`.ci/run`, 846 s in all on 8 cores). kd_core is simulated as extracted from its drawn
+layout (capacitance only, coupling included) and every other block as its schematic, with the kit's
+ngspice models. The sign-off's own table marks these figures "on the schematic" because the other
+blocks are not drawn, while the netlists of the run hold kd_core as extracted. CI repeats the run on
+every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt
+(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with
+a count in brackets covers fixed-seed mismatch samples.
 
-| row | limit | tt | worst | worst corner | view |
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling | at most 50 ns | 24.6 ns | 33.9 ns | ss_hot | schematic |
-| ugb | at least 40 MHz | 73.7 MHz | 58.0 MHz | ss_hot | schematic |
-| phase_margin | at least 55 deg | 71.3 deg | 64.2 deg | ff_hot | schematic |
-| dc_gain | at least 66 dB | 77.2 dB | 69.5 dB | ss_hot | schematic |
-| dc_gain_mismatch (30 samples) | at least 66 dB | | 68.9 dB | ss_hot (ff_hot 71.3 dB) | schematic |
-| dc_gain_mismatch_low_supply (30 samples) | at least 66 dB | | 68.7 dB | ff_hot at 1.08 V | schematic |
-| wake_up | at most 200 ns | | 74.5 ns | ff_hot (ss_cold 66.3 ns) | schematic |
-| pd_current (85 C) | at most 1 uA | | 0.109 uA | ff_hot | schematic |
-| active_current | at most 1.6 mA (tt) | 0.80 mA | | tt only | schematic |
-| main_tt | at most 0.1 % | 0.0023 % | | tt only | schematic |
-| main | at most 0.1 % | 0.0023 % | 0.0026 % (earlier run) | ss_hot | schematic |
-| startup | at most 5 mV | | 0.42 mV | ff_hot | schematic |
-| model_agreement | at most 15 % | not built | | | model |
+| settling | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns |
+| ugb | at least 40 MHz | 79.0 MHz | 110.1 MHz | 61.0 MHz | 64.1 MHz |
+| phase_margin | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg |
+| dc_gain | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB |
+| wake_up | at most 200 ns | 71.3 ns | 66.0 ns | 66.7 ns | 73.9 ns |
+| pd_current (85 C) | at most 1 uA | 0.028 uA | 0.008 uA | 0.008 uA | 0.108 uA |
+| active_current | at most 1.6 mA (tt) | 0.80 mA | | | |
+| main_tt | at most 0.1 % | 0.0014 % | | | |
+| main | at most 0.1 % | 0.0014 % | 0.0012 % | 0.0021 % | 0.0012 % |
+| startup | at most 5 mV | 0.15 mV | 0.009 mV | 0.085 mV | 0.42 mV |
+| model_agreement | at most 15 % | not built | | | |
 | logic_bench, logic slack and route | see the limits | not built | | | |
-| offset_sigma (stretch) | at most 4 mV | 1.34 mV (30 samples) | | tt only | schematic |
-| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | **15.6 nV/rtHz (unmet)** | ss_hot | schematic |
+| offset_sigma (stretch) | at most 4 mV | 1.03 mV (30) | | | |
+| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz |
+| headroom_bottom | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** |
+| headroom_top | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV |
+| booster_phase_margin | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg |
+| dc_gain_mismatch | at least 66 dB | | | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) |
+| dc_gain_mismatch_low_supply (1.08 V) | at least 66 dB | | | | 68.6 to 70.1 dB (30) |
+| main_pd_request | at most 0.1 % | 0.0024 % | 0.0029 % | 0.0080 % | 0.0030 % |
+| wake_up_rising | at most 200 ns | 57.0 ns | 63.5 ns | 58.8 ns | 51.8 ns |
 
-Every locked transistor row that was run is met on the schematic, with a phase margin of 60 degrees
-or more at every corner and crossing, which leaves room for the capacitance that the drawn core adds
-(`doc/failures.md`). The model, the logic's bench and flow, the drawn core and the planted faults are
-not built yet. They stand in `signoff/pending`, which CI prints, together with every figure that is
-not met. The input noise at ss_hot misses its stretch row, which gates nothing. A review of the
-regulated cascodes and its cases are in `doc/design_review.rst`.
-
-The loop bench also prints the saturation margin (vds - vdss) of the sinks, the folding cascodes, the
-upper composite devices, the tail and the booster inputs at all five output levels
-(`sat_DEVICE_pLEVEL_mv`). The core's devices are read through replicas in the bench, biased from the
-core's node voltages, so the figures stay valid once the core is extracted. The project's rows
-`headroom_bottom` and `headroom_top` (30 mV each) hold the least of them at both ends of the range.
-They are 25.9 mV (ff_hot, OUT = 0.10 V, the folding cascode under O1) and 20.1 mV (ss_cold, OUT =
-0.40 V, the tail), both pending after three recorded attempts each. The cascode under O1 also runs
-up to 12 mV out of saturation at ff_hot for OUT of 0.25 V and more, where its booster keeps the gain
-at 85 dB or more.
+Every locked transistor row is met at the four corners with kd_core extracted. The rows from
+`headroom_bottom` down are the project's own. The two headroom rows miss (25.9 mV at ff_hot and
+20.1 mV at ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each,
+because no locked row is lost there. The input noise misses its stretch row at ss_hot, which gates
+nothing. The Verilog-A model, the sequencer's bench and flow, and the faults in the model and the logic
+are not built yet. They stand in `signoff/pending` too, which CI prints.
 
 The settle bench prints, for each step, the peak overshoot of the sample beyond its final value
 (`os_STEP_mv`) and the excursion of VIN beyond the new source level in the direction of the step
-(`kick_STEP_mv`), which is the kick that the column line sees. The worst are 59 mV and 73 mV, both on
-the 0.10 to 0.40 V step at ff_hot, where the sample follows the kicked input.
+(`kick_STEP_mv`), which is the kick that the column line sees. The worst are 59 mV and 68 mV (ff_hot), both on
+the 0.10 to 0.40 V step.
 
-`make crossings` runs the loop, settle, startup, idd and pd benches at ff 1.08 V 85 C, ss 1.32 V
--40 C, ff 1.32 V -40 C and with passives crossed against transistors, and writes `doc/crossings.md`.
-There every locked row and both gain rows under mismatch are met, with a phase margin of 63.2
-degrees or more (ff, 1.32 V, 85 C with wcs passives) and a least gain of 67.9 dB under mismatch (ss,
-1.08 V, 85 C with bcs passives). The row `dc_gain_mismatch_low_supply` runs at 1.08 V at every
-crossing, as its row asks. Only the headroom rows miss there, and they are listed in
-`signoff/pending`.
+The loop bench prints the saturation margin (vds - vdss) of the sinks, the folding cascodes, the upper
+composite devices, the tail and the booster inputs at all five output levels (`sat_DEVICE_pLEVEL_mv`).
+The core's devices are read through replicas in the bench biased from the core's node voltages,
+because an extracted core renumbers its devices. The cascode under O1 runs up to 12 mV out of
+saturation at ff_hot for OUT of 0.25 V and more, where its booster keeps the gain at 85 dB or more. The
+`boost_loop` bench breaks each booster loop at its cascode gate with the main loop closed, and the
+project row `booster_phase_margin` holds the worse of the two to 45 degrees.
 
-The main_tt and main figures above come from the single whole-circuit testbench that was used before.
-These rows now read the `top` testbench alone. The row with PD_REQ raised mid-track and the wake-up
-towards the top of the range run in testbenches of their own, held by the project's rows
-main_pd_request and wake_up_rising. The clean pass of `signoff run signoff/kudzu.toml --only faults`
-(schematic, every corner) gave 0.00072 % for main (ss_hot), 0.0024 % for main_pd_request (ss_hot) and
-58.7 ns for wake_up_rising (ss_cold). The planted fault `no_nulling_resistor` leaves Rz out of kd_stage2,
-and the phase_margin row catches it at every corner (19.4 to 27.1 deg).
+The whole circuit runs in four testbenches with kd_seq as kit cells: `top` steps the input up for a
+50 ns track and reads the held sample against a 200 ns reference track, `top_pd` steps it down with
+PD_REQ raised in the middle of the track, and `wake` and `wake_rise` release the driver from power-down
+towards each end of the range. The locked rows main_tt, main and wake_up read `top` and `wake`, and the
+project rows main_pd_request and wake_up_rising hold the other two to the same limits.
+
+The crossings of process, supply, temperature and passives that the lock corners leave out were run
+once outside CI with `make crossings`, with kd_core extracted (commit 529aa58). Every row of the
+specification is met there, and the crossing table is in the datasheet and in `doc/crossings.md`.
+
+Two faults are planted. `no_nulling_resistor` (`signoff/kudzu.toml`) leaves Rz out of kd_stage2, and
+the phase_margin row catches it at every corner. `dropped_well_tie` (`signoff/kudzu_core.toml`) drops
+the metal tie of one upper composite device's well to its source in the layout script, and LVS
+catches it.
 
 ## Drawn core
 
@@ -97,22 +100,27 @@ n-well on T. Each upper device is split over two wells of its own, placed crossw
 so that the pair is common-centroid, and each of those wells is tied to its device's source with
 metal. The sinks are interdigitated over two mirrored rows with shorted dummies at the row ends, the
 folding cascodes sit side by side in the row above them, and the tail flanks the pair in two halves.
-The mirror and its cascodes share one well at the top, with dummies at the row ends. Substrate ties
-ring the NMOS, the core has one VSS, and every port is labelled on metal in the top cell.
+The mirror and its cascodes share one well at the top in the order ABBAABBAAB with dummies at the row
+ends, which leaves their centroids 0.2 finger pitches apart, because five fingers each cannot be
+placed symmetrically in one row. Substrate ties ring the NMOS, the core has one VSS, and every port is
+labelled on metal in the top cell.
 
 ![kd_core](doc/kd_core.png)
 
-`signoff/kudzu_core.toml` holds the core to the kit's DRC, to LVS against `cells/kd_core.spice` and
-to its own row, the input transconductance on the extracted core (at least 0.75 mS at every corner of
-that file). Its bench (`benches/core_gm.sp`) attaches the kd_boost schematic on F1, F2, CG1 and CG2
-and makes VBP, VBN and VCASP from bench currents into diode-connected kit devices. kd_boost has no
-layout yet, so signoff counts that row as met on a schematic and the run ends SIGNOFF OPEN with the
-row in `signoff/pending`. Every bench of `signoff/kudzu.toml` simulates kd_core extracted
-(capacitance only), so kd_core carries no wire loads of its own in its schematic.
+The core is 58.9 by 56.8 um (3349 um2). In the CI run above it passes the kit's DRC with no error and
+matches `cells/kd_core.spice` in LVS (`signoff run signoff/kudzu_core.toml`). `make layout` also
+measures LU.b and the wide-metal spacing on the GDS (`layout/rules.py`) and keeps no layout that
+breaks either. The farthest N+ lies 9.2 um from a substrate tie, against 20 um.
 
-The core is 58.9 by 56.8 um (3349 um2). It passes the kit's DRC and matches its schematic in LVS. The
-extracted wiring (`make wiring`, every capacitor on the net, coupling included) is far above the loads
-that the schematic carried on the folding nodes and the pair's inner nodes. Most of it is the coupling
+`signoff/kudzu_core.toml` holds the core to its own row, the input transconductance on the extracted
+core, at least 0.75 mS at every corner of that file. Its bench (`benches/core_gm.sp`) attaches the
+kd_boost schematic on F1, F2, CG1 and CG2 and makes VBP, VBN and VCASP from bench currents into
+diode-connected kit devices. The row gives 0.97 mS at tt, 1.12 mS at ss_cold and 0.88 mS at ff_hot.
+kd_boost has no layout yet, so the sign-off counts the row as met on a schematic only, and the run ends
+SIGNOFF OPEN with the row in `signoff/pending`.
+
+The extracted wiring (`make wiring`, which `.ci/run` prints) is far above the loads that the schematic
+carried on the folding nodes, the mirror gate and the pair's inner nodes. Most of it is the coupling
 between the PCells' own source and drain strips and to the gates beside them, which no routing can
 remove at these finger counts.
 
@@ -125,26 +133,22 @@ remove at these finger counts.
 | T | 51.4 fF | 10 fF |
 | XP, XN | 38.5, 38.6 fF | 5 fF each |
 
-The phase margin is therefore re-budgeted from the extracted figures. The loop bench gives the
-following with kd_core extracted, against the schematic with its old wire loads. Settling to 0.1 %
-slows by 5 to 8 ns. About 4 ns of that at tt comes with the extracted devices alone (per-finger
-devices with drawn junctions), and the rest with the wiring, about half of it through coupling.
+The phase margin is therefore budgeted from the extracted figures. The table compares the CI run above
+with the same tree simulated with kd_core as its schematic (`signoff sim signoff/kudzu.toml loop
+settle --schematic --samples 0 --corner CORNER`), which no longer carries the core's own wire loads.
 
 | corner | phase margin | UGB | DC gain | settling |
 |---|---|---|---|---|
-| tt | 62.5 deg (63.2) | 86.1 MHz (80.4) | 76.4 dB (76.4) | 25.9 ns (18.9) |
-| ss_cold | 61.9 deg (65.5) | 117.5 MHz (105.3) | 79.4 dB (79.4) | 30.6 ns (22.2) |
-| ss_hot | 63.9 deg (65.2) | 67.5 MHz (64.2) | 68.2 dB (68.2) | 27.8 ns (23.0) |
-| ff_hot | 55.6 deg (55.8) | 72.1 MHz (68.7) | 71.0 dB (71.0) | 22.1 ns (19.5) |
-
-`make layout` also measures LU.b and the wide-metal spacing on the GDS (`layout/rules.py`) and keeps
-no layout that breaks either. `make wiring` extracts the core and prints the wiring capacitance of
-each net against the load that the schematic carried. `make image` redraws the picture above.
+| tt | 66.4 deg (67.7) | 79.0 MHz (74.1) | 77.2 dB (77.2) | 26.0 ns (25.1) |
+| ss_cold | 65.0 deg (68.3) | 110.1 MHz (100.4) | 80.2 dB (80.2) | 30.8 ns (29.9) |
+| ss_hot | 68.4 deg (70.0) | 61.0 MHz (58.4) | 69.5 dB (69.5) | 34.9 ns (34.0) |
+| ff_hot | 60.7 deg (61.0) | 64.1 MHz (61.5) | 71.9 dB (71.9) | 21.5 ns (18.9) |
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, Python 3 with NumPy and
-pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, KLayout with its Python
+module, Magic and Netgen (which the sign-off uses to extract and match the drawn core), Python 3 with
+NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
 signed off. While rows are pending a run ends SIGNOFF OPEN.
 
 Build the sequencer netlist and run the whole circuit at the typical corner, which prints its figures.
@@ -165,11 +169,12 @@ make test
 
 CI runs `.ci/run`, which installs what it needs, builds everything from source and then runs `make test`.
 
-Run the crossings outside CI (about 50 minutes on two cores) and rewrite `doc/crossings.md`, failures
-included. Commit the table with the tree that made it, because it names its commit:
+Run the crossings outside CI and rewrite `doc/crossings.md`, failures included. The run takes about
+30 minutes on 8 cores with seven jobs, mostly in the 60 mismatch samples of the loop bench at each
+crossing. Commit the table with the tree that made it, because it names its commit:
 
 ```
-make crossings CROSSING_JOBS=2
+make crossings CROSSING_JOBS=7
 ```
 
 ## Layout of the tree
@@ -178,9 +183,10 @@ make crossings CROSSING_JOBS=2
 |---|---|
 | cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels |
 | rtl/ | kd_seq in SystemVerilog |
-| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, crossing runs |
+| layout/ | the script that draws kd_core from the kit's PCells, its rule measures and its picture |
+| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, crossing runs, extracted wiring |
 | benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, kept out of signoff/ so that CI does not run it |
-| tests/ | pytest tests of the scripts, with their inputs in tests/cases/ |
+| tests/ | pytest tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failures and the crossing table |

@@ -41,37 +41,45 @@ sample.
 
 ## Figures
 
-The figures of every specification row, with their corner and view, are in the results table of the
-README. They come from the schematic at the four corners of the sign-off. No figure comes from the model
-or from an extracted layout yet, because neither exists. The held sample carries the switch's own charge
-injection (about 5 mV at 0.10 V in the whole-circuit run at tt), which is common to every row and is not
-counted as driver error.
+The figures of every specification row at every corner are in the results table of the README. They
+come from the CI run named there, with kd_core simulated as extracted from its drawn layout and every
+other block as its schematic. No figure comes from the model yet. The worst figures of that run are a
+settling time of 34.9 ns (ss_hot), a unity-gain bandwidth of 61.0 MHz (ss_hot), a phase margin of
+60.7 degrees (ff_hot), a DC gain of 69.5 dB (ss_hot), a wake-up of 73.9 ns (ff_hot), 0.108 uA in
+power-down at 85 C (ff_hot) and 0.80 mA while active at tt.
+
+The held sample carries the switch's own charge injection (about 5 mV at 0.10 V in the first
+whole-circuit testbench at tt, schematic), which is common to every row and is not counted as driver
+error.
 
 During a large step the driver's input draws current through the column source, so the column line
 is kicked past its new level before it settles. On the 0.10 to 0.40 V step VIN passes the source level
-by up to 73 mV, and the sample follows it past its final value by up to 59 mV (ff_hot, settle bench,
-schematic). Both still settle within the settling row. If another load shares the column line, you
-should allow for this kick.
+by up to 68 mV, and the sample follows it past its final value by up to 59 mV (ff_hot, settle bench,
+kd_core extracted, same CI run). Both still settle within the settling row. If another load shares the
+column line, you should allow for this kick.
 
 ## Crossings
 
 The four sign-off corners leave out some combinations that the supply, temperature and passive ranges
-allow. Each block's shortest testbenches (loop, settle, startup, idd and pd) were run once at those
-crossings on the schematic, before the core was drawn, with `make crossings` (which runs
-`signoff sim crossings/kudzu_crossings.toml loop settle startup idd pd --corner CORNER` for each) on
-commit 19ffc5d. The full table, with both gain rows under mismatch, is `doc/crossings.md`.
+allow. Each block's shortest testbenches (loop, boost_loop, settle, startup, idd and pd) were run once
+at those crossings with kd_core extracted and the other blocks as schematics, by `make crossings`
+(which runs `signoff sim crossings/kudzu_crossings.toml loop boost_loop settle startup idd pd --corner
+CORNER` for each) on commit 529aa58. The full table, with both gain rows under mismatch, is
+`doc/crossings.md`.
 
-| crossing | settling | UGB | phase margin | DC gain | PD current (85 C) | start-up |
-|---|---|---|---|---|---|---|
-| ff, 1.08 V, 85 C, bcs | 17.4 ns | 60.3 MHz | 65.7 deg | 69.3 dB | 0.098 uA | 0.28 mV |
-| ss, 1.32 V, -40 C, wcs | 30.4 ns | 106.8 MHz | 69.3 deg | 84.3 dB | 0.010 uA | 0.09 mV |
-| ff, 1.32 V, -40 C, bcs | 21.0 ns | 92.7 MHz | 68.5 deg | 83.9 dB | 0.108 uA | 0.17 mV |
-| ss, 1.08 V, 85 C, bcs | 17.1 ns | 55.9 MHz | 67.6 deg | 68.7 dB | 0.008 uA | 0.10 mV |
-| ss, 1.08 V, -40 C, bcs | 17.9 ns | 85.9 MHz | 69.9 deg | 79.7 dB | 0.008 uA | 0.01 mV |
-| ff, 1.32 V, 85 C, wcs | 30.2 ns | 67.2 MHz | 63.2 deg | 71.3 dB | 0.108 uA | 0.61 mV |
+| crossing | settling | UGB | phase margin | DC gain | booster phase margin | PD current (85 C) | start-up |
+|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C, bcs | 20.1 ns | 63.1 MHz | 62.7 deg | 69.3 dB | 49.7 deg | 0.098 uA | 0.28 mV |
+| ss, 1.32 V, -40 C, wcs | 30.4 ns | 117.6 MHz | 60.5 deg | 84.3 dB | 49.1 deg | 0.010 uA | 0.09 mV |
+| ff, 1.32 V, -40 C, bcs | 21.3 ns | 101.1 MHz | 64.7 deg | 83.9 dB | 45.5 deg | 0.108 uA | 0.17 mV |
+| ss, 1.08 V, 85 C, bcs | 21.5 ns | 58.0 MHz | 65.4 deg | 68.7 dB | 51.1 deg | 0.008 uA | 0.10 mV |
+| ss, 1.08 V, -40 C, bcs | 21.3 ns | 92.2 MHz | 67.3 deg | 79.7 dB | 49.4 deg | 0.008 uA | 0.01 mV |
+| ff, 1.32 V, 85 C, wcs | 31.4 ns | 71.8 MHz | 56.3 deg | 71.3 dB | 49.3 deg | 0.108 uA | 0.61 mV |
 
-Every row of the specification is met at every crossing. The headroom of stage 1 (the project's own
-30 mV rows) is short at three of them: 25.1 mV at ff, 1.08 V, 85 C and 26.0 mV at ss, 1.08 V, 85 C with
-bcs passives at the bottom of the range, and 26.1 mV at ss, 1.08 V, -40 C with bcs passives at the top.
-The gain holds there (68.7 dB or more), and these misses are listed with the headroom rows.
-
+Every row of the specification is met at every crossing. The least phase margin (56.3 degrees) is at
+the fast corner with wcs passives, where the Miller capacitor and the nulling resistor are both at
+their high end. The least gain under mismatch is 67.6 dB (ss, 1.08 V, 85 C with bcs passives, 30
+samples). The headroom of stage 1 (the project's own 30 mV rows) is short at three crossings: 25.1 mV
+at ff, 1.08 V, 85 C and 26.0 mV at ss, 1.08 V, 85 C with bcs passives at the bottom of the range, and
+26.1 mV at ss, 1.08 V, -40 C with bcs passives at the top. The gain holds there, and these misses are
+listed with the headroom rows.
