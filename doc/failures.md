@@ -273,3 +273,26 @@ At the crossing ss, 1.32 V, -40 C (`make crossings`, schematic) the start-up ben
 0.094 mV, and signoff took a figure that far under its 5 mV limit for one printed in the wrong unit,
 so the row was not measured. The figure is right (OUT at 0.24991 V for 0.25 V), so the bench lists
 `err_mv` in `as_printed` beside `i_startup_ua`. The row is met at every crossing.
+
+## First drawing of the core failed DRC
+
+The first GDS from `layout/kd_core.py` matched its schematic in LVS but failed the kit's DRC in
+three groups. The PCells of each PMOS row left separate pSD pieces too close to one another, the gate
+contact bars of short devices and the shortest Metal2 tracks were under the minimum area, and the two
+rows of the mirror each had their own ntap1 columns, whose NBL pieces came closer than the 1.5 um
+that the kit allows. The script now draws one pSD over each PMOS row, extends every gate bar and
+Metal2 track to at least the minimum area about its middle, and shares one ntap1 column between both
+mirror rows. The core then passes DRC with no error (`signoff run signoff/kudzu_core.toml --only drc`).
+
+## Extracted wiring of the core over its wire-load budget
+
+The schematic carried 5 fF on each of F1, F2, CG1, CG2 and the mirror gate G. The drawn core gives
+43.8 and 45.5 fF on F1 and F2, 7.0 fF on CG1 and CG2 and 20.5 fF on G (`make wiring`, capacitance
+extracted by `signoff extract`, coupling included). Most of it is the coupling of the PCells' own
+source and drain strips to the gates and strips beside them, for example F1 to VSS 12.8 fF, F1 to XP
+12.0 fF and F1 to VBN 7.0 fF, which no routing removes at the frozen finger counts. Two routing
+changes were tried against the phase margin with the core extracted. Lifting VBP over the pair's well
+coupled it to INN and cost 0.4 degrees of phase margin, so it was taken back. Contacting each gate bar once
+in its middle trimmed CG1 and CG2 by 1 fF for a cost of about 0.1 degrees, and was kept. The phase
+margin is budgeted from the extracted loop-break instead, which the margin bought on the schematic
+covers (60.7 degrees at ff_hot in CI, README).
