@@ -213,19 +213,26 @@ def test_loop_figures_two_pole():
     assert figures[2] == pytest.approx(pm, abs=0.5)
 
 
-def test_loop_gain_double_injection_recovers_loaded_gain():
-    freq = np.logspace(0, 10, 101)
-    amplifier = two_pole(freq, 3000.0, 20e3, 100e6)
+def double_injection(amplifier, freq):
+    """Both injection runs of a loop with 500 Ohm out of the amplifier and 2 kOhm plus 1 pF into it."""
     z_out = 500.0 + 0j
     z_in = 1.0 / (2j * np.pi * freq * 1e-12) + 2e3
+
     # voltage run: 1 V from x to y
     v_return = 1.0 / (1.0 + (amplifier * z_in + z_out) / z_in)
     v_forward = v_return - 1.0
+
     # current run: 1 A into x, probe shorted
     node = 1.0 / (1.0 / z_in + (1.0 + amplifier) / z_out)
     i_probe = -node / z_in
+    return v_return, v_forward, i_probe, amplifier * z_in / (z_in + z_out)
+
+
+def test_loop_gain_double_injection_recovers_loaded_gain():
+    freq = np.logspace(0, 10, 101)
+    v_return, v_forward, i_probe, expected = double_injection(two_pole(freq, 3000.0, 20e3, 100e6), freq)
     gain = measure.loop_gain(v_return, v_forward, i_probe)
-    assert np.allclose(gain, amplifier * z_in / (z_in + z_out), rtol=1e-9)
+    assert np.allclose(gain, expected, rtol=1e-9)
 
 
 def test_loop_figures_needs_crossing():
@@ -258,16 +265,11 @@ def test_missing_column_fails(tmp_path, monkeypatch):
 
 def write_loop_runs(folder, name, amplifier, freq):
     """Write NAME_v.txt and NAME_i.txt as the deck would for a loaded amplifier."""
-    z_out = 500.0 + 0j
-    z_in = 1.0 / (2j * np.pi * freq * 1e-12) + 2e3
-    v_return = 1.0 / (1.0 + (amplifier * z_in + z_out) / z_in)
-    v_forward = v_return - 1.0
-    node = 1.0 / (1.0 / z_in + (1.0 + amplifier) / z_out)
-    i_probe = -node / z_in
+    v_return, v_forward, i_probe, expected = double_injection(amplifier, freq)
     write_table(folder / f"{name}_v.txt", ["frequency", "fwd", "fwd", "ret", "ret"],
                 [freq, v_forward.real, v_forward.imag, v_return.real, v_return.imag])
     write_table(folder / f"{name}_i.txt", ["frequency", "probe", "probe"], [freq, i_probe.real, i_probe.imag])
-    return amplifier * z_in / (z_in + z_out)
+    return expected
 
 
 def analytic_crossing(gain_of):
