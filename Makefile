@@ -2,9 +2,9 @@
 
 BUILD := build
 
-.PHONY: all rtl layout wiring image clean
+.PHONY: all rtl layout model wiring image clean
 
-all: rtl layout
+all: rtl layout model
 
 clean:
 	rm -rf $(BUILD)
@@ -18,6 +18,13 @@ $(BUILD)/rtl/kd_seq.spice: rtl/kd_seq.sv scripts/synth_seq.tcl scripts/seq_to_sp
 	mkdir -p $(@D)
 	SEQ_RTL=$< SEQ_JSON=$(@D)/kd_seq.json yosys -q -l $(@D)/kd_seq.log -c scripts/synth_seq.tcl
 	python3 scripts/seq_to_spice.py --ports $(SEQ_PORTS) $(@D)/kd_seq.json $@
+
+# Driver model
+model: $(BUILD)/model/kd_driver.osdi
+
+$(BUILD)/model/kd_driver.osdi: model/kd_driver.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Drawn core. The rules are measured before the GDS takes its place, so a failed check leaves no stale layout.
 LAYOUT_PYTHON ?= python3
