@@ -47,6 +47,12 @@ tran 0.5n 905n
 meas tran ref_low find v(cs) at=601n
 meas tran held_down find v(cs) at=871n
 
+* read the pedestal samples, the high row just before the next track closes the switch
+let held_low = 1e9
+meas tran held_low find v(cs) at=601n
+let held_high = 1e9
+meas tran held_high find v(cs) at=665n
+
 * check the sequence: RDY up before the first row, PD low while holding, parked at the end
 let half = 0.5 * vecmax(v(dvdd))
 meas tran rdy_rise when v(rdy)=$&half rise=1
@@ -73,5 +79,29 @@ if sequence_ok = 0
   let worst = 100
 end
 echo "err_pct = $&worst"
+
+* pedestal and gain of the held sample against the source levels of vsrc
+* Each read starts from 1e9, because a failed meas keeps the old value and would
+* otherwise print a stale figure.
+let source_low = 0.10
+let source_high = 0.40
+if held_low > 1e8
+  echo "top_pd: low sample not read"
+else
+  let pedestal_low = 1e3 * (held_low - source_low)
+  echo "pedestal_low_mv = $&pedestal_low"
+end
+if held_high > 1e8
+  echo "top_pd: high sample not read"
+else
+  let pedestal_high = 1e3 * (held_high - source_high)
+  echo "pedestal_high_mv = $&pedestal_high"
+end
+if held_low < 1e8
+  if held_high < 1e8
+    let held_gain = (held_high - held_low) / (source_high - source_low)
+    echo "held_gain = $&held_gain"
+  end
+end
 .endc
 .end
