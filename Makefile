@@ -73,6 +73,20 @@ signoff: rtl layout
 main: rtl layout
 	signoff sim signoff/kudzu.toml top top_pd --corner tt
 
+# Datasheet plots and results table from a whole sign-off run. Name the run that made the folder,
+# for example RUN_NAME="the CI run of commit 6a274e1", because every plot title carries it.
+RUN_FOLDER ?= build/signoff/kudzu
+RUN_NAME ?= the sign-off run in $(RUN_FOLDER)
+PLOTS ?= step loop wake grid offset layout
+
+.PHONY: plots results
+
+plots:
+	python3 scripts/plots.py $(RUN_FOLDER) --run "$(RUN_NAME)" --only $(PLOTS)
+
+results:
+	python3 scripts/results.py --run "$(RUN_NAME)" spec $(RUN_FOLDER)
+
 # Crossing runs outside CI, recorded in doc/crossings.md
 .PHONY: crossings
 
