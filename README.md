@@ -81,7 +81,9 @@ The whole circuit runs in four testbenches with kd_seq as kit cells: `top` steps
 50 ns track and reads the held sample against a 200 ns reference track, `top_pd` steps it down with
 PD_REQ raised in the middle of the track, and `wake` and `wake_rise` release the driver from power-down
 towards each end of the range. The locked rows main_tt, main and wake_up read `top` and `wake`, and the
-project rows main_pd_request and wake_up_rising hold the other two to the same limits.
+project rows main_pd_request and wake_up_rising hold the other two to the same limits. `top_pd` also
+prints the held sample's pedestal against a 0.10 V and a 0.40 V input (`pedestal_low_mv`,
+`pedestal_high_mv`) and the gain between them (`held_gain`), which the datasheet lists by corner.
 
 The crossings of process, supply, temperature and passives that the lock corners leave out were run
 once outside CI with `make crossings`, with kd_core extracted (commit 529aa58). Every row of the
@@ -148,8 +150,8 @@ settle --schematic --samples 0 --corner CORNER`), which no longer carries the co
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, KLayout with its Python
 module, Magic and Netgen (which the sign-off uses to extract and match the drawn core), Python 3 with
-NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
-signed off. While rows are pending a run ends SIGNOFF OPEN.
+NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a run whose last line
+is SIGNOFF PASS is signed off. While rows are pending a run ends SIGNOFF OPEN.
 
 Build the sequencer netlist and run the whole circuit at the typical corner, which prints its figures.
 It runs kd_top with kd_seq as kit cells in two testbenches: `top` steps the input up for a 50 ns
@@ -177,6 +179,15 @@ crossing. Commit the table with the tree that made it, because it names its comm
 make crossings CROSSING_JOBS=7
 ```
 
+Print the results table of the datasheet and redraw its plots from the whole run in
+`build/signoff/kudzu`, which `make test` leaves. Name the run, because the table and every plot
+carry that name. The plots of the model need a run with the model bench.
+
+```
+make -s results RUN_NAME="the CI run of commit abc1234"
+make plots RUN_NAME="the CI run of commit abc1234"
+```
+
 ## Layout of the tree
 
 | folder | contents |
@@ -184,9 +195,9 @@ make crossings CROSSING_JOBS=7
 | cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels |
 | rtl/ | kd_seq in SystemVerilog |
 | layout/ | the script that draws kd_core from the kit's PCells, its rule measures and its picture |
-| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, crossing runs, extracted wiring |
+| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, crossing runs, extracted wiring, the datasheet's results table and plots |
 | benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures and the crossing table |
+| doc/ | datasheet with its plots, design review, design failures and the crossing table |

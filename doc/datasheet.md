@@ -1,18 +1,26 @@
 # Kudzu-drive datasheet
 
-Kudzu-drive buffers a column line onto the 2 pF sample of a column ADC. The column source (10 kOhm) feeds
-VIN, the driver follows it in unity gain, and kd_seq closes the sampling switch while a track is requested.
-Between rows the driver can be parked, and it is ready again within 200 ns of the park request falling.
+Kudzu-drive buffers a column line of an image sensor onto the 2 pF sample of a column ADC. It is built
+from IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V between -40 and 85 C. The driver is a
+two-stage op-amp in unity-gain feedback. Its first stage is a folded cascode whose PMOS input devices
+are self-cascode composites, with a small booster regulating each NMOS folding cascode. Its second stage
+is a class A NMOS common source with a cap_cmim Miller capacitor and an rppd nulling resistor. A
+transmission gate of kit devices connects OUT to the sample while a track is requested, and a small
+sequencer (kd_seq, kit standard cells) parks the driver between rows and releases it again within
+200 ns.
+
+You drive VIN from the column line through its own source resistance (10 kOhm in every testbench),
+give the driver a 10 uA reference current and a 100 MHz clock, and control it with three logic inputs.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | analog supply |
-| DVDD | supply | equal to VDD | sequencer supply |
-| VIN | input | 0.10 to 0.40 V | column line, through its 10 kOhm source |
+| VDD, VSS | supply | 1.08 to 1.32 V | analog supply, whose current every current figure measures |
+| DVDD | supply | equal to VDD | sequencer supply, on its own pin |
+| VIN | input | 0.10 to 0.40 V | column line, through its source resistance |
 | OUT | output | 0.10 to 0.40 V | driver output, to the sampling switch |
-| IREF | input | 10 uA into the pin | reference current from the system's own supply, kept on while parked |
+| IREF | input | 10 uA into the pin | reference current from your own supply, kept on while parked |
 | CLK | input | 100 MHz | sequencer clock |
 | RST_N | input | low resets | asynchronous reset, parks the driver and opens the switch at once |
 | PD_REQ | input | high parks | park request, synchronised by two flops |
@@ -22,41 +30,182 @@ Between rows the driver can be parked, and it is ready again within 200 ns of th
 
 ## Operation
 
-While PD_REQ is low the driver is active and OUT follows VIN. TRK is TRK_REQ gated by the park state, and
-TRK_N is its complement from a matched NAND gate, so the switch closes for exactly the requested track.
-The sample is held when TRK_REQ falls.
+A row runs through four phases: release, track, hold and park.
 
-A rise of PD_REQ parks the driver only once no track is requested and the conversion hold has passed:
-TRK must have been low for 16 full clocks (160 ns at 100 MHz), and PD rises on the next clock edge. You
-should make the ADC's conversion fit in that hold, because parking pulls OUT to VSS and the open switch
-then leaks the held sample. Do not start a track on the clock edge at which PD rises, because TRK can
-then pulse for a gate delay.
+**Release.** While PD_REQ is high the driver is parked. When PD_REQ falls, two flops synchronise it and
+the driver is released two to three clocks later. The bias start-up runs on every release. The sample
+is within 1 % of its final value within 200 ns of PD_REQ falling, and RDY rises 18 clocks after
+release.
 
-A fall of PD_REQ releases the driver two to three clocks later. The bias start-up runs on every release,
-the sample is within 1 % of its final value within 200 ns of PD_REQ falling, and RDY rises 18 clocks
-after release.
+**Track.** Raise TRK_REQ on a clock edge to start a track. TRK is TRK_REQ gated by the release state,
+and TRK_N is its complement from a matched NAND gate, so the switch is closed for exactly the
+requested track. A 0.3 V step on the column line settles on the sample to 0.1 % within 50 ns, so a
+track of 50 ns is enough for any step within the input range.
 
-RST_N parks the driver and opens the switch at once. A reset during a track therefore spoils that row's
-sample.
+**Hold.** The sample is held when TRK_REQ falls. The held sample carries a small pedestal from the
+switch's charge injection and the driver's offset (see Held sample below). The ADC converts the held
+sample while the switch is open.
+
+**Park.** A rise of PD_REQ parks the driver only once no track is requested and the conversion hold
+has passed. TRK must have been low for 16 full clocks (160 ns at 100 MHz), and PD rises on the next
+clock edge. A park request made during a track is therefore deferred until that row's hold is over.
+You should make the ADC's conversion fit in the hold, because parking pulls OUT to VSS and the open
+switch then leaks the held sample. Do not start a track on the clock edge at which PD rises, because
+TRK can then pulse for a gate delay.
+
+RST_N parks the driver and opens the switch at once, whatever the sequencer is doing. A reset during a
+track therefore spoils that row's sample, and you must discard it.
 
 ## Figures
 
-The figures of every specification row at every corner are in the results table of the README. They
-come from the CI run named there, with kd_core simulated as extracted from its drawn layout and every
-other block as its schematic. No figure comes from the model yet. The worst figures of that run are a
-settling time of 34.9 ns (ss_hot), a unity-gain bandwidth of 61.0 MHz (ss_hot), a phase margin of
-60.7 degrees (ff_hot), a DC gain of 69.5 dB (ss_hot), a wake-up of 73.9 ns (ff_hot), 0.108 uA in
-power-down at 85 C (ff_hot) and 0.80 mA while active at tt.
+Every figure below comes from a simulation in ngspice with the kit's models. kd_core (the input pair
+and folded cascode) is simulated as extracted from its drawn layout, with capacitance only, and every
+other block as its schematic. The view column says so for each row ("extracted kd_core"). The
+sign-off's own report marks these rows "on the schematic", because the other blocks are not drawn,
+while the netlists of the run hold kd_core as extracted. Rows of the Verilog-A model are marked
+"model", the sequencer's bench "RTL" and its flow "routed".
 
-The held sample carries the switch's own charge injection (about 5 mV at 0.10 V in the first
-whole-circuit testbench at tt, schematic), which is common to every row and is not counted as driver
-error.
+The table holds every row of the specification and the project's own rows at every corner. It comes
+from a clean-clone CI run of commit 6a274e1 (`.ci/run`, `signoff run signoff/kudzu.toml`). The corners
+are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range
+with a count in brackets covers fixed-seed mismatch samples. The table is written by
+`scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as shown in
+Regenerating the figures. The script reads `build/signoff/kudzu/spec/values.csv`, the run folders
+beside it (for the view of each row) and the configuration with its limits.
+
+| row | view | limit | tt | ss_cold | ss_hot | ff_hot | verdict |
+|---|---|---|---|---|---|---|---|
+| settling | extracted kd_core | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns | met |
+| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110 MHz | 61.0 MHz | 64.1 MHz | met |
+| phase_margin | extracted kd_core | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg | met |
+| dc_gain | extracted kd_core | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB | met |
+| wake_up | extracted kd_core | at most 200 ns | 71.3 ns | 66.0 ns | 66.7 ns | 73.9 ns | met |
+| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.0283 uA | 0.00808 uA | 0.00808 uA | 0.108 uA | met |
+| active_current | extracted kd_core | at most 1.6 mA | 0.802 mA |  |  |  | met |
+| main_tt | extracted kd_core | at most 0.1 % | 0.00142 % |  |  |  | met |
+| main | extracted kd_core | at most 0.1 % | 0.00142 % | 0.00125 % | 0.00214 % | 0.00115 % | met |
+| startup | extracted kd_core | at most 5 mV | 0.146 mV | 0.00850 mV | 0.0846 mV | 0.420 mV | met |
+| model_agreement | model | at most 15 % | not run | not run | not run | not run | pending, not run |
+| logic_bench | RTL | at most 0 | not run |  |  |  | pending, not run |
+| logic_setup_slack | routed | at least 0 ns | not run |  |  |  | pending, not run |
+| logic_hold_slack | routed | at least 0 ns | not run |  |  |  | pending, not run |
+| logic_route | routed | at most 0 | not run |  |  |  | pending, not run |
+| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (sigma of 30) |  |  |  | met, gates nothing |
+| input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz | unmet at ss_hot, gates nothing |
+| headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** | unmet at ff_hot, pending |
+| headroom_top | extracted kd_core | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV | unmet at ss_cold, pending |
+| wake_up_rising | extracted kd_core | at most 200 ns | 57.0 ns | 63.5 ns | 58.8 ns | 51.8 ns | met |
+| main_pd_request | extracted kd_core | at most 0.1 % | 0.00245 % | 0.00292 % | 0.00798 % | 0.00298 % | met |
+| dc_gain_mismatch | extracted kd_core | at least 66 dB |  |  | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) | met |
+| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core | at least 66 dB |  |  |  | 68.6 to 70.1 dB (30) | met |
+| booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg | met |
+
+The model's agreement row and the sequencer's bench and flow rows were not built at commit 6a274e1, so
+that run has no figure for them. They are filled from the final run.
+
+### What is not met
+
+The following rows are unmet or open, and each stands in `signoff/pending` with its reason.
+
+| item | state | reason |
+|---|---|---|
+| headroom_bottom | 25.9 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 71.9 dB at ff_hot) |
+| headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 80.2 dB at ss_cold) |
+| input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
+| model_agreement | not built in that run | the Verilog-A model's command bench |
+| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | not built in that run | the sequencer's self-checking bench, reset test and OpenROAD flow |
+| core_gm1 (kd_core's own configuration) | 0.88 mS worst against 0.75 mS, counted on a schematic | its testbench holds kd_boost, which has no layout yet |
+| planted faults in the model and the logic | not built in that run | they come with the model and the logic |
+
+The headroom windows also fall short at three crossings (see Crossings), where no row of the
+specification is missed.
+
+## Held sample
+
+The held sample sits a little off the input, because the switch injects charge onto the sample as it
+opens and the driver has its own offset. The `top_pd` testbench reads the held sample of a 200 ns track
+at 0.10 V and of a 50 ns track at 0.40 V (just before the next track closes the switch), and prints the
+pedestal at each level and the gain between them, (high sample - low sample) / 0.30 V. The offset and the
+injection are common to every row of one column, so they are not counted as settling error.
+
+These figures come from `signoff sim signoff/kudzu.toml top_pd --corner CORNER` at each corner with the
+testbench of commit c569365, the first that prints them, with kd_core extracted and the other blocks
+as schematics. The CI run of commit 6a274e1 does not have them. The table was written by
+`scripts/results.py figures` from those four runs.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| pedestal_low_mv | -3.487 | -1.416 | -1.882 | -6.595 |
+| pedestal_high_mv | 1.122 | 1.350 | 1.266 | -0.6067 |
+| held_gain | 1.015 | 1.009 | 1.010 | 1.020 |
+
+At tt the held sample sits 3.5 mV under a 0.10 V input and 1.1 mV over a 0.40 V input, which gives a
+gain of 1.015 from the column line to the sample. The pedestal is largest at ff_hot, 6.6 mV under a
+0.10 V input, and the gain lies between 1.009 and 1.020 at the four corners. If your ADC's conversion
+must be absolute, you should calibrate this offset and gain per column.
+
+## Column line kick
 
 During a large step the driver's input draws current through the column source, so the column line
-is kicked past its new level before it settles. On the 0.10 to 0.40 V step VIN passes the source level
-by up to 68 mV, and the sample follows it past its final value by up to 59 mV (ff_hot, settle bench,
-kd_core extracted, same CI run). Both still settle within the settling row. If another load shares the
-column line, you should allow for this kick.
+is kicked past its new level before it settles. The settle testbench prints, for every step, the
+excursion of VIN beyond the new source level in the direction of the step (`kick_STEP_mv`) and the
+overshoot of the sample beyond its final value (`os_STEP_mv`). Both settle within the settling row. If
+another load shares the column line, you should allow for this kick. The figures below come from the
+same CI run of commit 6a274e1 (settle testbench, kd_core extracted).
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| kick on VIN, 0.10 to 0.40 V (mV) | 58.6 | 53.1 | 54.7 | 68.4 |
+| kick on VIN, 0.40 to 0.10 V (mV) | 37.9 | 30.6 | 39.7 | 46.7 |
+| overshoot of the sample, 0.10 to 0.40 V (mV) | 37.3 | 7.06 | 13.9 | 59.1 |
+
+The worst kick is 68 mV and the worst overshoot 59 mV, both at ff_hot on the 0.10 to 0.40 V step.
+
+## Noise
+
+The noise figure is an estimate from a small-signal `.noise` analysis of the driver in unity gain with
+the sampler closed, at 1 MHz and VIN = 0.25 V. ngspice has no periodic noise analysis and its devices
+are silent in transient, so the noise of the switched sample is not simulated. The driver's
+input-referred density is taken with the column source resistor noiseless, and the source resistor's
+own thermal noise is printed apart. The figures come from the same CI run of commit 6a274e1 (noise
+testbench, kd_core extracted).
+
+| figure at 1 MHz | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| driver, input-referred (nV/rtHz) | 13.4 | 11.7 | 15.6 | 14.3 |
+| 10 kOhm source resistor (nV/rtHz) | 12.9 | 11.3 | 14.1 | 14.1 |
+
+The driver misses the stretch row of 15 nV/rtHz at ss_hot only.
+
+## Plots
+
+The plots are made by `make plots` from a whole sign-off run (see Regenerating the figures). Each names
+its run and view in its title. The loop gain, the wake-up and the offset below come from the same CI
+run of commit 6a274e1.
+
+The loop gain at the corner of the least phase margin (ff_hot), by double injection at all five output
+levels:
+
+![Loop gain at ff_hot](loop_gain.png)
+
+The wake-up towards 0.10 V at the corner of the slowest wake-up (ff_hot), from PD_REQ falling with the
+sample preset to 0.40 V:
+
+![Wake-up at ff_hot](wake.png)
+
+The input offset of the 30 fixed-seed mismatch samples at tt:
+
+![Offset histogram](offset.png)
+
+The drawn core, kd_core, from its GDS (`make image`):
+
+![kd_core](kd_core.png)
+
+Two plots need the model bench, which that run did not have. `make plots` makes them from a run that
+has it: the 0.10 to 0.40 V step on the transistors and on the model at the corner of the worst
+agreement (`step.png`, from the model bench's step files), and the model's settling error at 50 ns on
+every step of the 64-level grid at each corner (`model_grid.png`, from the grid that the model's make
+target writes).
 
 ## Crossings
 
@@ -64,8 +213,8 @@ The four sign-off corners leave out some combinations that the supply, temperatu
 allow. Each block's shortest testbenches (loop, boost_loop, settle, startup, idd and pd) were run once
 at those crossings with kd_core extracted and the other blocks as schematics, by `make crossings`
 (which runs `signoff sim crossings/kudzu_crossings.toml loop boost_loop settle startup idd pd --corner
-CORNER` for each) on commit 529aa58. The full table, with both gain rows under mismatch, is
-`doc/crossings.md`.
+CORNER` for each) on commit 529aa58. The full table, with both gain rows under mismatch, is the
+crossing-run table that `make crossings` writes beside this datasheet.
 
 | crossing | settling | UGB | phase margin | DC gain | booster phase margin | PD current (85 C) | start-up |
 |---|---|---|---|---|---|---|---|
@@ -83,3 +232,58 @@ samples). The headroom of stage 1 (the project's own 30 mV rows) is short at thr
 at ff, 1.08 V, 85 C and 26.0 mV at ss, 1.08 V, 85 C with bcs passives at the bottom of the range, and
 26.1 mV at ss, 1.08 V, -40 C with bcs passives at the top. The gain holds there, and these misses are
 listed with the headroom rows.
+
+## Using the model in your own deck
+
+The Verilog-A model (`model/kd_driver.va`) is compiled by OpenVAF into `build/model/kd_driver.osdi`
+with `make model`. Load it in ngspice with `pre_osdi` before the netlist is parsed, give it a `.model`
+card, and place it with an instance whose name begins with N. The ports are INP, INN, OUT, VDD, VSS and
+PD (high parks), and the output drives your own load through the model's output resistance.
+
+```
+Column driver model in a system deck
+.control
+pre_osdi build/model/kd_driver.osdi
+.endc
+
+.model kd_drv kd_driver a0_db=77.2 ugb=79e6 pm=66.4 sr_rise=60e6 sr_fall=60e6 rout=50 vos=0
+
+vdd VDD 0 1.2
+vpd PD 0 0
+vsrc SRC 0 pwl(0 0.10 20n 0.10 21n 0.40)
+rsrc SRC VIN 10k
+ndrv VIN OUT OUT VDD 0 PD kd_drv
+cs OUT 0 2p
+
+.control
+tran 0.1n 120n
+meas tran v_end find v(out) at=120n
+.endc
+.end
+```
+
+In this card a0_db, ugb (Hz) and pm are the tt loop figures of the CI run of commit 6a274e1 (transistors,
+kd_core extracted), and sr_rise, sr_fall (V/s) and rout (Ohm) are the model's own defaults. For a
+figure that you rely on, take the whole card of your corner from the model bench, which writes it in
+its run folder (`card.txt`) from block simulations at that corner. The deck above runs as shown in
+ngspice 45 from the project's root, and OUT ends at 0.3999 V. The model has no switch, so put your own
+sampling switch after OUT, as kd_sampler does, if the switch's resistance matters to you.
+
+## Regenerating the figures
+
+After a whole run (`make test`, or `signoff run signoff/kudzu.toml`), the run folder is
+`build/signoff/kudzu`. It holds `spec/values.csv` and one folder for each testbench and corner
+(`spec/BENCH/CORNER`, with `_sample_N` for mismatch samples). Name the run when you regenerate, because
+every table and plot carries that name:
+
+```
+python3 scripts/results.py --run "the CI run of commit abc1234" spec build/signoff/kudzu
+make plots RUN_NAME="the CI run of commit abc1234"
+python3 scripts/results.py figures build/signoff/kudzu top_pd pedestal_low_mv pedestal_high_mv held_gain --digits 4
+python3 scripts/results.py figures build/signoff/kudzu settle kick_0p10_0p40_mv kick_0p40_0p10_mv os_0p10_0p40_mv
+python3 scripts/results.py figures build/signoff/kudzu noise en_nv en_source_nv
+```
+
+`make plots` writes `loop_gain.png`, `wake.png`, `offset.png`, `step.png` and `model_grid.png` in
+`doc/` and checks that `kd_core.png` is there. You can choose plots with `PLOTS="loop wake offset
+layout"`, and another run folder with `RUN_FOLDER=...`. A missing input stops the script with its path.
