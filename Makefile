@@ -55,11 +55,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: pytest signoff
 
-pytest: rtl layout
+pytest: rtl layout model
 	python3 -m pytest -q tests
 
 # Print the wall time of each configuration, because CI has a time budget
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  start=$$(date +%s); \
@@ -68,6 +68,12 @@ signoff: rtl layout
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# Sequencer testbench and flow, as CI runs them
+.PHONY: logic
+
+logic: model
+	signoff sim signoff/kudzu.toml logic flow --corner tt
 
 # Whole-circuit runs at the typical corner
 main: rtl layout

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""kd_seq through the stock OpenROAD flow"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+PLATFORM = "ihp-sg13g2"
+DESIGN = "kd_seq"
+CORNERS = ("slow", "fast")
+LIBRARIES = {
+    "slow": "lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "lib/sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+REPORT_KEYS = [f"{corner} {kind}" for corner in CORNERS for kind in ("setup_slack_ns", "hold_slack_ns")] + [
+    "max_slew_violations", "max_capacitance_violations", "max_fanout_violations", "antenna_violations",
+    "output_stage_changes"]
+
+
+class FlowError(Exception):
+    pass
+
+
+# Report parsing
+
+def parse_report(text):
+    """Read the 'flow: NAME VALUE' lines of report.tcl into {NAME: value}."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith("flow:"):
+            continue
+        match = re.fullmatch(r"flow: ((?:(?:slow|fast) )?\w+) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", line.strip())
+        if not match:
+            raise FlowError(f"report line {number} not understood: {line.strip()}")
+        if match[1] in found:
+            raise FlowError(f"report gives {match[1]} twice")
+        found[match[1]] = float(match[2])
+    if missing := [key for key in REPORT_KEYS if key not in found]:
+        raise FlowError(f"report lacks {', '.join(missing)}")
+    return found
+
+
+def route_violations(text):
+    """Count the violations that the detailed router lists in its DRC report."""
+    count = 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("violation type:"):
+            count += 1
+        elif line.strip() and not (count and line[0].isspace()):
+            raise FlowError(f"DRC report line {number} not understood: {line.strip()}")
+    return count
+
+
+def router_total(text):
+    """The router's own count after its last iteration."""
+    counts = re.findall(r"Number of violations = (\d+)", text)
+    if not counts:
+        raise FlowError("the detailed route log gives no violation count")
+    return int(counts[-1])
+
+
+def figures(report, drc_text, route_log):
+    """The bench's figures from the three outputs of a run."""
+    values = parse_report(report)
+    listed = route_violations(drc_text)
+    total = router_total(route_log)
+    if listed != total:
+        raise FlowError(f"the DRC report lists {listed} violations and the router counted {total}")
+    checks = sum(int(values[key]) for key in REPORT_KEYS if key.endswith(("_violations", "_changes")))
+    return {
+        "setup_slack_ns": min(values[f"{corner} setup_slack_ns"] for corner in CORNERS),
+        "hold_slack_ns": min(values[f"{corner} hold_slack_ns"] for corner in CORNERS),
+        "violations": total + checks,
+    }
+
+
+# Flow run
+
+def run(command, log, env, cwd):
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+    if done.returncode != 0:
+        with open(log) as handle:
+            tail = handle.readlines()[-20:]
+        sys.stdout.write("".join(tail))
+        raise FlowError(f"{command[0]} exited with {done.returncode}; see {log}")
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise FlowError(f"no file {path}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", default=os.path.join(ROOT, "build", "flow"))
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "2")))
+    args = parser.parse_args()
+
+    flow_home = os.environ.get("FLOW_HOME", "")
+    if not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        raise FlowError("FLOW_HOME does not hold the ORFS flow")
+    for tool in ("openroad", "yosys", "make"):
+        if not shutil.which(tool):
+            raise FlowError(f"{tool} is missing")
+
+    # Start from an empty work folder
+    work = os.path.abspath(args.work)
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
+    platform_dir = os.path.join(flow_home, "platforms", PLATFORM)
+    env = dict(os.environ, WORK_HOME=work, DESIGN_CONFIG=os.path.join(ROOT, "flow", "config.mk"),
+               NUM_CORES=str(args.cores), OPENROAD_ARGS="-threads " + str(args.cores))
+    results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
+    logs = os.path.join(work, "logs", PLATFORM, DESIGN, "base")
+    reports = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
+
+    # Run the flow to its final report
+    start = time.time()
+    print(f"flow: ORFS on {DESIGN}, {args.cores} cores, log in {work}/flow.log", flush=True)
+    run(["make", "-f", os.path.join(flow_home, "Makefile"), f"{logs}/6_report.log"],
+        os.path.join(work, "flow.log"), env, flow_home)
+    print(f"flow: routed in {time.time() - start:.0f} s", flush=True)
+
+    # Time both corners on the extracted wiring and count the checks
+    report_env = dict(env, FLOW_RESULTS=results, SDC_FILE=os.path.join(ROOT, "flow", "constraint.sdc"),
+                      **{f"{corner.upper()}_LIB_FILES": os.path.join(platform_dir, LIBRARIES[corner]) for corner in CORNERS})
+    report_log = os.path.join(work, "report.log")
+    run(["openroad", "-exit", "-no_init", "-threads", "1", os.path.join(ROOT, "flow", "report.tcl")],
+        report_log, report_env, work)
+    report = read(report_log)
+    sys.stdout.write("".join(line + "\n" for line in report.splitlines() if line.startswith("flow:")))
+
+    values = figures(report, read(os.path.join(reports, "5_route_drc.rpt")), read(os.path.join(logs, "5_2_route.log")))
+    for name, value in values.items():
+        print(f"{name} = {value:g}")
+    print(f"flow: done in {time.time() - start:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow: failed: {error}")
+        sys.exit(1)
