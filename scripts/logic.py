@@ -440,13 +440,18 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"unable to open|could not|cannot|undefined", re.I)
 
 
-def simulate(folder, model):
-    """Compile the RTL, run the deck and the reset test in the folder, and return their outputs."""
-    for tool in ("iverilog", "vvp", "ngspice"):
+def simulate(folder, model, netlist):
+    """Compile the RTL, run the deck and the reset tests in the folder, and return their outputs."""
+    for tool in ("iverilog", "vvp", "ngspice", "yosys"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} is missing")
     if not os.path.isfile(model):
         raise BenchError(f"no driver model {model}; run make model")
+    if not os.path.isfile(netlist):
+        raise BenchError(f"no synthesised netlist {netlist}; run make rtl")
+    cells = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    if not os.path.isfile(os.path.join(cells, "sg13g2_stdcell.v")):
+        raise BenchError(f"no kit cell models in {cells}")
     for name in ("header.spice", "cells.spice"):
         if not os.path.isfile(os.path.join(folder, name)):
             raise BenchError(f"no {name} in {folder}")
@@ -459,9 +464,15 @@ def simulate(folder, model):
     run(["iverilog", "-g2012", "-o", "kd_seq_reset.vvp", os.path.join(ROOT, "benches", "kd_seq_reset.sv"), rtl],
         folder, "iverilog_reset.log")
 
-    # Run the reset test
-    print("logic: reset test in Icarus", flush=True)
-    reset = run(["vvp", "-n", "kd_seq_reset.vvp"], folder, "reset.log")
+    # Write the synthesised netlist as Verilog and compile it with the kit's cell models
+    run(["yosys", "-q", "-p", f"read_json {os.path.abspath(netlist)}; write_verilog -noattr kd_seq_gates.v"], folder, "yosys.log")
+    run(["iverilog", "-g2012", "-o", "kd_seq_reset_gates.vvp", os.path.join(ROOT, "benches", "kd_seq_reset.sv"), "kd_seq_gates.v",
+         os.path.join(cells, "sg13g2_stdcell.v"), os.path.join(cells, "sg13g2_udp.v")], folder, "iverilog_gates.log")
+
+    # Run the reset test on the RTL and on the kit cells
+    print("logic: reset test in Icarus, RTL and synthesised netlist", flush=True)
+    reset = {"RTL": run(["vvp", "-n", "kd_seq_reset.vvp"], folder, "reset.log"),
+             "netlist": run(["vvp", "-n", "kd_seq_reset_gates.vvp"], folder, "reset_gates.log")}
 
     # Run the sequence in ngspice around the driver model and the sampler
     print("logic: sequence in ngspice with the RTL in Icarus", flush=True)
@@ -492,11 +503,12 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--dvdd", type=float, default=float(os.environ.get("SIGNOFF_DVDD", "nan")))
     parser.add_argument("--model", default=os.path.join(ROOT, "build", "model", "kd_driver.osdi"))
+    parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "rtl", "kd_seq.json"))
     args = parser.parse_args()
     if not args.dir or not np.isfinite(args.dvdd):
         raise BenchError("give --dir and --dvdd, or run through signoff sim")
 
-    reset, table = simulate(os.path.abspath(args.dir), args.model)
+    reset, table = simulate(os.path.abspath(args.dir), args.model, args.netlist)
     time, signals = read_trace(table)
     checker = Checker(time, signals, args.dvdd)
     failures = checker.run()
@@ -504,7 +516,9 @@ def main():
     for note in checker.notes:
         print(note)
 
-    listed = reset_failures(reset)
+    listed = []
+    for view, text in reset.items():
+        listed += [f"{line} ({view})" for line in reset_failures(text)]
     for line in listed + [str(failure) for failure in failures]:
         print(line)
     print(f"logic: {len(failures)} sequence failures, {len(listed)} reset failures")
