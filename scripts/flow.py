@@ -116,8 +116,7 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
     platform_dir = os.path.join(flow_home, "platforms", PLATFORM)
-    env = dict(os.environ, WORK_HOME=work, DESIGN_CONFIG=os.path.join(ROOT, "flow", "config.mk"),
-               NUM_CORES=str(args.cores), OPENROAD_ARGS="-threads " + str(args.cores))
+    env = dict(os.environ, WORK_HOME=work, DESIGN_CONFIG=os.path.join(ROOT, "flow", "config.mk"), NUM_CORES=str(args.cores))
     results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
     logs = os.path.join(work, "logs", PLATFORM, DESIGN, "base")
     reports = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
