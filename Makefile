@@ -80,3 +80,11 @@ CROSSING_JOBS ?= 3
 
 crossings: rtl layout
 	python3 scripts/crossings.py -j $(CROSSING_JOBS)
+
+# Settling of every step between codes on the model, recorded in doc/model_grid.md
+.PHONY: model_grid
+
+MODEL_GRID_JOBS ?= 2
+
+model_grid: rtl layout model
+	python3 scripts/model_grid.py -j $(MODEL_GRID_JOBS)

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Kudzu-drive settling of every step between codes, by the model"""
+
+import argparse
+import os
+import subprocess
+import sys
+import time as clock
+from multiprocessing import Pool
+
+import model_bench as mb
+import model_measure as mm
+
+CONFIG = "signoff/kudzu.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CHUNK = 504
+
+
+class GridError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"model_grid: {text}", flush=True)
+
+
+# Card of one corner from the model bench
+
+def bench_corner(corner, out):
+    folder = os.path.join(out, corner)
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", folder]
+    progress(" ".join(command))
+    result = subprocess.run(command, capture_output=True, text=True)
+    with open(os.path.join(out, f"{corner}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    run = os.path.join(folder, "spec", "model", corner)
+    card_path = os.path.join(run, "card.txt")
+    if not os.path.isfile(card_path):
+        raise GridError(f"{corner}: the model bench wrote no card (exit {result.returncode}), see {out}/{corner}.log")
+    with open(card_path) as handle:
+        card = mm.parse_card(handle.read())
+    return run, os.path.join(folder, "spice"), card
+
+
+def grid_corner(corner, out, levels):
+    started = clock.time()
+    run, spice, card = bench_corner(corner, out)
+    os.environ["SIGNOFF_HEADER"] = os.path.join(run, "header.spice")
+    os.environ["SIGNOFF_NETLIST"] = os.path.join(run, "cells.spice")
+    os.environ["SPICE_USERINIT_DIR"] = spice
+    steps, errors = mb.run_codes(run, card, mb.grid_levels(levels), name="grid", chunk=CHUNK)
+    worst, step, above = mm.worst_code(steps, errors, mb.CODE_LIMIT_PCT)
+    progress(f"{corner}: worst {worst:.3g} % on {step[0]:.4f} to {step[1]:.4f} V, {above} above "
+             f"{mb.CODE_LIMIT_PCT} %, {clock.time() - started:.0f} s")
+    return {"card": card, "steps": steps, "errors": errors, "worst": worst, "step": step, "above": above,
+            "seconds": clock.time() - started}
+
+
+def run_corner(corner, out, levels):
+    """Grid of one corner, or the reason it failed."""
+    try:
+        return grid_corner(corner, out, levels)
+    except (GridError, mb.BenchError, mm.MeasureError) as error:
+        progress(f"{corner}: failed, {error}")
+        return {"failure": str(error)}
+
+
+# Tables
+
+def commit_name():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        raise GridError("not a git checkout")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def write_tables(markdown, table, results, levels, commit, command):
+    with open(table, "w") as handle:
+        handle.write("corner,from_v,to_v,err_pct\n")
+        for corner, result in results.items():
+            for (before, after), error in zip(result.get("steps", []), result.get("errors", [])):
+                handle.write(f"{corner},{before:.5f},{after:.5f},{error:.3g}\n")
+    steps = levels * (levels - 1)
+    lines = [
+        "# Settling of every step between codes",
+        "",
+        "The Verilog-A model (model/kd_driver.va) takes every step between the codes of a "
+        f"{levels}-level grid from {mb.GRID_RANGE[0]:.2f} to {mb.GRID_RANGE[1]:.2f} V ({steps} steps) at each "
+        "corner, through the 10 kOhm source with a 1 ns edge and into the transistor kd_sampler with its "
+        "switch closed. Each corner's model card comes from the model bench's block runs of the transistors "
+        "at that corner, with kd_core extracted. The error is read on CS "
+        f"{mb.CODE_DELAY * 1e9:.0f} ns after the edge starts, relative to the final value (as the settling row), "
+        "and the final value is the mean over the last 5 ns of a 200 ns run.",
+        "",
+        f"This file and `{os.path.basename(table)}` are written by `scripts/model_grid.py` (`{command}`) "
+        f"on commit {commit}, and are not edited by hand. The figures come from the model, not from the "
+        f"transistors. CI runs a {mb.CI_LEVELS}-level subset of the same grid in the model bench "
+        "(row all_code_settling).",
+        "",
+        "| corner | a0 (dB) | ugb (MHz) | pm (deg) | fz (MHz) | slew rise, fall (V/us) | rout (Ohm) "
+        f"| worst error (%) | worst step (V) | steps above {mb.CODE_LIMIT_PCT} % | run time (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, result in results.items():
+        if "failure" in result:
+            lines.append(f"| {corner} | failed: {result['failure']} | | | | | | | | | |")
+            continue
+        card = result["card"]
+        lines.append(
+            f"| {corner} | {card['a0_db']:.1f} | {card['ugb'] / 1e6:.1f} | {card['pm']:.1f} | {card['fz'] / 1e6:.1f} "
+            f"| {card['sr_rise'] / 1e6:.1f}, {card['sr_fall'] / 1e6:.1f} | {card['rout']:.0f} "
+            f"| {result['worst']:.3g} | {result['step'][0]:.4f} to {result['step'][1]:.4f} | {result['above']} "
+            f"| {result['seconds']:.0f} |")
+    lines += [
+        "",
+        "The card's ugb and pm are the model's own parameters, fitted so that the model's loop with the "
+        "kd_sampler crosses over at the transistors' frequency and margin at OUT = "
+        f"{mb.CARD_LEVEL:.2f} V. The model bench prints the transistors' own figures.",
+    ]
+    with open(markdown, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/model_grid")
+    parser.add_argument("--markdown", default="doc/model_grid.md")
+    parser.add_argument("--table", default="doc/model_grid.csv")
+    parser.add_argument("--levels", type=int, default=mb.GRID_LEVELS)
+    parser.add_argument("--corner", nargs="+", default=CORNERS)
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    os.makedirs(args.out, exist_ok=True)
+    try:
+        commit = commit_name()
+    except GridError as error:
+        progress(str(error))
+        return 1
+
+    # Run each corner in a process of its own, because the decks take the corner's files from the environment.
+    with Pool(args.jobs) as pool:
+        found = pool.starmap(run_corner, [(corner, args.out, args.levels) for corner in args.corner])
+    results = dict(zip(args.corner, found))
+    failed = [corner for corner, result in results.items() if "failure" in result]
+
+    command = "make model_grid" if args.levels == mb.GRID_LEVELS else f"python3 scripts/model_grid.py --levels {args.levels}"
+    write_tables(args.markdown, args.table, results, args.levels, commit, command)
+    progress(f"wrote {args.markdown} and {args.table}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
