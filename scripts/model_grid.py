@@ -85,18 +85,18 @@ def write_tables(markdown, table, results, levels, commit, command):
     lines = [
         "# Settling of every step between codes",
         "",
-        "The Verilog-A model (model/kd_driver.va) takes every step between the codes of a "
-        f"{levels}-level grid from {mb.GRID_RANGE[0]:.2f} to {mb.GRID_RANGE[1]:.2f} V ({steps} steps) at each "
-        "corner, through the 10 kOhm source with a 1 ns edge and into the transistor kd_sampler with its "
-        "switch closed. Each corner's model card comes from the model bench's block runs of the transistors "
-        "at that corner, with kd_core extracted. The error is read on CS "
-        f"{mb.CODE_DELAY * 1e9:.0f} ns after the edge starts, relative to the final value (as the settling row), "
-        "and the final value is the mean over the last 5 ns of a 200 ns run.",
+        f"The Verilog-A model (model/kd_driver.va) takes every step between the codes of a {levels}-level grid "
+        f"from {mb.GRID_RANGE[0]:.2f} to {mb.GRID_RANGE[1]:.2f} V ({steps} steps) at each corner. Each step comes "
+        "through the 10 kOhm source with a 1 ns edge and drives the transistor kd_sampler with its switch "
+        "closed. The model card of each corner comes from the model bench, which fits it to block runs of "
+        "the transistors at that corner with kd_core extracted. The error is read on CS "
+        f"{mb.CODE_DELAY * 1e9:.0f} ns after the edge starts, relative to the final value as in the settling "
+        "row, and the final value is the mean of the last 5 ns of a 200 ns run.",
         "",
-        f"This file and `{os.path.basename(table)}` are written by `scripts/model_grid.py` (`{command}`) "
-        f"on commit {commit}, and are not edited by hand. The figures come from the model, not from the "
-        f"transistors. CI runs a {mb.CI_LEVELS}-level subset of the same grid in the model bench "
-        "(row all_code_settling).",
+        f"These figures come from the model, not from the transistors. This file and `{os.path.basename(table)}` "
+        f"are written by `scripts/model_grid.py` on commit {commit} and are not edited by hand. To make them "
+        f"again, run `{command}`. CI runs a {mb.CI_LEVELS}-level subset of the same grid in the model bench, "
+        "held by the row all_code_settling.",
         "",
         "| corner | a0 (dB) | ugb (MHz) | pm (deg) | fz (MHz) | slew rise, fall (V/us) | rout (Ohm) "
         f"| worst error (%) | worst step (V) | steps above {mb.CODE_LIMIT_PCT} % | run time (s) |",
