@@ -271,6 +271,7 @@ def code_deck(card, steps, table):
 # Simulation
 
 def simulate(folder, name, deck):
+    folder = os.path.abspath(folder)
     path = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(path, "w") as handle:

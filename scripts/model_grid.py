@@ -33,13 +33,13 @@ def bench_corner(corner, out):
     result = subprocess.run(command, capture_output=True, text=True)
     with open(os.path.join(out, f"{corner}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    run = os.path.join(folder, "spec", "model", corner)
+    run = os.path.abspath(os.path.join(folder, "spec", "model", corner))
     card_path = os.path.join(run, "card.txt")
     if not os.path.isfile(card_path):
         raise GridError(f"{corner}: the model bench wrote no card (exit {result.returncode}), see {out}/{corner}.log")
     with open(card_path) as handle:
         card = mm.parse_card(handle.read())
-    return run, os.path.join(folder, "spice"), card
+    return run, os.path.abspath(os.path.join(folder, "spice")), card
 
 
 def grid_corner(corner, out, levels):

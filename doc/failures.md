@@ -296,3 +296,28 @@ coupled it to INN and cost 0.4 degrees of phase margin, so it was taken back. Co
 in its middle trimmed CG1 and CG2 by 1 fF for a cost of about 0.1 degrees, and was kept. The phase
 margin is budgeted from the extracted loop-break instead, which the margin bought on the schematic
 covers (60.7 degrees at ff_hot in CI, README).
+
+## Model settling far faster than the transistors
+
+The first model was a tanh-limited transconductor, an integrating node and one second pole, with its
+ugb and pm fitted so that its loop with the transistor kd_sampler crossed over where the transistors'
+loop did (79.0 MHz and 74.6 degrees at OUT = 0.10 V, tt, kd_core extracted). On the 0.10 to 0.40 V step
+it settled in 11.5 and 11.9 ns against the transistors' 18.6 and 26.0 ns, 54 % short. The transistors
+kick the column line by 58 mV (rising) and 38 mV (falling) through the 10 kOhm source while OUT slews,
+and the line then rings back through the loop. The model had no path for that kick.
+
+Attempts, each run by hand with the bench's own decks at tt:
+
+1. A capacitance between the inputs (131 fF from the transistors' loop-break) gave kicks of about
+   50 mV and settling near 26 ns, but the model's loop kept only 55 degrees of margin with its own pm
+   at 88 degrees, so a pole-only model could not match the transistors' loop.
+2. A zero for the nulling resistor, fitted to the amplifier's open-loop gain (44 MHz, with the
+   transistors' gain crossing 180 MHz unloaded), placed ahead of the tanh limit. The loop matched, and
+   the step gave 26.1 and 30.4 ns with the card at OUT = 0.25 V (t_err 17 %).
+3. The same zero after the integrating node, where the nulling resistor acts in the circuit. The card
+   at OUT = 0.10 V gave 26.8 and 33.0 ns (27 %), and at OUT = 0.25 V, the middle of the step, 23.0 and
+   28.7 ns (10 %).
+
+The third is the model now, with its card at OUT = 0.25 V. The slow part of its settling is a tail of
+about 3.5 ns after the slew ends, near the zero's own time constant, where the transistors ring
+instead. The bench prints both directions so that this stays in view.
