@@ -37,6 +37,7 @@ CI_LEVELS = 16
 CODE_EDGE = 10e-9
 CODE_DELAY = 50e-9
 CODE_STOP = 210e-9
+CODE_STEP = 0.2e-9
 CODE_LIMIT_PCT = 0.1
 
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|singular matrix|can't find|cannot", re.IGNORECASE)
@@ -262,7 +263,7 @@ def code_deck(card, steps, table):
         saved.append(f"v(c{index})")
     commands = [
         "save " + " ".join(saved),
-        f"tran 0.05n {CODE_STOP * 1e9:g}n",
+        f"tran {CODE_STEP * 1e9:g}n {CODE_STOP * 1e9:g}n",
         f"wrdata {table} " + " ".join(saved),
     ]
     return "\n".join(body) + "\n" + control(commands)
