@@ -83,10 +83,29 @@ value cannot be taken, and prints nothing then.
 
 The table gives the bench's figures from `signoff sim signoff/kudzu.toml model` at each corner, run
 by `make model_grid` on the commit named in `doc/model_grid.md`, with kd_core extracted and the other
-blocks as schematics. The settling times come from the transistors and the model as named.
+blocks as schematics. The settling times come from the transistors and the model as named, and
+`code_err_pct` from the model alone. Errors under about 0.001 % (1 uV on a 0.10 V final value) are at
+the simulator's resolution, so a step can read a little differently in the CI subset and in the
+64-level grid.
 
-FIGURES
+| corner | t_tr up, down (ns) | t_model up, down (ns) | t_err_pct | code_err_pct | bench time (s) |
+|---|---|---|---|---|---|
+| tt | 18.6, 26.0 | 23.0, 28.6 | 10.2 % | 0.00067 % | 51 |
+| ss_cold | 23.4, 30.8 | 26.8, 33.3 | 7.9 % | 0.0036 % | 55 |
+| ss_hot | 23.3, 34.9 | 29.2, 36.1 | 3.4 % | 0.0072 % | 46 |
+| ff_hot | 21.5, 20.2 | 16.0, 22.8 | 5.7 % | 3.7e-05 % | 48 |
 
-The planted fault `miller_cap_doubled` draws Cc at twice its area. The card follows the transistors
-(at tt the model's settling time stays within 1.6 % of theirs), and all_code_settling misses
-(0.40 % at tt and 1.22 % at ss_hot against 0.1 %).
+The next table gives the transistors' figures behind each card, from the loop-break at OUT = 0.25 V
+and the step. The card's own ugb and pm are fitted from these and are listed in `doc/model_grid.md`.
+
+| corner | a0 (dB) | ugb (MHz) | pm (deg) | fz (MHz) | slew rise, fall (V/us) | rout (Ohm) | vos (mV) | cin, cdiff (fF) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 89.0 | 104.7 | 66.4 | 44.3 | 63.2, 100.5 | 188 | -0.146 | 53, 129 |
+| ss_cold | 88.7 | 127.0 | 65.8 | 37.5 | 63.5, 98.0 | 177 | -0.009 | 54, 126 |
+| ss_hot | 83.3 | 92.0 | 68.4 | 37.1 | 57.6, 86.6 | 214 | -0.085 | 53, 124 |
+| ff_hot | 86.1 | 96.1 | 61.3 | 51.3 | 65.2, 103.5 | 193 | -0.423 | 55, 133 |
+
+The planted fault `miller_cap_doubled` draws Cc at twice its area. The card follows the transistors,
+whose settling grows to 53 to 79 ns, and the model stays within 1.6 to 5.2 % of them. The row
+all_code_settling misses at every corner: 0.40 % at tt, 0.77 % at ss_cold, 1.22 % at ss_hot and
+0.12 % at ff_hot, against 0.1 % (`signoff sim` of the model bench on a patched copy).
