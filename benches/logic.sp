@@ -49,8 +49,9 @@ xbpd PD PD_L DVDD 0 sg13g2_buf_8
 xbtrk TRK TRK_L DVDD 0 sg13g2_buf_8
 xbtrkn TRK_N TRK_N_L DVDD 0 sg13g2_buf_8
 
-* driver model in unity gain, typical card (UGB 79 MHz, PM 66 deg, A0 77 dB at tt)
-.model kd_typical kd_driver a0_db=77 ugb=79e6 pm=66 sr_rise=60e6 sr_fall=60e6 rout=50 vos=0 t_wake=30e-9
+* driver model in unity gain, with the card that the model bench fits at tt
+.model kd_typical kd_driver a0_db=89.038 ugb=1.92332e8 pm=105.995 fz=4.4274e7 sr_rise=6.31553e7 sr_fall=1.00497e8
++ rout=187.698 vos=-1.46419e-4 cin=5.33619e-14 cdiff=1.29262e-13 t_wake=30e-9
 ndrv VIN OUT OUT VDD 0 PD kd_typical
 
 * sampler on the driver's output
