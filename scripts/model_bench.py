@@ -486,6 +486,8 @@ def bench(folder):
     model_wave = read_step(folder, "model_step.txt")
     modelled = step_figures(model_wave)
     write_steps(folder, transistors, model_wave)
+    agreement, worst_direction = mm.direction_errors({"up": measured["t_up"], "down": measured["t_down"]},
+                                                     {"up": modelled["t_up"], "down": modelled["t_down"]})
 
     # steps between codes
     steps, errors = run_codes(folder, card, ci_levels())
@@ -518,14 +520,15 @@ def bench(folder):
     report("t_tr_down_ns", measured["t_down"] * 1e9)
     report("t_model_up_ns", modelled["t_up"] * 1e9)
     report("t_model_down_ns", modelled["t_down"] * 1e9)
-    t_tr = max(measured["t_up"], measured["t_down"])
-    t_model = max(modelled["t_up"], modelled["t_down"])
-    report("t_tr_ns", t_tr * 1e9)
-    report("t_model_ns", t_model * 1e9)
-    report("t_err_pct", 100 * abs(t_model - t_tr) / t_tr)
+    report("t_err_up_pct", agreement["up"])
+    report("t_err_down_pct", agreement["down"])
+    report("t_tr_ns", measured[f"t_{worst_direction}"] * 1e9)
+    report("t_model_ns", modelled[f"t_{worst_direction}"] * 1e9)
+    report("t_err_pct", agreement[worst_direction])
     report("code_err_pct", worst)
     report("code_steps", len(steps))
     report("code_above", above)
+    progress(f"worse agreement on the {worst_direction} step")
     progress(f"bench took {clock.time() - started:.1f} s")
 
 

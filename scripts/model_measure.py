@@ -132,6 +132,30 @@ def step_settling(time, signal, start, end, before, after, fraction=1e-3):
     return settle
 
 
+# Agreement of the settling times on each direction
+
+DIRECTIONS = ("up", "down")
+
+
+def direction_errors(transistors, model):
+    """Error of the model's settling time on each direction, in % of the transistors' own.
+
+    transistors and model map "up" and "down" to settling times in seconds. Returns the errors
+    keyed by direction and the direction whose error is the worse.
+    """
+    errors = {}
+    for direction in DIRECTIONS:
+        times = []
+        for name, part in (("transistors", transistors), ("model", model)):
+            value = part.get(direction) if isinstance(part, dict) else None
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"no settling time of the {name} on the {direction} step ({value})")
+            times.append(value)
+        errors[direction] = 100 * abs(times[1] - times[0]) / times[0]
+    worst = max(DIRECTIONS, key=lambda direction: errors[direction])
+    return errors, worst
+
+
 # Loop figures over output levels
 
 def worst_loop(figures):

@@ -258,6 +258,61 @@ def test_step_figures_fail_on_a_stuck_sample():
         model_bench.step_figures(wave)
 
 
+# Agreement on each direction
+
+def test_direction_errors_known_answer():
+    errors, worst = mm.direction_errors({"up": 20e-9, "down": 25e-9}, {"up": 24e-9, "down": 26e-9})
+    assert errors["up"] == pytest.approx(20.0, rel=1e-9)
+    assert errors["down"] == pytest.approx(4.0, rel=1e-9)
+    assert worst == "up"
+
+
+def test_direction_errors_catch_a_factor_of_two():
+    errors, worst = mm.direction_errors({"up": 20e-9, "down": 25e-9}, {"up": 40e-9, "down": 12.5e-9})
+    assert errors == pytest.approx({"up": 100.0, "down": 50.0}, rel=1e-9)
+    assert worst == "up"
+
+
+def test_direction_errors_catch_swapped_directions():
+    # the worse of each side agrees exactly, but each direction misses by 20 % or more
+    errors, worst = mm.direction_errors({"up": 20e-9, "down": 25e-9}, {"up": 25e-9, "down": 20e-9})
+    assert errors == pytest.approx({"up": 25.0, "down": 20.0}, rel=1e-9)
+    assert worst == "up"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_direction_errors_pick_the_worse_in_both_orders(order):
+    transistors = {"up": 20e-9, "down": 30e-9}
+    model = {"up": 21e-9, "down": 36e-9}
+    if order:
+        transistors = {"down": transistors["up"], "up": transistors["down"]}
+        model = {"down": model["up"], "up": model["down"]}
+    errors, worst = mm.direction_errors(transistors, model)
+    assert worst == ("down" if order == 0 else "up")
+    assert errors[worst] == pytest.approx(20.0, rel=1e-9)
+    assert errors["up" if worst == "down" else "down"] == pytest.approx(5.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("model", [{"up": 20e-9}, {"up": 20e-9, "down": float("nan")}, {"up": 20e-9, "down": 0.0},
+                                   {"up": -1e-9, "down": 20e-9}, {"up": 20e-9, "down": None}, None])
+def test_direction_errors_fail_on_missing_or_garbled_times(model):
+    with pytest.raises(mm.MeasureError):
+        mm.direction_errors({"up": 20e-9, "down": 25e-9}, model)
+    with pytest.raises(mm.MeasureError):
+        mm.direction_errors(model, {"up": 20e-9, "down": 25e-9})
+
+
+def test_direction_errors_of_the_bench_steps():
+    transistors = model_bench.step_figures(ramp_steps(60e6, 100e6, 3e-9, 6e-9))
+    model = model_bench.step_figures(ramp_steps(60e6, 100e6, 6e-9, 6e-9))
+    errors, worst = mm.direction_errors({"up": transistors["t_up"], "down": transistors["t_down"]},
+                                        {"up": model["t_up"], "down": model["t_down"]})
+    expected = expected_settle(60e6, 6e-9, 0.1, 0.4) / expected_settle(60e6, 3e-9, 0.1, 0.4) - 1
+    assert worst == "up"
+    assert errors["up"] == pytest.approx(100 * expected, rel=0.02)
+    assert errors["down"] < 0.5
+
+
 # Loop figures over levels
 
 @pytest.mark.parametrize("order", [0, 1])
