@@ -321,3 +321,41 @@ Attempts, each run by hand with the bench's own decks at tt:
 The third is the model now, with its card at OUT = 0.25 V. The slow part of its settling is a tail of
 about 3.5 ns after the slew ends, near the zero's own time constant, where the transistors ring
 instead. The bench prints both directions so that this stays in view.
+
+## Model settling apart from the transistors on each direction
+
+The model bench compared the worse direction of the model with the worse direction of the
+transistors, so it could pass while each direction missed. With the card at OUT = 0.25 V the model
+took 23.0 and 28.6 ns on the 0.10 to 0.40 V step and its reverse at tt against the transistors' 18.6
+and 26.0 ns (up +24 %), and at ff_hot 16.0 and 22.8 ns against 21.5 and 20.2 ns, where the worse
+direction was not even the same step. The transistors overshoot the rising step by 33 mV and ring
+out within about 19 ns, while the model sags 9 mV below the final value after the slew and then
+creeps up along the closed loop's slow pole near the nulling zero (3.6 ns).
+
+Attempts, each run by hand with the bench's own decks and card at tt, kd_core extracted:
+
+1. The second pole moved ahead of the integrating node, onto the transconductor's current. In the
+   transistors the current into Cc (read across Rz) builds up over 2 ns and still flows at half its
+   peak when VIN - OUT has fallen to 7 mV, which looks like a lag between the pair and Cc. The step
+   was unchanged to 0.1 ns (23.0 and 28.6 ns), because every part of the model after the tanh is
+   linear, so the order of the pole, the zero and the integrator does not matter.
+2. The slew taken as the average slope of OUT from 20 to 80 % of the step instead of the peak over
+   1 ns (51 and 78 V/us against 63 and 100 V/us). It gave 23.2 and 28.7 ns. A sweep of sr_rise from 45
+   to 120 V/us moved the rising step only from 23.5 to 22.7 ns. The 20 mV steps at OUT = 0.25 and
+   0.40 V settle in 9.8 and 9.6 ns on the transistors and in 12.6 and 11.5 ns on the model, so the
+   miss is in the small-signal loop, not in the slew. fz and pm move both directions together
+   (fz at 50 MHz gave +9 % and -4 %, pm at 100 deg +11 % and -3 %).
+3. The zero and a second-pole pair (with a quality factor) fitted to the amplifier's open-loop gain
+   from the double injection. The fit is steady from 1.5 to 3 times the crossover (zero 62 MHz, pair
+   at 229 MHz with Q 0.64), but that card gave a loop with the kd_sampler crossing over at 80 MHz with
+   84 deg against the transistors' 104.7 MHz and 66.4 deg, and the fit of ugb and pm from there
+   diverged. A least-squares fit of the present model's loop to the transistors' loop from 0.1 to 2
+   times the crossover, with ugb, pm and fz free, gave fz = 40.7 MHz and 25.5 and 31.8 ns (+37 % and
+   +22 %), and with the pair's Q free as well it did not converge.
+
+The model is unchanged. The bench now takes the error of each direction against the same direction
+of the transistors and holds the worse in t_err_pct. With the model as it is, row model_agreement
+misses at tt (up 23.5 %), ss_hot (up 25.7 %) and ff_hot (up 25.4 %), and is met at ss_cold (up
+14.6 %). The falling step is within 13 % at every corner. The rising step needs a loop model that
+matches the transistors' gain over the band around the zero and their ringing near 180 MHz, not
+only the crossover and the margin.

@@ -66,8 +66,12 @@ The card is taken at OUT = 0.25 V, the middle of the step. The loop-break also r
 and prints those figures (`a0_p100_db` and so on). Then the transistors and the model each take the
 0.10 to 0.40 V step and its reverse, from the 10 kOhm source with a 1 ns edge into the transistor
 kd_sampler with its switch closed, as in the settle bench. The settling time to 0.1 % of the final
-value is read on CS for each direction. `t_tr_ns` and `t_model_ns` are the worse direction of each,
-and `t_err_pct` is their difference in % of `t_tr_ns` (row model_agreement, at most 15 %).
+value is read on CS for each direction. `t_err_up_pct` and `t_err_down_pct` are the model's error on
+each direction, in % of the transistors' settling time on the same direction. `t_err_pct` is the
+worse of the two (row model_agreement, at most 15 %), and `t_tr_ns` and `t_model_ns` are the
+transistors' and the model's settling times on that direction, so `t_err_pct` is always their
+difference in % of `t_tr_ns`. The bench also prints all four times (`t_tr_up_ns` and so on) and names
+the worse direction in its log.
 
 The model then takes the 240 steps between 16 levels of the code grid, each into its own transistor
 kd_sampler. `code_err_pct` is the worst error 50 ns after the edge, in % of the final value (row
@@ -88,12 +92,16 @@ blocks as schematics. The settling times come from the transistors and the model
 the simulator's resolution, so a step can read a little differently in the CI subset and in the
 64-level grid.
 
-| corner | t_tr up, down (ns) | t_model up, down (ns) | t_err_pct | code_err_pct | bench time (s) |
-|---|---|---|---|---|---|
-| tt | 18.6, 26.0 | 23.0, 28.6 | 10.2 % | 0.00067 % | 51 |
-| ss_cold | 23.4, 30.8 | 26.8, 33.3 | 7.9 % | 0.0036 % | 55 |
-| ss_hot | 23.3, 34.9 | 29.2, 36.1 | 3.4 % | 0.0072 % | 46 |
-| ff_hot | 21.5, 20.2 | 16.0, 22.8 | 5.7 % | 3.7e-05 % | 48 |
+| corner | t_tr up, down (ns) | t_model up, down (ns) | t_err up, down (%) | t_err_pct | code_err_pct | bench time (s) |
+|---|---|---|---|---|---|---|
+| tt | 18.6, 26.0 | 23.0, 28.6 | 23.5, 10.2 | 23.5 % | 0.00067 % | 59 |
+| ss_cold | 23.4, 30.8 | 26.8, 33.3 | 14.6, 7.9 | 14.6 % | 0.0036 % | 66 |
+| ss_hot | 23.3, 34.9 | 29.2, 36.1 | 25.7, 3.4 | 25.7 % | 0.0072 % | 52 |
+| ff_hot | 21.5, 20.2 | 16.0, 22.8 | 25.4, 12.9 | 25.4 % | 3.7e-05 % | 47 |
+
+The rising step misses row model_agreement at tt, ss_hot and ff_hot, where the model settles about
+a quarter too slowly at tt and ss_hot and a quarter too fast at ff_hot. The falling step is within
+13 % at every corner. `doc/failures.md` records what was tried.
 
 The next table gives the transistors' figures behind each card, from the loop-break at OUT = 0.25 V
 and the step. The card's own ugb and pm are fitted from these and are listed in `doc/model_grid.md`.
@@ -105,7 +113,9 @@ and the step. The card's own ugb and pm are fitted from these and are listed in 
 | ss_hot | 83.3 | 92.0 | 68.4 | 37.1 | 57.6, 86.6 | 214 | -0.085 | 53, 124 |
 | ff_hot | 86.1 | 96.1 | 61.3 | 51.3 | 65.2, 103.5 | 193 | -0.423 | 55, 133 |
 
-The planted fault `miller_cap_doubled` draws Cc at twice its area. The card follows the transistors,
-whose settling grows to 53 to 79 ns, and the model stays within 1.6 to 5.2 % of them. The row
-all_code_settling misses at every corner: 0.40 % at tt, 0.77 % at ss_cold, 1.22 % at ss_hot and
-0.12 % at ff_hot, against 0.1 % (`signoff sim` of the model bench on a patched copy).
+The planted fault `miller_cap_doubled` draws Cc at twice its area. The card follows the transistors.
+At tt they settle in 46.9 and 61.4 ns on the rising and falling step, and the model is within 7.2 and
+1.6 % of them. The row all_code_settling misses with 0.40 % at tt against 0.1 % (`signoff sim` of the
+model bench at tt on a patched copy of commit a8814b8). The same fault missed the row with 0.77 % at
+ss_cold, 1.22 % at ss_hot and 0.12 % at ff_hot in the runs of the previous bench, whose model and
+steps between codes are unchanged. Those three corners were not run again.
