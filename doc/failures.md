@@ -359,3 +359,14 @@ misses at tt (up 23.5 %), ss_hot (up 25.7 %) and ff_hot (up 25.4 %), and is met 
 14.6 %). The falling step is within 13 % at every corner. The rising step needs a loop model that
 matches the transistors' gain over the band around the zero and their ringing near 180 MHz, not
 only the crossover and the margin.
+
+A fourth attempt, also by hand at tt with the bench's decks and the tt card, tried two things. First,
+the nulling zero was moved and ugb and pm refitted each time to the transistors' crossover and
+margin. The step moved far: 23.1 and 28.8 ns with fz at 44 MHz, 19.6 and 24.1 ns at 52 MHz (+5 % and
+-7 %), 15.9 and 20.6 ns at 60 MHz and 13.6 and 13.7 ns at 80 MHz. No block run points at 52 MHz. The
+transistors' closed-loop response from VIN to OUT at 0.25 V, compared with the model's from 1 to
+50 MHz, fits best with the lowest zero tried (rms error of the complex gain 0.026 at 40 MHz, 0.032 at
+52 MHz), and taking fz from the step itself would fit the card to the figure that judges it. Second,
+the output's current was limited by a tanh on each direction, because the class A stage sources only
+its load current on a rising edge. With 200 to 350 uA the rising step moved by 0.1 ns or less. Neither
+change was kept, and the row stays in `signoff/pending` with the figures above.
