@@ -369,4 +369,10 @@ transistors' closed-loop response from VIN to OUT at 0.25 V, compared with the m
 52 MHz), and taking fz from the step itself would fit the card to the figure that judges it. Second,
 the output's current was limited by a tanh on each direction, because the class A stage sources only
 its load current on a rising edge. With 200 to 350 uA the rising step moved by 0.1 ns or less. Neither
-change was kept, and the row stays in `signoff/pending` with the figures above.
+change was kept. Last, the zero was placed ahead of the current limit, so that its lead no longer
+steps the output by the zero's time constant times the slew rate, gm was scaled with the output level
+(0.73 at OUT = 0.10 V, from the transistors' crossover there), and the slew currents were raised until
+the model's output slewed at the transistors' 63 and 100 V/us. With fz at 60 MHz that gave 19.8 and
+22.1 ns (+6 % and -15 %), and at 66 MHz 17.6 and 19.4 ns, so the falling step, which ends where the
+loop is slowest, then settles too fast. None of this was kept, and the row stays in `signoff/pending`
+with the figures above.
