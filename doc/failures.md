@@ -374,5 +374,9 @@ steps the output by the zero's time constant times the slew rate, gm was scaled 
 (0.73 at OUT = 0.10 V, from the transistors' crossover there), and the slew currents were raised until
 the model's output slewed at the transistors' 63 and 100 V/us. With fz at 60 MHz that gave 19.8 and
 22.1 ns (+6 % and -15 %), and at 66 MHz 17.6 and 19.4 ns, so the falling step, which ends where the
-loop is slowest, then settles too fast. None of this was kept, and the row stays in `signoff/pending`
-with the figures above.
+loop is slowest, then settles too fast. None of this was kept. The 20 mV steps show why one zero cannot serve both directions. The
+transistors settle in 15.4 and 16.0 ns at 0.10 to 0.12 V, where the model with its 44 MHz zero gives
+16.3 and 17.1 ns, and in 9.8 ns at 0.24 to 0.26 V, where the model needs a zero near 65 MHz (12.7 ns at
+44 MHz, 10.3 ns at 60 MHz). The loop-break sees the same zero at every level (46, 44 and 45 MHz at 0.10,
+0.25 and 0.40 V), so no block run gives such a level-dependent zero yet. The row stays in
+`signoff/pending` with the figures above.
