@@ -197,6 +197,7 @@ def plot_step(args, entries, plt):
         axis.plot(time, transistors, label=f"transistors ({folder_view(folder)})")
         axis.plot(time, model, "--", label="Verilog-A model")
         axis.set_xlabel("time (ns)")
+        axis.set_xlim(-5, 60)
         axis.set_title(name.replace("_", " "), fontsize=9)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("CS (V)")

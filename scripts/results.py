@@ -152,6 +152,9 @@ def read_figures(folder):
     """Figures printed as name = number in a run's logs, the last of each name."""
     logs = [os.path.join(folder, name) for name in ("run.log", "post.log")]
     if not os.path.isfile(logs[0]):
+        # a command bench leaves its figures in command.log
+        logs = [os.path.join(folder, "command.log")]
+    if not os.path.isfile(logs[0]):
         raise ResultsError(f"no run log in {folder}")
     figures = {}
     for log in logs:

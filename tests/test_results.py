@@ -209,3 +209,9 @@ def test_figure_table_fails_on_a_missing_figure():
 def test_figure_table_fails_without_any_run():
     with pytest.raises(results.ResultsError):
         results.figure_table(RUN, CONFIG, "wake", ["t_wake_ns"], project=PROJECT)
+
+
+def test_figure_table_reads_a_command_log():
+    rows = table_rows(results.figure_table(RUN, CONFIG, "model", ["t_err_pct", "t_tr_ns"], project=PROJECT))
+    assert rows["t_err_pct"][1:] == ["10.2", "not run", "not run", "not run"][:len(rows["t_err_pct"]) - 1]
+    assert rows["t_tr_ns"][1] == "26.0"

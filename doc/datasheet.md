@@ -34,8 +34,9 @@ A row runs through four phases: release, track, hold and park.
 
 **Release.** While PD_REQ is high the driver is parked. When PD_REQ falls, two flops synchronise it and
 the driver is released two to three clocks later. The bias start-up runs on every release. The sample
-is within 1 % of its final value within 200 ns of PD_REQ falling, and RDY rises 18 clocks after
-release.
+is within 1 % of its final value within 200 ns of PD_REQ falling (74 ns or less in the figures
+below). RDY rises 18 clocks after the release, which the logic bench sees 200.8 to 209.8 ns after
+PD_REQ falls, so RDY is a late status and the sample does not need to wait for it.
 
 **Track.** Raise TRK_REQ on a clock edge to start a track. TRK is TRK_REQ gated by the release state,
 and TRK_N is its complement from a matched NAND gate, so the switch is closed for exactly the
@@ -58,20 +59,20 @@ track therefore spoils that row's sample, and you must discard it.
 
 ## Figures
 
-Every figure below comes from a simulation in ngspice with the kit's models. kd_core (the input pair
-and folded cascode) is simulated as extracted from its drawn layout, with capacitance only, and every
-other block as its schematic. The view column says so for each row ("extracted kd_core"). The
+Every transistor figure below comes from a simulation in ngspice with the kit's models. kd_core (the
+input pair and folded cascode) is simulated as extracted from its drawn layout, with capacitance only,
+and every other block as its schematic. The view column says so for each row ("extracted kd_core"). The
 sign-off's own report marks these rows "on the schematic", because the other blocks are not drawn,
-while the netlists of the run hold kd_core as extracted. Rows of the Verilog-A model are marked
-"model", the sequencer's bench "RTL" and its flow "routed".
+while the netlists of the run hold kd_core as extracted. Rows marked "model" come from the Verilog-A
+model with its card fitted at that corner to block runs of the same transistors, the sequencer's bench
+is marked "RTL" and its flow "routed".
 
 The table holds every row of the specification and the project's own rows at every corner. It comes
-from a clean-clone CI run of commit 6a274e1 (`.ci/run`, `signoff run signoff/kudzu.toml`). The corners
-are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range
-with a count in brackets covers fixed-seed mismatch samples. The table is written by
-`scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as shown in
-Regenerating the figures. The script reads `build/signoff/kudzu/spec/values.csv`, the run folders
-beside it (for the view of each row) and the configuration with its limits.
+from the clean-clone CI run of commit bbcdd9f (`.ci/run`, `signoff run signoff/kudzu.toml`, 974 s in
+all on 8 cores). The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
+ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed mismatch samples. The table
+is written by `scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as
+shown in Regenerating the figures.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot | verdict |
 |---|---|---|---|---|---|---|---|
@@ -85,11 +86,11 @@ beside it (for the view of each row) and the configuration with its limits.
 | main_tt | extracted kd_core | at most 0.1 % | 0.00142 % |  |  |  | met |
 | main | extracted kd_core | at most 0.1 % | 0.00142 % | 0.00125 % | 0.00214 % | 0.00115 % | met |
 | startup | extracted kd_core | at most 5 mV | 0.146 mV | 0.00850 mV | 0.0846 mV | 0.420 mV | met |
-| model_agreement | model | at most 15 % | not run | not run | not run | not run | pending, not run |
-| logic_bench | RTL | at most 0 | not run |  |  |  | pending, not run |
-| logic_setup_slack | routed | at least 0 ns | not run |  |  |  | pending, not run |
-| logic_hold_slack | routed | at least 0 ns | not run |  |  |  | pending, not run |
-| logic_route | routed | at most 0 | not run |  |  |  | pending, not run |
+| model_agreement | model | at most 15 % | **23.5 % (unmet)** | 14.6 % | **25.7 % (unmet)** | **25.4 % (unmet)** | unmet at tt, ss_hot, ff_hot, pending |
+| logic_bench | RTL | at most 0 | 0 |  |  |  | met |
+| logic_setup_slack | routed | at least 0 ns | 4.42 ns |  |  |  | met |
+| logic_hold_slack | routed | at least 0 ns | 0.0938 ns |  |  |  | met |
+| logic_route | routed | at most 0 | 0 |  |  |  | met |
 | offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (sigma of 30) |  |  |  | met, gates nothing |
 | input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz | unmet at ss_hot, gates nothing |
 | headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** | unmet at ff_hot, pending |
@@ -99,9 +100,10 @@ beside it (for the view of each row) and the configuration with its limits.
 | dc_gain_mismatch | extracted kd_core | at least 66 dB |  |  | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) | met |
 | dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core | at least 66 dB |  |  |  | 68.6 to 70.1 dB (30) | met |
 | booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg | met |
+| all_code_settling | model | at most 0.1 % | 0.000672 % | 0.00365 % | 0.00724 % | 3.66e-05 % | met |
 
-The model's agreement row and the sequencer's bench and flow rows were not built at commit 6a274e1, so
-that run has no figure for them. They are filled from the final run.
+The sequencer's bench, reset test and flow run once, at the flow's own slow and fast library corners
+and in RTL, so their rows have a figure at tt only.
 
 ### What is not met
 
@@ -109,16 +111,58 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 
 | item | state | reason |
 |---|---|---|
+| model_agreement | 23.5 % at tt, 25.7 % at ss_hot and 25.4 % at ff_hot against 15 % | on the rising step the model settles up to 26 % away from the transistors, while the falling step agrees within 13 %; four recorded attempts (see Driver model) |
 | headroom_bottom | 25.9 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 71.9 dB at ff_hot) |
 | headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 80.2 dB at ss_cold) |
 | input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
-| model_agreement | not built in that run | the Verilog-A model's command bench |
-| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | not built in that run | the sequencer's self-checking bench, reset test and OpenROAD flow |
 | core_gm1 (kd_core's own configuration) | 0.88 mS worst against 0.75 mS, counted on a schematic | its testbench holds kd_boost, which has no layout yet |
-| planted faults in the model and the logic | not built in that run | they come with the model and the logic |
+| RDY after PD_REQ | 200.8 to 209.8 ns after PD_REQ falls | RDY rises 18 clocks after the release, which itself comes two to three clocks after PD_REQ, so RDY cannot also come within 200 ns at 100 MHz (logic bench); RDY is status only, and the sample itself is within 1 % by 74 ns |
 
 The headroom windows also fall short at three crossings (see Crossings), where no row of the
-specification is missed.
+specification is missed. The four planted faults are each caught by the run above: a missing nulling
+resistor by phase_margin, a Miller capacitor drawn at twice its size by all_code_settling, a park that
+is no longer deferred during a track by logic_bench, and a dropped well tie in the drawn core by LVS.
+
+## Driver model
+
+The Verilog-A model (`model/kd_driver.va`) stands for kd_opamp where a run is too long for transistors.
+A tanh-limited transconductor, with a separate current limit for each edge, drives an integrating node
+with the DC gain and the dominant pole. A lead-lag stage follows, whose zero stands for the nulling
+resistor and whose pole is placed from the phase margin, and the output drives your load through the
+output resistance. The inputs carry their capacitance to VSS and between them, so the model kicks the
+column line as the transistors do.
+
+The model bench fits the card at each corner from block runs of the transistors: a loop-break at
+OUT = 0.25 V gives the gain, the crossover and the margin (which the model's own loop with the
+kd_sampler is fitted to), the zero and the output resistance, the input capacitances and the offset,
+and the 0.10 to 0.40 V step gives both slew rates. The figures below come from the CI run of commit
+bbcdd9f. The settling times are to 0.1 % on CS.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| transistors, step up (ns) | 18.6 | 23.4 | 23.3 | 21.5 |
+| model, step up (ns) | 23.0 | 26.8 | 29.2 | 16.0 |
+| error, step up (%) | 23.5 | 14.6 | 25.7 | 25.4 |
+| transistors, step down (ns) | 26.0 | 30.8 | 34.9 | 20.2 |
+| model, step down (ns) | 28.6 | 33.3 | 36.1 | 22.8 |
+| error, step down (%) | 10.2 | 7.95 | 3.43 | 12.9 |
+| zero of the card (MHz) | 44.3 | 37.5 | 37.1 | 51.3 |
+| slew rate up, down (V/us) | 63.2, 100 | 63.5, 98.0 | 57.6, 86.6 | 65.2, 103 |
+| worst error at 50 ns, 240 steps between 16 levels (%) | 0.000672 | 0.00365 | 0.00724 | 0.0000366 |
+
+The falling step agrees within 13 % at every corner. The rising step does not, because the model's zero
+leaves a slow tail after the slew that the transistors, which ring and then settle quickly, do not
+have. On 20 mV steps the transistors settle as a model with a zero near 45 MHz would at OUT = 0.10 V,
+and as one near 60 MHz would at 0.25 to 0.40 V, while their loop-break shows the same zero at every
+level. A card from the loop-break alone therefore cannot match both directions, and the row
+model_agreement is unmet. The all-code figures rest on the same model, so you should read them as the
+model's settling, which on the rising step is slower than that of the transistors at tt and ss_hot and
+faster at ff_hot.
+
+The model's settling error 50 ns after the edge on every step of a 64-level grid (4032 steps at each
+corner, `make model_grid`, commit a8814b8) is at most 0.0071 % (ss_hot), and no step exceeds 0.1 %. The
+full table is in the model grid table beside this datasheet.
+
 
 ## Held sample
 
@@ -128,10 +172,9 @@ at 0.10 V and of a 50 ns track at 0.40 V (just before the next track closes the 
 pedestal at each level and the gain between them, (high sample - low sample) / 0.30 V. The offset and the
 injection are common to every row of one column, so they are not counted as settling error.
 
-These figures come from `signoff sim signoff/kudzu.toml top_pd --corner CORNER` at each corner with the
-testbench of commit c569365, the first that prints them, with kd_core extracted and the other blocks
-as schematics. The CI run of commit 6a274e1 does not have them. The table was written by
-`scripts/results.py figures` from those four runs.
+These figures come from the `top_pd` testbench in the CI run of commit bbcdd9f, the whole circuit with
+kd_core extracted, the other blocks as schematics and kd_seq as kit cells. The table was written by
+`scripts/results.py figures` from that run.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -151,7 +194,7 @@ is kicked past its new level before it settles. The settle testbench prints, for
 excursion of VIN beyond the new source level in the direction of the step (`kick_STEP_mv`) and the
 overshoot of the sample beyond its final value (`os_STEP_mv`). Both settle within the settling row. If
 another load shares the column line, you should allow for this kick. The figures below come from the
-same CI run of commit 6a274e1 (settle testbench, kd_core extracted).
+same CI run of commit bbcdd9f (settle testbench, kd_core extracted).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -167,7 +210,7 @@ The noise figure is an estimate from a small-signal `.noise` analysis of the dri
 the sampler closed, at 1 MHz and VIN = 0.25 V. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise of the switched sample is not simulated. The driver's
 input-referred density is taken with the column source resistor noiseless, and the source resistor's
-own thermal noise is printed apart. The figures come from the same CI run of commit 6a274e1 (noise
+own thermal noise is printed apart. The figures come from the same CI run of commit bbcdd9f (noise
 testbench, kd_core extracted).
 
 | figure at 1 MHz | tt | ss_cold | ss_hot | ff_hot |
@@ -180,8 +223,13 @@ The driver misses the stretch row of 15 nV/rtHz at ss_hot only.
 ## Plots
 
 The plots are made by `make plots` from a whole sign-off run (see Regenerating the figures). Each names
-its run and view in its title. The loop gain, the wake-up and the offset below come from the same CI
-run of commit 6a274e1.
+its run and view in its title. Every plot below except the layout and the grid comes from the same CI
+run of commit bbcdd9f.
+
+The 0.10 to 0.40 V step and its reverse on CS, on the transistors and on the model, at the corner of
+the worst agreement (ss_hot):
+
+![Step on transistors and model](step.png)
 
 The loop gain at the corner of the least phase margin (ff_hot), by double injection at all five output
 levels:
@@ -201,11 +249,10 @@ The drawn core, kd_core, from its GDS (`make image`):
 
 ![kd_core](kd_core.png)
 
-Two plots need the model bench, which that run did not have. `make plots` makes them from a run that
-has it: the 0.10 to 0.40 V step on the transistors and on the model at the corner of the worst
-agreement (`step.png`, from the model bench's step files), and the model's settling error at 50 ns on
-every step of the 64-level grid at each corner (`model_grid.png`, from the grid that the model's make
-target writes).
+The model's settling error 50 ns after the edge on every step of the 64-level grid at each corner
+(`make model_grid` on commit a8814b8). The diagonal holds no step:
+
+![Model settling error on every step between codes](model_grid.png)
 
 ## Crossings
 
@@ -246,7 +293,8 @@ Column driver model in a system deck
 pre_osdi build/model/kd_driver.osdi
 .endc
 
-.model kd_drv kd_driver a0_db=77.2 ugb=79e6 pm=66.4 sr_rise=60e6 sr_fall=60e6 rout=50 vos=0
+.model kd_drv kd_driver a0_db=89.04 ugb=192.3e6 pm=106.0 fz=44.27e6 sr_rise=63.16e6 sr_fall=100.5e6
++ rout=187.7 vos=-0.146e-3 cin=53.4e-15 cdiff=129.3e-15
 
 vdd VDD 0 1.2
 vpd PD 0 0
@@ -262,12 +310,15 @@ meas tran v_end find v(out) at=120n
 .end
 ```
 
-In this card a0_db, ugb (Hz) and pm are the tt loop figures of the CI run of commit 6a274e1 (transistors,
-kd_core extracted), and sr_rise, sr_fall (V/s) and rout (Ohm) are the model's own defaults. For a
-figure that you rely on, take the whole card of your corner from the model bench, which writes it in
-its run folder (`card.txt`) from block simulations at that corner. The deck above runs as shown in
-ngspice 45 from the project's root, and OUT ends at 0.3999 V. The model has no switch, so put your own
-sampling switch after OUT, as kd_sampler does, if the switch's resistance matters to you.
+This card is the one that the model bench fitted at tt in the CI run of commit bbcdd9f, rounded. ugb
+and pm are the model's own figures, before its output resistance and your load, and the bench chose
+them so that the model's loop with the kd_sampler crosses over at the transistors' 104.7 MHz with their
+66.4 degrees (OUT = 0.25 V). With a plain 2 pF on OUT the loop differs a little, because the switch's
+resistance is gone. For another corner, take the whole card from the model bench's run folder
+(`card.txt`). The deck above runs as shown in ngspice 45 from the project's root, and OUT ends at
+0.3998 V (the offset and the finite gain). Note that the model settles the rising step up to 26 %
+away from the transistors (see Driver model), so keep that margin on any settling figure that you take
+from it.
 
 ## Regenerating the figures
 
