@@ -25,44 +25,52 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 ## Results
 
 Every figure below comes from `signoff run signoff/kudzu.toml` in the clean-clone CI run of commit
-6a274e1 (`.ci/run`, 846 s in all on 8 cores). kd_core is simulated as extracted from its drawn
+bbcdd9f (`.ci/run`, 974 s in all on 8 cores). kd_core is simulated as extracted from its drawn
 layout (capacitance only, coupling included) and every other block as its schematic, with the kit's
 ngspice models. The sign-off's own table marks these figures "on the schematic" because the other
-blocks are not drawn, while the netlists of the run hold kd_core as extracted. CI repeats the run on
+blocks are not drawn, while the netlists of the run hold kd_core as extracted. Rows of the Verilog-A
+model (view: model) take its card from block runs of those same transistors at each corner, the
+sequencer's bench runs its RTL in Icarus and its flow times the routed netlist. CI repeats the run on
 every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt
 (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with
 a count in brackets covers fixed-seed mismatch samples.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| settling | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns |
-| ugb | at least 40 MHz | 79.0 MHz | 110.1 MHz | 61.0 MHz | 64.1 MHz |
-| phase_margin | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg |
-| dc_gain | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB |
-| wake_up | at most 200 ns | 71.3 ns | 66.0 ns | 66.7 ns | 73.9 ns |
-| pd_current (85 C) | at most 1 uA | 0.028 uA | 0.008 uA | 0.008 uA | 0.108 uA |
-| active_current | at most 1.6 mA (tt) | 0.80 mA | | | |
-| main_tt | at most 0.1 % | 0.0014 % | | | |
-| main | at most 0.1 % | 0.0014 % | 0.0012 % | 0.0021 % | 0.0012 % |
-| startup | at most 5 mV | 0.15 mV | 0.009 mV | 0.085 mV | 0.42 mV |
-| model_agreement | at most 15 % | not built | | | |
-| logic_bench, logic slack and route | see the limits | not built | | | |
-| offset_sigma (stretch) | at most 4 mV | 1.03 mV (30) | | | |
-| input_noise (stretch) | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz |
-| headroom_bottom | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** |
-| headroom_top | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV |
-| booster_phase_margin | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg |
-| dc_gain_mismatch | at least 66 dB | | | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) |
-| dc_gain_mismatch_low_supply (1.08 V) | at least 66 dB | | | | 68.6 to 70.1 dB (30) |
-| main_pd_request | at most 0.1 % | 0.0024 % | 0.0029 % | 0.0080 % | 0.0030 % |
-| wake_up_rising | at most 200 ns | 57.0 ns | 63.5 ns | 58.8 ns | 51.8 ns |
+| row | view | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| settling | extracted kd_core | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns |
+| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110.1 MHz | 61.0 MHz | 64.1 MHz |
+| phase_margin | extracted kd_core | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg |
+| dc_gain | extracted kd_core | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB |
+| wake_up | extracted kd_core | at most 200 ns | 71.3 ns | 66.0 ns | 66.7 ns | 73.9 ns |
+| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.028 uA | 0.008 uA | 0.008 uA | 0.108 uA |
+| active_current | extracted kd_core | at most 1.6 mA (tt) | 0.80 mA | | | |
+| main_tt | extracted kd_core | at most 0.1 % | 0.0014 % | | | |
+| main | extracted kd_core | at most 0.1 % | 0.0014 % | 0.0012 % | 0.0021 % | 0.0012 % |
+| startup | extracted kd_core | at most 5 mV | 0.15 mV | 0.009 mV | 0.085 mV | 0.42 mV |
+| model_agreement | model | at most 15 % | **23.5 % (unmet)** | 14.6 % | **25.7 % (unmet)** | **25.4 % (unmet)** |
+| logic_bench | RTL | no failure | 0 | | | |
+| logic_setup_slack | routed | at least 0 ns | 4.42 ns | | | |
+| logic_hold_slack | routed | at least 0 ns | 0.094 ns | | | |
+| logic_route | routed | no violation | 0 | | | |
+| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (30) | | | |
+| input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz |
+| headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** |
+| headroom_top | extracted kd_core | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV |
+| booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg |
+| dc_gain_mismatch | extracted kd_core | at least 66 dB | | | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) |
+| dc_gain_mismatch_low_supply (1.08 V) | extracted kd_core | at least 66 dB | | | | 68.6 to 70.1 dB (30) |
+| main_pd_request | extracted kd_core | at most 0.1 % | 0.0024 % | 0.0029 % | 0.0080 % | 0.0030 % |
+| wake_up_rising | extracted kd_core | at most 200 ns | 57.0 ns | 63.5 ns | 58.8 ns | 51.8 ns |
+| all_code_settling | model | at most 0.1 % | 0.00067 % | 0.0037 % | 0.0072 % | 0.00004 % |
 
-Every locked transistor row is met at the four corners with kd_core extracted. The rows from
-`headroom_bottom` down are the project's own. The two headroom rows miss (25.9 mV at ff_hot and
-20.1 mV at ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each,
-because no locked row is lost there. The input noise misses its stretch row at ss_hot, which gates
-nothing. The Verilog-A model, the sequencer's bench and flow, and the faults in the model and the logic
-are not built yet. They stand in `signoff/pending` too, which CI prints.
+Every locked transistor row is met at the four corners with kd_core extracted, and so are the
+sequencer's bench, slack and routing rows. The rows from `headroom_bottom` down are the project's own.
+The model's agreement with the transistors misses at three corners: the falling step agrees within
+13 % everywhere, but on the rising step the model settles 23 to 26 % away from the transistors at tt,
+ss_hot and ff_hot. Four attempts are recorded in `doc/failures.md`, and the row stands in
+`signoff/pending` with its figures. The two headroom rows miss (25.9 mV at ff_hot and 20.1 mV at
+ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each, because no
+locked row is lost there. The input noise misses its stretch row at ss_hot, which gates nothing.
 
 The settle bench prints, for each step, the peak overshoot of the sample beyond its final value
 (`os_STEP_mv`) and the excursion of VIN beyond the new source level in the direction of the step
@@ -89,10 +97,34 @@ The crossings of process, supply, temperature and passives that the lock corners
 once outside CI with `make crossings`, with kd_core extracted (commit 529aa58). Every row of the
 specification is met there, and the crossing table is in the datasheet and in `doc/crossings.md`.
 
-Two faults are planted. `no_nulling_resistor` (`signoff/kudzu.toml`) leaves Rz out of kd_stage2, and
-the phase_margin row catches it at every corner. `dropped_well_tie` (`signoff/kudzu_core.toml`) drops
-the metal tie of one upper composite device's well to its source in the layout script, and LVS
-catches it.
+The sequencer kd_seq has a testbench of its own (`logic`, `scripts/logic.py` with
+`benches/logic.sp`). Its RTL runs in Icarus inside ngspice through d_cosim, with the Verilog-A driver
+model in unity gain and the transistor kd_sampler, and the bench checks every sequence with its
+expected time: the release within three clocks of PD_REQ falling, RDY 18 clocks later, TRK following
+TRK_REQ while released, the park deferred during a track and the 16-clock hold, PD_REQ and RST_N raised
+in the middle of a track, and PD_REQ toggled faster than the hold. An Icarus reset test
+(`benches/kd_seq_reset.sv`) holds RST_N low from power-up with every input at 0, 1 and X in turn, on the
+RTL and on the synthesised netlist, and fails on any unknown output. The `flow` bench
+(`scripts/flow.py`) runs the stock OpenROAD flow for ihp-sg13g2 on kd_seq with a 10 ns clock, the slow
+and fast corners and a 5 % derate, and times the routed result. RDY comes 200.8 to 209.8 ns after
+PD_REQ falls in the logic bench, because it follows the release by 18 clocks and the release takes two
+to three clocks, so it cannot also come within 200 ns at 100 MHz. This stands in `signoff/pending`. RDY
+is status only, and the sample is within 1 % by 74 ns.
+
+The `model` bench (`scripts/model_bench.py`) fits the card of `model/kd_driver.va` at each corner to
+block runs of the transistors (a loop-break at OUT = 0.25 V and the 0.10 to 0.40 V step), then runs
+that step and its reverse on both and prints the settling times and their error. It also runs the
+model on the 240 steps between 16 levels of the code grid and prints the worst error at 50 ns
+(`code_err_pct`). `make model_grid` runs all 4032 steps of the 64-level grid at each corner and writes
+`doc/model_grid.md` and `doc/model_grid.csv` (commit a8814b8, at most 0.0071 % and no step above 0.1 %).
+
+Four faults are planted, each a patch in `tests/faults/` that the sign-off applies to a copy.
+`no_nulling_resistor` leaves Rz out of kd_stage2, and phase_margin catches it. `miller_cap_doubled`
+draws the Miller capacitor at twice its size, which the model's card carries into the all-code figure,
+and all_code_settling catches it. `park_not_deferred` lets PD follow the synchronised request during a
+track, and logic_bench catches it. `dropped_well_tie` (`signoff/kudzu_core.toml`) drops the metal tie
+of one upper composite device's well to its source in the layout script, and LVS catches it. The CI
+run above caught all four.
 
 ## Drawn core
 
@@ -148,10 +180,12 @@ settle --schematic --samples 0 --corner CORNER`), which no longer carries the co
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, KLayout with its Python
-module, Magic and Netgen (which the sign-off uses to extract and match the drawn core), Python 3 with
-NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a run whose last line
-is SIGNOFF PASS is signed off. While rows are pending a run ends SIGNOFF OPEN.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code model, Yosys with
+read_slang, OpenVAF (for the Verilog-A model), Icarus Verilog 13 with its shared library (for d_cosim
+and the reset test), OpenROAD with its stock flow under `$FLOW_HOME` (platform ihp-sg13g2), KLayout with
+its Python module, Magic and Netgen (which the sign-off uses to extract and match the drawn core),
+Python 3 with NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a run
+whose last line is SIGNOFF PASS is signed off. While rows are pending a run ends SIGNOFF OPEN.
 
 Build the sequencer netlist and run the whole circuit at the typical corner, which prints its figures.
 It runs kd_top with kd_seq as kit cells in two testbenches: `top` steps the input up for a 50 ns
@@ -170,6 +204,21 @@ make test
 ```
 
 CI runs `.ci/run`, which installs what it needs, builds everything from source and then runs `make test`.
+
+Run the sequencer's testbench and its flow, or the model bench at one corner, while you work:
+
+```
+make logic
+signoff sim signoff/kudzu.toml model --corner tt
+```
+
+Run the model on every step of the 64-level grid at each corner and rewrite `doc/model_grid.md` and
+`doc/model_grid.csv` (about 8 minutes, two corners at a time). Commit them with the tree that made
+them, because they name its commit:
+
+```
+make model_grid
+```
 
 Run the crossings outside CI and rewrite `doc/crossings.md`, failures included. The run takes about
 30 minutes on 8 cores with seven jobs, mostly in the 60 mismatch samples of the loop bench at each
@@ -194,10 +243,12 @@ make plots RUN_NAME="the CI run of commit abc1234"
 |---|---|
 | cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels |
 | rtl/ | kd_seq in SystemVerilog |
+| model/ | the driver's Verilog-A model |
+| flow/ | the OpenROAD flow settings and the timing report script for kd_seq |
 | layout/ | the script that draws kd_core from the kit's PCells, its rule measures and its picture |
-| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, crossing runs, extracted wiring, the datasheet's results table and plots |
+| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, the model bench and its grid, the logic bench and the flow, crossing runs, extracted wiring, the datasheet's results table and plots |
 | benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet with its plots, design review, design failures and the crossing table |
+| doc/ | datasheet with its plots, the model's description and grid table, design review, design failures and the crossing table |
