@@ -72,7 +72,7 @@ signoff: rtl layout model
 # Sequencer testbench and flow, as CI runs them
 .PHONY: logic
 
-logic: model
+logic: rtl model
 	signoff sim signoff/kudzu.toml logic flow --corner tt
 
 # Whole-circuit runs at the typical corner
