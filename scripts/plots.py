@@ -56,11 +56,9 @@ def folder_view(folder):
     # command benches name their own netlists
     for path in sorted(glob.glob(os.path.join(folder, "*.sp*"))):
         with open(path, errors="replace") as handle:
-            lines = handle.read().splitlines()
-        for number, line in enumerate(lines):
-            if line.lower().startswith(".subckt kd_core "):
-                before = lines[number - 1].lower() if number else ""
-                return "extracted kd_core" if "extracted" in before else "schematic"
+            view = results.netlist_view(handle.read().splitlines())
+        if view:
+            return view
     return "view not recorded in the run folder"
 
 

@@ -174,12 +174,16 @@ def cells_view(folder):
     if not os.path.isfile(path):
         raise ResultsError(f"no cells.spice in {folder}")
     with open(path) as handle:
-        lines = handle.read().splitlines()
+        return netlist_view(handle.read().splitlines()) or "schematic"
+
+
+def netlist_view(lines):
+    """The view of kd_core in a netlist's lines, or None where it holds no kd_core."""
     for number, line in enumerate(lines):
         if line.lower().startswith(".subckt kd_core "):
             before = lines[number - 1].lower() if number else ""
             return "extracted kd_core" if "extracted" in before else "schematic"
-    return "schematic"
+    return None
 
 
 def row_view(root, row, corners):

@@ -17,7 +17,7 @@ def write_table(path, names, columns):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def exponential_steps(levels, taus, period=200e-9, first=20e-9, points=20000):

@@ -10,15 +10,9 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model_bench  # noqa: E402
 import model_measure as mm  # noqa: E402
+from test_measure import write_table  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def complex_columns(freq, vectors):
