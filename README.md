@@ -67,7 +67,7 @@ Every locked transistor row is met at the four corners with kd_core extracted, a
 sequencer's bench, slack and routing rows. The rows from `headroom_bottom` down are the project's own.
 The model's agreement with the transistors misses at three corners: the falling step agrees within
 13 % everywhere, but on the rising step the model settles 23 to 26 % away from the transistors at tt,
-ss_hot and ff_hot. Four attempts are recorded in `doc/failures.md`, and the row stands in
+ss_hot and ff_hot. Five attempts are recorded in `doc/failures.md`, and the row stands in
 `signoff/pending` with its figures. The two headroom rows miss (25.9 mV at ff_hot and 20.1 mV at
 ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each, because no
 locked row is lost there. The input noise misses its stretch row at ss_hot, which gates nothing.

@@ -111,7 +111,7 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 
 | item | state | reason |
 |---|---|---|
-| model_agreement | 23.5 % at tt, 25.7 % at ss_hot and 25.4 % at ff_hot against 15 % | on the rising step the model settles up to 26 % away from the transistors, while the falling step agrees within 13 %; four recorded attempts (see Driver model) |
+| model_agreement | 23.5 % at tt, 25.7 % at ss_hot and 25.4 % at ff_hot against 15 % | on the rising step the model settles up to 26 % away from the transistors, while the falling step agrees within 13 %; five recorded attempts (see Driver model) |
 | headroom_bottom | 25.9 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 71.9 dB at ff_hot) |
 | headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 80.2 dB at ss_cold) |
 | input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
@@ -155,7 +155,9 @@ leaves a slow tail after the slew that the transistors, which ring and then sett
 have. On 20 mV steps the transistors settle as a model with a zero near 45 MHz would at OUT = 0.10 V,
 and as one near 60 MHz would at 0.25 to 0.40 V, while their loop-break shows the same zero at every
 level. A card from the loop-break alone therefore cannot match both directions, and the row
-model_agreement is unmet. The all-code figures rest on the same model, so you should read them as the
+model_agreement is unmet. A card fitted to the transistors' closed-loop response up to half the
+crossover met the row at tt and ss_cold but not at ss_hot (+16.4 %) or ff_hot (-22 %), where the
+settling is set by the ringing near the crossover, so the loop-break card was kept. The all-code figures rest on the same model, so you should read them as the
 model's settling, which on the rising step is slower than that of the transistors at tt and ss_hot and
 faster at ff_hot.
 

@@ -378,5 +378,14 @@ loop is slowest, then settles too fast. None of this was kept. The 20 mV steps s
 transistors settle in 15.4 and 16.0 ns at 0.10 to 0.12 V, where the model with its 44 MHz zero gives
 16.3 and 17.1 ns, and in 9.8 ns at 0.24 to 0.26 V, where the model needs a zero near 65 MHz (12.7 ns at
 44 MHz, 10.3 ns at 60 MHz). The loop-break sees the same zero at every level (46, 44 and 45 MHz at 0.10,
-0.25 and 0.40 V), so no block run gives such a level-dependent zero yet. The row stays in
-`signoff/pending` with the figures above.
+0.25 and 0.40 V), so no block run gives such a level-dependent zero yet.
+
+A fifth attempt fitted ugb, pm and fz to another block run, the transistors' closed-loop response
+from the column source to OUT at 0.25 V (AC, 10 kOhm source, kd_sampler on OUT), by least squares up to
+half the transistors' crossover, where the 0.1 % tail is decided. The fit was close (rms error of the
+complex gain 0.001 to 0.003), and the step came out at +11.5 and -1.9 % at tt, +6.9 and -0.7 % at
+ss_cold and +16.4 and -5.2 % at ss_hot, but at ff_hot the model settled 22 and 15 % too fast (16.7
+and 17.1 ns against 21.5 and 20.2 ns), because there the transistors' settling is set by the ringing
+near their crossover (phase margin 60.7 deg, 59 mV overshoot), which a band up to half the crossover
+leaves out. A band up to 0.8 times the crossover took tt to +17.7 %. The card from the loop-break was
+kept. The row stays in `signoff/pending` with the figures above.
