@@ -156,8 +156,8 @@ have. On 20 mV steps the transistors settle as a model with a zero near 45 MHz w
 and as one near 60 MHz would at 0.25 to 0.40 V, while their loop-break shows the same zero at every
 level. A card from the loop-break alone therefore cannot match both directions, and the row
 model_agreement is unmet. A card fitted to the transistors' closed-loop response up to half the
-crossover met the row at tt and ss_cold but not at ss_hot (+16.4 %) or ff_hot (-22 %), where the
-settling is set by the ringing near the crossover, so the loop-break card was kept. The all-code figures rest on the same model, so you should read them as the
+crossover met the row at tt and ss_cold but not at ss_hot (+16.4 %) or ff_hot (-22 %, where the
+transistors' settling is set by their ringing near the crossover), so the loop-break card was kept. The all-code figures rest on the same model, so you should read them as the
 model's settling, which on the rising step is slower than that of the transistors at tt and ss_hot and
 faster at ff_hot.
 
