@@ -67,7 +67,8 @@ named, and the lock corners are checked by every CI run.
      - kd_seq defers PD while TRK_REQ is high, and TRK falls before PD rises. An asynchronous
        RST_N during a track still spoils that row's sample, which the datasheet states.
      - ``top_pd`` bench, whose row raises PD_REQ mid-track, project row ``main_pd_request`` at
-       every corner
+       every corner; ``logic`` bench, which raises PD_REQ and asserts RST_N during tracks (row
+       ``logic_bench``), and the planted fault ``park_not_deferred``, which it catches
    * - DR-7
      - With PD raised one clock after TRK fell, OUT is parked at VSS while the sample is held,
        and the switch's NMOS at Vgs = 0 leaks the 2 pF by 15 to 50 mV/us during the conversion.
@@ -76,7 +77,8 @@ named, and the lock corners are checked by every CI run.
      - kd_seq keeps PD low until TRK has been low for 16 full clocks (the conversion hold, 160 ns
        at 100 MHz), so the driver holds OUT at the sample's level until the conversion ends.
      - ``top`` and ``top_pd`` benches read every held sample 155 ns after TRK falls, and check
-       that PD is still low then and high at the end
+       that PD is still low then and high at the end; ``logic`` bench checks the 16-clock hold,
+       and that a held sample moves by less than 0.5 mV, across a park too
    * - DR-8
      - A phase margin of 56.0 degrees at ff_hot with OUT = 0.40 V left about 1 degree for the
        capacitance that the drawn core adds on F1, F2, CG1, CG2, the mirror gate G and O1.
