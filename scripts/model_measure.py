@@ -45,7 +45,7 @@ def lead_lag(freq, gain, low, high):
     freq = np.asarray(freq, dtype=float)
     band = (freq >= low) & (freq <= high)
     if np.count_nonzero(band) < 4:
-        raise MeasureError("too few points for the lead-lag fit")
+        raise MeasureError("too few points to fit the zero and the pole")
     f = freq[band]
     g = np.asarray(gain)[band]
     jf = 1j * f
