@@ -389,3 +389,20 @@ and 17.1 ns against 21.5 and 20.2 ns), because there the transistors' settling i
 near their crossover (phase margin 60.7 deg, 59 mV overshoot), which a band up to half the crossover
 leaves out. A band up to 0.8 times the crossover took tt to +17.7 %. The card from the loop-break was
 kept. The row stays in `signoff/pending` with the figures above.
+
+## Flow swapped the sequencer's output cells
+
+The first run of the stock flow on kd_seq replaced the matched and2/nand2 pair and the buf_8 drivers
+that the RTL instantiates for the sampler's gates and the park switches with buffers of its own, so
+TRK and TRK_N no longer came from a matched pair. Marking the cells do-not-touch stopped placement
+with an error. Timing-driven placement, port buffering and buffer removal are now turned off in
+`flow/config.mk`, and `flow/report.tcl` counts a violation for each of the five cells that is missing
+or has another master.
+
+## RDY later than 200 ns after PD_REQ
+
+The logic bench found RDY 200.8 to 209.8 ns after PD_REQ falls. The release takes two to three
+clocks (two synchroniser flops and the release register) and RDY follows it by 18 clocks, so at
+100 MHz RDY cannot come both 18 clocks after the release and within 200 ns of PD_REQ, as the plan's
+pin table asks. No change was made, because RDY is status only and the sample is within 1 % by 74 ns
+(wake_up row). The item stands in `signoff/pending`.
