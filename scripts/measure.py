@@ -86,7 +86,10 @@ def settle_time(time, signal, start, end, fraction, tail=5e-9, change=None):
     last = window_time >= end - tail
     final = float(np.mean(window_signal[last]))
     if change is not None:
-        before = float(np.mean(signal[(time >= start - tail) & (time < start)]))
+        earlier = signal[(time >= start - tail) & (time < start)]
+        if len(earlier) == 0:
+            raise MeasureError(f"no sample in the {tail:.3g} s before the edge at {start:.4g} s")
+        before = float(np.mean(earlier))
         if abs((final - before) - change) > 0.25 * abs(change):
             raise MeasureError(f"moved {final - before:.4g} V for a step of {change:.4g} V")
     band = abs(final) * fraction

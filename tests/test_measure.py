@@ -59,6 +59,12 @@ def test_settle_fails_when_stuck():
         measure.settle_time(time, np.full_like(time, 1.2), 20e-9, time[-1], 1e-3, change=0.3)
 
 
+def test_settle_fails_when_stuck_with_no_sample_before_the_edge():
+    time = np.linspace(20e-9, 200e-9, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.full_like(time, 1.2), 20e-9, time[-1], 1e-3, change=0.3)
+
+
 def test_settle_fails_on_wrong_direction():
     tau = 4e-9
     time, source, response = exponential_steps([0.4, 0.1], [tau])
