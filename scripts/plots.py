@@ -128,6 +128,16 @@ def offset_samples(root):
     return np.array(values)
 
 
+def sample_sigma(values):
+    """Sample standard deviation of mismatch samples, divided by n - 1."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise PlotError("fewer than two samples for a sigma")
+    if not np.all(np.isfinite(values)):
+        raise PlotError("a sample is not a finite number")
+    return float(np.sqrt(np.sum((values - values.mean()) ** 2) / (len(values) - 1)))
+
+
 def read_grid(path):
     """Read the model's settling grid into levels and one from x to error matrix per corner."""
     if not os.path.isfile(path):
@@ -289,7 +299,7 @@ def plot_grid(args, entries, plt):
 
 def plot_offset(args, entries, plt):
     values = offset_samples(args.root)
-    sigma = float(np.std(values, ddof=1))
+    sigma = sample_sigma(values)
     folder = sorted(glob.glob(os.path.join(args.root, "spec", "offset", "*_sample_*")))[0]
     figure, axis = plt.subplots(figsize=(5.0, 3.2))
     axis.hist(values, bins=min(12, len(values)), color="tab:blue", edgecolor="white")

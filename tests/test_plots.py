@@ -124,9 +124,23 @@ def test_missing_grid_fails(tmp_path):
 def test_offset_samples_and_sigma():
     values = plots.offset_samples(RUN)
     assert sorted(values) == pytest.approx([-1.0, 0.5, 2.0])
+    assert plots.sample_sigma(values) == pytest.approx(1.5)
 
-    # sample sigma, as the sign-off's statistic
-    assert np.std(values, ddof=1) == pytest.approx(1.5)
+
+@pytest.mark.parametrize("values, sigma", [
+    ([1.0, 2.0, 3.0, 4.0], math.sqrt(5.0 / 3.0)),
+    ([4.0, 3.0, 2.0, 1.0], math.sqrt(5.0 / 3.0)),
+    ([10.0, 10.0, 10.0], 0.0),
+    ([-2.0, 2.0], 2.0 * math.sqrt(2.0)),
+])
+def test_sample_sigma_divides_by_n_minus_one(values, sigma):
+    assert plots.sample_sigma(values) == pytest.approx(sigma, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], [1.0, float("inf")]])
+def test_sample_sigma_fails_on_too_few_or_bad_samples(values):
+    with pytest.raises(plots.PlotError):
+        plots.sample_sigma(values)
 
 
 def test_offset_samples_fail_without_a_figure(tmp_path):
