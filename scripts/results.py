@@ -4,6 +4,7 @@
 import argparse
 import csv
 import glob
+import json
 import math
 import os
 import re
@@ -66,20 +67,6 @@ def row_corners(row, corners):
         typical = [corner["name"] for corner in corners if corner.get("process") == "tt"]
         return typical[:1] or [corners[0]["name"]]
     return [corner["name"] for corner in corners]
-
-
-def read_pending(path, config_name):
-    """Rows of the configuration that the pending list holds, with their reasons."""
-    if not os.path.isfile(path):
-        raise ResultsError(f"no pending list {path}")
-    pending = {}
-    prefix = f"{config_name}:spec:"
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split(None, 1)
-            if fields and fields[0].startswith(prefix):
-                pending[fields[0][len(prefix):]] = fields[1].strip() if len(fields) > 1 else ""
-    return pending
 
 
 # Values of a run
@@ -199,6 +186,74 @@ def row_view(root, row, corners):
     return " and ".join(sorted(views))
 
 
+# Verdicts of the sign-off report
+
+STATUS_WORDS = {"pass": "met", "fail": "unmet", "error": "error"}
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed)\b[^:]*: (.*)$")
+
+
+def read_report(path, config_name):
+    """Verdict and text of every row that signoff's report.json judged, by row name."""
+    if not os.path.isfile(path):
+        raise ResultsError(f"no sign-off report {path}")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ResultsError(f"{path}: {error}") from None
+    if not isinstance(report, dict) or report.get("name") != config_name:
+        raise ResultsError(f"{path} is not a report of {config_name}")
+    spec = report.get("checks", {}).get("spec") if isinstance(report.get("checks"), dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ResultsError(f"{path}: no spec check with items")
+
+    # Collect the items, a row's own and its sub-items (ROW/schematic)
+    items = {}
+    for item in spec["items"]:
+        if not isinstance(item, dict) or not all(isinstance(item.get(key), str) for key in ("name", "status", "text")):
+            raise ResultsError(f"{path}: a spec item lacks its name, status or text")
+        if item["status"] not in STATUS_WORDS:
+            raise ResultsError(f"{path}: item {item['name']} has status {item['status']!r}")
+        if item["name"] in items:
+            raise ResultsError(f"{path}: item {item['name']} appears twice")
+        items[item["name"]] = item
+
+    verdicts = {}
+    for name, item in items.items():
+        if "/" in name:
+            continue
+        texts = [item["text"]] + [other["text"] for other_name, other in items.items()
+                                  if other_name.startswith(name + "/")]
+        verdicts[name] = {"verdict": STATUS_WORDS[item["status"]], "text": "; ".join(texts),
+                          "pending": "pending" in item, "stretch": False}
+
+    # Take stretch rows from the check's notes, where signoff lists them
+    for note in spec.get("notes", []):
+        match = STRETCH_NOTE.match(note) if isinstance(note, str) else None
+        if match:
+            if match.group(1) in verdicts:
+                raise ResultsError(f"{path}: row {match.group(1)} is both an item and a stretch note")
+            verdicts[match.group(1)] = {"verdict": "met" if match.group(2) == "met" else "unmet",
+                                        "text": match.group(3), "pending": False, "stretch": True}
+    return verdicts
+
+
+def verdict_text(row, verdicts):
+    """The verdict cell and signoff's own text for a row."""
+    if row["name"] not in verdicts:
+        raise ResultsError(f"the sign-off report holds no verdict for row {row['name']}")
+    found = verdicts[row["name"]]
+    if found["stretch"] != bool(row.get("stretch")):
+        raise ResultsError(f"row {row['name']} is judged as {'stretch' if found['stretch'] else 'binding'} "
+                           "in the report but not in the configuration")
+    verdict = found["verdict"]
+    if found["stretch"]:
+        verdict += ", gates nothing"
+    if found["pending"]:
+        verdict += ", pending"
+    return verdict, found["text"].replace("|", "\\|")
+
+
 # Text of figures
 
 def number_text(value, digits=3):
@@ -223,14 +278,6 @@ def limit_text(row):
     if "min" in row:
         return with_unit(f"at least {row['min']:g}", unit)
     return with_unit(f"at most {row['max']:g}", unit)
-
-
-def meets(row, value):
-    if "min" in row and value < row["min"]:
-        return False
-    if "max" in row and value > row["max"]:
-        return False
-    return True
 
 
 def settings_text(settings):
@@ -258,7 +305,7 @@ def row_label(row):
 
 
 def corner_cell(row, entries):
-    """Text of one row at one corner, and whether it meets the limit."""
+    """Text of one row's values at one corner."""
     unit = row.get("unit", "")
     statistic = [entry for entry in entries if entry["statistic"]]
     samples = [entry for entry in entries if entry["sample"] is not None]
@@ -267,8 +314,7 @@ def corner_cell(row, entries):
         if len(statistic) > 1 or samples or nominal:
             raise ResultsError(f"row {row['name']}: a statistic mixed with other values")
         entry = statistic[0]
-        text = f"{with_unit(number_text(entry['value']), unit)} ({entry['statistic']} of {entry['count']})"
-        return text, meets(row, entry["value"])
+        return f"{with_unit(number_text(entry['value']), unit)} ({entry['statistic']} of {entry['count']})"
     if samples:
         if nominal:
             raise ResultsError(f"row {row['name']}: samples mixed with a nominal value")
@@ -276,22 +322,19 @@ def corner_cell(row, entries):
         if len(numbers) != len(samples):
             raise ResultsError(f"row {row['name']}: a sample appears twice")
         values = [entry["value"] for entry in samples]
-        low, high = min(values), max(values)
-        text = f"{number_text(low)} to {with_unit(number_text(high), unit)} ({len(samples)})"
-        return text, all(meets(row, value) for value in values)
+        return f"{number_text(min(values))} to {with_unit(number_text(max(values)), unit)} ({len(samples)})"
     if len(nominal) != 1:
         raise ResultsError(f"row {row['name']}: {len(nominal)} nominal values at one corner")
-    value = nominal[0]["value"]
-    return with_unit(number_text(value), unit), meets(row, value)
+    return with_unit(number_text(nominal[0]["value"]), unit)
 
 
-def spec_table(root, config, pending_path, run_label=None, project="."):
+def spec_table(root, config, run_label=None, project=".", report=None):
     corner_list, rows, config_name = read_config(config, project)
     corners = [corner["name"] for corner in corner_list]
-    pending = read_pending(pending_path, config_name)
     entries = read_values(os.path.join(root, "spec", "values.csv"))
+    verdicts = read_report(report or os.path.join(root, "report.json"), config_name)
 
-    # every value must belong to a row and a corner of the configuration
+    # Check that every value belongs to a row and a corner of the configuration
     names = {row["name"] for row in rows}
     for entry in entries:
         if entry["row"] not in names:
@@ -302,12 +345,11 @@ def spec_table(root, config, pending_path, run_label=None, project="."):
     lines = []
     if run_label:
         lines += [f"Figures from {run_label}.", ""]
-    lines.append("| row | view | limit | " + " | ".join(corners) + " | verdict |")
-    lines.append("|---" * (len(corners) + 4) + "|")
+    lines.append("| row | view | limit | " + " | ".join(corners) + " | verdict | sign-off report |")
+    lines.append("|---" * (len(corners) + 5) + "|")
     for row in rows:
         where = row_corners(row, corner_list)
         cells = []
-        unmet = []
         found = False
         for corner in corners:
             here = [entry for entry in entries if entry["row"] == row["name"] and entry["corner"] == corner]
@@ -315,33 +357,18 @@ def spec_table(root, config, pending_path, run_label=None, project="."):
                 if here:
                     raise ResultsError(f"row {row['name']} has values at {corner}, outside its corners")
                 cells.append("")
-                continue
-            if not here:
+            elif not here:
                 cells.append("not run")
-                continue
-            found = True
-            text, met = corner_cell(row, here)
-            if not met:
-                text = f"**{text} (unmet)**"
-                unmet.append(corner)
-            cells.append(text)
-        if not found:
-            view = VIEWS.get(row["figure"].split(".")[0], "")
-            verdict = "pending, not run" if row["name"] in pending else "not run"
-        else:
-            view = row_view(root, row, where)
-            missing = [corner for corner, cell in zip(corners, cells) if cell == "not run"]
-            if unmet:
-                verdict = "unmet at " + ", ".join(unmet)
-            elif missing:
-                verdict = "not run at " + ", ".join(missing)
             else:
-                verdict = "met"
-            if row.get("stretch"):
-                verdict += ", gates nothing"
-            if unmet and row["name"] in pending:
-                verdict += ", pending"
-        lines.append(f"| {row_label(row)} | {view} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+                found = True
+                cells.append(corner_cell(row, here))
+        if found:
+            view = row_view(root, row, where)
+        else:
+            view = VIEWS.get(row["figure"].split(".")[0], "")
+        verdict, text = verdict_text(row, verdicts)
+        lines.append(f"| {row_label(row)} | {view} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {verdict} | {text} |")
     return "\n".join(lines)
 
 
@@ -381,7 +408,7 @@ def main(argv=None):
 
     spec = commands.add_parser("spec", help="every row of the specification at every corner")
     spec.add_argument("root", help="run folder, such as build/signoff/kudzu")
-    spec.add_argument("--pending", default="signoff/pending")
+    spec.add_argument("--report", help="signoff's report.json, by default the one in the run folder")
 
     figures = commands.add_parser("figures", help="figures that a bench prints, at every corner")
     figures.add_argument("root")
@@ -392,8 +419,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "spec":
-            print(f"results: reading {os.path.join(args.root, 'spec', 'values.csv')}", file=sys.stderr)
-            print(spec_table(args.root, args.config, args.pending, args.run))
+            report = args.report or os.path.join(args.root, "report.json")
+            print(f"results: reading {os.path.join(args.root, 'spec', 'values.csv')} and {report}", file=sys.stderr)
+            print(spec_table(args.root, args.config, args.run, report=report))
         else:
             print(f"results: reading the logs of {args.bench} under {args.root}", file=sys.stderr)
             print(figure_table(args.root, args.config, args.bench, args.names, args.run, digits=args.digits))

@@ -1,5 +1,6 @@
 """Tests of the results tables"""
 
+import json
 import os
 import shutil
 import sys
@@ -13,7 +14,7 @@ PROJECT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 RUN = os.path.join(CASES, "results_run")
 CONFIG = "tests/cases/results_config.toml"
-PENDING = os.path.join(CASES, "results_pending")
+REPORT = os.path.join(CASES, "results_report_handmade.json")
 
 
 def table_rows(text):
@@ -26,8 +27,8 @@ def table_rows(text):
     return rows
 
 
-def spec_rows(root=RUN):
-    return table_rows(results.spec_table(root, CONFIG, PENDING, project=PROJECT))
+def spec_rows(root=RUN, report=REPORT):
+    return table_rows(results.spec_table(root, CONFIG, project=PROJECT, report=report))
 
 
 # Places of values.csv
@@ -73,7 +74,7 @@ def test_garbled_values_file_fails(tmp_path, text):
 
 def test_main_fails_without_a_run(tmp_path, capsys):
     assert results.main(["--config", os.path.join(PROJECT, CONFIG), "spec", str(tmp_path),
-                         "--pending", PENDING]) == 1
+                         "--report", REPORT]) == 1
     assert "no values file" in capsys.readouterr().err
 
 
@@ -100,42 +101,146 @@ def test_every_row_of_the_configuration_is_printed():
                           "offset_sigma (stretch)", "dc_gain_mismatch", "headroom"]
 
 
-def test_max_row_marks_the_corner_above_its_limit():
+# Verdicts come from the report, one row and corner at a time
+
+def test_failed_row_takes_the_report_verdict():
     cells = spec_rows()["settling"]
-    assert cells[1:5] == ["extracted kd_core", "at most 50 ns", "26.0 ns", "**50.4 ns (unmet)**"]
-    assert cells[5] == "unmet at ss_hot"
+    assert cells[1:] == ["extracted kd_core", "at most 50 ns", "26.0 ns", "50.4 ns", "unmet",
+                         "50.4 ns (at most 50) at ss_hot; 2 values from 26 to 50.4, 1 outside"]
 
 
-def test_min_row_marks_the_corner_below_its_limit():
+def test_row_on_the_schematic_carries_its_sub_item():
     cells = spec_rows()["dc_gain"]
-    assert cells[2:5] == ["at least 66 dB", "77.2 dB", "**65.9 dB (unmet)**"]
+    assert cells[2:] == ["at least 66 dB", "77.2 dB", "65.9 dB", "unmet",
+                         "kd_boost has no layout yet; missed on the schematic; "
+                         "65.9 dB (at least 66) at ss_hot; 2 values from 65.9 to 77.2, 1 outside"]
 
 
 def test_settings_rows_read_their_own_folders():
     cells = spec_rows()["pd_current (85 C)"]
-    assert cells[1] == "schematic"
-    assert cells[3:6] == ["0.0283 uA", "0.00808 uA", "met"]
+    assert cells[1:] == ["schematic", "at most 1 uA", "0.0283 uA", "0.00808 uA", "met",
+                         "0.0283 uA (at most 1) at tt temp=85; 2 values from 0.00808 to 0.0283"]
 
 
 def test_pending_row_without_values():
     cells = spec_rows()["model_agreement"]
-    assert cells[1] == "model"
-    assert cells[3:6] == ["not run", "not run", "pending, not run"]
+    assert cells[1:] == ["model", "at most 15 %", "not run", "not run", "unmet, pending",
+                         "there is no [[bench]] named model yet"]
 
 
-def test_statistic_row_at_the_typical_corner():
+def test_stretch_row_from_the_report_notes():
     cells = spec_rows()["offset_sigma (stretch)"]
-    assert cells[3:6] == ["1.50 mV (sigma of 3)", "", "met, gates nothing"]
+    assert cells[3:] == ["1.50 mV (sigma of 3)", "", "met, gates nothing",
+                         "1.5 mV (at most 4) at tt, sigma of 3 samples"]
 
 
 def test_mismatch_row_gives_least_and_most_with_count():
     cells = spec_rows()["dc_gain_mismatch"]
-    assert cells[3:6] == ["", "68.6 to 70.5 dB (3)", "met"]
+    assert cells[3:] == ["", "68.6 to 70.5 dB (3)", "met",
+                         "68.6 dB (at least 66) at ss_hot sample 1; 3 values from 68.6 to 70.5"]
 
 
 def test_unmet_pending_row_says_so():
     cells = spec_rows()["headroom"]
-    assert cells[3:6] == ["32.2 mV", "**25.9 mV (unmet)**", "unmet at ss_hot, pending"]
+    assert cells[3:] == ["32.2 mV", "25.9 mV", "unmet, pending",
+                         "25.9 mV (at least 30) at ss_hot; 2 values from 25.9 to 32.2, 1 outside"]
+
+
+def test_verdicts_follow_the_report_not_the_values(tmp_path):
+    report = json.loads(open(REPORT).read())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "pd_current":
+            item["status"] = "fail"
+        if item["name"] == "settling":
+            item["status"] = "pass"
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    rows = spec_rows(report=str(path))
+    assert rows["pd_current (85 C)"][5] == "unmet"
+    assert rows["settling"][5] == "met"
+
+
+def edited_report(tmp_path, change):
+    report = json.loads(open(REPORT).read())
+    change(report)
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return str(path)
+
+
+def drop_item(name):
+    def change(report):
+        items = report["checks"]["spec"]["items"]
+        items[:] = [item for item in items if item["name"] != name]
+    return change
+
+
+def drop_note(report):
+    report["checks"]["spec"]["notes"] = []
+
+
+@pytest.mark.parametrize("change", [drop_item("settling"), drop_item("headroom"), drop_note],
+                         ids=["settling", "headroom", "offset_sigma"])
+def test_row_missing_from_the_report_fails(tmp_path, change):
+    with pytest.raises(results.ResultsError, match="no verdict"):
+        spec_rows(report=edited_report(tmp_path, change))
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        spec_rows(report=str(tmp_path / "report.json"))
+
+
+def set_first_item(key, value):
+    def change(report):
+        report["checks"]["spec"]["items"][0][key] = value
+    return change
+
+
+def duplicate_first_item(report):
+    items = report["checks"]["spec"]["items"]
+    items.append(dict(items[0]))
+
+
+def stretch_as_item(report):
+    report["checks"]["spec"]["items"].append({"name": "offset_sigma", "status": "pass", "text": "1.5 mV"})
+
+
+@pytest.mark.parametrize("change", [
+    lambda report: report.update(name="kudzu"),
+    lambda report: report.pop("checks"),
+    lambda report: report["checks"].pop("spec"),
+    lambda report: report["checks"]["spec"].pop("items"),
+    lambda report: report["checks"]["spec"].update(items={"settling": "fail"}),
+    set_first_item("status", "open"),
+    set_first_item("status", None),
+    set_first_item("text", 50.4),
+    lambda report: report["checks"]["spec"]["items"][0].pop("name"),
+    duplicate_first_item,
+    stretch_as_item,
+], ids=["other configuration", "no checks", "no spec check", "no items", "items not a list",
+        "unknown status", "no status", "text not a string", "no name", "item twice", "stretch as item"])
+def test_garbled_report_fails(tmp_path, change):
+    with pytest.raises(results.ResultsError):
+        spec_rows(report=edited_report(tmp_path, change))
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", "not json", "\xff\xfe"])
+def test_unreadable_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_bytes(text.encode("latin-1"))
+    with pytest.raises(results.ResultsError):
+        spec_rows(report=str(path))
+
+
+def test_main_reads_the_report_beside_the_values(tmp_path, capsys):
+    root = copy_run(tmp_path)
+    shutil.copy(REPORT, root / "report.json")
+    assert results.main(["--config", os.path.join(PROJECT, CONFIG), "spec", str(root)]) == 0
+    assert "| headroom |" in capsys.readouterr().out
+    os.remove(root / "report.json")
+    assert results.main(["--config", os.path.join(PROJECT, CONFIG), "spec", str(root)]) == 1
+    assert "no sign-off report" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -144,9 +249,8 @@ def test_samples_pick_least_and_most_in_both_orders(tmp_path, order):
     entries = [{"row": "gain", "value": value, "unit": "dB", "netlist": "schematic", "corner": "ss_hot",
                 "settings": (), "sample": number + 1, "statistic": None, "count": None}
                for number, value in enumerate(values)]
-    text, met = results.corner_cell({"name": "gain", "min": 66, "unit": "dB"}, entries)
+    text = results.corner_cell({"name": "gain", "min": 66, "unit": "dB"}, entries)
     assert text == "65.5 to 70.5 dB (4)"
-    assert not met
 
 
 def copy_run(tmp_path):
@@ -213,5 +317,5 @@ def test_figure_table_fails_without_any_run():
 
 def test_figure_table_reads_a_command_log():
     rows = table_rows(results.figure_table(RUN, CONFIG, "model", ["t_err_pct", "t_tr_ns"], project=PROJECT))
-    assert rows["t_err_pct"][1:] == ["10.2", "not run", "not run", "not run"][:len(rows["t_err_pct"]) - 1]
+    assert rows["t_err_pct"][1:] == ["10.2", "not run"]
     assert rows["t_tr_ns"][1] == "26.0"
