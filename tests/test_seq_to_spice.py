@@ -2,6 +2,7 @@
 
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -90,3 +91,24 @@ def test_port_order_option(tmp_path):
     result = run(CASES / "seq_tiny.json", short, KIT_CELLS, "--ports", "Q,A,CLK")
     assert result.returncode != 0
     assert not short.exists()
+
+
+# Transistor-level smoke test of the built sequencer
+
+def test_built_sequencer_passes_the_smoke_deck(tmp_path):
+    netlist = ROOT / "build" / "rtl" / "kd_seq.spice"
+    assert netlist.is_file(), f"no {netlist}; run make rtl"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    shutil.copy(kit / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+
+    # Run the deck from the scratch folder, where the kit's .spiceinit is read
+    print("seq_smoke: running tests/cases/seq_smoke.sp in ngspice, about four minutes", flush=True)
+    environment = dict(os.environ, PDK_ROOT=str(kit), PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(CASES / "seq_smoke.sp")], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, errors="replace")
+    (tmp_path / "seq_smoke.log").write_text(result.stdout + result.stderr)
+    verdicts = [line.strip() for line in result.stdout.splitlines() if line.startswith("seq_smoke: PASS")
+                or line.startswith("seq_smoke: FAIL")]
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert verdicts == ["seq_smoke: PASS"], "\n".join(line for line in result.stdout.splitlines()
+                                                       if "ok_" in line or "seq_smoke" in line)

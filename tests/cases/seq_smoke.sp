@@ -1,8 +1,9 @@
 kd_seq transistor-level smoke test
 
-* Run from a scratch folder holding the kit's .spiceinit, with PDK=ihp-sg13g2, after make rtl.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* Run from a scratch folder holding the kit's .spiceinit, with PDK=ihp-sg13g2, after make rtl. The kit's
+* models and cells are found through the sourcepath that its .spiceinit sets.
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
 .include ../../build/rtl/kd_seq.spice
 
 .param vdd = 1.2
@@ -44,7 +45,7 @@ crdy rdy 0 10f
 .control
 set num_threads=1
 save clk rst_n pd_req trk_req pd trk trk_n rdy i(vdd)
-tran 20p 1060n
+tran 100p 1060n
 
 echo "seq_smoke: measuring reset"
 meas tran pd_in_reset find v(pd) at=15n
