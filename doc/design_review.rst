@@ -2,16 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the specification, its locked
-rows and the plan. Each finding below was shown with a failing case and has a test or run in this
-project that covers it. DR-7 came from a second reading of the plan and was checked against the
-first-cut circuit. DR-8 to DR-12 came from the review of the split of stage 1 into the matched core
+rows and the plan. Each finding below was shown with a failing case, and each has a test or run in
+this project that covers it, or is marked open. DR-7 came from a second reading of the plan and was
+checked against the first-cut circuit. DR-8 to DR-12 came from the review of the split of stage 1 into the matched core
 and the boosters, and were checked against that schematic. R-1 to R-5 came from a review of the first
 cut as a whole, read from its netlists, a clean-clone CI run and the settling waveforms at ss_hot.
 BR-1 to BR-4 came from a review of the regulated folding cascodes, which were added
 to stage 1 after the plain cascodes left the open-loop gain at 48 to 55 dB (``doc/failures.md``). That
 reviewer had the specification, the plan and the changed block, and simulated the cases below on the
 schematic with the project's benches, outside CI. The fixes were checked the same way at the cases
-named, and the lock corners are checked by every CI run.
+named, and the lock corners are checked by every CI run. DR-13 to DR-17 came from a third review of
+the plan. Where a finding is open, its last column names the work that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -170,28 +171,88 @@ named, and the lock corners are checked by every CI run.
      - Blocks a row at a crossing
      - REF is made from transistors alone (a short dense diode driving a long follower over a sink
        unit). The crossing gives 70.7 dB.
-     - Run outside CI at the crossing (ff, 1.32 V, 85 C, wcs passives); the crossing runs of every
-       block stay listed in ``signoff/pending`` (``crossing_runs``)
+     - ``make crossings`` at ``ff_hot_wcs`` (ff, 1.32 V, 85 C, wcs passives), row ``dc_gain``,
+       71.3 dB with kd_core extracted (``doc/crossings.md``). The headroom windows that still fall
+       short at three crossings are listed in ``signoff/pending`` (``crossing_headroom``)
    * - BR-2
      - At ff, 1.08 V, 85 C the loop gain is 66.5 dB, and a 3-sigma booster offset (7 mV) takes it to
        65.8 dB.
      - Blocks a row under mismatch
      - Booster loads lengthened to 2 um, REF lowered and the VCASP resistor lengthened. The
-       crossing gives 69.3 dB nominal and 68.7 dB or more in each of 30 mismatch samples.
+       crossing gives 69.3 dB nominal and 68.6 dB or more in each of 30 mismatch samples.
      - ``make crossings`` (``doc/crossings.md``), row ``dc_gain_mismatch`` at that crossing
    * - BR-3
      - Mismatch at ss_hot, OUT = 0.10 V: 2 of 72 samples give 65.94 and 65.98 dB against 66 dB.
      - Degrades a margin
      - The least gain at ss_hot is now 69.5 dB, and every one of 30 mismatch samples gives
-       68.9 dB or more.
+       68.6 dB or more (CI run of commit bbcdd9f, kd_core extracted).
      - Row ``dc_gain_mismatch`` (30 samples, ss_hot and ff_hot)
    * - BR-4
      - The cascode under O1 leaves saturation at ff_hot for OUT of 0.25 V and more (-32 mV at 0.40 V,
        where stage 2 still gives the gain), and the booster input device keeps only 7 mV at ss_hot.
        The loop bench took stage 1's margins at OUT = 0.10 V only.
      - Degrades a margin
-     - Cascodes widened to 45 um and REF lowered. The booster inputs keep 30 mV or more at every
+     - Cascodes widened to 45 um and REF lowered. The booster inputs keep 26 mV or more at every
        lock corner and level. The cascode under O1 still reads -12 mV at ff_hot for OUT = 0.40 V,
        where the gain is 87.3 dB and the phase margin 64.2 degrees, so it costs no row.
      - ``loop`` bench margins at five levels (``sat_cn1_p400_mv``), rows ``dc_gain``,
        ``phase_margin`` and ``dc_gain_mismatch``
+   * - DR-13
+     - A clock gate that stops every flop but the synchroniser while parked also stops ``run``, so
+       the driver never wakes. With the gate opened on the synchronised request instead,
+       ``settle_count`` and ``ready`` are cleared only on the edge after ``run`` falls, which is
+       gated off. ``ready`` then stays high through the park, and RDY rises with PD on the next wake,
+       16 clocks early. The logic bench compiles the RTL without ``SYNTHESIS``, so a gate made of a
+       kit cell would be absent there.
+     - Breaks a function
+     - The gate is open while ``run``, the synchronised release request, a counting hold or
+       ``ready`` is high, and the logic bench runs the gate.
+     - ``logic`` bench over park, wake, park, wake, with RDY checked 16 clocks after every release
+       (being built)
+   * - DR-14
+     - Both planted circuit faults (``no_nulling_resistor``, ``miller_cap_doubled``) patch the
+       schematic of kd_stage2. Once kd_stage2 is keyed with its layout, every bench simulates the
+       extracted GDS, so the patch reaches no simulation or breaks the match, and both fault checks
+       fail.
+     - Breaks a gate
+     - Before kd_stage2 is keyed, each fault is planted again as a slip that reaches the extracted
+       netlist, with the layout script and the schematic patched together and LVS still matching.
+     - Open. The work that draws kd_stage2 replants both faults, and the fault run of
+       ``signoff/kudzu.toml`` with kd_stage2 keyed covers it
+   * - DR-15
+     - kd_bias alone stays in its zero-current state (VBP parked at VDD, VCASN at VSS, only the
+       IREF diode conducting), so a row of bias currents on kd_bias alone reads 0 against 20 to
+       30 uA. A start-up drawn inside kd_bias fails LVS against ``kd_bias.spice``, or appears twice
+       in kd_opamp.
+     - Blocks a row
+     - kd_startup is a cell of its own with its own layout and LVS. The bias row is taken on the
+       drawn kd_bias and kd_startup together, by a transient after a release.
+     - Open. The work that draws kd_bias and kd_startup adds the row of ``signoff/kudzu_bias.toml``
+       at every corner of that file and the LVS of both cells, which cover it
+   * - DR-16
+     - The two-stage model as first planned had stage 1 as one pole (gm1 into R1 and C1), which
+       leaves out the folding, mirror and booster poles (about 10 and 5 degrees at the 79 MHz
+       crossover at tt). It also took C1 from stage 1 alone, without the gate of stage 2 (about
+       0.2 pF against 0.06 pF), which moves the pole of Rz and C1 from about 0.4 to 1.6 GHz. The
+       model's margin would come out about 20 degrees high, and the earlier card missed by 23 to 26 %
+       with its crossover and margin matched.
+     - Blocks a row
+     - Stage 1 gets a pole of its own, fitted to the phase of its measured transconductance near the
+       crossover. C1 includes the gate of stage 2, Cgd2 and C_out from an AC run of kd_stage2. The
+       card stands only if the model's loop is within 3 degrees and 5 % of the transistors' loop at
+       OUT = 0.10, 0.25 and 0.40 V.
+     - ``model`` bench printing both loops at the three levels at every corner, before the steps
+       (being built)
+   * - DR-17
+     - An hv level shifter whose NMOS pull-down is driven from DVDD = 1.08 V has only 0.33 to
+       0.43 V above its 10 uA point, against a cross-coupled hv PMOS that sees VDDH as its Vsg.
+       DVDD and VDDH are separate pins, so DVDD at 1.08 V with VDDH at 3.6 V at sf and -40 C (which
+       no corner runs) can leave the shifter unflipped, and PD or TRK sticks. Separate shifters for
+       TRK and TRK_N rise through the weak PMOS and fall through the NMOS, which gives several ns of
+       skew against 0.2 ns.
+     - Breaks a function
+     - One shifter for TRK drives both sampler gates through matched hv stages. The shifters are
+       sized at DVDD 1.08 V, VDDH 3.6 V, sf and -40 C, and rows ``ls_flip`` and ``ls_delay`` (fs,
+       DVDD 1.32 V, VDDH 3.0 V, 85 C) are added to ``signoff/kudzu_hv.toml``.
+     - Open. The work that builds the level shifter of the 3.3 V variant adds the ``ls`` bench,
+       which prints flip, delay and skew at the sampler at both crossings
