@@ -94,8 +94,12 @@ prints the held sample's pedestal against a 0.10 V and a 0.40 V input (`pedestal
 `pedestal_high_mv`) and the gain between them (`held_gain`), which the datasheet lists by corner.
 
 The crossings of process, supply, temperature and passives that the lock corners leave out were run
-once outside CI with `make crossings`, with kd_core extracted (commit 529aa58). Every row of the
-specification is met there, and the crossing table is in the datasheet and in `doc/crossings.md`.
+once outside CI with `make crossings`, with kd_core extracted (commit 529aa58). Only the loop,
+boost_loop, settle, startup, idd and pd testbenches ran there. They cover the rows settling, ugb,
+phase_margin, dc_gain, pd_current, active_current and startup of the specification, which are met at
+every crossing, and the project's headroom, booster and gain-under-mismatch rows. The whole-circuit,
+wake-up, model, logic, offset and noise rows were not run at the crossings.
+The crossing table is in the datasheet and in `doc/crossings.md`.
 
 The sequencer kd_seq has a testbench of its own (`logic`, `scripts/logic.py` with
 `benches/logic.sp`). Its RTL runs in Icarus inside ngspice through d_cosim, with the Verilog-A driver

@@ -103,7 +103,10 @@ shown in Regenerating the figures.
 | all_code_settling | model | at most 0.1 % | 0.000672 % | 0.00365 % | 0.00724 % | 3.66e-05 % | met |
 
 The sequencer's bench, reset test and flow run once, at the flow's own slow and fast library corners
-and in RTL, so their rows have a figure at tt only.
+and in RTL, so their rows have a figure at tt only. The violations of logic_route are those that the
+flow counts itself: the detailed router's DRC, the slew, capacitance and fanout checks of its static
+timing analysis, its antenna check and any output cell that it changed. The kit's DRC deck is not run
+on the routed sequencer.
 
 ### What is not met
 
@@ -118,8 +121,8 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 | core_gm1 (kd_core's own configuration) | 0.88 mS worst against 0.75 mS, counted on a schematic | its testbench holds kd_boost, which has no layout yet |
 | RDY after PD_REQ | 200.8 to 209.8 ns after PD_REQ falls | RDY rises 18 clocks after the release, which itself comes two to three clocks after PD_REQ, so RDY cannot also come within 200 ns at 100 MHz (logic bench); RDY is status only, and the sample itself is within 1 % by 74 ns |
 
-The headroom windows also fall short at three crossings (see Crossings), where no row of the
-specification is missed. The four planted faults are each caught by the run above: a missing nulling
+The headroom windows also fall short at three crossings (see Crossings), where none of the rows of the
+specification that ran there is missed. The four planted faults are each caught by the run above: a missing nulling
 resistor by phase_margin, a Miller capacitor drawn at twice its size by all_code_settling, a park that
 is no longer deferred during a track by logic_bench, and a dropped well tie in the drawn core by LVS.
 
@@ -274,7 +277,9 @@ crossing-run table that `make crossings` writes beside this datasheet.
 | ss, 1.08 V, -40 C, bcs | 21.3 ns | 92.2 MHz | 67.3 deg | 79.7 dB | 49.4 deg | 0.008 uA | 0.01 mV |
 | ff, 1.32 V, 85 C, wcs | 31.4 ns | 71.8 MHz | 56.3 deg | 71.3 dB | 49.3 deg | 0.108 uA | 0.61 mV |
 
-Every row of the specification is met at every crossing. The least phase margin (56.3 degrees) is at
+Of the specification, the rows settling, ugb, phase_margin, dc_gain, pd_current, active_current and
+startup ran at the crossings, and each of them is met at every crossing. The whole-circuit, wake-up,
+model, logic, offset and noise rows were not run there. The least phase margin (56.3 degrees) is at
 the fast corner with wcs passives, where the Miller capacitor and the nulling resistor are both at
 their high end. The least gain under mismatch is 67.6 dB (ss, 1.08 V, 85 C with bcs passives, 30
 samples). The headroom of stage 1 (the project's own 30 mV rows) is short at three crossings: 25.1 mV
