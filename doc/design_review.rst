@@ -194,7 +194,8 @@ the plan. Where a finding is open, its last column names the work that will cove
      - Degrades a margin
      - Cascodes widened to 45 um and REF lowered. The booster inputs keep 26 mV or more at every
        lock corner and level. The cascode under O1 still reads -12 mV at ff_hot for OUT = 0.40 V,
-       where the gain is 87.3 dB and the phase margin 64.2 degrees, so it costs no row.
+       where the gain is 87.3 dB and the phase margin 60.7 degrees (``loop`` bench at ff_hot with
+       kd_core extracted), so it costs no row.
      - ``loop`` bench margins at five levels (``sat_cn1_p400_mv``), rows ``dc_gain``,
        ``phase_margin`` and ``dc_gain_mismatch``
    * - DR-13
