@@ -3,17 +3,17 @@ Kudzu-drive booster loop-gain testbench
 * supplies and reference
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vdvdd DVDD 0 {dvdd}
+vdbench DBENCH 0 {dvdd}
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
 * control through kit buffers
 vpd PDI 0 0
-xbpd PD PDI DVDD 0 sg13g2_buf_2
+xbpd PD PDI DBENCH 0 sg13g2_buf_2
 vtrk TRKI 0 {dvdd}
-xbtrk TRK TRKI DVDD 0 sg13g2_buf_2
+xbtrk TRK TRKI DBENCH 0 sg13g2_buf_2
 vtrkb TRKBI 0 0
-xbtrkb TRKB TRKBI DVDD 0 sg13g2_buf_2
+xbtrkb TRKB TRKBI DBENCH 0 sg13g2_buf_2
 
 * column source
 vsrc SRC 0 dc 0.25

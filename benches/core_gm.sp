@@ -2,11 +2,11 @@ Kudzu-drive core transconductance testbench
 
 * supplies
 vdd VDD 0 {vdd}
-vdvdd DVDD 0 {dvdd}
+vdbench DBENCH 0 {dvdd}
 
 * power-down held low through a kit buffer
 vpd PDI 0 0
-xbpd PD PDI DVDD 0 sg13g2_buf_2
+xbpd PD PDI DBENCH 0 sg13g2_buf_2
 
 * bias from bench currents into diode-connected kit devices
 ibn VDD VBN 10u

@@ -3,17 +3,17 @@ Kudzu-drive active supply current testbench
 
 * supplies and reference
 vdd VDD 0 {vdd}
-vdvdd DVDD 0 {dvdd}
+vdbench DBENCH 0 {dvdd}
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
 * control through kit buffers
 vpd PDI 0 0
-xbpd PD PDI DVDD 0 sg13g2_buf_2
+xbpd PD PDI DBENCH 0 sg13g2_buf_2
 vtrk TRKI 0 {dvdd}
-xbtrk TRK TRKI DVDD 0 sg13g2_buf_2
+xbtrk TRK TRKI DBENCH 0 sg13g2_buf_2
 vtrkb TRKBI 0 0
-xbtrkb TRKB TRKBI DVDD 0 sg13g2_buf_2
+xbtrkb TRKB TRKBI DBENCH 0 sg13g2_buf_2
 
 * column source at three levels
 vsrc SRC 0 pwl(0 0.10 300n 0.10 301n 0.25 600n 0.25 601n 0.40)

@@ -1,6 +1,6 @@
 Kudzu-drive sequencer testbench
-* Runs in a folder that holds header.spice, cells.spice, the compiled RTL kd_seq.vvp and the
-* driver model kd_driver.osdi, as scripts/logic.py prepares it.
+* Runs in a folder that holds header.spice, cells.spice, the compiled RTL kd_seq.vvp, the
+* driver model kd_driver.osdi and its card kd_typical.card, as scripts/logic.py prepares it.
 .include header.spice
 .include cells.spice
 
@@ -14,13 +14,13 @@ vclk CLK 0 pulse(0 {dvdd} 0 0.1n 0.1n 4.9n 10n)
 vrst RST_N 0 pwl(0 0 23.3n 0 23.4n {dvdd} 2263.3n {dvdd} 2263.4n 0 2313.7n 0 2313.8n {dvdd})
 
 * park requests: release just after a clock edge, raised mid-track, release just before an edge,
-* two pulses shorter than the hold, park when idle, release, raised inside a hold, release,
-* raised two clocks ahead of a track
+* two pulses shorter than the hold, park when idle, a release parked again before RDY, release,
+* raised inside a hold, release, raised two clocks ahead of a track
 vpdr PD_REQ 0 pwl(0 {dvdd} 100.5n {dvdd} 100.6n 0
 + 753.7n 0 753.8n {dvdd} 1209.5n {dvdd} 1209.6n 0
 + 1440.3n 0 1440.4n {dvdd} 1460.3n {dvdd} 1460.4n 0
 + 1503.3n 0 1503.4n {dvdd} 1563.3n {dvdd} 1563.4n 0
-+ 1800.4n 0 1800.5n {dvdd} 1965.2n {dvdd} 1965.3n 0
++ 1800.4n 0 1800.5n {dvdd} 1850.3n {dvdd} 1850.4n 0 1900.4n 0 1900.5n {dvdd} 1965.2n {dvdd} 1965.3n 0
 + 2400.9n 0 2401n {dvdd} 2700.3n {dvdd} 2700.4n 0 2920.4n 0 2920.5n {dvdd})
 
 * track requests, 1 ns after a clock edge as from the timing generator's flop
@@ -50,8 +50,7 @@ xbtrk TRK TRK_L DVDD 0 sg13g2_buf_8
 xbtrkn TRK_N TRK_N_L DVDD 0 sg13g2_buf_8
 
 * driver model in unity gain, with the card that the model bench fits at tt
-.model kd_typical kd_driver a0_db=89.038 ugb=1.92332e8 pm=105.995 fz=4.4274e7 sr_rise=6.31553e7 sr_fall=1.00497e8
-+ rout=187.698 vos=-1.46419e-4 cin=5.33619e-14 cdiff=1.29262e-13 t_wake=30e-9
+.include kd_typical.card
 ndrv VIN OUT OUT VDD 0 PD kd_typical
 
 * sampler on the driver's output

@@ -8,15 +8,18 @@ vdvdd DVDD 0 {dvdd}
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
+* bench buffers on a supply of their own, so that DVDD feeds the sequencer alone
+vdbench DBENCH 0 {dvdd}
+
 * clock running, power-down requested
 vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
-xbclk CLK CLKI DVDD 0 sg13g2_buf_2
+xbclk CLK CLKI DBENCH 0 sg13g2_buf_2
 vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
-xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
+xbrst RST_N RSTI DBENCH 0 sg13g2_buf_2
 vpdr PDRI 0 {dvdd}
-xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
+xbpdr PD_REQ PDRI DBENCH 0 sg13g2_buf_2
 vtrkr TRKRI 0 0
-xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
+xbtrkr TRK_REQ TRKRI DBENCH 0 sg13g2_buf_2
 
 * column source at both ends of the range
 vsrc SRC 0 pwl(0 0.10 300n 0.10 301n 0.40)

@@ -3,16 +3,16 @@ Kudzu-drive start-up testbench
 
 * supplies ramp from zero in 10 us, the reference from its own supply
 vdd VDD 0 pwl(0 0 10u {vdd})
-vdvdd DVDD 0 pwl(0 0 10u {dvdd})
+vdbench DBENCH 0 pwl(0 0 10u {dvdd})
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
 * control through kit buffers on the ramping logic supply
 vpd PDI 0 0
-xbpd PD PDI DVDD 0 sg13g2_buf_2
-xbtrk TRK DVDD DVDD 0 sg13g2_buf_2
+xbpd PD PDI DBENCH 0 sg13g2_buf_2
+xbtrk TRK DBENCH DBENCH 0 sg13g2_buf_2
 vtrkb TRKBI 0 0
-xbtrkb TRKB TRKBI DVDD 0 sg13g2_buf_2
+xbtrkb TRKB TRKBI DBENCH 0 sg13g2_buf_2
 
 * column source at mid-range
 vsrc SRC 0 dc 0.25

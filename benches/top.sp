@@ -6,23 +6,24 @@ Kudzu-drive whole-circuit testbench
 * with its logic does not converge at ss_cold
 vdd VDD 0 pwl(0 0 10n {vdd})
 vdvdd DVDD 0 pwl(0 0 10n {dvdd})
+vdbench DBENCH 0 pwl(0 0 10n {dvdd})
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
 * clock, reset and requests through kit buffers
 vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
-xbclk CLK CLKI DVDD 0 sg13g2_buf_2
+xbclk CLK CLKI DBENCH 0 sg13g2_buf_2
 vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
-xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
+xbrst RST_N RSTI DBENCH 0 sg13g2_buf_2
 
 * release at 32 ns, park requested during the last hold
 vpdr PDRI 0 pwl(0 {dvdd} 32n {dvdd} 32.1n 0 666n 0 666.1n {dvdd})
-xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
+xbpdr PD_REQ PDRI DBENCH 0 sg13g2_buf_2
 
 * rows: step up (50 ns of track), high reference (200 ns of track)
 vtrkr TRKRI 0 pwl(0 0 246n 0 246.1n {dvdd} 296n {dvdd} 296.1n 0
 + 456n 0 456.1n {dvdd} 656n {dvdd} 656.1n 0)
-xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
+xbtrkr TRK_REQ TRKRI DBENCH 0 sg13g2_buf_2
 
 * column source, step at the start of the short track
 vsrc SRC 0 pwl(0 0.10 247n 0.10 248n 0.40)

@@ -6,24 +6,25 @@ Kudzu-drive whole-circuit testbench, power-down requested during a track
 * with its logic does not converge at ss_cold
 vdd VDD 0 pwl(0 0 10n {vdd})
 vdvdd DVDD 0 pwl(0 0 10n {dvdd})
+vdbench DBENCH 0 pwl(0 0 10n {dvdd})
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
 * clock, reset and requests through kit buffers
 vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
-xbclk CLK CLKI DVDD 0 sg13g2_buf_2
+xbclk CLK CLKI DBENCH 0 sg13g2_buf_2
 vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
-xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
+xbrst RST_N RSTI DBENCH 0 sg13g2_buf_2
 
 * release at 32 ns, park requested in the middle of the last track
 vpdr PDRI 0 pwl(0 {dvdd} 32n {dvdd} 32.1n 0 691n 0 691.1n {dvdd})
-xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
+xbpdr PD_REQ PDRI DBENCH 0 sg13g2_buf_2
 
 * rows: low reference (200 ns of track), high level (50 ns), step down (50 ns)
 vtrkr TRKRI 0 pwl(0 0 246n 0 246.1n {dvdd} 446n {dvdd} 446.1n 0
 + 606n 0 606.1n {dvdd} 656n {dvdd} 656.1n 0
 + 666n 0 666.1n {dvdd} 716n {dvdd} 716.1n 0)
-xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
+xbtrkr TRK_REQ TRKRI DBENCH 0 sg13g2_buf_2
 
 * column source, steps at the start of the last two tracks
 vsrc SRC 0 pwl(0 0.10 607n 0.10 608n 0.40 667n 0.40 668n 0.10)

@@ -6,19 +6,20 @@ Kudzu-drive wake-up testbench, rising
 * supplies and reference
 vdd VDD 0 {vdd}
 vdvdd DVDD 0 {dvdd}
+vdbench DBENCH 0 {dvdd}
 vref VREF 0 {vdd}
 iref VREF IREF 10u
 
 * clock, reset and requests through kit buffers
 vclk CLKI 0 pulse(0 {dvdd} 5n 0.1n 0.1n 4.9n 10n)
-xbclk CLK CLKI DVDD 0 sg13g2_buf_2
+xbclk CLK CLKI DBENCH 0 sg13g2_buf_2
 vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
-xbrst RST_N RSTI DVDD 0 sg13g2_buf_2
+xbrst RST_N RSTI DBENCH 0 sg13g2_buf_2
 * release at 42 ns, and end each run 300 ns later so that the last 5 ns give the settled value
 vpdr PDRI 0 pwl(0 {dvdd} 42n {dvdd} 42.1n 0)
-xbpdr PD_REQ PDRI DVDD 0 sg13g2_buf_2
+xbpdr PD_REQ PDRI DBENCH 0 sg13g2_buf_2
 vtrkr TRKRI 0 {dvdd}
-xbtrkr TRK_REQ TRKRI DVDD 0 sg13g2_buf_2
+xbtrkr TRK_REQ TRKRI DBENCH 0 sg13g2_buf_2
 
 * column source
 vsrc SRC 0 dc {vlevel}

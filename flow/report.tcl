@@ -31,13 +31,13 @@ puts "flow: max_capacitance_violations [sta::max_capacitance_violation_count]"
 puts "flow: max_fanout_violations [sta::max_fanout_violation_count]"
 puts "flow: antenna_violations [check_antennas]"
 
-# Count the cells of the output stage that the flow changed or removed
+# Count the instantiated cells, the output stage and the clock gate, that the flow changed or removed
 set changed 0
-foreach {name master} {u_trk_and sg13g2_and2_2 u_trk_nand sg13g2_nand2_2 u_trk_buf sg13g2_buf_8 u_trk_n_buf sg13g2_buf_8 u_pd_buf sg13g2_buf_8} {
+foreach {name master} {u_trk_and sg13g2_and2_2 u_trk_nand sg13g2_nand2_2 u_trk_buf sg13g2_buf_8 u_trk_n_buf sg13g2_buf_8 u_pd_buf sg13g2_buf_8 u_clock_gate sg13g2_lgcp_1} {
   set instance [[ord::get_db_block] findInst $name]
   if { $instance == "NULL" || [[$instance getMaster] getName] != $master } {
-    puts "output stage: $name is no longer $master"
+    puts "kept cell: $name is no longer $master"
     incr changed
   }
 }
-puts "flow: output_stage_changes $changed"
+puts "flow: kept_cell_changes $changed"

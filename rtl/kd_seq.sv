@@ -2,7 +2,7 @@
 
 module kd_seq #(
   parameter int HOLD_CLOCKS  = 16,
-  parameter int READY_CLOCKS = 18
+  parameter int READY_CLOCKS = 16
 ) (
   input  logic CLK,
   input  logic RST_N,
@@ -22,6 +22,8 @@ module kd_seq #(
   logic [4:0] settle_count;
   logic       ready;
   logic       hold_done;
+  logic       clock_enable;
+  logic       gated_clock;
 
   // Synchronise the park request
   always_ff @(posedge CLK or negedge RST_N)
@@ -30,13 +32,31 @@ module kd_seq #(
     else
       release_sync <= {release_sync[0], ~PD_REQ};
 
+  // Gate the clock of every other flop while parked and idle.
+  // The gate stays open while ready is high, so the edge after run falls clears ready and the
+  // RDY counter before the clock stops. A ready left high through the park would meet run
+  // rising on the next wake.
+  assign clock_enable = run | release_sync[1] | (hold_count != 5'd0) | ready;
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 u_clock_gate (.GCLK(gated_clock), .CLK(CLK), .GATE(clock_enable));
+`else
+  logic enable_latch;
+
+  always_latch
+    if (!CLK)
+      enable_latch <= clock_enable;
+
+  assign gated_clock = CLK & enable_latch;
+`endif
+
   // Count the hold time after a track.
   // The count starts at the last edge that sees TRK high, so PD rises on the edge after
   // HOLD_CLOCKS full clocks with TRK low. This keeps the hold whatever the TRK delay.
   assign tracking  = TRK_REQ & run;
   assign hold_done = (hold_count == 5'd0) && !TRK_REQ;
 
-  always_ff @(posedge CLK or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N)
       hold_count <= 5'd0;
     else if (tracking)
@@ -45,7 +65,7 @@ module kd_seq #(
       hold_count <= hold_count - 5'd1;
 
   // Release at once, park only after the hold time
-  always_ff @(posedge CLK or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N)
       run <= 1'b0;
     else if (release_sync[1])
@@ -54,7 +74,7 @@ module kd_seq #(
       run <= 1'b0;
 
   // Count settling clocks after release
-  always_ff @(posedge CLK or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) begin
       settle_count <= 5'd0;
       ready        <= 1'b0;

@@ -19,7 +19,8 @@ LIBRARIES = {
 }
 REPORT_KEYS = [f"{corner} {kind}" for corner in CORNERS for kind in ("setup_slack_ns", "hold_slack_ns")] + [
     "max_slew_violations", "max_capacitance_violations", "max_fanout_violations", "antenna_violations",
-    "output_stage_changes"]
+    "kept_cell_changes"]
+UNCONSTRAINED = 1e6  # ns, a slack no real path at a 10 ns clock can have; OpenSTA reports its INF (1e30)
 
 
 class FlowError(Exception):
@@ -42,6 +43,11 @@ def parse_report(text):
         found[match[1]] = float(match[2])
     if missing := [key for key in REPORT_KEYS if key not in found]:
         raise FlowError(f"report lacks {', '.join(missing)}")
+
+    # Refuse the infinite slack of a corner with no constrained path
+    for key in REPORT_KEYS:
+        if key.endswith("_slack_ns") and abs(found[key]) >= UNCONSTRAINED:
+            raise FlowError(f"{key} is {found[key]:g}, so no path was timed")
     return found
 
 

@@ -16,13 +16,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CARD = os.path.join(ROOT, "model", "kd_typical.card")
 INPUTS = ("clk", "rst_n", "pd_req", "trk_req")
 OUTPUTS = ("pd", "trk", "trk_n", "rdy")
 LOGIC_OUTPUTS = ("pd_l", "trk_l", "trk_n_l", "rdy")
 ANALOG = ("src", "out", "cs")
 
 HOLD_CLOCKS = 16
-READY_CLOCKS = 18
+READY_CLOCKS = 16
+READY_AFTER_REQUEST = 200e-9  # longest wait for RDY from the request that releases
 OUTPUT_DELAY = 1e-9       # bridges, co-simulation and kit buffer between a clock edge and an output
 UNKNOWN_TIME = 1e-9       # longest stay between 30 % and 70 % of DVDD
 SETTLE_TRACK = 50e-9      # shortest track whose end is held to the input
@@ -40,6 +42,8 @@ SCENARIOS = {
     "release_early": "PD_REQ falling just before a clock edge",
     "release_late": "PD_REQ falling just after a clock edge",
     "ready": "RDY after a release",
+    "ready_after_park": "RDY after a park that followed RDY",
+    "ready_after_short_release": "RDY after a release that parked before its RDY",
     "track_while_parked": "TRK_REQ high while parked",
     "park_idle": "PD_REQ rising with no hold pending",
     "park_deferred_by_track": "PD_REQ rising during a track",
@@ -269,11 +273,20 @@ class Checker:
             elif not wave["pd_req"].low_somewhere(sample - self.delay, sample):
                 self.fail("release_unrequested", fall, "PD fell although PD_REQ was high two clocks before")
 
+    def release_request(self, fall):
+        """The last PD_REQ fall, or RST_N rise with PD_REQ low, within 200 ns before a PD fall."""
+        wave, first = self.wave, fall - READY_AFTER_REQUEST
+        causes = [(time, "PD_REQ falling") for time in wave["pd_req"].edges(False, first, fall)]
+        if not wave["pd_req"].at(fall):
+            causes += [(time, "RST_N rising") for time in wave["rst_n"].edges(True, first, fall)]
+        return max(causes) if causes else (None, None)
+
     def ready(self):
-        """RDY rises 18 clocks after PD falls, stays high while released and falls with PD."""
+        """RDY rises 16 clocks after PD falls and within 200 ns of the request, and falls with PD."""
         wave, period = self.wave, self.period
         due = READY_CLOCKS * period
-        for fall in wave["pd"].edges(False, self.begin):
+        falls = wave["pd"].edges(False, self.begin)
+        for number, fall in enumerate(falls):
             rise = wave["rdy"].next(True, fall)
             parked = wave["pd"].next(True, fall)
             reset = wave["rst_n"].next(False, fall)
@@ -282,14 +295,33 @@ class Checker:
                 if rise is not None and rise < stop:
                     self.fail("ready", rise, f"RDY rose {self.clocks(rise - fall)} after PD fell, expected {READY_CLOCKS}")
                 continue
-            if rise is None or abs(rise - fall - due) > self.delay:
-                found = "never" if rise is None else self.clocks(rise - fall)
-                self.fail("ready", fall, f"RDY rose {found} after PD fell, expected {READY_CLOCKS}")
+
+            # Time RDY from PD and from the request
+            request, cause = self.release_request(fall)
+            if rise is None or rise > stop:
+                self.fail("ready", fall, f"RDY never rose after PD fell, expected {READY_CLOCKS} clocks")
+                continue
+            detail = f"RDY rose {self.clocks(rise - fall)} after PD fell"
+            if request is None:
+                self.fail("ready_after_request", rise, f"RDY rose more than {READY_AFTER_REQUEST * 1e9:.0f} ns "
+                                                       "after the request that released the driver")
+            elif rise - request > READY_AFTER_REQUEST:
+                self.fail("ready_after_request", rise, f"RDY rose {(rise - request) * 1e9:.1f} ns after {cause}, "
+                                                       f"more than {READY_AFTER_REQUEST * 1e9:.0f} ns")
             else:
-                self.judged("ready", fall, f"RDY rose {self.clocks(rise - fall)} after PD fell")
-                drop = wave["rdy"].next(False, rise)
-                if drop is not None and drop < stop - self.delay:
-                    self.fail("ready_dropped", drop, "RDY fell while the driver stayed released")
+                detail += f", {(rise - request) * 1e9:.1f} ns after {cause}"
+            if abs(rise - fall - due) > self.delay:
+                self.fail("ready", fall, f"RDY rose {self.clocks(rise - fall)} after PD fell, expected {READY_CLOCKS}")
+                continue
+            self.judged("ready", fall, detail)
+
+            # Name the wake that follows an earlier release
+            if number > 0:
+                kind = "ready_after_park" if wave["rdy"].edges(True, falls[number - 1], fall) else "ready_after_short_release"
+                self.judged(kind, fall, detail)
+            drop = wave["rdy"].next(False, rise)
+            if drop is not None and drop < stop - self.delay:
+                self.fail("ready_dropped", drop, "RDY fell while the driver stayed released")
         for start, end in mismatches(wave["rdy"], wave["pd"], self.begin, self.end, invert=True):
             if end - start > self.delay and wave["rdy"].at(start):
                 self.fail("ready_while_parked", start, f"RDY and PD both high for {(end - start) * 1e9:.1f} ns")
@@ -440,7 +472,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"unable to open|could not|cannot|undefined", re.I)
 
 
-def simulate(folder, model, netlist):
+def simulate(folder, model, netlist, card=CARD):
     """Compile the RTL, run the deck and the reset tests in the folder, and return their outputs."""
     for tool in ("iverilog", "vvp", "ngspice", "yosys"):
         if not shutil.which(tool):
@@ -455,6 +487,8 @@ def simulate(folder, model, netlist):
     for name in ("header.spice", "cells.spice"):
         if not os.path.isfile(os.path.join(folder, name)):
             raise BenchError(f"no {name} in {folder}")
+    if not os.path.isfile(card):
+        raise BenchError(f"no driver card {card}; the model bench's card at tt belongs there")
 
     # Compile the sequencer alone for co-simulation, and with the reset testbench
     rtl = os.path.join(ROOT, "rtl", "kd_seq.sv")
@@ -480,6 +514,7 @@ def simulate(folder, model, netlist):
         os.remove(os.path.join(folder, "kd_driver.osdi"))
     os.symlink(os.path.abspath(model), os.path.join(folder, "kd_driver.osdi"))
     shutil.copy(os.path.join(ROOT, "benches", "logic.sp"), os.path.join(folder, "logic.sp"))
+    shutil.copy(card, os.path.join(folder, "kd_typical.card"))
     log = run(["ngspice", "-b", "logic.sp"], folder, "logic.log")
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if errors:
@@ -504,11 +539,12 @@ def main():
     parser.add_argument("--dvdd", type=float, default=float(os.environ.get("SIGNOFF_DVDD", "nan")))
     parser.add_argument("--model", default=os.path.join(ROOT, "build", "model", "kd_driver.osdi"))
     parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "rtl", "kd_seq.json"))
+    parser.add_argument("--card", default=CARD)
     args = parser.parse_args()
     if not args.dir or not np.isfinite(args.dvdd):
         raise BenchError("give --dir and --dvdd, or run through signoff sim")
 
-    reset, table = simulate(os.path.abspath(args.dir), args.model, args.netlist)
+    reset, table = simulate(os.path.abspath(args.dir), args.model, args.netlist, args.card)
     time, signals = read_trace(table)
     checker = Checker(time, signals, args.dvdd)
     failures = checker.run()

@@ -53,6 +53,18 @@ def test_garbled_report_line_fails(line):
         flow.parse_report(case("flow_report.txt") + line + "\n")
 
 
+@pytest.mark.parametrize("old, new", [
+    ("slow setup_slack_ns 4.1200", "slow setup_slack_ns 1000000000000000019884624838656.0000"),
+    ("fast hold_slack_ns 0.0800", "fast hold_slack_ns 1e+30"),
+    ("fast hold_slack_ns 0.0800", "fast hold_slack_ns -1e+30"),
+])
+def test_unconstrained_slack_fails(old, new):
+    report = case("flow_report.txt")
+    assert old in report
+    with pytest.raises(flow.FlowError):
+        flow.parse_report(report.replace(old, new))
+
+
 def test_repeated_report_line_fails():
     with pytest.raises(flow.FlowError):
         flow.parse_report(case("flow_report.txt") + "flow: antenna_violations 0\n")

@@ -1,6 +1,7 @@
 """Tests of the sequencer checks"""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -8,6 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import logic  # noqa: E402
+import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 HIGH = 1.2
@@ -43,7 +45,8 @@ def edge(clocks):
     return clocks * PERIOD + DELAY
 
 
-def sequencer(trace, rst_n, pd_req, trk_req, parked_level=0.0, defer=True, sync=2, hold=16, ready=18):
+def sequencer(trace, rst_n, pd_req, trk_req, parked_level=0.0, defer=True, sync=2, hold=16, ready=16,
+              clear_on_park=True):
     """A cycle model of kd_seq driving the outputs of a trace, with slips that a test can plant."""
     run, stages, count, settle, is_ready = False, [False] * sync, 0, 0, False
     edges = np.arange(PERIOD, trace.time[-1], PERIOD)
@@ -59,7 +62,8 @@ def sequencer(trace, rst_n, pd_req, trk_req, parked_level=0.0, defer=True, sync=
         new_count = hold if track else max(count - 1, 0)
         new_run = True if not request else (False if (hold_done or not defer) else run)
         if not run:
-            settle, is_ready = 0, False
+            if clear_on_park:
+                settle, is_ready = 0, False
         elif not is_ready:
             is_ready = settle == ready - 1
             settle += 1
@@ -181,8 +185,43 @@ def test_hold_of_double_length_fails():
 
 
 def test_ready_at_half_or_double_time_fails():
-    assert "ready" in names(standard_trace(ready=9).checker().run())
-    assert "ready" in names(standard_trace(ready=36).checker().run())
+    assert "ready" in names(standard_trace(ready=8).checker().run())
+    assert "ready" in names(standard_trace(ready=32).checker().run())
+
+
+def test_ready_times_from_pd_and_request():
+    checker = standard_trace().checker()
+    checker.run()
+    notes = [note for note in checker.notes if note.startswith("logic: ready at")]
+    assert len(notes) == 2
+    for note in notes:
+        clocks, after = re.search(r"RDY rose ([\d.]+) clocks after PD fell, ([\d.]+) ns after PD_REQ falling", note).groups()
+        assert float(clocks) == pytest.approx(16, abs=0.01)
+        assert 180 < float(after) < 200
+
+
+def test_ready_after_18_clocks_is_late_for_the_request():
+    failures = names(standard_trace(ready=18).checker().run())
+    assert "ready" in failures and "ready_after_request" in failures
+
+
+def test_ready_from_a_slow_release_is_late_for_the_request():
+    failures = names(standard_trace(sync=4).checker().run())
+    assert "release" in failures and "ready_after_request" in failures
+    assert "ready" not in failures
+
+
+def test_ready_kept_through_a_park_fails():
+    checker = standard_trace(clear_on_park=False).checker()
+    failures = names(checker.run())
+    assert "ready" in failures
+    assert "ready_after_park" not in checker.covered
+
+
+def test_wake_after_a_park_with_ready_is_covered():
+    checker = standard_trace().checker()
+    checker.run()
+    assert "ready_after_park" in checker.covered
 
 
 def test_single_synchroniser_flop_fails():
@@ -252,7 +291,14 @@ def test_stopped_clock_fails():
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "logic.txt"
     path.write_text(" time v(clk)\n 0 0\n 1e-9 nonsense\n 2e-9 0\n")
-    with pytest.raises(Exception):
+    with pytest.raises(measure.MeasureError):
+        logic.read_trace(str(path))
+
+
+def test_table_without_a_trace_fails(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text(" time v(clk)\n 0 0\n 1e-9 1.2\n 2e-9 0\n")
+    with pytest.raises(measure.MeasureError):
         logic.read_trace(str(path))
 
 
