@@ -323,3 +323,13 @@ def test_reset_output_clean():
 def test_reset_output_garbled_or_short_fails(text):
     with pytest.raises(logic.BenchError):
         logic.reset_failures(text)
+
+
+# Bench inputs
+
+def test_missing_driver_card_fails(tmp_path):
+    for name in ("header.spice", "cells.spice", "kd_driver.osdi", "kd_seq.json"):
+        (tmp_path / name).write_text("")
+    with pytest.raises(logic.BenchError, match="no driver card"):
+        logic.simulate(str(tmp_path), str(tmp_path / "kd_driver.osdi"), str(tmp_path / "kd_seq.json"),
+                       card=str(tmp_path / "kd_typical.card"))
