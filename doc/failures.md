@@ -406,3 +406,30 @@ clocks (two synchroniser flops and the release register) and RDY follows it by 1
 100 MHz RDY cannot come both 18 clocks after the release and within 200 ns of PD_REQ, as the plan's
 pin table asks. No change was made, because RDY is status only and the sample is within 1 % by 74 ns
 (wake_up row). The item stands in `signoff/pending`.
+
+## DVDD current while parked
+
+The pd bench measured 26 to 37 uA on DVDD while parked, against a budget of 10 uA at 85 C. Part of it
+was the bench's own stimulus buffers (sg13g2_buf_2), which ran from DVDD in every deck, and the rest was
+the sequencer's 14 flops, all clocked at 100 MHz through the park. The buffers now run from a bench
+supply DBENCH at DVDD's level in every deck of `benches/`. With the buffers moved and the clock still
+ungated, DVDD drew 22.8 uA at tt and 85 C. The kit's clock gate (sg13g2_lgcp_1) now stops every flop
+but the two synchroniser flops while the driver is parked and idle, and DVDD draws 4.56 uA at tt,
+3.91 uA at ss_cold and ss_hot and 5.72 uA at ff_hot, all at 85 C (pd bench by `signoff sim` at each
+corner, kd_core extracted, the sequencer as synthesised kit cells). The VDD current did not move
+(0.0283 uA at tt).
+
+## Logic bench without a release parked before RDY
+
+The first logic bench run with the clock gate gave failures = 1 at tt, a coverage failure: the
+stimulus had no release that was parked again before RDY rose, which is the case that leaves the RDY
+counter part-way while the clock is gated. A release at 1850.4 ns, parked again at 1900.5 ns, was
+added to PD_REQ in `benches/logic.sp`. The next run gave failures = 0, and RDY rose 15.99 clocks after
+PD fell at the release that followed.
+
+## RDY within 200 ns of PD_REQ
+
+The RDY counter now counts 16 clocks from the release instead of 18, so the release (two to three
+clocks) and the count take at most 19 clocks. The logic bench at tt (RTL in Icarus) gives RDY 15.99
+clocks after PD falls at each of the five releases that reach RDY, and 180.8 to 190.0 ns after PD_REQ
+falls or RST_N rises, within the 200 ns of the pin table.
