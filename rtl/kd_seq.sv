@@ -34,8 +34,8 @@ module kd_seq #(
 
   // Gate the clock of every other flop while parked and idle.
   // The gate stays open while ready is high, so the edge after run falls clears ready and the
-  // RDY counter before the clock stops. A ready left high through the park would meet run
-  // rising on the next wake.
+  // RDY counter before the clock stops. A ready left high through the park would be cleared
+  // only on the edge that sets run again, and RDY could pulse on that edge.
   assign clock_enable = run | release_sync[1] | (hold_count != 5'd0) | ready;
 
 `ifdef SYNTHESIS
