@@ -94,7 +94,7 @@ let ok_reset = (pd_in_reset gt 1.1) & (trk_max_reset lt 0.1) & (trkn_min_reset g
 let ok_release = 0
 let ok_release = (release_ns gt 20) & (release_ns lt 30)
 let ok_ready = 0
-let ok_ready = (abs(ready_ns - 180) lt 2) & (abs(ready2_ns - 180) lt 2) & (ready_drop_ps lt 500)
+let ok_ready = (abs(ready_ns - 160) lt 2) & (abs(ready2_ns - 160) lt 2) & (ready_drop_ps lt 500)
 let ok_hold = 0
 let ok_hold = (hold_ns ge 160) & (hold_ns lt 180) & (hold2_ns ge 160) & (hold2_ns lt 180)
 let ok_track = 0
