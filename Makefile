@@ -53,7 +53,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff main
 
-test: pytest signoff
+# Run the tests beside the sign-off, because the sequencer's smoke deck alone takes minutes,
+# and print their log once both are done
+test: rtl layout model
+	@echo "pytest: running in the background, log in $(BUILD)/pytest.log"
+	@python3 -m pytest -q tests > $(BUILD)/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
+	wait $$tests; tests_status=$$?; \
+	echo "pytest log"; cat $(BUILD)/pytest.log; \
+	echo "pytest exited with $$tests_status, signoff with $$signoff_status"; \
+	[ $$tests_status -eq 0 ] && [ $$signoff_status -eq 0 ]
 
 pytest: rtl layout model
 	python3 -m pytest -q tests
