@@ -104,16 +104,23 @@ The crossing table is in the datasheet and in `doc/crossings.md`.
 The sequencer kd_seq has a testbench of its own (`logic`, `scripts/logic.py` with
 `benches/logic.sp`). Its RTL runs in Icarus inside ngspice through d_cosim, with the Verilog-A driver
 model in unity gain and the transistor kd_sampler, and the bench checks every sequence with its
-expected time: the release within three clocks of PD_REQ falling, RDY 18 clocks later, TRK following
+expected time: the release within three clocks of PD_REQ falling, RDY 16 clocks after PD falls and
+within 200 ns of PD_REQ falling, TRK following
 TRK_REQ while released, the park deferred during a track and the 16-clock hold, PD_REQ and RST_N raised
 in the middle of a track, and PD_REQ toggled faster than the hold. An Icarus reset test
 (`benches/kd_seq_reset.sv`) holds RST_N low from power-up with every input at 0, 1 and X in turn, on the
 RTL and on the synthesised netlist, and fails on any unknown output. The `flow` bench
 (`scripts/flow.py`) runs the stock OpenROAD flow for ihp-sg13g2 on kd_seq with a 10 ns clock, the slow
-and fast corners and a 5 % derate, and times the routed result. RDY comes 200.8 to 209.8 ns after
-PD_REQ falls in the logic bench, because it follows the release by 18 clocks and the release takes two
-to three clocks, so it cannot also come within 200 ns at 100 MHz. This stands in `signoff/pending`. RDY
-is status only, and the sample is within 1 % by 74 ns.
+and fast corners and a 5 % derate, and times the routed result, the clock gate through clock-tree
+synthesis included.
+
+While the driver is parked and idle, the kit's clock gate (sg13g2_lgcp_1) stops the clock of every
+flop but the two synchroniser flops. The gate is open while the driver is released, while the
+synchronised release request is high, while a hold is counting and while RDY's flag is still set, so
+that the flag is cleared before the clock stops. The logic bench runs the gate as a latch and AND in the
+RTL and checks RDY 16 clocks after every release over park and wake cycles. The testbenches feed their
+stimulus buffers from a supply of their own, so the `pd` bench's `dvdd_pd_ua` is the sequencer's current
+alone, and the project row `pd_logic_current` holds it to 10 uA at 85 C.
 
 The `model` bench (`scripts/model_bench.py`) fits the card of `model/kd_driver.va` at each corner to
 block runs of the transistors (a loop-break at OUT = 0.25 V and the 0.10 to 0.40 V step), then runs

@@ -17,7 +17,7 @@ give the driver a 10 uA reference current and a 100 MHz clock, and control it wi
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | analog supply, whose current every current figure measures |
-| DVDD | supply | equal to VDD | sequencer supply, on its own pin |
+| DVDD | supply | equal to VDD | sequencer supply, on its own pin; while parked only the synchroniser is clocked |
 | VIN | input | 0.10 to 0.40 V | column line, through its source resistance |
 | OUT | output | 0.10 to 0.40 V | driver output, to the sampling switch |
 | IREF | input | 10 uA into the pin | reference current from your own supply, kept on while parked |
@@ -26,7 +26,7 @@ give the driver a 10 uA reference current and a 100 MHz clock, and control it wi
 | PD_REQ | input | high parks | park request, synchronised by two flops |
 | TRK_REQ | input | synchronous to CLK | track request from the sensor's timing generator |
 | TRK, TRK_N | output | DVDD | sampling switch gates |
-| RDY | output | DVDD | status, high 18 clocks after the driver is released |
+| RDY | output | DVDD | status, rises 16 clocks after the driver is released, within 200 ns of PD_REQ falling |
 
 ## Operation
 
@@ -35,8 +35,8 @@ A row runs through four phases: release, track, hold and park.
 **Release.** While PD_REQ is high the driver is parked. When PD_REQ falls, two flops synchronise it and
 the driver is released two to three clocks later. The bias start-up runs on every release. The sample
 is within 1 % of its final value within 200 ns of PD_REQ falling (74 ns or less in the figures
-below). RDY rises 18 clocks after the release, which the logic bench sees 200.8 to 209.8 ns after
-PD_REQ falls, so RDY is a late status and the sample does not need to wait for it.
+below). RDY rises 16 clocks after the release, so at most 19 clocks (190 ns at 100 MHz) after
+PD_REQ falls. The sample does not need to wait for it.
 
 **Track.** Raise TRK_REQ on a clock edge to start a track. TRK is TRK_REQ gated by the release state,
 and TRK_N is its complement from a matched NAND gate, so the switch is closed for exactly the
@@ -52,7 +52,9 @@ has passed. TRK must have been low for 16 full clocks (160 ns at 100 MHz), and P
 clock edge. A park request made during a track is therefore deferred until that row's hold is over.
 You should make the ADC's conversion fit in the hold, because parking pulls OUT to VSS and the open
 switch then leaks the held sample. Do not start a track on the clock edge at which PD rises, because
-TRK can then pulse for a gate delay.
+TRK can then pulse for a gate delay. Once parked and idle, the sequencer stops its own clock behind the
+kit's clock gate (sg13g2_lgcp_1), and only the two synchroniser flops stay clocked, so DVDD draws the
+synchroniser's current alone (see pd_logic_current).
 
 RST_N parks the driver and opens the switch at once, whatever the sequencer is doing. A reset during a
 track therefore spoils that row's sample, and you must discard it.
@@ -119,7 +121,6 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 | headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 80.2 dB at ss_cold) |
 | input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
 | core_gm1 (kd_core's own configuration) | 0.88 mS worst against 0.75 mS, counted on a schematic | its testbench holds kd_boost, which has no layout yet |
-| RDY after PD_REQ | 200.8 to 209.8 ns after PD_REQ falls | RDY rises 18 clocks after the release, which itself comes two to three clocks after PD_REQ, so RDY cannot also come within 200 ns at 100 MHz (logic bench); RDY is status only, and the sample itself is within 1 % by 74 ns |
 
 The headroom windows also fall short at three crossings (see Crossings), where none of the rows of the
 specification that ran there is missed. The four planted faults are each caught by the run above: a missing nulling
