@@ -26,6 +26,16 @@ $(BUILD)/model/kd_driver.osdi: model/kd_driver.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
+# Typical card of the driver model for the logic bench. signoff sim also fails on a missed row,
+# so its status is ignored here and the generator reads the model bench's own exit status.
+MODEL_CARD_RUN := $(BUILD)/signoff/kudzu.sim.model/spec/model/tt
+
+.PHONY: model_card
+
+model_card: rtl layout model
+	-signoff sim signoff/kudzu.toml model --corner tt
+	python3 scripts/model_card.py $(MODEL_CARD_RUN) model/kd_typical.card
+
 # Drawn core. The rules are measured before the GDS takes its place, so a failed check leaves no stale layout.
 LAYOUT_PYTHON ?= python3
 

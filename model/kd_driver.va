@@ -3,74 +3,123 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// ln(1 + exp(x)) without overflow
+`define softplus(x) ((x) > 40 ? (x) : ln(1 + exp(x)))
+
 module kd_driver(inp, inn, out, vdd, vss, pd);
   inout inp, inn, out, vdd, vss, pd;
   electrical inp, inn, out, vdd, vss, pd;
-  electrical x1, x2, b;
+  electrical o1, p, q, zc, zb, b;
 
-  // gain of the model alone, before rout and the load on OUT
-  parameter real a0_db = 72 from (0:200);          // open-loop DC gain (dB)
-  parameter real ugb = 70e6 from (0:inf);          // unity-gain frequency (Hz)
-  parameter real pm = 65 from (1:179);             // phase margin at ugb, zero included (deg)
-  parameter real fz = 1e12 from (0:inf);           // zero of the nulling resistor (Hz)
-  parameter real sr_rise = 60e6 from (0:inf);      // slew rate of a rising output (V/s)
-  parameter real sr_fall = 60e6 from (0:inf);      // slew rate of a falling output (V/s)
-  parameter real rout = 50 from (0:inf);           // output resistance into the load (Ohm)
+  // stage 1, folded cascode
+  parameter real gm1 = 1.5e-3 from (0:inf);        // transconductance (S)
+  parameter real i1_up = 100e-6 from (0:inf);      // largest current into O1, falling output (A)
+  parameter real i1_dn = 100e-6 from (0:inf);      // largest current out of O1, rising output (A)
+  parameter real fp1 = 300e6 from (0:inf);         // pole pair of the folding, mirror and booster nodes (Hz)
+  parameter real q1 = 0.7 from (0:inf);            // its quality factor
+  parameter real sr1_up = 20e6 from (0:inf);       // slew of the output current towards i1_up (A/s)
+  parameter real sr1_dn = 20e6 from (0:inf);       // slew of the output current towards i1_dn (A/s)
+  parameter real r1 = 10e6 from (0:inf);           // output resistance at O1 (Ohm)
+  parameter real c1 = 0.2e-12 from (0:inf);        // O1 to VSS, stage 2's gate included (F)
+  parameter real vo1 = 0.35 from (-inf:inf);       // O1 where stage 1 gives no current with equal inputs (V)
+
+  // stage 2, common source against a current-source load
+  parameter real is2 = 1e-3 from (0:inf);          // specific current of the output device (A)
+  parameter real vt2 = 0.3 from (-inf:inf);        // its threshold (V)
+  parameter real n2 = 1.3 from (0:inf);            // its slope factor
+  parameter real lambda2 = 0.5 from [0:inf);       // its channel-length modulation (1/V)
+  parameter real sigma2 = 0 from [0:1);            // its drain-induced threshold lowering
+  parameter real ut2 = 25.85e-3 from (0:inf);      // thermal voltage of the fit, kT/q at the corner (V)
+  parameter real ip2 = 350e-6 from [0:inf);        // load current at OUT = VSS (A)
+  parameter real gp2 = 10e-6 from [0:inf);         // load output conductance (S)
+  parameter real cc = 1.79e-12 from (0:inf);       // Miller capacitor (F)
+  parameter real rz = 1.6e3 from (0:inf);          // nulling resistor (Ohm)
+  parameter real cgd2 = 30e-15 from [0:inf);       // O1 to OUT (F)
+  parameter real cout = 100e-15 from [0:inf);      // OUT to VSS (F)
+  parameter real cb2 = 0 from [0:inf);             // OUT into the load's gate, as a series RC to VSS (F)
+  parameter real rb2 = 1e3 from (0:inf);           // resistance of that branch (Ohm)
+
+  // inputs
   parameter real vos = 0;                          // input offset, added at INP (V)
   parameter real cin = 20e-15 from [0:inf);        // input capacitance at INP and INN (F)
   parameter real cdiff = 0 from [0:inf);           // capacitance between INP and INN (F)
 
   // power-down
+  // t_wake stands for the bias settling after PD falls (kd_bias and kd_startup), which the
+  // model bench does not fit. Keep the default unless a run of the bias is at hand.
   parameter real t_wake = 30e-9 from (0:inf);      // time constant of the bias on release (s)
-  parameter real t_park = 1e-9 from (0:inf);       // time for the park switches to pull O1 down (s)
+  parameter real t_park = 1e-9 from (0:inf);       // time for the park switches to pull O1 and OUT down (s)
 
-  // integrating node, normalised to 1 pF
-  real c1, gm, r1, i_rise, i_fall, lead, lag, f2, tau2, tauz, a0, vd, i1, en, bias;
+  // current on node p is carried as a voltage, 1 V per mA
+  localparam real rn = 1e3;
+  // A thousandth of the rate passes the slew limit, so that the operating point keeps
+  // a slope on node p while stage 1 is steered.
+  localparam real leak = 1e-3;
+  // width of the PD threshold
+  localparam real pd_width = 20e-3;
+
+  real vd, i1, vp, wn, limit_up, limit_dn, en, bias, vg, vo, forward, reverse, i_n, i_p;
 
   analog begin
-    c1 = 1e-12;
-    a0 = pow(10, a0_db / 20);
-
-    // Place the second pole from the phase margin, with the nulling zero's lead
-    // counted, and set gm so that the crossover stays at ugb.
-    lead = atan(ugb / fz);
-    lag = `M_PI / 2 - pm * `M_PI / 180 + lead;
-    if (lag <= 0 || lag >= `M_PI / 2)
-      $fatal(1, "kd_driver: pm = %g deg cannot be reached with fz = %g Hz", pm, fz);
-    f2 = ugb / tan(lag);
-    tau2 = 1 / (2 * `M_PI * f2);
-    tauz = 1 / (2 * `M_PI * fz);
-    gm = 2 * `M_PI * ugb * c1 * sqrt((1 + pow(ugb / f2, 2)) / (1 + pow(ugb / fz, 2)));
-    r1 = a0 / gm;
-
-    // slew: the transconductor's current limit on each edge
-    i_rise = sr_rise * c1;
-    i_fall = sr_fall * c1;
+    wn = 2 * `M_PI * fp1;
+    limit_up = (1 - leak) * sr1_up * rn / wn;
+    limit_dn = (1 - leak) * sr1_dn * rn / wn;
 
     // bias state: 1 when released, 0 when parked
-    en = V(pd, vss) > 0.5 * V(vdd, vss) ? 0 : 1;
+    // Release over a few tens of mV around half the supply, because a hard threshold
+    // stalls the operating point while the kit buffer that drives PD is still unsolved.
+    en = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / pd_width));
     I(b) <+ V(b) - en;
     I(b) <+ t_wake * ddt(V(b));
     bias = min(max(V(b), 0), 1);
 
-    // tanh-limited input transconductor
+    // input pair, steered to the tail's limit each way
     vd = V(inp, vss) - V(inn, vss) + vos;
     if (vd > 0)
-      i1 = i_rise * tanh(gm * vd / i_rise);
+      i1 = i1_dn * tanh(gm1 * vd / i1_dn);
     else
-      i1 = i_fall * tanh(gm * vd / i_fall);
+      i1 = i1_up * tanh(gm1 * vd / i1_up);
 
-    // integrating node with the DC gain and the dominant pole, parked to VSS
-    I(x1, vss) <+ -bias * i1;
-    I(x1, vss) <+ V(x1, vss) / r1 + c1 * ddt(V(x1, vss));
-    I(x1, vss) <+ (1 - bias) * c1 / t_park * V(x1, vss);
+    // folding and mirror pole pair: p carries the output current, q its rate of change
+    // over the pair's natural frequency, and q is limited to the stage's own slew.
+    if (V(q) > 0)
+      I(p) <+ -wn * limit_dn * tanh(V(q) / limit_dn);
+    else
+      I(p) <+ -wn * limit_up * tanh(V(q) / limit_up);
+    I(p) <+ -leak * wn * V(q) + ddt(V(p));
+    I(q) <+ -wn * (i1 * rn - V(p) - V(q) / q1) + ddt(V(q));
 
-    // second pole and nulling zero
-    I(x2, vss) <+ V(x2, vss) - V(x1, vss) - tauz * ddt(V(x1, vss));
-    I(x2, vss) <+ tau2 * ddt(V(x2, vss));
+    // O1 with R1 and C1, parked to VSS
+    I(o1, vss) <+ bias * V(p) / rn;
+    I(o1, vss) <+ (V(o1, vss) - vo1) / r1 + c1 * ddt(V(o1, vss));
+    I(o1, vss) <+ (1 - bias) * c1 / t_park * V(o1, vss);
 
-    // output resistance into the real load
-    I(out, vss) <+ (V(out, vss) - V(x2, vss)) / rout;
+    // output device, EKV forward and reverse currents
+    vg = V(o1, vss);
+    vo = V(out, vss);
+    vp = (vg - vt2 + sigma2 * vo) / n2;
+    forward = pow(`softplus(vp / (2 * ut2)), 2);
+    reverse = pow(`softplus((vp - vo) / (2 * ut2)), 2);
+    // Take the length modulation on a drain voltage kept above zero, so that a negative OUT
+    // cannot reverse the device's current.
+    i_n = is2 * (forward - reverse) * (1 + lambda2 * 2 * ut2 * `softplus(vo / (2 * ut2)));
+
+    // load, nearly constant
+    i_p = bias * (ip2 - gp2 * vo);
+
+    // output node
+    I(out, vss) <+ i_n - i_p;
+    I(out, vss) <+ cout * ddt(vo);
+    I(out, vss) <+ (1 - bias) * (cc + cout) / t_park * vo;
+
+    // The load's gate sits on the VBP2 bias, which OUT moves through the load's overlap.
+    I(out, zb) <+ cb2 * ddt(V(out, zb));
+    I(zb, vss) <+ V(zb, vss) / rb2;
+
+    // Miller branch and the device's own overlap
+    I(o1, zc) <+ cc * ddt(V(o1, zc));
+    I(zc, out) <+ V(zc, out) / rz;
+    I(o1, out) <+ cgd2 * ddt(V(o1, out));
 
     // Load the inputs with the pair's capacitance. cdiff kicks the column line
     // through its source resistance while the output slews, as the transistors do.

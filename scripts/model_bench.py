@@ -2,7 +2,6 @@
 """Kudzu-drive model bench"""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -19,17 +18,30 @@ OPAMP = os.path.join(ROOT, "cells", "kd_opamp.spice")
 
 LEVELS = (0.10, 0.25, 0.40)
 CARD_LEVEL = 0.25
-STEP = (0.10, 0.40)
 SOURCE_OHM = 10e3
 FRACTION = 1e-3
 EDGE = 20e-9
 PERIOD = 200e-9
+SMALL_PERIOD = 100e-9
+SMALL_STEPS = ((0.10, 0.12), (0.24, 0.26), (0.38, 0.40))
 CSV_STEP = 0.05e-9
 CSV_SPAN = (-5e-9, 195e-9)
 
-FIT_RUNS = 20
-FIT_UGB = 1e-3
-FIT_PM = 0.05
+PM_TOLERANCE = 3.0
+UGB_TOLERANCE = 0.05
+
+STAGE_ONE_NETS = {"INP", "INN", "O1", "F1", "F2", "CG1", "CG2"}
+STAGE_TWO_NETS = {"OUT"}
+PAIR_SWEEP = 0.3
+PAIR_STEP = 0.1
+PAIR_EDGE = 0.2e-9
+PAIR_START = 5e-9
+PAIR_HOLD = 40e-9
+C1_FREQUENCY = 10e6
+CAP_FREQUENCY = 10e6
+MILLER_BAND = (5e6, 2e9)
+LOAD_BAND = (0.0, 0.5)
+LOCUS_LEVELS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45)
 
 GRID_RANGE = (0.10, 0.40)
 GRID_LEVELS = 64
@@ -39,6 +51,8 @@ CODE_DELAY = 50e-9
 CODE_STOP = 210e-9
 CODE_STEP = 0.2e-9
 CODE_LIMIT_PCT = 0.1
+
+STATUS = "exit_status.txt"
 
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|singular matrix|can't find|cannot", re.IGNORECASE)
 HARMLESS = re.compile(r"^\s*warning", re.IGNORECASE)
@@ -60,6 +74,28 @@ def level_name(level):
     return f"p{round(level * 1000):03d}"
 
 
+# Steps of the column source
+
+def step_schedule():
+    """Every source step of the step decks as (name, from, to, start, end); unnamed ones only move the level."""
+    schedule = []
+    start = EDGE
+    for name, before, after, length in (("up", 0.10, 0.40, PERIOD), ("down", 0.40, 0.10, PERIOD)):
+        schedule.append((name, before, after, start, start + length))
+        start += length
+    previous = 0.10
+    for level, (low, high) in zip(LEVELS, SMALL_STEPS):
+        if abs(previous - low) > 1e-9:
+            schedule.append((None, previous, low, start, start + SMALL_PERIOD))
+            start += SMALL_PERIOD
+        name = level_name(level)
+        schedule.append((f"small_up_{name}", low, high, start, start + SMALL_PERIOD))
+        schedule.append((f"small_down_{name}", high, low, start + SMALL_PERIOD, start + 2 * SMALL_PERIOD))
+        start += 2 * SMALL_PERIOD
+        previous = low
+    return schedule
+
+
 # Levels of the code grids
 
 def grid_levels(count):
@@ -78,24 +114,62 @@ def grid_steps(levels):
     return [(before, after) for before in levels for after in levels if before != after]
 
 
+# Blocks taken apart from kd_opamp
+
+def opamp_body():
+    with open(OPAMP) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "kd_opamp"]:
+            inside = True
+            continue
+        if inside and words[:1] == [".ends"]:
+            return body
+        if inside and line.strip() and not line.startswith("*"):
+            body.append(line)
+    raise BenchError(f"{OPAMP} holds no kd_opamp")
+
+
+def block_subckt(name, ports, leave, leave_nets):
+    """kd_opamp without the instances named in leave and the wire loads on leave_nets."""
+    lines = [f".subckt {name} {ports}"]
+    for line in opamp_body():
+        words = line.split()
+        if words[0].upper() in leave:
+            continue
+        if "cparasitic" in words and words[1].upper() in leave_nets:
+            continue
+        lines.append(line)
+    return "\n".join(lines + [f".ends {name}", ""])
+
+
+def stage_one_subckt():
+    """Stage 1 with its boosters, bias, start-up and wire loads, O1 brought out."""
+    return block_subckt("kd_stage1_block", "VDD VSS INP INN O1 IREF PD", {"XS2"}, STAGE_TWO_NETS)
+
+
+def stage_two_subckt():
+    """Stage 2 with the bias and start-up that set VBP2."""
+    return block_subckt("kd_stage2_block", "VDD VSS O1 OUT IREF PD", {"XS1", "XBST"}, STAGE_ONE_NETS)
+
+
 # Decks
 
-def preamble(title, with_opamp):
+def preamble(title, with_opamp=False, with_bias=False, with_model=True):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         if not path or not os.path.isfile(path):
             raise BenchError(f"{name} names no file ({path})")
-    if not os.path.isfile(MODEL):
-        raise BenchError(f"no compiled model at {MODEL}, run make model")
-    lines = [
-        title,
-        ".control",
-        f"pre_osdi {MODEL}",
-        ".endc",
-        f".include {header}",
-        f".include {netlist}",
-    ]
+    lines = [title]
+    if with_model:
+        if not os.path.isfile(MODEL):
+            raise BenchError(f"no compiled model at {MODEL}, run make model")
+        lines += [".control", f"pre_osdi {MODEL}", ".endc"]
+    lines += [f".include {header}", f".include {netlist}"]
     if with_opamp:
         lines.append(f".include {OPAMP}")
     lines += [
@@ -104,7 +178,7 @@ def preamble(title, with_opamp):
         "vdd VDD 0 {vdd}",
         "vdvdd DVDD 0 {dvdd}",
     ]
-    if with_opamp:
+    if with_opamp or with_bias:
         lines += ["vref VREF 0 {vdd}", "iref VREF IREF 10u"]
     lines += [
         "",
@@ -124,9 +198,13 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t * 1e9:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
-def step_source(name, node, low, high):
-    """A step from low to high at EDGE and back a PERIOD later, 1 ns edges."""
-    points = [(0, low), (EDGE, low), (EDGE + 1e-9, high), (EDGE + PERIOD, high), (EDGE + PERIOD + 1e-9, low)]
+def schedule_source(name, node):
+    """The column source through every step of the schedule, 1 ns edges."""
+    schedule = step_schedule()
+    points = [(0, schedule[0][1])]
+    for _, before, after, start, _ in schedule:
+        points += [(start, before), (start + 1e-9, after)]
+    points.append((schedule[-1][4], schedule[-1][2]))
     return f"{name} {node} 0 {pwl(points)}"
 
 
@@ -137,17 +215,16 @@ def control(lines):
 
 def transistor_loop_deck(levels):
     body = [
-        preamble("Kudzu-drive model bench, loop-break of the transistors", True),
+        preamble("Kudzu-drive model bench, loop-break of the transistors", with_opamp=True, with_model=False),
         "* column source",
         "vsrc SRC 0 dc 0.25 ac 0",
         f"rsrc SRC VIN {SOURCE_OHM:g}",
         "",
-        "* loop broken between OUT (x) and INN (y), load current sensed",
+        "* loop broken between OUT (x) and INN (y)",
         "xdut VDD 0 VIN Y X IREF PD kd_opamp",
         "vinj Y X dc 0 ac 1",
         "iinj 0 X dc 0 ac 0",
-        "vload X XL dc 0",
-        "xs VDD 0 XL CS TRK TRKB kd_sampler",
+        "xs VDD 0 X CS TRK TRKB kd_sampler",
         "",
     ]
     commands = []
@@ -164,45 +241,126 @@ def transistor_loop_deck(levels):
             "alter vinj acmag = 1",
             "alter iinj acmag = 0",
             "ac dec 20 10 10g",
-            f"wrdata tr_loop_{name}_v.txt v(x) v(y) v(vin) i(vinj) i(vload)",
+            f"wrdata tr_loop_{name}_v.txt v(x) v(y) v(vin)",
             "alter vinj acmag = 0",
             "alter iinj acmag = 1",
             "ac dec 20 10 10g",
-            f"wrdata tr_loop_{name}_i.txt v(x) v(y) v(vin) i(vinj) i(vload)",
+            f"wrdata tr_loop_{name}_i.txt i(vinj)",
             "alter iinj acmag = 0",
-            "alter vsrc acmag = 1",
-            "ac dec 10 100k 10meg",
-            f"wrdata tr_input_{name}.txt v(src) v(vin)",
         ]
     return "\n".join(body) + control(commands)
 
 
-def transistor_step_deck():
+def step_deck(title, amplifier, table, extra=""):
     body = [
-        preamble("Kudzu-drive model bench, step of the transistors", True),
+        title,
+        extra,
         "* column source",
-        step_source("vsrc", "SRC", *STEP),
+        schedule_source("vsrc", "SRC"),
         f"rsrc SRC VIN {SOURCE_OHM:g}",
         "",
         "* driver in unity gain into the sampler",
-        "xdut VDD 0 VIN OUT OUT IREF PD kd_opamp",
+        amplifier,
         "xs VDD 0 OUT CS TRK TRKB kd_sampler",
         "",
     ]
     commands = [
         "save v(src) v(vin) v(out) v(cs)",
-        f"tran 0.05n {(EDGE + 2 * PERIOD) * 1e9:g}n",
-        "wrdata tr_step.txt v(src) v(vin) v(out) v(cs)",
+        f"tran 0.05n {step_schedule()[-1][4] * 1e9:g}n",
+        f"wrdata {table} v(src) v(vin) v(out) v(cs)",
     ]
     return "\n".join(body) + control(commands)
 
 
-def model_loop_deck(card, level):
+def transistor_step_deck():
+    return step_deck(preamble("Kudzu-drive model bench, steps of the transistors", with_opamp=True, with_model=False),
+                     "xdut VDD 0 VIN OUT OUT IREF PD kd_opamp", "tr_step.txt")
+
+
+def model_step_deck(card):
+    return step_deck(preamble("Kudzu-drive model bench, steps of the model"), "n1 VIN OUT OUT VDD 0 PD kdm",
+                     "model_step.txt", mm.format_card(card))
+
+
+def stage_two_dc_deck():
     body = [
-        preamble("Kudzu-drive model bench, loop-break of the model", False),
+        preamble("Kudzu-drive model bench, DC sweep of stage 2", with_bias=True, with_model=False),
+        stage_two_subckt(),
+        "* stage 2 with O1 and OUT held",
+        "xblock VDD 0 O1 OUT IREF PD kd_stage2_block",
+        "vo1 O1 0 dc 0.35",
+        "vout OUT 0 dc 0.25",
+        "",
+    ]
+    commands = [
+        "dc vo1 0.15 0.65 0.005 vout 0 0.6 0.01",
+        "wrdata s2_grid.txt v(o1) v(out) i(vout)",
+        "alter vo1 dc = 0",
+        "dc vout 0 0.6 0.01",
+        "wrdata s2_load.txt v(out) i(vout)",
+    ]
+    return "\n".join(body) + control(commands)
+
+
+def stage_two_ac_deck(o1, out):
+    body = [
+        preamble("Kudzu-drive model bench, AC run of stage 2", with_bias=True, with_model=False),
+        stage_two_subckt(),
+        f"* stage 2 held at its operating point with OUT = {out:g} V",
+        "xblock VDD 0 O1 OUT IREF PD kd_stage2_block",
+        f"vo1 O1 0 dc {o1:.6g} ac 1",
+        f"vout OUT 0 dc {out:g} ac 0",
+        "",
+    ]
+    commands = [
+        "ac dec 20 1meg 10g",
+        "wrdata s2_ac_o1.txt i(vo1) i(vout)",
+        "alter vo1 acmag = 0",
+        "alter vout acmag = 1",
+        "ac dec 20 1meg 10g",
+        "wrdata s2_ac_out.txt i(vo1) i(vout)",
+    ]
+    return "\n".join(body) + control(commands)
+
+
+def stage_one_deck(o1, level):
+    low, high = level - PAIR_STEP, level + PAIR_STEP
+    first = PAIR_START
+    second = PAIR_START + PAIR_HOLD
+    points = [(0, low), (first, low), (first + PAIR_EDGE, high), (second, high), (second + PAIR_EDGE, low)]
+    body = [
+        preamble("Kudzu-drive model bench, stage 1 alone", with_bias=True, with_model=False),
+        stage_one_subckt(),
+        f"* stage 1 with O1 held where stage 2 puts it at OUT = {level:g} V",
+        "xblock VDD 0 INP INN O1 IREF PD kd_stage1_block",
+        f"vinp INP 0 dc {level:g} ac 0 {pwl(points)}",
+        f"vinn INN 0 dc {level:g}",
+        f"vo1 O1 0 dc {o1:.6g} ac 0",
+        "",
+    ]
+    commands = [
+        f"dc vinp {level - PAIR_SWEEP:g} {level + PAIR_SWEEP:g} 0.002",
+        "wrdata s1_dc.txt v(inp) i(vo1)",
+        "alter vinp acmag = 1",
+        "ac dec 20 10 10g",
+        "wrdata s1_gm.txt i(vo1) i(vinp) i(vinn)",
+        "alter vinp acmag = 0",
+        "alter vo1 acmag = 1",
+        "ac dec 20 10 10g",
+        "wrdata s1_y.txt i(vo1)",
+        "save i(vo1)",
+        f"tran 0.05n {(second + PAIR_HOLD) * 1e9:g}n",
+        "wrdata s1_tran.txt i(vo1)",
+    ]
+    return "\n".join(body) + control(commands)
+
+
+def model_loop_deck(card, levels):
+    body = [
+        preamble("Kudzu-drive model bench, loop-break of the model"),
         mm.format_card(card),
         "* column source",
-        f"vsrc SRC 0 dc {level:g}",
+        "vsrc SRC 0 dc 0.25",
         f"rsrc SRC VIN {SOURCE_OHM:g}",
         "",
         "* loop broken between OUT (x) and INN (y)",
@@ -212,42 +370,29 @@ def model_loop_deck(card, level):
         "xs VDD 0 X CS TRK TRKB kd_sampler",
         "",
     ]
-    commands = [
-        "ac dec 20 10 10g",
-        "wrdata model_loop_v.txt v(x) v(y)",
-        "alter vinj acmag = 0",
-        "alter iinj acmag = 1",
-        "ac dec 20 10 10g",
-        "wrdata model_loop_i.txt i(vinj)",
-    ]
-    return "\n".join(body) + control(commands)
-
-
-def model_step_deck(card):
-    body = [
-        preamble("Kudzu-drive model bench, step of the model", False),
-        mm.format_card(card),
-        "* column source",
-        step_source("vsrc", "SRC", *STEP),
-        f"rsrc SRC VIN {SOURCE_OHM:g}",
-        "",
-        "* model in unity gain into the sampler",
-        "n1 VIN OUT OUT VDD 0 PD kdm",
-        "xs VDD 0 OUT CS TRK TRKB kd_sampler",
-        "",
-    ]
-    commands = [
-        "save v(src) v(vin) v(out) v(cs)",
-        f"tran 0.05n {(EDGE + 2 * PERIOD) * 1e9:g}n",
-        "wrdata model_step.txt v(src) v(vin) v(out) v(cs)",
-    ]
+    commands = []
+    for level in levels:
+        name = level_name(level)
+        commands += [
+            "",
+            f"* output at {level:g} V",
+            f"alter vsrc dc = {level:g}",
+            "alter vinj acmag = 1",
+            "alter iinj acmag = 0",
+            "ac dec 20 10 10g",
+            f"wrdata model_loop_{name}_v.txt v(x) v(y)",
+            "alter vinj acmag = 0",
+            "alter iinj acmag = 1",
+            "ac dec 20 10 10g",
+            f"wrdata model_loop_{name}_i.txt i(vinj)",
+        ]
     return "\n".join(body) + control(commands)
 
 
 def code_deck(card, steps, table):
     """One model and one transistor sampler for each step, all stepping at CODE_EDGE."""
     body = [
-        preamble("Kudzu-drive model bench, steps between codes", False),
+        preamble("Kudzu-drive model bench, steps between codes"),
         mm.format_card(card),
     ]
     saved = []
@@ -271,24 +416,56 @@ def code_deck(card, steps, table):
 
 # Simulation
 
-def simulate(folder, name, deck):
+def write_deck(folder, name, deck):
     folder = os.path.abspath(folder)
-    path = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    with open(path, "w") as handle:
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck)
-    started = clock.time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    progress(f"{name} took {clock.time() - started:.1f} s")
+    return os.path.join(folder, name + ".sp"), os.path.join(folder, name + ".log")
+
+
+def check_log(name, log, returncode):
     with open(log) as handle:
         text = handle.read()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {returncode}, see {log}")
     for line in text.splitlines():
         if FAILURE.search(line) and not HARMLESS.search(line):
             raise BenchError(f"{name}: {line.strip()} (see {log})")
     return text
+
+
+def simulate(folder, name, deck):
+    path, log = write_deck(folder, name, deck)
+    started = clock.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=os.path.abspath(folder), stdout=handle,
+                                stderr=subprocess.STDOUT)
+    progress(f"{name} took {clock.time() - started:.1f} s")
+    return check_log(name, log, result.returncode)
+
+
+class Background:
+    """One ngspice run beside the bench's own, waited for when its result is needed."""
+
+    def __init__(self, folder, name, deck):
+        self.name = name
+        path, self.log = write_deck(folder, name, deck)
+        self.started = clock.time()
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", path], cwd=os.path.abspath(folder), stdout=self.handle,
+                                        stderr=subprocess.STDOUT)
+
+    def wait(self):
+        returncode = self.process.wait()
+        self.handle.close()
+        progress(f"{self.name} took {clock.time() - self.started:.1f} s")
+        return check_log(self.name, self.log, returncode)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.handle.close()
 
 
 def printed(text, prefix="card: "):
@@ -303,63 +480,151 @@ def printed(text, prefix="card: "):
     return values
 
 
-# Transistor figures
+# Loop figures
 
-def injection_runs(folder, name):
-    """Both injection runs of the transistors, as arrays keyed by vector."""
-    runs = []
-    for suffix, injected in (("v", 0.0), ("i", 1.0)):
-        names, data = mm.read_table(os.path.join(folder, f"tr_loop_{name}_{suffix}.txt"))
-        run = {key: mm.complex_column(names, data, key) for key in ("v(x)", "v(y)", "v(vin)", "i(vinj)", "i(vload)")}
-        run["frequency"] = mm.column(names, data, "frequency")
-        run["injected"] = injected
-        runs.append(run)
-    if not np.allclose(runs[0]["frequency"], runs[1]["frequency"]):
-        raise BenchError(f"{name}: the two runs have different frequencies")
-    return runs
-
-
-def amplifier_run(run):
-    # current into the amplifier's output: injected, plus the probe's, less the load's
-    into = run["injected"] + run["i(vinj)"] - run["i(vload)"]
-    return run["v(x)"], run["v(y)"] - run["v(vin)"], into
-
-
-def transistor_figures(folder, offsets):
-    figures = {"levels": {}}
-    for level in LEVELS:
+def loop_levels(folder, prefix, levels, forward="v(x)"):
+    """Loop figures at each level from the two injection runs written under prefix."""
+    figures = {}
+    for level in levels:
         name = level_name(level)
-        voltage, current = injection_runs(folder, name)
-        freq = voltage["frequency"]
-        gain = mm.loop_gain(voltage["v(y)"], voltage["v(x)"], current["i(vinj)"])
+        names, data = mm.read_table(os.path.join(folder, f"{prefix}_{name}_v.txt"))
+        current_names, current = mm.read_table(os.path.join(folder, f"{prefix}_{name}_i.txt"))
+        freq = mm.column(names, data, "frequency")
+        if not np.allclose(freq, mm.column(current_names, current, "frequency")):
+            raise BenchError(f"{prefix} at {level:g} V: the two runs have different frequencies")
+        gain = mm.loop_gain(mm.complex_column(names, data, "v(y)"), mm.complex_column(names, data, forward),
+                            mm.complex_column(current_names, current, "i(vinj)"))
         try:
-            figures["levels"][level] = mm.loop_figures(freq, gain)
+            figures[level] = mm.loop_figures(freq, gain)
         except mm.MeasureError as error:
-            raise BenchError(f"loop at {level:g} V: {error}") from None
-        if level != CARD_LEVEL:
-            continue
-
-        # output impedance, gain and nulling zero of the amplifier alone
-        a0_db, ugb, pm = figures["levels"][level]
-        z_out, amplifier = mm.amplifier_gain(amplifier_run(voltage), amplifier_run(current))
-        figures["rout"] = abs(mm.value_at(freq, z_out, ugb))
-        gbw, fz, fp = mm.lead_lag(freq, amplifier, ugb / 50, 1.5 * ugb)
-        figures["fz"] = fz
-
-        # input capacitances
-        names, data = mm.read_table(os.path.join(folder, f"tr_input_{name}.txt"))
-        cin = mm.input_capacitance(mm.column(names, data, "frequency"), mm.complex_column(names, data, "v(src)"),
-                                   mm.complex_column(names, data, "v(vin)"), SOURCE_OHM, 1e6)
-        figures["cin"] = cin
-        figures["cdiff"] = mm.differential_capacitance(freq, voltage["v(vin)"], voltage["v(y)"], cin, SOURCE_OHM, 1e6)
-        key = f"vos_{name}"
-        if key not in offsets:
-            raise BenchError(f"the loop deck printed no {key}")
-        figures["vos"] = offsets[key]
-    if CARD_LEVEL not in figures["levels"]:
-        raise BenchError(f"no loop at the card's level {CARD_LEVEL:g} V")
+            raise BenchError(f"{prefix} at {level:g} V: {error}") from None
     return figures
 
+
+# Stage 2 from its block runs
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"SIGNOFF_TEMP gives no temperature ({text})") from None
+
+
+def stage_two_dc(folder):
+    """Output device, load and O1 at each level from the DC sweeps of stage 2."""
+    names, data = mm.read_table(os.path.join(folder, "s2_load.txt"))
+    ip2, gp2 = mm.fit_load(mm.column(names, data, "v(out)"), mm.column(names, data, "i(vout)"), *LOAD_BAND)
+    names, data = mm.read_table(os.path.join(folder, "s2_grid.txt"))
+    o1 = mm.column(names, data, "v(o1)")
+    out = mm.column(names, data, "v(out)")
+    into = mm.column(names, data, "i(vout)")
+
+    # Take the device's current as the load's less what flows into the held OUT.
+    device = ip2 - gp2 * out - into
+    ut2 = mm.thermal_voltage(corner_temperature())
+    locus = mm.device_locus(o1, out, device, lambda level: ip2 - gp2 * level, LOCUS_LEVELS)
+    params, rms = mm.fit_output_device(o1, out, device, ip2, ut2, locus)
+    progress(f"output device fit: {100 * rms:.2f} % rms")
+    levels = {}
+    for level in LEVELS:
+        row = np.abs(out - level) < 1e-6
+        if np.count_nonzero(row) < 5:
+            raise BenchError(f"the stage 2 grid has no row at OUT = {level:g} V")
+        levels[level] = mm.level_crossing(o1[row], into[row])
+    card = dict(zip(("is2", "vt2", "n2", "lambda2", "sigma2"), params))
+    card.update(ip2=ip2, gp2=gp2, ut2=ut2)
+    return card, levels, rms
+
+
+def stage_two_ac(folder):
+    """Miller branch, node capacitances and the load's gate branch from the AC runs of stage 2.
+
+    The admittance of a node to VSS is its own admittance plus the transfer one from the other node.
+    """
+    names, data = mm.read_table(os.path.join(folder, "s2_ac_o1.txt"))
+    freq = mm.column(names, data, "frequency")
+    y_gate = -mm.complex_column(names, data, "i(vo1)")
+    names, data = mm.read_table(os.path.join(folder, "s2_ac_out.txt"))
+    if not np.allclose(freq, mm.column(names, data, "frequency")):
+        raise BenchError("the AC runs of stage 2 have different frequencies")
+    y_feedback = mm.complex_column(names, data, "i(vo1)")
+    y_out = -mm.complex_column(names, data, "i(vout)")
+    cc, rz, cgd2 = mm.miller_branch(freq, y_feedback, *MILLER_BAND)
+    gate = mm.node_capacitance(freq, y_gate - y_feedback, CAP_FREQUENCY)
+
+    # Take the output's conductance out first, then split a plain capacitance from the series branch.
+    to_ground = y_out - y_feedback
+    cb2, rb2, cout = mm.miller_branch(freq, to_ground - to_ground[0].real, *MILLER_BAND)
+    return {"cc": cc, "rz": rz, "cgd2": cgd2, "cout": cout, "cb2": cb2, "rb2": rb2}, gate
+
+
+# Stage 1 from its block runs
+
+def stage_one(folder, crossover):
+    names, data = mm.read_table(os.path.join(folder, "s1_dc.txt"))
+    vd = mm.column(names, data, "v(inp)") - CARD_LEVEL
+    i1_up, i1_dn = mm.current_limits(vd, -mm.column(names, data, "i(vo1)"))
+
+    # The pair's input admittance is taken at the crossover too, because the column line's
+    # 10 kOhm source makes the loop there hang on it.
+    names, data = mm.read_table(os.path.join(folder, "s1_gm.txt"))
+    freq = mm.column(names, data, "frequency")
+    gm1, fp1, q1 = mm.pole_pair(freq, mm.complex_column(names, data, "i(vo1)"), crossover)
+    inputs = mm.node_capacitance(freq, -mm.complex_column(names, data, "i(vinp)"), crossover)
+    cdiff = mm.node_capacitance(freq, mm.complex_column(names, data, "i(vinn)"), crossover)
+    if inputs <= cdiff:
+        raise BenchError(f"input capacitance {inputs:.3g} F is no more than the one between the inputs {cdiff:.3g} F")
+
+    names, data = mm.read_table(os.path.join(folder, "s1_y.txt"))
+    r1, c1 = mm.output_admittance(mm.column(names, data, "frequency"), -mm.complex_column(names, data, "i(vo1)"),
+                                  C1_FREQUENCY)
+
+    names, data = mm.read_table(os.path.join(folder, "s1_tran.txt"))
+    time = mm.column(names, data, "time")
+    drawn = -mm.column(names, data, "i(vo1)")
+    second = PAIR_START + PAIR_HOLD
+    sr1_dn = mm.current_slew(time, drawn, PAIR_START, second, rising=True)
+    sr1_up = mm.current_slew(time, drawn, second, second + PAIR_HOLD, rising=False)
+    return {"gm1": gm1, "i1_up": i1_up, "i1_dn": i1_dn, "fp1": fp1, "q1": q1, "sr1_up": sr1_up, "sr1_dn": sr1_dn,
+            "r1": r1, "cin": inputs - cdiff, "cdiff": cdiff}, c1
+
+
+# Card
+
+def make_card(folder, transistor_loop, offsets):
+    simulate(folder, "s2_dc", stage_two_dc_deck())
+    device, o1_levels, rms = stage_two_dc(folder)
+    o1 = o1_levels[CARD_LEVEL]
+    simulate(folder, "s2_ac", stage_two_ac_deck(o1, CARD_LEVEL))
+    passives, gate = stage_two_ac(folder)
+    simulate(folder, "s1", stage_one_deck(o1, CARD_LEVEL))
+    first, c1_own = stage_one(folder, transistor_loop[CARD_LEVEL][1])
+    key = f"vos_{level_name(CARD_LEVEL)}"
+    if key not in offsets:
+        raise BenchError(f"the loop deck printed no {key}")
+    card = {**first, **device, **passives}
+    card["c1"] = c1_own + gate
+    card["vo1"] = o1
+    card["vos"] = offsets[key]
+    extra = {"c1_stage1": c1_own, "c1_gate": gate, "device_fit_rms": rms}
+    return card, extra
+
+
+def write_card(folder, card, transistor_loop, model_loop):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    text = [f"* kd_driver card at {corner}, from block runs of the transistors (model bench)"]
+    for level in LEVELS:
+        _, ugb, pm = transistor_loop[level]
+        _, model_ugb, model_pm = model_loop[level]
+        text.append(f"* loop at OUT = {level:.2f} V: transistors {ugb / 1e6:.2f} MHz, {pm:.2f} deg, "
+                    f"model {model_ugb / 1e6:.2f} MHz, {model_pm:.2f} deg")
+    text.append(mm.format_card(card))
+    with open(os.path.join(folder, "card.txt"), "w") as handle:
+        handle.write("\n".join(text))
+
+
+# Steps
 
 def read_step(folder, name):
     names, data = mm.read_table(os.path.join(folder, name))
@@ -367,66 +632,23 @@ def read_step(folder, name):
 
 
 def step_figures(wave):
-    """Slew rate of OUT and settling time of CS on each edge of the step."""
+    """Slew rate of OUT on the large step and settling time of CS on every named step."""
     time = wave["time"]
-    rise = (EDGE, EDGE + PERIOD)
-    fall = (EDGE + PERIOD, time[-1])
-    low, high = STEP
-    return {
-        "sr_rise": mm.slew_rate(time, wave["v(out)"], *rise, rising=True),
-        "sr_fall": mm.slew_rate(time, wave["v(out)"], *fall, rising=False),
-        "t_up": mm.step_settling(time, wave["v(cs)"], *rise, low, high, FRACTION),
-        "t_down": mm.step_settling(time, wave["v(cs)"], *fall, high, low, FRACTION),
-    }
+    schedule = step_schedule()
+    figures = {}
+    for name, before, after, start, end in schedule:
+        if name is None:
+            continue
+        figures[f"t_{name}"] = mm.step_settling(time, wave["v(cs)"], start, end, before, after, FRACTION)
+    up, down = schedule[0], schedule[1]
+    figures["sr_rise"] = mm.slew_rate(time, wave["v(out)"], up[3], up[4], rising=True)
+    figures["sr_fall"] = mm.slew_rate(time, wave["v(out)"], down[3], down[4], rising=False)
+    return figures
 
 
-# Model card
+def small_steps():
+    return [name for name, *_ in step_schedule() if name and name.startswith("small_")]
 
-def model_loop(folder, card, level):
-    simulate(folder, "model_loop", model_loop_deck(card, level))
-    names, data = mm.read_table(os.path.join(folder, "model_loop_v.txt"))
-    current_names, current = mm.read_table(os.path.join(folder, "model_loop_i.txt"))
-    gain = mm.loop_gain(mm.complex_column(names, data, "v(y)"), mm.complex_column(names, data, "v(x)"),
-                        mm.complex_column(current_names, current, "i(vinj)"))
-    return mm.loop_figures(mm.column(names, data, "frequency"), gain)
-
-
-def fit_card(folder, figures, slopes):
-    """The card whose loop with the real sampler crosses over where the transistors' does."""
-    a0_db, ugb, pm = figures["levels"][CARD_LEVEL]
-    card = {
-        "a0_db": a0_db, "fz": figures["fz"], "rout": figures["rout"], "vos": figures["vos"],
-        "cin": figures["cin"], "cdiff": figures["cdiff"], "sr_rise": slopes["sr_rise"], "sr_fall": slopes["sr_fall"],
-        "ugb": ugb, "pm": pm + math.degrees(math.atan(ugb / figures["fz"])),
-    }
-    jacobian = np.eye(2)
-    previous = None
-    for run in range(FIT_RUNS):
-        model = model_loop(folder, card, CARD_LEVEL)
-        progress(f"fit {run}: ugb {card['ugb'] / 1e6:.2f} MHz, pm {card['pm']:.2f} deg give "
-                 f"{model[1] / 1e6:.2f} MHz, {model[2]:.2f} deg")
-        if abs(model[1] / ugb - 1) < FIT_UGB and abs(model[2] - pm) < FIT_PM:
-            return card, model
-        if previous:
-            jacobian = mm.update_jacobian(jacobian, previous[0], card, previous[1][1:], model[1:])
-        previous = (card, model)
-        card = mm.next_card(card, model[1:], (ugb, pm), jacobian)
-    raise BenchError(f"the model's loop did not reach {ugb / 1e6:.2f} MHz and {pm:.2f} deg in {FIT_RUNS} runs")
-
-
-def write_card(folder, card, model):
-    a0_db, ugb, pm = model
-    text = [
-        f"* kd_driver card at {os.environ.get('SIGNOFF_CORNER', 'unknown')}, from the transistors' loop at "
-        f"OUT = {CARD_LEVEL:g} V and their 0.10 to 0.40 V step",
-        f"* the model's own loop with the kd_sampler: a0 {a0_db:.2f} dB, ugb {ugb / 1e6:.2f} MHz, pm {pm:.2f} deg",
-        mm.format_card(card),
-    ]
-    with open(os.path.join(folder, "card.txt"), "w") as handle:
-        handle.write("\n".join(text))
-
-
-# Waveforms for the datasheet
 
 def write_steps(folder, transistors, model):
     for name, start in (("step_up.csv", EDGE), ("step_down.csv", EDGE + PERIOD)):
@@ -472,48 +694,76 @@ def bench(folder):
     started = clock.time()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
-    # transistor blocks
-    text = simulate(folder, "tr_loop", transistor_loop_deck(LEVELS))
-    figures = transistor_figures(folder, printed(text))
-    simulate(folder, "tr_step", transistor_step_deck())
+    # Run the transistors' steps beside the loop and the block runs, because they take longest.
+    steps_run = Background(folder, "tr_step", transistor_step_deck())
+    try:
+        text = simulate(folder, "tr_loop", transistor_loop_deck(LEVELS))
+        transistor_loop = loop_levels(folder, "tr_loop", LEVELS)
+
+        # card from the block runs
+        card, extra = make_card(folder, transistor_loop, printed(text))
+        progress("card: " + ", ".join(f"{key} {card[key]:.4g}" for key in mm.CARD_KEYS))
+
+        # model's own loop beside the transistors'
+        simulate(folder, "model_loop", model_loop_deck(card, LEVELS))
+        model_loop = loop_levels(folder, "model_loop", LEVELS)
+        write_card(folder, card, transistor_loop, model_loop)
+        misses = mm.loop_misses(transistor_loop, model_loop, PM_TOLERANCE, UGB_TOLERANCE)
+        for level in LEVELS:
+            name = level_name(level)
+            for owner, figures in (("", transistor_loop), ("model_", model_loop)):
+                a0_db, ugb, pm = figures[level]
+                report(f"{owner}a0_{name}_db", a0_db)
+                report(f"{owner}ugb_{name}_mhz", ugb / 1e6)
+                report(f"{owner}pm_{name}_deg", pm)
+        for level, reason in misses:
+            progress(f"the model's loop at OUT = {level:g} V is apart from the transistors': {reason}")
+
+        # both step kinds, and the steps between codes while the transistors still run
+        simulate(folder, "model_step", model_step_deck(card))
+        model_wave = read_step(folder, "model_step.txt")
+        modelled = step_figures(model_wave)
+        steps, errors = run_codes(folder, card, ci_levels())
+        steps_run.wait()
+    finally:
+        steps_run.stop()
     transistors = read_step(folder, "tr_step.txt")
     measured = step_figures(transistors)
-
-    # model card and the model's own step
-    card, model = fit_card(folder, figures, measured)
-    write_card(folder, card, model)
-    simulate(folder, "model_step", model_step_deck(card))
-    model_wave = read_step(folder, "model_step.txt")
-    modelled = step_figures(model_wave)
     write_steps(folder, transistors, model_wave)
     agreement, worst_direction = mm.direction_errors({"up": measured["t_up"], "down": measured["t_down"]},
                                                      {"up": modelled["t_up"], "down": modelled["t_down"]})
+    small = small_steps()
+    small_error, small_worst = mm.worst_step_error({name: measured[f"t_{name}"] for name in small},
+                                                   {name: modelled[f"t_{name}"] for name in small})
 
     # steps between codes
-    steps, errors = run_codes(folder, card, ci_levels())
     write_codes(os.path.join(folder, "codes.csv"), corner, steps, errors)
     worst, worst_step, above = mm.worst_code(steps, errors, CODE_LIMIT_PCT)
     progress(f"worst code step {worst_step[0]:.4f} to {worst_step[1]:.4f} V")
 
     # figures
-    for level, (a0_db, ugb, pm) in figures["levels"].items():
-        name = level_name(level)
-        report(f"a0_{name}_db", a0_db)
-        report(f"ugb_{name}_mhz", ugb / 1e6)
-        report(f"pm_{name}_deg", pm)
-    a0_db, ugb, pm = figures["levels"][CARD_LEVEL]
-    report("a0_db", a0_db)
-    report("ugb_mhz", ugb / 1e6)
-    report("pm_deg", pm)
-    report("fz_mhz", figures["fz"] / 1e6)
+    report("gm1_ms", card["gm1"] * 1e3)
+    report("i1_up_ua", card["i1_up"] * 1e6)
+    report("i1_dn_ua", card["i1_dn"] * 1e6)
+    report("fp1_mhz", card["fp1"] / 1e6)
+    report("q1", card["q1"])
+    report("sr1_up_ua_ns", card["sr1_up"] * 1e-3)
+    report("sr1_dn_ua_ns", card["sr1_dn"] * 1e-3)
+    report("r1_mohm", card["r1"] / 1e6)
+    report("c1_ff", card["c1"] * 1e15)
+    report("c1_gate_ff", extra["c1_gate"] * 1e15)
+    report("vo1_v", card["vo1"])
+    report("ip2_ua", card["ip2"] * 1e6)
+    report("device_fit_rms_pct", 100 * extra["device_fit_rms"])
+    report("cc_pf", card["cc"] * 1e12)
+    report("rz_ohm", card["rz"])
+    report("cgd2_ff", card["cgd2"] * 1e15)
+    report("cout_ff", card["cout"] * 1e15)
+    report("vos_mv", card["vos"] * 1e3)
+    report("cin_ff", card["cin"] * 1e15)
+    report("cdiff_ff", card["cdiff"] * 1e15)
     report("sr_rise_v_us", measured["sr_rise"] / 1e6)
     report("sr_fall_v_us", measured["sr_fall"] / 1e6)
-    report("rout_ohm", figures["rout"])
-    report("vos_mv", figures["vos"] * 1e3)
-    report("cin_ff", figures["cin"] * 1e15)
-    report("cdiff_ff", figures["cdiff"] * 1e15)
-    report("model_ugb_mhz", model[1] / 1e6)
-    report("model_pm_deg", model[2])
     report("model_sr_rise_v_us", modelled["sr_rise"] / 1e6)
     report("model_sr_fall_v_us", modelled["sr_fall"] / 1e6)
     report("t_tr_up_ns", measured["t_up"] * 1e9)
@@ -525,11 +775,18 @@ def bench(folder):
     report("t_tr_ns", measured[f"t_{worst_direction}"] * 1e9)
     report("t_model_ns", modelled[f"t_{worst_direction}"] * 1e9)
     report("t_err_pct", agreement[worst_direction])
+    for name in small:
+        report(f"t_tr_{name}_ns", measured[f"t_{name}"] * 1e9)
+        report(f"t_model_{name}_ns", modelled[f"t_{name}"] * 1e9)
+    report("t_err_small_pct", small_error)
     report("code_err_pct", worst)
     report("code_steps", len(steps))
     report("code_above", above)
-    progress(f"worse agreement on the {worst_direction} step")
+    progress(f"worse agreement on the {worst_direction} step, worst small step {small_worst}")
     progress(f"bench took {clock.time() - started:.1f} s")
+    if misses:
+        raise BenchError("the card does not stand, its loop is apart from the transistors' at "
+                         + ", ".join(f"{level:g} V" for level, _ in misses))
 
 
 def main(argv=None):
@@ -539,12 +796,18 @@ def main(argv=None):
     if not folder or not os.path.isdir(folder):
         print("model: SIGNOFF_DIR names no folder", file=sys.stderr)
         return 1
+    status = 1
     try:
         bench(folder)
+        status = 0
     except (BenchError, mm.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
-        return 1
-    return 0
+    finally:
+        # Leave the exit status beside the card, because signoff sim reports a missed row and a
+        # failed bench with the same status and make model_grid must tell them apart.
+        with open(os.path.join(folder, STATUS), "w") as handle:
+            handle.write(f"{status}\n")
+    return status
 
 
 if __name__ == "__main__":

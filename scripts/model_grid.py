@@ -26,6 +26,18 @@ def progress(text):
 
 # Card of one corner from the model bench
 
+def read_status(path):
+    """Exit status that the model bench left in its run folder."""
+    if not os.path.isfile(path):
+        raise GridError(f"the model bench left no exit status ({path})")
+    with open(path) as handle:
+        text = handle.read().strip()
+    try:
+        return int(text)
+    except ValueError:
+        raise GridError(f"unparsed exit status in {path}: {text!r}") from None
+
+
 def bench_corner(corner, out):
     folder = os.path.join(out, corner)
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", folder]
@@ -34,9 +46,12 @@ def bench_corner(corner, out):
     with open(os.path.join(out, f"{corner}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     run = os.path.abspath(os.path.join(folder, "spec", "model", corner))
+    status = read_status(os.path.join(run, mb.STATUS))
+    if status != 0:
+        raise GridError(f"{corner}: the model bench exited with {status}, see {out}/{corner}.log")
     card_path = os.path.join(run, "card.txt")
     if not os.path.isfile(card_path):
-        raise GridError(f"{corner}: the model bench wrote no card (exit {result.returncode}), see {out}/{corner}.log")
+        raise GridError(f"{corner}: the model bench wrote no card, see {out}/{corner}.log")
     with open(card_path) as handle:
         card = mm.parse_card(handle.read())
     return run, os.path.abspath(os.path.join(folder, "spice")), card

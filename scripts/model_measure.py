@@ -8,58 +8,7 @@ import numpy as np
 from measure import MeasureError, column, complex_column, loop_figures, loop_gain, read_table, settle_time  # noqa: F401
 
 
-# Output impedance from the two injection runs
-
-def output_impedance(voltage_run, current_run):
-    """Open-loop output impedance of the amplifier, from both runs of a double injection.
-
-    Each run is a tuple (v_forward, v_return, i_into_amplifier) of complex arrays: the amplifier's
-    output node, its inverting input, and the current flowing into its output from that node. The
-    amplifier obeys v_forward = z_out * i - gain * v_return in both runs, and the two runs give two
-    equations for z_out and gain at each frequency.
-    """
-    v1, y1, i1 = (np.asarray(part, dtype=complex) for part in voltage_run)
-    v2, y2, i2 = (np.asarray(part, dtype=complex) for part in current_run)
-    determinant = -i1 * y2 + i2 * y1
-    if np.any(np.abs(determinant) < 1e-30):
-        raise MeasureError("the two injection runs do not separate output impedance from gain")
-    return (-v1 * y2 + v2 * y1) / determinant
-
-
-def amplifier_gain(voltage_run, current_run):
-    """Output impedance and differential gain of the amplifier from both injection runs.
-
-    Each run is (v_forward, v_difference, i_into_amplifier), where v_difference is the inverting
-    input less the non-inverting one. The amplifier obeys v_forward = z_out * i - gain * v_difference.
-    """
-    z_out = output_impedance(voltage_run, current_run)
-    v1, d1, i1 = (np.asarray(part, dtype=complex) for part in voltage_run)
-    return z_out, (z_out * i1 - v1) / d1
-
-
-def lead_lag(freq, gain, low, high):
-    """Fit gain = gbw / (j f) * (1 + j f / fz) / (1 + j f / fp) from low to high.
-
-    Returns gbw, fz and fp in Hz. The fit is linear in gbw, gbw / fz and 1 / fp.
-    """
-    freq = np.asarray(freq, dtype=float)
-    band = (freq >= low) & (freq <= high)
-    if np.count_nonzero(band) < 4:
-        raise MeasureError("too few points to fit the zero and the pole")
-    f = freq[band]
-    g = np.asarray(gain)[band]
-    jf = 1j * f
-    target = g * jf
-    matrix = np.stack([np.ones_like(jf), jf, -g * jf * jf], axis=1)
-    rows = np.concatenate([matrix.real, matrix.imag])
-    values = np.concatenate([target.real, target.imag])
-    scale = np.abs(rows).max(axis=0)
-    solution, *_ = np.linalg.lstsq(rows / scale, values, rcond=None)
-    gbw, gbw_over_fz, inverse_fp = solution / scale
-    if gbw <= 0 or gbw_over_fz <= 0 or inverse_fp <= 0:
-        raise MeasureError(f"gain from {low:.3g} to {high:.3g} Hz is no lead-lag: {gbw:.3g}, {gbw_over_fz:.3g}, {inverse_fp:.3g}")
-    return float(gbw), float(gbw / gbw_over_fz), float(1 / inverse_fp)
-
+# Interpolation on a logarithmic axis
 
 def value_at(freq, values, target):
     """Complex value at a frequency, interpolated on a logarithmic frequency axis."""
@@ -72,32 +21,6 @@ def value_at(freq, values, target):
     index = min(int(position), len(freq) - 2)
     share = position - index
     return values[index] + share * (values[index + 1] - values[index])
-
-
-def input_capacitance(freq, v_source, v_input, resistance, target):
-    """Capacitance seen at the input through a series resistance, from an AC run on the source."""
-    current = (np.asarray(v_source) - np.asarray(v_input)) / resistance
-    admittance = value_at(freq, current / np.asarray(v_input), target)
-    capacitance = admittance.imag / (2 * math.pi * target)
-    if capacitance <= 0:
-        raise MeasureError(f"input admittance at {target:.4g} Hz is not capacitive")
-    return capacitance
-
-
-def differential_capacitance(freq, v_input, v_inverting, capacitance, resistance, target):
-    """Capacitance between the inputs, from the voltage-injection run with the source at AC ground.
-
-    The source resistance carries the current of both the input's own capacitance to ground and
-    the capacitance to the inverting input, which the injection drives.
-    """
-    v_input = np.asarray(v_input)
-    current = -v_input / resistance
-    omega = 2 * math.pi * target
-    charge = value_at(freq, current, target) / (1j * omega) - capacitance * value_at(freq, v_input, target)
-    value = (charge / value_at(freq, v_input - np.asarray(v_inverting), target)).real
-    if value <= 0:
-        raise MeasureError(f"capacitance between the inputs at {target:.4g} Hz is {value:.3g} F")
-    return float(value)
 
 
 # Slew rate
@@ -172,40 +95,290 @@ def worst_loop(figures):
     return worst
 
 
-# Fit of the model's own loop to the transistors'
+# Stage 1 from its block runs
 
-def next_card(card, measured, target, jacobian=None):
-    """Move the model's ugb and pm so that its loop with the real load lands on the target.
+def level_crossing(x, y, target=0.0):
+    """x where y first crosses target, interpolated linearly."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - target
+    sign = np.nonzero(np.diff(np.sign(y)) != 0)[0]
+    if len(sign) == 0:
+        raise MeasureError(f"no crossing of {target:.4g}")
+    index = sign[0]
+    if y[index] == 0:
+        return float(x[index])
+    return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
 
-    measured and target are (ugb in Hz, pm in degrees) of the loop-break with the load. The step
-    is taken in log(ugb) and pm, through jacobian (the identity when None), the change of the
-    loop's log(ugb) and pm per unit change of the card's.
+
+def current_limits(vd, current, reach=0.1):
+    """Largest current each way of a steered pair, from a DC sweep of its differential input.
+
+    current is the current drawn out of the output by the stage, positive for a positive vd.
+    The limits are the currents at the ends of the sweep, which must reach at least reach volts
+    either side, and both must be flat there (the last 10 mV move them by under 2 %).
+    Returns (up, down): the current pushed into the output at the negative end and the current
+    drawn out of it at the positive end.
     """
-    if jacobian is None:
-        jacobian = np.eye(2)
-    miss = np.array([math.log(target[0] / measured[0]), target[1] - measured[1]])
-    step = np.linalg.solve(jacobian, miss)
-    ugb = card["ugb"] * math.exp(step[0])
-    pm = card["pm"] + step[1]
-    lead = math.degrees(math.atan(ugb / card["fz"]))
-    if not lead < pm < 90 + lead:
-        raise MeasureError(f"the model needs a phase margin of {pm:.1f} deg of its own, "
-                           f"outside {lead:.1f} to {90 + lead:.1f} with its zero")
-    updated = dict(card)
-    updated["ugb"] = ugb
-    updated["pm"] = pm
-    return updated
+    vd = np.asarray(vd, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(vd) < 5 or np.any(np.diff(vd) <= 0):
+        raise MeasureError("the differential sweep must rise")
+    if vd[0] > -reach or vd[-1] < reach:
+        raise MeasureError(f"the sweep from {vd[0]:.3g} to {vd[-1]:.3g} V does not steer the pair")
+    up = -float(current[0])
+    down = float(current[-1])
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"the stage does not steer both ways ({up:.3g} and {down:.3g} A)")
+    for end, value in ((vd[0] + 0.01, up), (vd[-1] - 0.01, down)):
+        inner = abs(float(np.interp(end, vd, current)))
+        if abs(inner - value) > 0.02 * value:
+            raise MeasureError(f"the current still moves at the end of the sweep ({inner:.3g} against {value:.3g} A)")
+    return up, down
 
 
-def update_jacobian(jacobian, before, after, measured_before, measured_after):
-    """Broyden's update of the fit's jacobian from one step of the card and the loop's answer."""
-    step = np.array([math.log(after["ugb"] / before["ugb"]), after["pm"] - before["pm"]])
-    change = np.array([math.log(measured_after[0] / measured_before[0]), measured_after[1] - measured_before[1]])
-    size = float(step @ step)
-    if size == 0:
-        return jacobian
-    return jacobian + np.outer(change - jacobian @ step, step) / size
+def pole_pair(freq, transconductance, frequency):
+    """DC value, natural frequency and quality factor of a transconductance with a pole pair.
 
+    The pair 1 / (1 - (f / fn)^2 + j f / (fn q)) is placed so that it has the measured magnitude
+    and phase, against the lowest frequency, at frequency. The sign of the stage does not matter.
+    """
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(transconductance, dtype=complex)
+    inverse = 1 / (value_at(freq, values, frequency) / values[0])
+    if not 0 < inverse.real < 1 or inverse.imag <= 0:
+        raise MeasureError(f"transconductance at {frequency:.4g} Hz ({1 / inverse:.3g} of its DC value) "
+                           "is no lagging pole pair")
+    natural = frequency / math.sqrt(1 - inverse.real)
+    quality = (frequency / natural) / inverse.imag
+    return float(abs(values[0])), natural, quality
+
+
+def output_admittance(freq, admittance, frequency):
+    """Resistance and capacitance of an output from its admittance: R at the lowest frequency, C at frequency."""
+    low = np.asarray(admittance, dtype=complex)[0]
+    if low.real <= 0:
+        raise MeasureError(f"output conductance {low.real:.3g} S is not positive")
+    capacitance = value_at(freq, np.asarray(admittance, dtype=complex), frequency).imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasureError(f"output admittance at {frequency:.4g} Hz is not capacitive")
+    return 1 / float(low.real), float(capacitance)
+
+
+def current_slew(time, current, start, end, rising, window=0.5e-9):
+    """Largest rate of change of a current in one direction, in A/s."""
+    return slew_rate(time, current, start, end, rising, window)
+
+
+# Stage 2 from its block runs
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+LOCUS_WEIGHT = 1.0
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_CHARGE * (celsius + 273.15)
+
+
+def softplus(x):
+    return np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+
+
+def output_device(params, vg, vd, ut):
+    """Drain current of the model's output device, as in kd_driver.va."""
+    is2, vt2, n2, lambda2, sigma2 = params
+    vd = np.asarray(vd)
+    vp = (np.asarray(vg) - vt2 + sigma2 * vd) / n2
+    forward = softplus(vp / (2 * ut)) ** 2
+    reverse = softplus((vp - vd) / (2 * ut)) ** 2
+    return is2 * (forward - reverse) * (1 + lambda2 * 2 * ut * softplus(vd / (2 * ut)))
+
+
+def fit_load(vout, current, low, high):
+    """Current and conductance of a current-source load, i = ip - gp * vout, from low to high."""
+    vout = np.asarray(vout, dtype=float)
+    band = (vout >= low) & (vout <= high)
+    if np.count_nonzero(band) < 3:
+        raise MeasureError("too few points on the load line")
+    slope, intercept = np.polyfit(vout[band], np.asarray(current, dtype=float)[band], 1)
+    if intercept <= 0:
+        raise MeasureError(f"load current {intercept:.3g} A is not positive")
+    return float(intercept), float(max(-slope, 0.0))
+
+
+def device_locus(vg, vd, current, load, levels, step=5e-3):
+    """Gate voltage, gm and gds of the device where it carries the load's current, at each drain level.
+
+    vg and vd are a full grid, current the device's current there, and load(vd) the load's
+    current. gds is taken across the neighbouring drain rows, gm along the row.
+    """
+    vg = np.asarray(vg, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    current = np.asarray(current, dtype=float)
+    drains = np.unique(np.round(vd, 9))
+    points = []
+    for level in levels:
+        index = int(np.argmin(np.abs(drains - level)))
+        if abs(drains[index] - level) > 1e-6 or index == 0 or index == len(drains) - 1:
+            raise MeasureError(f"the grid has no inner row at {level:g} V")
+        rows = [np.abs(vd - drains[index + shift]) < 1e-9 for shift in (-1, 0, 1)]
+        gate = level_crossing(vg[rows[1]], current[rows[1]] - load(level))
+        gm = (np.interp(gate + step, vg[rows[1]], current[rows[1]])
+              - np.interp(gate - step, vg[rows[1]], current[rows[1]])) / (2 * step)
+        gds = (np.interp(gate, vg[rows[2]], current[rows[2]])
+               - np.interp(gate, vg[rows[0]], current[rows[0]])) / (drains[index + 1] - drains[index - 1])
+        if gm <= 0 or gds <= 0:
+            raise MeasureError(f"the device at {level:g} V has gm {gm:.3g} S and gds {gds:.3g} S")
+        points.append((gate, float(level), load(level), gm, gds))
+    return points
+
+
+def fit_output_device(vg, vd, current, scale, ut, locus, runs=80):
+    """is2, vt2, n2, lambda2 and sigma2 of the output device from a DC grid, by Levenberg-Marquardt.
+
+    Points above three times scale (the load current) are left out. The error of each point is
+    taken against its current plus a tenth of scale. The locus points (gate, drain, current, gm,
+    gds) from device_locus add their relative errors of current, gm and gds, LOCUS_WEIGHT times
+    over, because there stage 2 sits in the loop. Returns the parameters and the rms error of
+    the grid.
+    """
+    vg = np.asarray(vg, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = current < 3 * scale
+    if np.count_nonzero(keep) < 20:
+        raise MeasureError("too few points on the output device's grid")
+    vg, vd, current = vg[keep], vd[keep], current[keep]
+    relative = 1 / (np.abs(current) + 0.1 * scale)
+    gates, drains, currents, gms, gdss = (np.array(values) for values in zip(*locus))
+    step = 1e-4
+
+    def unpack(x):
+        return (math.exp(x[0]), x[1], math.exp(x[2]), x[3] ** 2, x[4] ** 2)
+
+    def residual(x):
+        params = unpack(x)
+        grid = (output_device(params, vg, vd, ut) - current) * relative
+        at = output_device(params, gates, drains, ut)
+        gm = (output_device(params, gates + step, drains, ut) - output_device(params, gates - step, drains, ut)) / (2 * step)
+        gds = (output_device(params, gates, drains + step, ut) - output_device(params, gates, drains - step, ut)) / (2 * step)
+        weight = LOCUS_WEIGHT * math.sqrt(len(grid) / len(gates))
+        return np.concatenate([grid, weight * (at / currents - 1), weight * (gm / gms - 1), weight * (gds / gdss - 1)])
+
+    # Start from the gate voltage where the current at the largest drain voltage is a tenth of the load's.
+    top = vd >= vd.max() - 1e-9
+    order = np.argsort(vg[top])
+    if not np.any(current[top] > 0.1 * scale):
+        raise MeasureError("the output device never carries a tenth of the load current")
+    vt_guess = float(np.interp(0.1 * scale, current[top][order], vg[top][order]))
+    x = np.array([math.log(scale), vt_guess, math.log(1.3), 0.5, 0.2])
+    damping = 1e-3
+    cost = float(residual(x) @ residual(x))
+    for _ in range(runs):
+        base = residual(x)
+        jacobian = np.empty((len(base), len(x)))
+        for index in range(len(x)):
+            shifted = x.copy()
+            shifted[index] += 1e-6
+            jacobian[:, index] = (residual(shifted) - base) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ base
+        step_x = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+        trial = x + step_x
+        trial_cost = float(residual(trial) @ residual(trial))
+        if trial_cost < cost:
+            converged = cost - trial_cost < 1e-10 * cost
+            x, cost, damping = trial, trial_cost, damping / 3
+            if converged:
+                break
+        else:
+            damping *= 5
+    params = unpack(x)
+    error = (output_device(params, vg, vd, ut) - current) * relative
+    rms = math.sqrt(float(error @ error) / len(current))
+    if not math.isfinite(rms) or rms > 0.05:
+        raise MeasureError(f"output device fit leaves {100 * rms:.1f} % rms error")
+    return params, rms
+
+
+def miller_branch(freq, y_feedback, low, high):
+    """Cc, Rz and the device's own Cgd from the feedback admittance of the output stage.
+
+    y_feedback is the current into O1 per volt on OUT, negated: j w Cgd + j w Cc / (1 + j w Rz Cc).
+    Multiplied out, y = j w (Cgd + Cc) - j w a y - w^2 c with a = Rz Cc and c = Cgd Rz Cc,
+    which is linear in a, Cgd + Cc and c.
+    """
+    freq = np.asarray(freq, dtype=float)
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 4:
+        raise MeasureError("too few points to fit the Miller branch")
+    omega = 2 * math.pi * freq[band]
+    y = np.asarray(y_feedback, dtype=complex)[band]
+    matrix = np.stack([-1j * omega * y, 1j * omega, -omega ** 2 + 0j], axis=1)
+    rows = np.concatenate([matrix.real, matrix.imag])
+    values = np.concatenate([y.real, y.imag])
+    scale = np.abs(rows).max(axis=0)
+    solution, *_ = np.linalg.lstsq(rows / scale, values, rcond=None)
+    a, total, c = solution / scale
+    if a <= 0 or total <= 0 or c <= 0:
+        raise MeasureError(f"feedback admittance is no series RC beside a capacitor ({a:.3g}, {total:.3g}, {c:.3g})")
+    cgd = c / a
+    cc = total - cgd
+    if cc <= 0:
+        raise MeasureError(f"Miller capacitor {cc:.3g} F is not positive")
+    return float(cc), float(a / cc), float(cgd)
+
+
+def node_capacitance(freq, admittance, frequency):
+    """Capacitance of an admittance at a frequency."""
+    value = value_at(freq, np.asarray(admittance, dtype=complex), frequency).imag / (2 * math.pi * frequency)
+    if value <= 0:
+        raise MeasureError(f"node capacitance {value:.3g} F at {frequency:.4g} Hz is not positive")
+    return float(value)
+
+
+# Loop of the model against the transistors'
+
+def loop_misses(transistors, model, pm_tolerance=3.0, ugb_tolerance=0.05):
+    """Levels where the model's loop is apart from the transistors', with the reason.
+
+    Both map a level to (a0_db, ugb, pm_deg). A level missing from the model is a miss.
+    """
+    if not transistors:
+        raise MeasureError("no loop figures of the transistors")
+    misses = []
+    for level, (_, ugb, pm) in sorted(transistors.items()):
+        if level not in model:
+            misses.append((level, "no loop of the model"))
+            continue
+        _, model_ugb, model_pm = model[level]
+        reasons = []
+        if not abs(model_ugb / ugb - 1) <= ugb_tolerance:
+            reasons.append(f"crossover {model_ugb / 1e6:.2f} against {ugb / 1e6:.2f} MHz")
+        if not abs(model_pm - pm) <= pm_tolerance:
+            reasons.append(f"margin {model_pm:.2f} against {pm:.2f} deg")
+        if reasons:
+            misses.append((level, ", ".join(reasons)))
+    return misses
+
+
+# Agreement on several steps
+
+def worst_step_error(transistors, model):
+    """Worst error of the model's settling time over named steps, in % of the transistors'.
+
+    Returns the error and the name of the step that set it.
+    """
+    if not transistors or set(transistors) != set(model):
+        raise MeasureError("the model and the transistors do not take the same steps")
+    errors = {}
+    for name in transistors:
+        before, after = transistors[name], model[name]
+        for value in (before, after):
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"no settling time on step {name} ({value})")
+        errors[name] = 100 * abs(after - before) / before
+    name = max(errors, key=lambda key: errors[key])
+    return errors[name], name
 
 # Settling error of every step on a grid
 
@@ -252,7 +425,9 @@ def resample(time, signal, start, stop, step):
 
 # Model card
 
-CARD_KEYS = ["a0_db", "ugb", "pm", "fz", "sr_rise", "sr_fall", "rout", "vos", "cin", "cdiff"]
+CARD_KEYS = ["gm1", "i1_up", "i1_dn", "fp1", "q1", "sr1_up", "sr1_dn", "r1", "c1", "vo1",
+             "is2", "vt2", "n2", "lambda2", "sigma2", "ut2", "ip2", "gp2", "cc", "rz", "cgd2", "cout", "cb2", "rb2",
+             "vos", "cin", "cdiff"]
 
 
 def format_card(card, name="kdm"):

@@ -90,96 +90,47 @@ def write_loop_folder(folder, level, part=AMPLIFIER):
     for suffix, v_injected, i_injected in (("v", 1.0, 0.0), ("i", 0.0, 1.0)):
         names, columns = complex_columns(freq, injection(freq, v_injected, i_injected, part))
         write_table(folder / f"tr_loop_{name}_{suffix}.txt", names, columns)
-    input_freq = np.logspace(5, 7, 21)
-    v_src, v_in = closed_loop_input(input_freq, part)
-    names, columns = complex_columns(input_freq, {"v(src)": v_src, "v(vin)": v_in})
-    write_table(folder / f"tr_input_{name}.txt", names, columns)
 
 
 @pytest.fixture
-def loop_folder(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_bench, "LEVELS", (0.25,))
-    monkeypatch.setattr(model_bench, "CARD_LEVEL", 0.25)
+def loop_folder(tmp_path):
     write_loop_folder(tmp_path, 0.25)
     return tmp_path
 
 
-def test_transistor_figures_recover_a_known_amplifier(loop_folder):
-    figures = model_bench.transistor_figures(str(loop_folder), {"vos_p250": -1.5e-4})
-    a0_db, ugb, pm = figures["levels"][0.25]
+def test_loop_levels_recover_a_known_amplifier(loop_folder):
+    a0_db, ugb, pm = model_bench.loop_levels(str(loop_folder), "tr_loop", (0.25,))[0.25]
     expected_ugb, expected_pm = crossing(expected_loop)
     assert a0_db == pytest.approx(20 * math.log10(3000.0), abs=0.01)
     assert ugb == pytest.approx(expected_ugb, rel=0.01)
     assert pm == pytest.approx(expected_pm, abs=0.5)
-    assert figures["rout"] == pytest.approx(180.0, rel=0.01)
-    assert figures["fz"] == pytest.approx(45e6, rel=0.05)
-    assert figures["cin"] == pytest.approx(50e-15, rel=0.05)
-    assert figures["cdiff"] == pytest.approx(120e-15, rel=0.05)
-    assert figures["vos"] == -1.5e-4
 
 
-def test_transistor_figures_need_the_offset(loop_folder):
-    with pytest.raises(model_bench.BenchError):
-        model_bench.transistor_figures(str(loop_folder), {"vos_p100": 0.0})
-
-
-def test_transistor_figures_fail_on_a_missing_run(loop_folder):
+def test_loop_levels_fail_on_a_missing_run(loop_folder):
     os.remove(loop_folder / "tr_loop_p250_i.txt")
     with pytest.raises(mm.MeasureError):
-        model_bench.transistor_figures(str(loop_folder), {"vos_p250": 0.0})
+        model_bench.loop_levels(str(loop_folder), "tr_loop", (0.25,))
 
 
-def test_transistor_figures_fail_on_a_garbled_run(loop_folder):
+def test_loop_levels_fail_on_a_missing_level(loop_folder):
+    with pytest.raises(mm.MeasureError):
+        model_bench.loop_levels(str(loop_folder), "tr_loop", (0.25, 0.40))
+
+
+def test_loop_levels_fail_on_a_garbled_run(loop_folder):
     with open(os.path.join(CASES, "model_loop_garbled.txt")) as handle:
         (loop_folder / "tr_loop_p250_v.txt").write_text(handle.read())
     with pytest.raises(mm.MeasureError):
-        model_bench.transistor_figures(str(loop_folder), {"vos_p250": 0.0})
+        model_bench.loop_levels(str(loop_folder), "tr_loop", (0.25,))
 
 
-def test_transistor_figures_fail_on_a_reversed_loop(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_bench, "LEVELS", (0.25,))
-    monkeypatch.setattr(model_bench, "CARD_LEVEL", 0.25)
+def test_loop_levels_fail_on_a_reversed_loop(tmp_path):
     write_loop_folder(tmp_path, 0.25, dict(AMPLIFIER, a0=-3000.0))
     with pytest.raises((model_bench.BenchError, mm.MeasureError)):
-        model_bench.transistor_figures(str(tmp_path), {"vos_p250": 0.0})
+        model_bench.loop_levels(str(tmp_path), "tr_loop", (0.25,))
 
 
 # Output impedance and gain
-
-def test_amplifier_gain_separates_impedance_and_gain():
-    freq = np.logspace(3, 9, 61)
-    z_out = 150.0 + 2j * np.pi * freq * 1e-7
-    gain = amplifier_gain(freq)
-    runs = []
-    for i_into, v_difference in ((0.3 + 0.1j, 1.0), (1.0, 0.02j)):
-        runs.append((z_out * i_into - gain * v_difference, np.full_like(freq, v_difference, dtype=complex),
-                     np.full_like(freq, i_into, dtype=complex)))
-    found_z, found_gain = mm.amplifier_gain(*runs)
-    assert np.allclose(found_z, z_out, rtol=1e-9)
-    assert np.allclose(found_gain, gain, rtol=1e-9)
-
-
-def test_output_impedance_fails_on_equal_runs():
-    run = (np.ones(3, dtype=complex), np.ones(3, dtype=complex), np.ones(3, dtype=complex))
-    with pytest.raises(mm.MeasureError):
-        mm.output_impedance(run, run)
-
-
-@pytest.mark.parametrize("fz, fp", [(40e6, 120e6), (80e6, 200e6)])
-def test_lead_lag_finds_zero_and_pole(fz, fp):
-    freq = np.logspace(5, 9, 81)
-    gain = 70e6 / (1j * freq) * (1 + 1j * freq / fz) / (1 + 1j * freq / fp)
-    gbw, found_zero, found_pole = mm.lead_lag(freq, gain, 1e6, 200e6)
-    assert gbw == pytest.approx(70e6, rel=1e-6)
-    assert found_zero == pytest.approx(fz, rel=1e-6)
-    assert found_pole == pytest.approx(fp, rel=1e-6)
-
-
-def test_lead_lag_fails_on_inverted_gain():
-    freq = np.logspace(5, 9, 81)
-    with pytest.raises(mm.MeasureError):
-        mm.lead_lag(freq, -70e6 / (1j * freq), 1e6, 200e6)
-
 
 def test_value_at_fails_outside_the_analysis():
     freq = np.logspace(3, 6, 31)
@@ -187,44 +138,48 @@ def test_value_at_fails_outside_the_analysis():
         mm.value_at(freq, freq.astype(complex), 1e7)
 
 
-def test_input_capacitance_of_an_rc():
-    freq = np.logspace(5, 7, 21)
-    v_in = 1 / (1 + 2j * np.pi * freq * 1e4 * 80e-15)
-    assert mm.input_capacitance(freq, np.ones_like(v_in), v_in, 1e4, 1e6) == pytest.approx(80e-15, rel=1e-6)
-
-
-def test_input_capacitance_fails_on_an_inductive_input():
-    freq = np.logspace(5, 7, 21)
-    v_in = 1 / (1 + 2j * np.pi * freq * 1e-5 / 1e4)
-    v_in = np.conj(v_in)
-    with pytest.raises(mm.MeasureError):
-        mm.input_capacitance(freq, np.ones_like(v_in), v_in, 1e4, 1e6)
-
-
 # Slew rate and settling of the step
 
-def ramp_steps(rise_slope, fall_slope, rise_tau, fall_tau, low=0.1, high=0.4):
-    """The bench's step: a ramp at each slope, then an exponential tail with its own time constant."""
-    edge, period = model_bench.EDGE, model_bench.PERIOD
-    time = np.linspace(0, edge + 2 * period, 84001)
-    source = np.where((time > edge) & (time <= edge + period), high, low)
-    sample = np.full_like(time, low)
-    for start, before, after, slope, tau in ((edge, low, high, rise_slope, rise_tau),
-                                            (edge + period, high, low, fall_slope, fall_tau)):
+def ramp_steps(rise_slope, fall_slope, rise_tau, fall_tau, small_tau=2e-9):
+    """Every step of the bench's schedule: a ramp at its slope, then an exponential tail."""
+    schedule = model_bench.step_schedule()
+    time = np.linspace(0, schedule[-1][4], 250001)
+    sample = np.full_like(time, schedule[0][1])
+    source = np.full_like(time, schedule[0][1])
+    for name, before, after, start, end in schedule:
+        rising = after > before
+        if name in ("up", "down"):
+            slope, tau = (rise_slope, rise_tau) if rising else (fall_slope, fall_tau)
+        else:
+            slope, tau = (rise_slope, small_tau) if rising else (fall_slope, small_tau)
         knee = 0.9 * (after - before)
         ramp_time = abs(knee) / slope
         elapsed = time - start
-        inside = (elapsed >= 0) & (elapsed < period)
+        inside = elapsed >= 0
         ramp = before + np.sign(after - before) * slope * elapsed
         tail = after - (after - before - knee) * np.exp(-(elapsed - ramp_time) / tau)
         sample = np.where(inside & (elapsed < ramp_time), ramp, sample)
         sample = np.where(inside & (elapsed >= ramp_time), tail, sample)
+        source = np.where(inside, after, source)
     return {"time": time, "v(src)": source, "v(vin)": source, "v(out)": sample, "v(cs)": sample}
 
 
 def expected_settle(slope, tau, before, after):
     step = abs(after - before)
     return 0.9 * step / slope + tau * math.log(0.1 * step / (after * 1e-3))
+
+
+def test_schedule_holds_both_step_kinds():
+    schedule = model_bench.step_schedule()
+    named = {name: (before, after) for name, before, after, *_ in schedule if name}
+    assert named["up"] == (0.10, 0.40) and named["down"] == (0.40, 0.10)
+    assert named["small_up_p100"] == pytest.approx((0.10, 0.12))
+    assert named["small_down_p250"] == pytest.approx((0.26, 0.24))
+    assert named["small_up_p400"] == pytest.approx((0.38, 0.40))
+    assert len(named) == 8
+    for first, second in zip(schedule, schedule[1:]):
+        assert first[4] == pytest.approx(second[3])
+        assert first[2] == pytest.approx(second[1])
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -236,13 +191,15 @@ def test_step_figures_keep_each_edge(order):
     assert figures["sr_fall"] == pytest.approx(slopes[1], rel=0.02)
     assert figures["t_up"] == pytest.approx(expected_settle(slopes[0], taus[0], 0.1, 0.4), rel=0.01)
     assert figures["t_down"] == pytest.approx(expected_settle(slopes[1], taus[1], 0.4, 0.1), rel=0.01)
+    assert figures["t_small_up_p250"] == pytest.approx(expected_settle(slopes[0], 2e-9, 0.24, 0.26), rel=0.01)
+    assert figures["t_small_down_p400"] == pytest.approx(expected_settle(slopes[1], 2e-9, 0.40, 0.38), rel=0.01)
 
 
 def test_slew_rate_fails_against_the_step():
     wave = ramp_steps(50e6, 50e6, 3e-9, 3e-9)
-    edge, period = model_bench.EDGE, model_bench.PERIOD
+    _, _, _, start, end = model_bench.step_schedule()[0]
     with pytest.raises(mm.MeasureError):
-        mm.slew_rate(wave["time"], wave["v(out)"], edge, edge + period, rising=False)
+        mm.slew_rate(wave["time"], wave["v(out)"], start, end, rising=False)
 
 
 def test_step_figures_fail_on_a_stuck_sample():
@@ -318,29 +275,15 @@ def test_worst_loop_in_both_orders(order):
     assert worst == [(77.0, 0.1), (79e6, 0.1), (67.0, 0.4)]
 
 
-# Fit of the model's loop
-
-def test_next_card_scales_crossover_and_shifts_margin():
-    card = {"ugb": 100e6, "pm": 100.0, "fz": 45e6}
-    updated = mm.next_card(card, (50e6, 60.0), (80e6, 66.0))
-    assert updated["ugb"] == pytest.approx(160e6)
-    assert updated["pm"] == pytest.approx(106.0)
-    assert card["ugb"] == 100e6
-
-
-def test_next_card_fails_beyond_the_zero():
-    card = {"ugb": 100e6, "pm": 150.0, "fz": 45e6}
-    with pytest.raises(mm.MeasureError):
-        mm.next_card(card, (100e6, 60.0), (100e6, 90.0))
-
+# Model card
 
 def test_format_card_needs_every_parameter():
     card = dict.fromkeys(mm.CARD_KEYS, 1.0)
-    assert mm.format_card(card).startswith(".model kdm kd_driver\n+ a0_db=1\n")
-    del card["rout"]
+    assert mm.format_card(card).startswith(".model kdm kd_driver\n+ gm1=1\n+ i1_up=1\n")
+    del card["cc"]
     with pytest.raises(mm.MeasureError):
         mm.format_card(card)
-    card["rout"] = float("nan")
+    card["cc"] = float("nan")
     with pytest.raises(mm.MeasureError):
         mm.format_card(card)
 
@@ -427,35 +370,213 @@ def test_bench_fails_without_its_folder(monkeypatch):
     assert model_bench.main([]) == 1
 
 
-def test_card_reads_back():
+def test_card_reads_its_own_model_only():
     card = {key: 1.0 + index / 7 for index, key in enumerate(mm.CARD_KEYS)}
-    found = mm.parse_card("* a title\n" + mm.format_card(card))
-    assert found == pytest.approx(card, rel=1e-5)
+    text = ".model other kd_other\n+ gm1=99\n* a title\n" + mm.format_card(card) + ".model nmos1 nmos\n+ vto=0.4\n"
+    found = mm.parse_card(text)
+    assert set(found) == set(mm.CARD_KEYS)
+    assert found["gm1"] == 1.0
+    assert found["cdiff"] == pytest.approx(1.0 + (len(mm.CARD_KEYS) - 1) / 7, rel=1e-5)
 
 
-@pytest.mark.parametrize("text", [".model kdm kd_driver\n+ a0_db=80\n", ".model kdm kd_driver\n+ a0_db=eighty\n", ""])
+@pytest.mark.parametrize("text", [".model kdm kd_driver\n+ gm1=1e-3\n", ".model kdm kd_driver\n+ gm1=one\n", ""])
 def test_card_fails_when_short_or_garbled(text):
     with pytest.raises(mm.MeasureError):
         mm.parse_card(text)
 
 
-def test_fit_converges_on_a_coupled_loop():
-    # a loop whose crossover and margin both move with each of the card's two parameters
-    def loop(card):
-        x = math.log(card["ugb"])
-        return (math.exp(0.8 * x - 0.01 * card["pm"] + 3.0), 0.9 * card["pm"] - 4.0 * x + 60.0)
+# Stage 1 from its block runs
 
-    target = (105e6, 66.0)
-    card = {"ugb": 105e6, "pm": 100.0, "fz": 45e6}
-    jacobian = np.eye(2)
-    previous = None
-    for run in range(12):
-        measured = loop(card)
-        if abs(measured[0] / target[0] - 1) < 1e-4 and abs(measured[1] - target[1]) < 1e-3:
-            break
-        if previous:
-            jacobian = mm.update_jacobian(jacobian, previous[0], card, previous[1], measured)
-        previous = (card, measured)
-        card = mm.next_card(card, measured, target, jacobian)
-    assert run < 11
-    assert loop(card)[0] == pytest.approx(target[0], rel=1e-3)
+def test_level_crossing_interpolates():
+    x = np.linspace(0.3, 0.5, 21)
+    assert mm.level_crossing(x, 4e-3 * (x - 0.4123)) == pytest.approx(0.4123, abs=1e-9)
+    with pytest.raises(mm.MeasureError):
+        mm.level_crossing(x, x + 1)
+
+
+@pytest.mark.parametrize("up, down", [(120e-6, 80e-6), (80e-6, 120e-6)])
+def test_current_limits_keep_each_way(up, down):
+    vd = np.linspace(-0.3, 0.3, 301)
+    current = np.where(vd > 0, down * np.tanh(5e-3 * vd / down), up * np.tanh(5e-3 * vd / up))
+    assert mm.current_limits(vd, current) == pytest.approx((up, down), rel=1e-3)
+
+
+def test_current_limits_fail_on_a_short_or_unsteered_sweep():
+    vd = np.linspace(-0.05, 0.05, 101)
+    with pytest.raises(mm.MeasureError):
+        mm.current_limits(vd, 100e-6 * np.tanh(vd / 0.01))
+    vd = np.linspace(-0.3, 0.3, 301)
+    with pytest.raises(mm.MeasureError):
+        mm.current_limits(vd, 1e-3 * vd)
+    with pytest.raises(mm.MeasureError):
+        mm.current_limits(vd, -100e-6 * np.tanh(vd / 0.01))
+
+
+def pair_response(freq, natural, quality, gain=-1e-3):
+    ratio = freq / natural
+    return gain / (1 - ratio ** 2 + 1j * ratio / quality)
+
+
+@pytest.mark.parametrize("natural, quality", [(270e6, 0.9), (400e6, 0.5)])
+def test_pole_pair_from_the_crossover(natural, quality):
+    freq = np.logspace(1, 10, 181)
+    gm, found_natural, found_quality = mm.pole_pair(freq, pair_response(freq, natural, quality), 100e6)
+    assert gm == pytest.approx(1e-3, rel=1e-6)
+    assert found_natural == pytest.approx(natural, rel=0.01)
+    assert found_quality == pytest.approx(quality, rel=0.01)
+
+
+def test_pole_pair_fails_on_a_single_pole_or_a_lead():
+    freq = np.logspace(1, 10, 181)
+    with pytest.raises(mm.MeasureError):
+        mm.pole_pair(freq, 1e-3 / (1 + 1j * freq / 200e6), 100e6)
+    with pytest.raises(mm.MeasureError):
+        mm.pole_pair(freq, 1e-3 * (1 + 1j * freq / 200e6), 100e6)
+
+
+def test_output_admittance_of_r_and_c():
+    freq = np.logspace(1, 9, 161)
+    r, c = mm.output_admittance(freq, 1 / 2e6 + 2j * np.pi * freq * 90e-15, 10e6)
+    assert r == pytest.approx(2e6, rel=1e-6)
+    assert c == pytest.approx(90e-15, rel=1e-6)
+    with pytest.raises(mm.MeasureError):
+        mm.output_admittance(freq, -1 / 2e6 + 2j * np.pi * freq * 90e-15, 10e6)
+
+
+# Stage 2 from its block runs
+
+def test_fit_load_of_a_line():
+    vout = np.linspace(0, 0.6, 61)
+    ip2, gp2 = mm.fit_load(vout, 400e-6 - 50e-6 * vout, 0.0, 0.5)
+    assert ip2 == pytest.approx(400e-6, rel=1e-9)
+    assert gp2 == pytest.approx(50e-6, rel=1e-9)
+
+
+UT = 25.85e-3
+
+
+def device_grid(params):
+    vg, vd = np.meshgrid(np.linspace(0.15, 0.65, 101), np.linspace(0, 0.6, 61))
+    return vg.ravel(), vd.ravel(), mm.output_device(params, vg.ravel(), vd.ravel(), UT)
+
+
+def load(level):
+    return 400e-6 - 50e-6 * level
+
+
+def test_device_locus_of_a_known_device():
+    params = (130e-6, 0.31, 1.35, 1.2, 0.04)
+    vg, vd, current = device_grid(params)
+    for gate, level, at, gm, gds in mm.device_locus(vg, vd, current, load, (0.10, 0.25, 0.40)):
+        assert mm.output_device(params, gate, level, UT) == pytest.approx(load(level), rel=1e-3)
+        assert at == load(level)
+        step = 1e-5
+        exact_gm = (mm.output_device(params, gate + step, level, UT) - mm.output_device(params, gate - step, level, UT)) / (2 * step)
+        exact_gds = (mm.output_device(params, gate, level + step, UT) - mm.output_device(params, gate, level - step, UT)) / (2 * step)
+        assert gm == pytest.approx(exact_gm, rel=0.02)
+        assert gds == pytest.approx(exact_gds, rel=0.05)
+
+
+def test_device_locus_fails_off_the_grid():
+    vg, vd, current = device_grid((130e-6, 0.31, 1.35, 1.2, 0.04))
+    with pytest.raises(mm.MeasureError):
+        mm.device_locus(vg, vd, current, load, (0.60,))
+
+
+def test_fit_output_device_recovers_its_own_curve():
+    params = (130e-6, 0.31, 1.35, 1.2, 0.04)
+    vg, vd, current = device_grid(params)
+    locus = mm.device_locus(vg, vd, current, load, (0.10, 0.25, 0.40))
+    found, rms = mm.fit_output_device(vg, vd, current, 400e-6, UT, locus)
+    assert rms < 5e-3
+    assert found == pytest.approx(params, rel=0.02)
+
+
+def test_fit_output_device_fails_on_a_curve_it_cannot_follow():
+    params = (130e-6, 0.31, 1.35, 1.2, 0.04)
+    vg, vd, current = device_grid(params)
+    locus = mm.device_locus(vg, vd, current, load, (0.10, 0.25, 0.40))
+    current = np.where((vg > 0.4) ^ (vd > 0.3), 300e-6, current)
+    with pytest.raises(mm.MeasureError):
+        mm.fit_output_device(vg, vd, current, 400e-6, UT, locus)
+
+
+@pytest.mark.parametrize("cc, rz, cgd", [(1.79e-12, 1.6e3, 30e-15), (3.58e-12, 0.8e3, 60e-15)])
+def test_miller_branch_splits_the_feedback(cc, rz, cgd):
+    freq = np.logspace(6, 10, 81)
+    omega = 2 * np.pi * freq
+    feedback = 1j * omega * cgd + 1j * omega * cc / (1 + 1j * omega * rz * cc)
+    assert mm.miller_branch(freq, feedback, 5e6, 2e9) == pytest.approx((cc, rz, cgd), rel=1e-6)
+
+
+def test_miller_branch_fails_on_a_plain_capacitor():
+    freq = np.logspace(6, 10, 81)
+    with pytest.raises(mm.MeasureError):
+        mm.miller_branch(freq, -2j * np.pi * freq * 1e-12, 5e6, 2e9)
+
+
+def test_node_capacitance_fails_when_inductive():
+    freq = np.logspace(6, 9, 31)
+    assert mm.node_capacitance(freq, 2j * np.pi * freq * 80e-15, 10e6) == pytest.approx(80e-15, rel=1e-6)
+    with pytest.raises(mm.MeasureError):
+        mm.node_capacitance(freq, 1 / (2j * np.pi * freq * 1e-6), 10e6)
+
+
+# Loop check and the steps' agreement
+
+TRANSISTOR_LOOP = {0.10: (77.0, 79e6, 74.6), 0.25: (89.0, 104.7e6, 66.4), 0.40: (90.2, 104.3e6, 67.1)}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_loop_misses_name_each_level(order):
+    model = {0.10: (77.0, 80e6, 76.9), 0.25: (89.0, 111e6, 67.0), 0.40: (90.0, 106e6, 70.5)}
+    transistors = TRANSISTOR_LOOP
+    if order:
+        model = dict(reversed(list(model.items())))
+        transistors = dict(reversed(list(transistors.items())))
+    misses = dict(mm.loop_misses(transistors, model, 3.0, 0.05))
+    assert set(misses) == {0.25, 0.40}
+    assert "crossover" in misses[0.25] and "margin" not in misses[0.25]
+    assert "margin" in misses[0.40] and "crossover" not in misses[0.40]
+
+
+def test_loop_misses_fail_without_a_level():
+    assert mm.loop_misses(TRANSISTOR_LOOP, dict(TRANSISTOR_LOOP)) == []
+    model = dict(TRANSISTOR_LOOP)
+    del model[0.10]
+    assert mm.loop_misses(TRANSISTOR_LOOP, model) == [(0.10, "no loop of the model")]
+    model[0.10] = (77.0, float("nan"), 74.6)
+    assert [level for level, _ in mm.loop_misses(TRANSISTOR_LOOP, model)] == [0.10]
+    with pytest.raises(mm.MeasureError):
+        mm.loop_misses({}, model)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_step_error_in_both_orders(order):
+    transistors = {"small_up_p250": 10e-9, "small_down_p100": 16e-9}
+    model = {"small_up_p250": 12e-9, "small_down_p100": 8e-9}
+    if order:
+        transistors = dict(reversed(list(transistors.items())))
+        model = dict(reversed(list(model.items())))
+    error, name = mm.worst_step_error(transistors, model)
+    assert name == "small_down_p100"
+    assert error == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("model", [{"small_up_p250": 12e-9}, {"small_up_p250": float("nan"), "small_down_p100": 8e-9},
+                                   {"small_up_p250": 0.0, "small_down_p100": 8e-9}])
+def test_worst_step_error_fails_on_missing_or_garbled_times(model):
+    with pytest.raises(mm.MeasureError):
+        mm.worst_step_error({"small_up_p250": 10e-9, "small_down_p100": 16e-9}, model)
+
+
+# Blocks taken apart from kd_opamp
+
+def test_stage_blocks_split_the_amplifier():
+    first = model_bench.stage_one_subckt().splitlines()
+    second = model_bench.stage_two_subckt().splitlines()
+    names = [[line.split()[0] for line in block[1:-1]] for block in (first, second)]
+    assert first[0] == ".subckt kd_stage1_block VDD VSS INP INN O1 IREF PD"
+    assert "XS1" in names[0] and "XBST" in names[0] and "XS2" not in names[0] and "XCWOUT" not in names[0]
+    assert "XS2" in names[1] and "XS1" not in names[1] and "XCWO1" not in names[1] and "XCWOUT" in names[1]
+    assert "XB" in names[0] and "XB" in names[1]

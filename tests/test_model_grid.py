@@ -1,0 +1,49 @@
+"""Tests of the model grid's reading of the model bench"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_bench  # noqa: E402
+import model_grid  # noqa: E402
+import model_measure as mm  # noqa: E402
+
+
+def fake_bench(monkeypatch, status, card=True):
+    """signoff sim replaced by one that leaves a run folder with a card and an exit status."""
+    def run(command, **_):
+        folder = command[command.index("--out") + 1]
+        corner = command[command.index("--corner") + 1]
+        run_folder = os.path.join(folder, "spec", "model", corner)
+        os.makedirs(run_folder, exist_ok=True)
+        if card:
+            with open(os.path.join(run_folder, "card.txt"), "w") as handle:
+                handle.write("* card\n" + mm.format_card(dict.fromkeys(mm.CARD_KEYS, 2.0)))
+        if status is not None:
+            with open(os.path.join(run_folder, model_bench.STATUS), "w") as handle:
+                handle.write(f"{status}\n")
+        return subprocess.CompletedProcess(command, 1, "row model_agreement, missed\n", "")
+    monkeypatch.setattr(model_grid.subprocess, "run", run)
+
+
+def test_grid_takes_the_card_of_a_bench_that_exited_zero(tmp_path, monkeypatch):
+    # signoff sim itself exits 1 here, as it does when a row is missed
+    fake_bench(monkeypatch, 0)
+    _, _, card = model_grid.bench_corner("tt", str(tmp_path))
+    assert card["gm1"] == 2.0
+
+
+@pytest.mark.parametrize("status", [1, None, "garbled"])
+def test_grid_refuses_the_card_of_a_failed_bench(tmp_path, monkeypatch, status):
+    fake_bench(monkeypatch, status)
+    with pytest.raises(model_grid.GridError):
+        model_grid.bench_corner("tt", str(tmp_path))
+
+
+def test_grid_needs_a_card(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, 0, card=False)
+    with pytest.raises(model_grid.GridError):
+        model_grid.bench_corner("tt", str(tmp_path))
