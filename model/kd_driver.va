@@ -9,7 +9,7 @@
 module kd_driver(inp, inn, out, vdd, vss, pd);
   inout inp, inn, out, vdd, vss, pd;
   electrical inp, inn, out, vdd, vss, pd;
-  electrical o1, p, q, zc, zb, b;
+  electrical o1, p, q, zc, zb, b, rate_p, rate_n, rate_d;
 
   // stage 1, folded cascode
   parameter real gm1 = 1.5e-3 from (0:inf);        // transconductance (S)
@@ -21,7 +21,7 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   parameter real sr1_dn = 20e6 from (0:inf);       // slew of the output current towards i1_dn (A/s)
   parameter real r1 = 10e6 from (0:inf);           // output resistance at O1 (Ohm)
   parameter real c1 = 0.2e-12 from (0:inf);        // O1 to VSS, stage 2's gate included (F)
-  parameter real vo1 = 0.35 from (-inf:inf);       // O1 where stage 1 gives no current with equal inputs (V)
+  parameter real vo1 = 0.35 from (-inf:inf);       // O1 where R1 carries no current, stage 2's O1 at OUT = 0.25 V (V)
 
   // stage 2, common source against a current-source load
   parameter real is2 = 1e-3 from (0:inf);          // specific current of the output device (A)
@@ -43,6 +43,7 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   parameter real vos = 0;                          // input offset, added at INP (V)
   parameter real cin = 20e-15 from [0:inf);        // input capacitance at INP and INN (F)
   parameter real cdiff = 0 from [0:inf);           // capacitance between INP and INN (F)
+  parameter real tin = 0 from [0:inf);             // lead of the input currents on their voltage (s)
 
   // power-down
   // t_wake stands for the bias settling after PD falls (kd_bias and kd_startup), which the
@@ -123,8 +124,15 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
 
     // Load the inputs with the pair's capacitance. cdiff kicks the column line
     // through its source resistance while the output slews, as the transistors do.
-    I(inp, vss) <+ cin * ddt(V(inp, vss));
-    I(inn, vss) <+ cin * ddt(V(inn, vss));
-    I(inp, inn) <+ cdiff * ddt(V(inp, inn));
+    // The pair's currents lead their voltage by tin near the crossover, which gives
+    // the inputs the negative conductance that the transistors show there.
+    // Carry each lead on a node of its own, already scaled by tin, because a bare rate of
+    // change reaches 1e8 V/s on an edge and stalls the time step.
+    I(rate_p) <+ V(rate_p) - tin * ddt(V(inp, vss));
+    I(rate_n) <+ V(rate_n) - tin * ddt(V(inn, vss));
+    I(rate_d) <+ V(rate_d) - tin * ddt(V(inp, inn));
+    I(inp, vss) <+ cin * ddt(V(inp, vss) + V(rate_p));
+    I(inn, vss) <+ cin * ddt(V(inn, vss) + V(rate_n));
+    I(inp, inn) <+ cdiff * ddt(V(inp, inn) + V(rate_d));
   end
 endmodule

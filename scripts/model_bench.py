@@ -571,7 +571,7 @@ def stage_one(folder, crossover):
     names, data = mm.read_table(os.path.join(folder, "s1_gm.txt"))
     freq = mm.column(names, data, "frequency")
     gm1, fp1, q1 = mm.pole_pair(freq, mm.complex_column(names, data, "i(vo1)"), crossover)
-    inputs = mm.node_capacitance(freq, -mm.complex_column(names, data, "i(vinp)"), crossover)
+    inputs, tin = mm.input_lead(freq, -mm.complex_column(names, data, "i(vinp)"), crossover)
     cdiff = mm.node_capacitance(freq, mm.complex_column(names, data, "i(vinn)"), crossover)
     if inputs <= cdiff:
         raise BenchError(f"input capacitance {inputs:.3g} F is no more than the one between the inputs {cdiff:.3g} F")
@@ -587,7 +587,7 @@ def stage_one(folder, crossover):
     sr1_dn = mm.current_slew(time, drawn, PAIR_START, second, rising=True)
     sr1_up = mm.current_slew(time, drawn, second, second + PAIR_HOLD, rising=False)
     return {"gm1": gm1, "i1_up": i1_up, "i1_dn": i1_dn, "fp1": fp1, "q1": q1, "sr1_up": sr1_up, "sr1_dn": sr1_dn,
-            "r1": r1, "cin": inputs - cdiff, "cdiff": cdiff}, c1
+            "r1": r1, "cin": inputs - cdiff, "cdiff": cdiff, "tin": tin}, c1
 
 
 # Card
@@ -762,6 +762,7 @@ def bench(folder):
     report("vos_mv", card["vos"] * 1e3)
     report("cin_ff", card["cin"] * 1e15)
     report("cdiff_ff", card["cdiff"] * 1e15)
+    report("tin_ps", card["tin"] * 1e12)
     report("sr_rise_v_us", measured["sr_rise"] / 1e6)
     report("sr_fall_v_us", measured["sr_fall"] / 1e6)
     report("model_sr_rise_v_us", modelled["sr_rise"] / 1e6)

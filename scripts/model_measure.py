@@ -164,6 +164,18 @@ def output_admittance(freq, admittance, frequency):
     return 1 / float(low.real), float(capacitance)
 
 
+def input_lead(freq, admittance, frequency):
+    """Capacitance and lead time of an input admittance j w C (1 + j w tin) at a frequency."""
+    value = value_at(freq, np.asarray(admittance, dtype=complex), frequency)
+    omega = 2 * math.pi * frequency
+    if value.imag <= 0:
+        raise MeasureError(f"input admittance at {frequency:.4g} Hz is not capacitive")
+    lead = -value.real / (omega * value.imag)
+    if lead < 0:
+        raise MeasureError(f"input current lags its voltage at {frequency:.4g} Hz ({lead:.3g} s)")
+    return float(value.imag / omega), float(lead)
+
+
 def current_slew(time, current, start, end, rising, window=0.5e-9):
     """Largest rate of change of a current in one direction, in A/s."""
     return slew_rate(time, current, start, end, rising, window)
@@ -427,7 +439,7 @@ def resample(time, signal, start, stop, step):
 
 CARD_KEYS = ["gm1", "i1_up", "i1_dn", "fp1", "q1", "sr1_up", "sr1_dn", "r1", "c1", "vo1",
              "is2", "vt2", "n2", "lambda2", "sigma2", "ut2", "ip2", "gp2", "cc", "rz", "cgd2", "cout", "cb2", "rb2",
-             "vos", "cin", "cdiff"]
+             "vos", "cin", "cdiff", "tin"]
 
 
 def format_card(card, name="kdm"):

@@ -376,7 +376,7 @@ def test_card_reads_its_own_model_only():
     found = mm.parse_card(text)
     assert set(found) == set(mm.CARD_KEYS)
     assert found["gm1"] == 1.0
-    assert found["cdiff"] == pytest.approx(1.0 + (len(mm.CARD_KEYS) - 1) / 7, rel=1e-5)
+    assert found["cdiff"] == pytest.approx(1.0 + mm.CARD_KEYS.index("cdiff") / 7, rel=1e-5)
 
 
 @pytest.mark.parametrize("text", [".model kdm kd_driver\n+ gm1=1e-3\n", ".model kdm kd_driver\n+ gm1=one\n", ""])
@@ -580,3 +580,13 @@ def test_stage_blocks_split_the_amplifier():
     assert "XS1" in names[0] and "XBST" in names[0] and "XS2" not in names[0] and "XCWOUT" not in names[0]
     assert "XS2" in names[1] and "XS1" not in names[1] and "XCWO1" not in names[1] and "XCWOUT" in names[1]
     assert "XB" in names[0] and "XB" in names[1]
+
+
+def test_input_lead_of_a_leading_capacitor():
+    freq = np.logspace(6, 9, 31)
+    omega = 2 * np.pi * freq
+    capacitance, lead = mm.input_lead(freq, 1j * omega * 190e-15 * (1 + 1j * omega * 100e-12), 100e6)
+    assert capacitance == pytest.approx(190e-15, rel=1e-3)
+    assert lead == pytest.approx(100e-12, rel=1e-3)
+    with pytest.raises(mm.MeasureError):
+        mm.input_lead(freq, 1j * omega * 190e-15 / (1 + 1j * omega * 100e-12), 100e6)
