@@ -113,25 +113,25 @@ def write_tables(markdown, table, results, levels, commit, command):
         f"again, run `{command}`. CI runs a {mb.CI_LEVELS}-level subset of the same grid in the model bench, "
         "held by the row all_code_settling.",
         "",
-        "| corner | a0 (dB) | ugb (MHz) | pm (deg) | fz (MHz) | slew rise, fall (V/us) | rout (Ohm) "
+        "| corner | gm1 (mS) | fp1 (MHz), q1 | i1 up, down (uA) | Cc (pF), Rz (Ohm) | ip2 (uA) "
         f"| worst error (%) | worst step (V) | steps above {mb.CODE_LIMIT_PCT} % | run time (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, result in results.items():
         if "failure" in result:
-            lines.append(f"| {corner} | failed: {result['failure']} | | | | | | | | | |")
+            lines.append(f"| {corner} | failed: {result['failure']} | | | | | | | | |")
             continue
         card = result["card"]
         lines.append(
-            f"| {corner} | {card['a0_db']:.1f} | {card['ugb'] / 1e6:.1f} | {card['pm']:.1f} | {card['fz'] / 1e6:.1f} "
-            f"| {card['sr_rise'] / 1e6:.1f}, {card['sr_fall'] / 1e6:.1f} | {card['rout']:.0f} "
-            f"| {result['worst']:.3g} | {result['step'][0]:.4f} to {result['step'][1]:.4f} | {result['above']} "
-            f"| {result['seconds']:.0f} |")
+            f"| {corner} | {card['gm1'] * 1e3:.3f} | {card['fp1'] / 1e6:.0f}, {card['q1']:.2f} "
+            f"| {card['i1_up'] * 1e6:.0f}, {card['i1_dn'] * 1e6:.0f} | {card['cc'] * 1e12:.3f}, {card['rz']:.0f} "
+            f"| {card['ip2'] * 1e6:.0f} | {result['worst']:.3g} | {result['step'][0]:.4f} to {result['step'][1]:.4f} "
+            f"| {result['above']} | {result['seconds']:.0f} |")
     lines += [
         "",
-        "The card's ugb and pm are the model's own parameters, fitted so that the model's loop with the "
-        "kd_sampler crosses over at the transistors' frequency and margin at OUT = "
-        f"{mb.CARD_LEVEL:.2f} V. The model bench prints the transistors' own figures.",
+        "The card of each corner is in its run folder under the output folder of the grid. The model bench "
+        "prints every value of it, with the loop of the model beside the transistors' at OUT = 0.10, 0.25 "
+        "and 0.40 V.",
     ]
     with open(markdown, "w") as handle:
         handle.write("\n".join(lines) + "\n")

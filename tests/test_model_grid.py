@@ -47,3 +47,21 @@ def test_grid_needs_a_card(tmp_path, monkeypatch):
     fake_bench(monkeypatch, 0, card=False)
     with pytest.raises(model_grid.GridError):
         model_grid.bench_corner("tt", str(tmp_path))
+
+
+def test_tables_name_each_corner_and_its_failure(tmp_path):
+    card = dict.fromkeys(mm.CARD_KEYS, 1.0)
+    card.update(gm1=1.006e-3, fp1=270.5e6, q1=0.93, cc=1.791e-12, rz=1611.0)
+    results = {
+        "tt": {"card": card, "steps": [(0.1, 0.4), (0.4, 0.1)], "errors": [1e-4, 3e-3], "worst": 3e-3,
+               "step": (0.4, 0.1), "above": 0, "seconds": 61.0},
+        "ss_cold": {"failure": "the model bench exited with 1"},
+    }
+    markdown, table = tmp_path / "grid.md", tmp_path / "grid.csv"
+    model_grid.write_tables(str(markdown), str(table), results, 2, "abc1234", "make model_grid")
+    text = markdown.read_text()
+    assert "| tt | 1.006 | 270, 0.93 |" in text and "| 1.791, 1611 |" in text
+    assert "| ss_cold | failed: the model bench exited with 1 |" in text
+    assert "abc1234" in text
+    assert table.read_text().splitlines() == ["corner,from_v,to_v,err_pct", "tt,0.10000,0.40000,0.0001",
+                                              "tt,0.40000,0.10000,0.003"]
