@@ -406,3 +406,63 @@ clocks (two synchroniser flops and the release register) and RDY follows it by 1
 100 MHz RDY cannot come both 18 clocks after the release and within 200 ns of PD_REQ, as the plan's
 pin table asks. No change was made, because RDY is status only and the sample is within 1 % by 74 ns
 (wake_up row). The item stands in `signoff/pending`.
+
+## Two-stage model's loop apart from the transistors at ss_cold
+
+The model is now two stages with every card value from a block run of the transistors at the corner
+(`doc/model.md`), and the model bench holds the card only if the model's loop-break is within 5 % in
+crossover and 3 degrees in margin of the transistors' at OUT = 0.10, 0.25 and 0.40 V. Each attempt
+below was run with the bench's own decks on the block runs of the corner, kd_core extracted.
+
+1. Stage 1 as one pole fitted to the phase of its transconductance at the crossover (213 MHz at tt),
+   C1 with stage 2's gate (227 fF) and the input capacitances at 1 MHz. The model crossed over 9.8 %
+   low at tt (94.5 against 104.7 MHz at 0.25 V), because the transconductance of stage 1 peaks to
+   1.06 times its DC value near 100 MHz while the pole takes 10 % off it.
+2. Stage 1 as a pole pair placed on the complex transconductance at the crossover (271 MHz, Q 0.93
+   at tt). The crossover came out 5.3 and 7.0 % high at 0.25 and 0.40 V.
+3. The stage 2 block run showed that OUT sees, beside a plain 87 fF, a 541 fF branch in series with
+   2.2 kOhm to VSS (the load's gate on the VBP2 bias). With that branch and the input capacitances
+   taken at the crossover (58 and 135 fF, against 53 and 129 fF at 1 MHz) tt came within -0.4 % and
+   +2.5 deg, +1.9 % and +2.3 deg, +3.5 % and +1.7 deg at the three levels.
+4. The output device's fit with a fixed 25.85 mV thermal voltage put gm2 4 to 10 % high at ss_cold.
+   kT/q of the corner, a drain-induced threshold term and the gm and gds along the operating locus in
+   the fit brought it within 3 %, and ss_cold to -1.5 % and +3.5 deg at 0.10 V.
+5. The input admittance of stage 1 has a negative real part near the crossover (-8 uS on 191 fF at
+   100 MHz, tt), a lead of 85 to 120 ps at every corner. With that lead in the model the margins came
+   within 1.3 deg at every corner at 0.10 and 0.25 V, and ss_cold missed at 0.40 V instead: 123.5
+   against 117.0 MHz and 69.9 against 73.8 deg (model bench, ss_cold, commit b2a66e2).
+6. The pair's transconductance and input capacitances move with the input level at ss_cold (gm1 1.100,
+   1.083 and 1.039 mS, cdiff 138, 135 and 129 fF at 0.10, 0.25 and 0.40 V), where the tail has 20 mV of
+   headroom at 0.40 V. A model whose gm1, cin and cdiff followed the input level quadratically through
+   the three block runs met the loop check at ss_cold (+0.3 % and +0.6 deg, +2.0 % and -0.6 deg,
+   +2.4 % and -0.5 deg), but its transient stopped with "timestep too small" at ss_cold, also with a
+   charge-conserving input and with only gm1 moving. It was not kept.
+
+The model of attempt 5 is the one committed. Its bench exits non-zero at ss_cold, so model_agreement
+and all_code_settling read as not measured there, although the run itself gave t_err_pct 2.4 % and
+code_err_pct 0.00081 %.
+
+## Two-stage model settling faster than the transistors at ff_hot
+
+With the model above, row model_agreement is met at tt (8.7 %) and ss_hot (7.8 %) and missed at
+ff_hot, where the model settles the rising 0.10 to 0.40 V step in 16.5 ns against the transistors'
+21.5 ns (-23.3 %, falling step -10.1 %, model bench, ff_hot, commit b2a66e2). The transistors' OUT
+follows the column line's kick up to 458 mV (VIN at 468 mV) and rings for about 8 ns, while the
+model's OUT peaks at 419 mV. The stage 1 block run with a 0.2 V input step gives an output current
+that slews at 150 to 170 uA/ns and settles within 3 ns at every corner, so the slew limit fitted from
+it hardly acts on the step. Ten times the fitted limit moved the rising step at ff_hot by 0.06 ns,
+and a third of it moved the rising step at tt by 0.4 ns. A slew of 20 uA/ns gave the transistors' lag
+in an earlier probe, but no block run gives that value. The model's OUT also rises faster than the
+transistors' from 2 to 6 ns after the edge (about 70 against 60 mV/ns), which is i1_dn over Cc
+(115 uA on 1.61 pF) from the DC sweep of stage 1.
+
+## Two-stage model on the 20 mV steps
+
+Row model_small_step_agreement misses at tt (27.1 %) and ss_hot (17.4 %) and is met at ff_hot (13.5 %),
+and at ss_cold the run gave 10.4 % (model bench, commit b2a66e2). At tt the transistors settle the
+steps at 0.24 to 0.26 and 0.38 to 0.40 V in 9.6 to 9.8 ns and the model in 12.0 to 12.5 ns. Both ring
+near 200 MHz after the step, with 0.3 to 2 mV of error against a band of 0.26 mV, so the settling time
+jumps by one half period of that ringing when a peak falls just inside or outside the band. With the
+model before the input lead, scaling q1 by 0.8 took three of the four steps at 0.25 and 0.40 V to -6 %
+and left the fourth at +23 %, while the loop's crossover moved by only -5 %, so the figure is set by
+the ringing's last peak more than by the loop's crossover and margin.
