@@ -160,6 +160,10 @@ corner count as not measured. At ff_hot the model settles the rising step 23 % t
 steps at tt and ss_hot miss by up to 27 %, where both ring near 200 MHz at the edge of the 0.1 % band.
 `doc/failures.md` records what was tried.
 
+`make model_grid` on commit 69651a8 ran all 4032 steps at tt, ss_hot and ff_hot with no step above
+0.1 % (worst 0.00044, 0.0036 and 0.00048 %) and refused the card of ss_cold, whose bench exited
+non-zero (`doc/model_grid.md`).
+
 The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it into
 the card (3.58 pF at tt), and `code_err_pct` reads 0.40 % at tt and 1.50 % at ss_hot against
 0.1 % (model bench on a patched copy of commit b2a66e2). The settling
