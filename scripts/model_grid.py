@@ -26,6 +26,18 @@ def progress(text):
 
 # Card of one corner from the model bench
 
+def read_status(path):
+    """Exit status that the model bench left in its run folder."""
+    if not os.path.isfile(path):
+        raise GridError(f"the model bench left no exit status ({path})")
+    with open(path) as handle:
+        text = handle.read().strip()
+    try:
+        return int(text)
+    except ValueError:
+        raise GridError(f"unparsed exit status in {path}: {text!r}") from None
+
+
 def bench_corner(corner, out):
     folder = os.path.join(out, corner)
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", folder]
@@ -34,9 +46,12 @@ def bench_corner(corner, out):
     with open(os.path.join(out, f"{corner}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     run = os.path.abspath(os.path.join(folder, "spec", "model", corner))
+    status = read_status(os.path.join(run, mb.STATUS))
+    if status != 0:
+        raise GridError(f"{corner}: the model bench exited with {status}, see {out}/{corner}.log")
     card_path = os.path.join(run, "card.txt")
     if not os.path.isfile(card_path):
-        raise GridError(f"{corner}: the model bench wrote no card (exit {result.returncode}), see {out}/{corner}.log")
+        raise GridError(f"{corner}: the model bench wrote no card, see {out}/{corner}.log")
     with open(card_path) as handle:
         card = mm.parse_card(handle.read())
     return run, os.path.abspath(os.path.join(folder, "spice")), card
@@ -98,25 +113,25 @@ def write_tables(markdown, table, results, levels, commit, command):
         f"again, run `{command}`. CI runs a {mb.CI_LEVELS}-level subset of the same grid in the model bench, "
         "held by the row all_code_settling.",
         "",
-        "| corner | a0 (dB) | ugb (MHz) | pm (deg) | fz (MHz) | slew rise, fall (V/us) | rout (Ohm) "
+        "| corner | gm1 (mS) | fp1 (MHz), q1 | i1 up, down (uA) | Cc (pF), Rz (Ohm) | ip2 (uA) "
         f"| worst error (%) | worst step (V) | steps above {mb.CODE_LIMIT_PCT} % | run time (s) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, result in results.items():
         if "failure" in result:
-            lines.append(f"| {corner} | failed: {result['failure']} | | | | | | | | | |")
+            lines.append(f"| {corner} | failed: {result['failure']} | | | | | | | | |")
             continue
         card = result["card"]
         lines.append(
-            f"| {corner} | {card['a0_db']:.1f} | {card['ugb'] / 1e6:.1f} | {card['pm']:.1f} | {card['fz'] / 1e6:.1f} "
-            f"| {card['sr_rise'] / 1e6:.1f}, {card['sr_fall'] / 1e6:.1f} | {card['rout']:.0f} "
-            f"| {result['worst']:.3g} | {result['step'][0]:.4f} to {result['step'][1]:.4f} | {result['above']} "
-            f"| {result['seconds']:.0f} |")
+            f"| {corner} | {card['gm1'] * 1e3:.3f} | {card['fp1'] / 1e6:.0f}, {card['q1']:.2f} "
+            f"| {card['i1_up'] * 1e6:.0f}, {card['i1_dn'] * 1e6:.0f} | {card['cc'] * 1e12:.3f}, {card['rz']:.0f} "
+            f"| {card['ip2'] * 1e6:.0f} | {result['worst']:.3g} | {result['step'][0]:.4f} to {result['step'][1]:.4f} "
+            f"| {result['above']} | {result['seconds']:.0f} |")
     lines += [
         "",
-        "The card's ugb and pm are the model's own parameters, fitted so that the model's loop with the "
-        "kd_sampler crosses over at the transistors' frequency and margin at OUT = "
-        f"{mb.CARD_LEVEL:.2f} V. The model bench prints the transistors' own figures.",
+        "The card of each corner is in its run folder under the output folder of the grid. The model bench "
+        "prints every value of it, with the loop of the model beside the transistors' at OUT = 0.10, 0.25 "
+        "and 0.40 V.",
     ]
     with open(markdown, "w") as handle:
         handle.write("\n".join(lines) + "\n")
