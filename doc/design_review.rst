@@ -208,8 +208,9 @@ the plan. Where a finding is open, its last column names the work that will cove
      - Breaks a function
      - The gate is open while ``run``, the synchronised release request, a counting hold or
        ``ready`` is high, and the logic bench runs the gate.
-     - ``logic`` bench over park, wake, park, wake, with RDY checked 16 clocks after every release
-       (being built)
+     - ``logic`` bench (row logic_bench) over park, wake, park, wake and a release parked again
+       before RDY, with RDY checked 16 clocks after every release and within 200 ns of PD_REQ
+       falling; ``pd`` bench, row pd_logic_current
    * - DR-14
      - Both planted circuit faults (``no_nulling_resistor``, ``miller_cap_doubled``) patch the
        schematic of kd_stage2. Once kd_stage2 is keyed with its layout, every bench simulates the
@@ -238,12 +239,12 @@ the plan. Where a finding is open, its last column names the work that will cove
        model's margin would come out about 20 degrees high, and the earlier card missed by 23 to 26 %
        with its crossover and margin matched.
      - Blocks a row
-     - Stage 1 gets a pole of its own, fitted to the phase of its measured transconductance near the
-       crossover. C1 includes the gate of stage 2, Cgd2 and C_out from an AC run of kd_stage2. The
+     - Stage 1 gets its own poles, fitted to its measured transconductance near the crossover (a
+       pole pair, because one pole left the crossover 10 % low). C1 includes the gate of stage 2, Cgd2 and C_out from an AC run of kd_stage2. The
        card stands only if the model's loop is within 3 degrees and 5 % of the transistors' loop at
        OUT = 0.10, 0.25 and 0.40 V.
-     - ``model`` bench printing both loops at the three levels at every corner, before the steps
-       (being built)
+     - ``model`` bench printing both loops at the three levels at every corner, before the steps,
+       and row model_card_loop
    * - DR-17
      - An hv level shifter whose NMOS pull-down is driven from DVDD = 1.08 V has only 0.33 to
        0.43 V above its 10 uA point, against a cross-coupled hv PMOS that sees VDDH as its Vsg.
