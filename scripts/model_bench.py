@@ -53,6 +53,7 @@ CODE_STEP = 0.2e-9
 CODE_LIMIT_PCT = 0.1
 
 STATUS = "exit_status.txt"
+LOOP = "loop_misses.txt"
 
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|singular matrix|can't find|cannot", re.IGNORECASE)
 HARMLESS = re.compile(r"^\s*warning", re.IGNORECASE)
@@ -624,6 +625,12 @@ def write_card(folder, card, transistor_loop, model_loop):
         handle.write("\n".join(text))
 
 
+def write_loop(folder, misses):
+    """Leave the count of loop levels apart beside the card, for make model_grid and make model_card."""
+    with open(os.path.join(folder, LOOP), "w") as handle:
+        handle.write(f"loop_misses = {misses}\n")
+
+
 # Steps
 
 def read_step(folder, name):
@@ -718,6 +725,8 @@ def bench(folder):
                 report(f"{owner}pm_{name}_deg", pm)
         for level, reason in misses:
             progress(f"the model's loop at OUT = {level:g} V is apart from the transistors': {reason}")
+        worst_level, ugb_dev, pm_dev = mm.loop_deviation(transistor_loop, model_loop, PM_TOLERANCE, UGB_TOLERANCE)
+        write_loop(folder, len(misses))
 
         # both step kinds, and the steps between codes while the transistors still run
         simulate(folder, "model_step", model_step_deck(card))
@@ -783,11 +792,20 @@ def bench(folder):
     report("code_err_pct", worst)
     report("code_steps", len(steps))
     report("code_above", above)
+    for level in LEVELS:
+        _, ugb, pm = transistor_loop[level]
+        _, model_ugb, model_pm = model_loop[level]
+        report(f"loop_ugb_dev_{level_name(level)}_pct", 100 * (model_ugb / ugb - 1))
+        report(f"loop_pm_dev_{level_name(level)}_deg", model_pm - pm)
+    report("loop_ugb_dev_pct", ugb_dev)
+    report("loop_pm_dev_deg", pm_dev)
+    report("loop_misses", len(misses))
     progress(f"worse agreement on the {worst_direction} step, worst small step {small_worst}")
-    progress(f"bench took {clock.time() - started:.1f} s")
     if misses:
-        raise BenchError("the card does not stand, its loop is apart from the transistors' at "
-                         + ", ".join(f"{level:g} V" for level, _ in misses))
+        progress("the card does not stand, its loop is apart from the transistors' at "
+                 + ", ".join(f"{level:g} V" for level, _ in misses))
+    progress(f"loop furthest apart at OUT = {worst_level:g} V")
+    progress(f"bench took {clock.time() - started:.1f} s")
 
 
 def main(argv=None):

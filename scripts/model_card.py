@@ -5,7 +5,6 @@ import argparse
 import os
 import sys
 
-import model_bench as mb
 import model_grid
 import model_measure as mm
 
@@ -18,15 +17,7 @@ def progress(text):
 
 def card_text(run, commit):
     """The typical card from a model bench run folder, with the lines that say where it came from."""
-    status = model_grid.read_status(os.path.join(run, mb.STATUS))
-    if status != 0:
-        raise model_grid.GridError(f"the model bench in {run} exited with {status}")
-    path = os.path.join(run, "card.txt")
-    if not os.path.isfile(path):
-        raise model_grid.GridError(f"the model bench left no card in {run}")
-    with open(path) as handle:
-        text = handle.read()
-    card = mm.parse_card(text)
+    text, card = model_grid.standing_card(run)
     notes = [line for line in text.splitlines() if line.startswith("* loop at")]
     lines = [
         "* Kudzu-drive typical model card",

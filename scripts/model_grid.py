@@ -38,6 +38,41 @@ def read_status(path):
         raise GridError(f"unparsed exit status in {path}: {text!r}") from None
 
 
+def read_loop_misses(path):
+    """Count of loop levels where the model is apart from the transistors, as the model bench left it."""
+    if not os.path.isfile(path):
+        raise GridError(f"the model bench left no loop check ({path})")
+    with open(path) as handle:
+        text = handle.read().strip()
+    name, _, value = text.partition("=")
+    try:
+        if name.strip() != "loop_misses":
+            raise ValueError
+        misses = int(value.strip())
+    except ValueError:
+        raise GridError(f"unparsed loop check in {path}: {text!r}") from None
+    if misses < 0:
+        raise GridError(f"unparsed loop check in {path}: {text!r}")
+    return misses
+
+
+def standing_card(run):
+    """The card of a model bench run that exited zero and whose loop is within tolerance at every level."""
+    status = read_status(os.path.join(run, mb.STATUS))
+    if status != 0:
+        raise GridError(f"the model bench in {run} exited with {status}")
+    misses = read_loop_misses(os.path.join(run, mb.LOOP))
+    if misses:
+        raise GridError(f"the card in {run} does not stand, its loop is apart from the transistors' "
+                        f"at {misses} level{'s' if misses > 1 else ''}")
+    card_path = os.path.join(run, "card.txt")
+    if not os.path.isfile(card_path):
+        raise GridError(f"the model bench left no card in {run}")
+    with open(card_path) as handle:
+        text = handle.read()
+    return text, mm.parse_card(text)
+
+
 def bench_corner(corner, out):
     folder = os.path.join(out, corner)
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", folder]
@@ -46,14 +81,10 @@ def bench_corner(corner, out):
     with open(os.path.join(out, f"{corner}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     run = os.path.abspath(os.path.join(folder, "spec", "model", corner))
-    status = read_status(os.path.join(run, mb.STATUS))
-    if status != 0:
-        raise GridError(f"{corner}: the model bench exited with {status}, see {out}/{corner}.log")
-    card_path = os.path.join(run, "card.txt")
-    if not os.path.isfile(card_path):
-        raise GridError(f"{corner}: the model bench wrote no card, see {out}/{corner}.log")
-    with open(card_path) as handle:
-        card = mm.parse_card(handle.read())
+    try:
+        _, card = standing_card(run)
+    except GridError as error:
+        raise GridError(f"{corner}: {error}, see {out}/{corner}.log") from None
     return run, os.path.abspath(os.path.join(folder, "spice")), card
 
 

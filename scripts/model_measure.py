@@ -373,6 +373,28 @@ def loop_misses(transistors, model, pm_tolerance=3.0, ugb_tolerance=0.05):
     return misses
 
 
+def loop_deviation(transistors, model, pm_tolerance=3.0, ugb_tolerance=0.05):
+    """Signed deviations of the model's loop at the level furthest apart, as (level, ugb in %, pm in deg).
+
+    The level furthest apart is the one whose larger deviation, in units of its tolerance, is largest.
+    """
+    if not transistors:
+        raise MeasureError("no loop figures of the transistors")
+    worst = None
+    for level, (_, ugb, pm) in sorted(transistors.items()):
+        if level not in model:
+            raise MeasureError(f"no loop of the model at {level:g} V")
+        _, model_ugb, model_pm = model[level]
+        ugb_dev = 100 * (model_ugb / ugb - 1)
+        pm_dev = model_pm - pm
+        if not (np.isfinite(ugb_dev) and np.isfinite(pm_dev)):
+            raise MeasureError(f"loop figures at {level:g} V are not numbers")
+        size = max(abs(ugb_dev) / (100 * ugb_tolerance), abs(pm_dev) / pm_tolerance)
+        if worst is None or size > worst[0]:
+            worst = (size, level, ugb_dev, pm_dev)
+    return worst[1:]
+
+
 # Agreement on several steps
 
 def worst_step_error(transistors, model):

@@ -12,9 +12,11 @@ import model_grid  # noqa: E402
 import model_measure as mm  # noqa: E402
 
 
-def write_run(folder, status):
+def write_run(folder, status, misses=0):
     card = {key: 1.0 + index / 10 for index, key in enumerate(mm.CARD_KEYS)}
     (folder / "card.txt").write_text("* kd_driver card at tt\n* loop at OUT = 0.25 V: model\n" + mm.format_card(card))
+    if misses is not None:
+        (folder / model_bench.LOOP).write_text(f"loop_misses = {misses}\n")
     if status is not None:
         (folder / model_bench.STATUS).write_text(f"{status}\n")
     return card
@@ -34,5 +36,12 @@ def test_card_is_named_and_says_where_it_came_from(tmp_path):
 @pytest.mark.parametrize("status", [1, None])
 def test_card_of_a_failed_bench_is_refused(tmp_path, status):
     write_run(tmp_path, status)
+    with pytest.raises(model_grid.GridError):
+        model_card.card_text(str(tmp_path), "abc1234")
+
+
+@pytest.mark.parametrize("misses", [1, None])
+def test_card_whose_loop_is_apart_is_refused(tmp_path, misses):
+    write_run(tmp_path, 0, misses)
     with pytest.raises(model_grid.GridError):
         model_card.card_text(str(tmp_path), "abc1234")

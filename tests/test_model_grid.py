@@ -12,8 +12,8 @@ import model_grid  # noqa: E402
 import model_measure as mm  # noqa: E402
 
 
-def fake_bench(monkeypatch, status, card=True):
-    """signoff sim replaced by one that leaves a run folder with a card and an exit status."""
+def fake_bench(monkeypatch, status, card=True, loop="loop_misses = 0"):
+    """signoff sim replaced by one that leaves a run folder with a card, its loop check and an exit status."""
     def run(command, **_):
         folder = command[command.index("--out") + 1]
         corner = command[command.index("--corner") + 1]
@@ -22,6 +22,9 @@ def fake_bench(monkeypatch, status, card=True):
         if card:
             with open(os.path.join(run_folder, "card.txt"), "w") as handle:
                 handle.write("* card\n" + mm.format_card(dict.fromkeys(mm.CARD_KEYS, 2.0)))
+        if loop is not None:
+            with open(os.path.join(run_folder, model_bench.LOOP), "w") as handle:
+                handle.write(loop + "\n")
         if status is not None:
             with open(os.path.join(run_folder, model_bench.STATUS), "w") as handle:
                 handle.write(f"{status}\n")
@@ -41,6 +44,20 @@ def test_grid_refuses_the_card_of_a_failed_bench(tmp_path, monkeypatch, status):
     fake_bench(monkeypatch, status)
     with pytest.raises(model_grid.GridError):
         model_grid.bench_corner("tt", str(tmp_path))
+
+
+@pytest.mark.parametrize("loop", ["loop_misses = 1", "loop_misses = 3", None, "loop_misses = ", "loop_misses = 0.5",
+                                  "misses = 0", "loop_misses = -1"])
+def test_grid_refuses_a_card_whose_loop_is_apart_or_unread(tmp_path, monkeypatch, loop):
+    fake_bench(monkeypatch, 0, loop=loop)
+    with pytest.raises(model_grid.GridError):
+        model_grid.bench_corner("tt", str(tmp_path))
+
+
+def test_read_loop_misses_counts(tmp_path):
+    path = tmp_path / model_bench.LOOP
+    path.write_text("loop_misses = 2\n")
+    assert model_grid.read_loop_misses(str(path)) == 2
 
 
 def test_grid_needs_a_card(tmp_path, monkeypatch):

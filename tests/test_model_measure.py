@@ -552,6 +552,37 @@ def test_loop_misses_fail_without_a_level():
 
 
 @pytest.mark.parametrize("order", [0, 1])
+def test_loop_deviation_keeps_the_sign_of_the_level_furthest_apart(order):
+    # 0.25 V: +6 % and +0.6 deg (1.2 tolerances), 0.40 V: +1.6 % and -3.9 deg (1.3 tolerances)
+    model = {0.10: (77.0, 79.79e6, 75.4), 0.25: (89.0, 110.982e6, 67.0), 0.40: (90.0, 105.9688e6, 63.2)}
+    transistors = TRANSISTOR_LOOP
+    if order:
+        model = dict(reversed(list(model.items())))
+        transistors = dict(reversed(list(transistors.items())))
+    level, ugb_dev, pm_dev = mm.loop_deviation(transistors, model, 3.0, 0.05)
+    assert level == 0.40
+    assert ugb_dev == pytest.approx(1.6, abs=1e-3)
+    assert pm_dev == pytest.approx(-3.9, abs=1e-9)
+
+
+def test_loop_deviation_of_a_low_crossover():
+    model = {level: (a0, ugb / 2, pm) for level, (a0, ugb, pm) in TRANSISTOR_LOOP.items()}
+    assert mm.loop_deviation(TRANSISTOR_LOOP, model)[1:] == pytest.approx((-50.0, 0.0))
+
+
+def test_loop_deviation_fails_without_a_level_or_on_nan():
+    model = dict(TRANSISTOR_LOOP)
+    del model[0.40]
+    with pytest.raises(mm.MeasureError):
+        mm.loop_deviation(TRANSISTOR_LOOP, model)
+    model[0.40] = (90.2, 104.3e6, float("nan"))
+    with pytest.raises(mm.MeasureError):
+        mm.loop_deviation(TRANSISTOR_LOOP, model)
+    with pytest.raises(mm.MeasureError):
+        mm.loop_deviation({}, TRANSISTOR_LOOP)
+
+
+@pytest.mark.parametrize("order", [0, 1])
 def test_worst_step_error_in_both_orders(order):
     transistors = {"small_up_p250": 10e-9, "small_down_p100": 16e-9}
     model = {"small_up_p250": 12e-9, "small_down_p100": 8e-9}
