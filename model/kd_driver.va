@@ -6,10 +6,17 @@
 // ln(1 + exp(x)) without overflow
 `define softplus(x) ((x) > 40 ? (x) : ln(1 + exp(x)))
 
+// a value at the input level, through its ratios at vcm_low and vcm_high, on level in -1 to 1
+`define at_level(low, high) (1 + 0.5 * ((high) - (low)) * level + (0.5 * ((high) + (low)) - 1) * level * level)
+
+// charge of a capacitance that follows its own node's level the same way, over half the fitted range
+`define charge(v, low, high) (((v) - mid) / half + 0.25 * ((high) - (low)) * pow(((v) - mid) / half, 2) \
+  + (0.5 * ((high) + (low)) - 1) / 3 * pow(((v) - mid) / half, 3))
+
 module kd_driver(inp, inn, out, vdd, vss, pd);
   inout inp, inn, out, vdd, vss, pd;
   electrical inp, inn, out, vdd, vss, pd;
-  electrical o1, p, q, zc, zb, b, rate_p, rate_n, rate_d;
+  electrical o1, p, q, zc, zb, b, rate_p, rate_n, rate_d, cm;
 
   // stage 1, folded cascode
   parameter real gm1 = 1.5e-3 from (0:inf);        // transconductance (S)
@@ -45,6 +52,17 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   parameter real cdiff = 0 from [0:inf);           // capacitance between INP and INN (F)
   parameter real tin = 0 from [0:inf);             // lead of the input currents on their voltage (s)
 
+  // input level, where the tail runs out of headroom
+  parameter real vcm_low = 0.10;                   // lower input level of the fit (V)
+  parameter real vcm_high = 0.40 from (vcm_low:inf); // upper input level of the fit (V)
+  parameter real gm1_low = 1 from (0:inf);         // gm1 at vcm_low over gm1
+  parameter real gm1_high = 1 from (0:inf);        // gm1 at vcm_high over gm1
+  parameter real cin_low = 1 from (0:inf);         // cin at vcm_low over cin
+  parameter real cin_high = 1 from (0:inf);        // cin at vcm_high over cin
+  parameter real cdiff_low = 1 from (0:inf);       // cdiff at vcm_low over cdiff
+  parameter real cdiff_high = 1 from (0:inf);      // cdiff at vcm_high over cdiff
+  parameter real t_cm = 1e-9 from (0:inf);         // time constant of the tail node (s)
+
   // power-down
   // t_wake stands for the bias settling after PD falls (kd_bias and kd_startup), which the
   // model bench does not fit. Keep the default unless a run of the bias is at hand.
@@ -58,8 +76,12 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   localparam real leak = 1e-3;
   // width of the PD threshold
   localparam real pd_width = 20e-3;
+  // The level is held within 1.25 times the fitted half range, so that the quadratic
+  // never extrapolates far on a kick or while parked.
+  localparam real level_edge = 1.25;
+  localparam real level_width = 0.05;
 
-  real vd, i1, vp, wn, limit_up, limit_dn, en, bias, vg, vo, forward, reverse, i_n, i_p;
+  real mid, half, level, g1, vd, i1, vp, wn, limit_up, limit_dn, en, bias, vg, vo, forward, reverse, i_n, i_p;
 
   analog begin
     wn = 2 * `M_PI * fp1;
@@ -74,12 +96,24 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
     I(b) <+ t_wake * ddt(V(b));
     bias = min(max(V(b), 0), 1);
 
+    // input level at the tail node
+    // Take the level from a node of its own that follows the inputs' mean with t_cm, so that
+    // an edge on the column line does not move gm1 and the input capacitances at once.
+    I(cm) <+ V(cm) - 0.5 * (V(inp, vss) + V(inn, vss));
+    I(cm) <+ t_cm * ddt(V(cm));
+    mid = 0.5 * (vcm_low + vcm_high);
+    half = 0.5 * (vcm_high - vcm_low);
+    level = (2 * V(cm) - vcm_low - vcm_high) / (vcm_high - vcm_low);
+    level = level - level_width * `softplus((level - level_edge) / level_width)
+                  + level_width * `softplus((-level - level_edge) / level_width);
+
     // input pair, steered to the tail's limit each way
+    g1 = gm1 * `at_level(gm1_low, gm1_high);
     vd = V(inp, vss) - V(inn, vss) + vos;
     if (vd > 0)
-      i1 = i1_dn * tanh(gm1 * vd / i1_dn);
+      i1 = i1_dn * tanh(g1 * vd / i1_dn);
     else
-      i1 = i1_up * tanh(gm1 * vd / i1_up);
+      i1 = i1_up * tanh(g1 * vd / i1_up);
 
     // folding and mirror pole pair: p carries the output current, q its rate of change
     // over the pair's natural frequency, and q is limited to the stage's own slew.
@@ -128,11 +162,13 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
     // the inputs the negative conductance that the transistors show there.
     // Carry each lead on a node of its own, already scaled by tin, because a bare rate of
     // change reaches 1e8 V/s on an edge and stalls the time step.
+    // Write each capacitance that moves with the level as a charge inside ddt. A level-dependent
+    // factor outside ddt stalls the time step at the first edge.
     I(rate_p) <+ V(rate_p) - tin * ddt(V(inp, vss));
     I(rate_n) <+ V(rate_n) - tin * ddt(V(inn, vss));
     I(rate_d) <+ V(rate_d) - tin * ddt(V(inp, inn));
-    I(inp, vss) <+ cin * ddt(V(inp, vss) + V(rate_p));
-    I(inn, vss) <+ cin * ddt(V(inn, vss) + V(rate_n));
-    I(inp, inn) <+ cdiff * ddt(V(inp, inn) + V(rate_d));
+    I(inp, vss) <+ ddt(cin * half * `charge(V(inp, vss), cin_low, cin_high) + cin * V(rate_p));
+    I(inn, vss) <+ ddt(cin * half * `charge(V(inn, vss), cin_low, cin_high) + cin * V(rate_n));
+    I(inp, inn) <+ ddt(cdiff * `at_level(cdiff_low, cdiff_high) * (V(inp, inn) + V(rate_d)));
   end
 endmodule

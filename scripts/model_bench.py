@@ -324,21 +324,35 @@ def stage_two_ac_deck(o1, out):
     return "\n".join(body) + control(commands)
 
 
+def stage_one_body(o1, level, source=""):
+    return [
+        preamble("Kudzu-drive model bench, stage 1 alone", with_bias=True, with_model=False),
+        stage_one_subckt(),
+        f"* stage 1 with O1 held where stage 2 puts it at OUT = {level:g} V",
+        "xblock VDD 0 INP INN O1 IREF PD kd_stage1_block",
+        f"vinp INP 0 dc {level:g} ac 0 {source}",
+        f"vinn INN 0 dc {level:g}",
+        f"vo1 O1 0 dc {o1:.6g} ac 0",
+        "",
+    ]
+
+
+def stage_one_level_deck(o1, level):
+    """The AC run of stage 1 alone at another input level."""
+    commands = [
+        "alter vinp acmag = 1",
+        "ac dec 20 10 10g",
+        f"wrdata s1_gm_{level_name(level)}.txt i(vo1) i(vinp) i(vinn)",
+    ]
+    return "\n".join(stage_one_body(o1, level)) + control(commands)
+
+
 def stage_one_deck(o1, level):
     low, high = level - PAIR_STEP, level + PAIR_STEP
     first = PAIR_START
     second = PAIR_START + PAIR_HOLD
     points = [(0, low), (first, low), (first + PAIR_EDGE, high), (second, high), (second + PAIR_EDGE, low)]
-    body = [
-        preamble("Kudzu-drive model bench, stage 1 alone", with_bias=True, with_model=False),
-        stage_one_subckt(),
-        f"* stage 1 with O1 held where stage 2 puts it at OUT = {level:g} V",
-        "xblock VDD 0 INP INN O1 IREF PD kd_stage1_block",
-        f"vinp INP 0 dc {level:g} ac 0 {pwl(points)}",
-        f"vinn INN 0 dc {level:g}",
-        f"vo1 O1 0 dc {o1:.6g} ac 0",
-        "",
-    ]
+    body = stage_one_body(o1, level, pwl(points))
     commands = [
         f"dc vinp {level - PAIR_SWEEP:g} {level + PAIR_SWEEP:g} 0.002",
         "wrdata s1_dc.txt v(inp) i(vo1)",
@@ -591,6 +605,28 @@ def stage_one(folder, crossover):
             "r1": r1, "cin": inputs - cdiff, "cdiff": cdiff, "tin": tin}, c1
 
 
+def stage_one_levels(folder, transistor_loop):
+    """Ratios of gm1, cin and cdiff at the lowest and highest level to those at the card's level.
+
+    Each ratio is taken at the transistors' crossover at its own level, where the loop check reads it.
+    """
+    def run(name):
+        names, data = mm.read_table(os.path.join(folder, name))
+        return mm.column(names, data, "frequency"), {key: mm.complex_column(names, data, key)
+                                                     for key in ("i(vo1)", "i(vinp)", "i(vinn)")}
+
+    freq, base = run("s1_gm.txt")
+    card = {"vcm_low": LEVELS[0], "vcm_high": LEVELS[-1]}
+    for level, suffix in ((LEVELS[0], "low"), (LEVELS[-1], "high")):
+        other_freq, other = run(f"s1_gm_{level_name(level)}.txt")
+        if not np.allclose(freq, other_freq):
+            raise BenchError(f"the AC runs of stage 1 at {CARD_LEVEL:g} and {level:g} V have different frequencies")
+        ratios = mm.level_ratios(freq, base, other, transistor_loop[level][1])
+        for key, ratio in ratios.items():
+            card[f"{key}_{suffix}"] = ratio
+    return card
+
+
 # Card
 
 def make_card(folder, transistor_loop, offsets):
@@ -601,6 +637,11 @@ def make_card(folder, transistor_loop, offsets):
     passives, gate = stage_two_ac(folder)
     simulate(folder, "s1", stage_one_deck(o1, CARD_LEVEL))
     first, c1_own = stage_one(folder, transistor_loop[CARD_LEVEL][1])
+
+    # stage 1 at the lowest and highest level
+    for level in (LEVELS[0], LEVELS[-1]):
+        simulate(folder, f"s1_{level_name(level)}", stage_one_level_deck(o1_levels[level], level))
+    first.update(stage_one_levels(folder, transistor_loop))
     key = f"vos_{level_name(CARD_LEVEL)}"
     if key not in offsets:
         raise BenchError(f"the loop deck printed no {key}")
@@ -772,6 +813,9 @@ def bench(folder):
     report("cin_ff", card["cin"] * 1e15)
     report("cdiff_ff", card["cdiff"] * 1e15)
     report("tin_ps", card["tin"] * 1e12)
+    for key in ("gm1", "cin", "cdiff"):
+        report(f"{key}_low", card[f"{key}_low"])
+        report(f"{key}_high", card[f"{key}_high"])
     report("sr_rise_v_us", measured["sr_rise"] / 1e6)
     report("sr_fall_v_us", measured["sr_fall"] / 1e6)
     report("model_sr_rise_v_us", modelled["sr_rise"] / 1e6)

@@ -176,6 +176,29 @@ def input_lead(freq, admittance, frequency):
     return float(value.imag / omega), float(lead)
 
 
+def level_ratios(freq, base, other, frequency, span=(0.5, 2.0)):
+    """gm1, cin and cdiff of stage 1 at another input level over those at the card's level, at one frequency.
+
+    base and other map i(vo1), i(vinp) and i(vinn) of the AC run with INP driven to complex arrays.
+    """
+    def figures(run):
+        gm = abs(value_at(freq, np.asarray(run["i(vo1)"], dtype=complex), frequency))
+        inputs, _ = input_lead(freq, -np.asarray(run["i(vinp)"], dtype=complex), frequency)
+        between = node_capacitance(freq, run["i(vinn)"], frequency)
+        if inputs <= between:
+            raise MeasureError(f"input capacitance {inputs:.3g} F is no more than the one between the inputs")
+        return {"gm1": gm, "cin": inputs - between, "cdiff": between}
+
+    first, second = figures(base), figures(other)
+    ratios = {}
+    for key in first:
+        ratio = second[key] / first[key] if first[key] > 0 else math.nan
+        if not span[0] <= ratio <= span[1]:
+            raise MeasureError(f"{key} moves by a ratio of {ratio:.3g} between the input levels")
+        ratios[key] = float(ratio)
+    return ratios
+
+
 def current_slew(time, current, start, end, rising, window=0.5e-9):
     """Largest rate of change of a current in one direction, in A/s."""
     return slew_rate(time, current, start, end, rising, window)
@@ -461,7 +484,8 @@ def resample(time, signal, start, stop, step):
 
 CARD_KEYS = ["gm1", "i1_up", "i1_dn", "fp1", "q1", "sr1_up", "sr1_dn", "r1", "c1", "vo1",
              "is2", "vt2", "n2", "lambda2", "sigma2", "ut2", "ip2", "gp2", "cc", "rz", "cgd2", "cout", "cb2", "rb2",
-             "vos", "cin", "cdiff", "tin"]
+             "vos", "cin", "cdiff", "tin", "vcm_low", "vcm_high", "gm1_low", "gm1_high", "cin_low", "cin_high",
+             "cdiff_low", "cdiff_high"]
 
 
 def format_card(card, name="kdm"):

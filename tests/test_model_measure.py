@@ -621,3 +621,36 @@ def test_input_lead_of_a_leading_capacitor():
     assert lead == pytest.approx(100e-12, rel=1e-3)
     with pytest.raises(mm.MeasureError):
         mm.input_lead(freq, 1j * omega * 190e-15 / (1 + 1j * omega * 100e-12), 100e6)
+
+
+# Stage 1 at other input levels
+
+def stage_one_run(freq, gm, cin, cdiff, lead=100e-12):
+    """AC run of stage 1 with INP driven: i(vo1), i(vinp) and i(vinn) of a known pair."""
+    omega = 2j * np.pi * freq
+    return {"i(vo1)": -gm / (1 + 1j * freq / 300e6) + 0j * freq,
+            "i(vinp)": -omega * (cin + cdiff) * (1 + omega * lead),
+            "i(vinn)": omega * cdiff}
+
+
+def test_level_ratios_known_answer():
+    freq = np.logspace(1, 10, 181)
+    base = stage_one_run(freq, 1.083e-3, 60e-15, 135e-15)
+    other = stage_one_run(freq, 1.039e-3, 57e-15, 129e-15)
+    ratios = mm.level_ratios(freq, base, other, 117e6)
+    assert ratios["gm1"] == pytest.approx(1.039 / 1.083, rel=1e-6)
+    assert ratios["cin"] == pytest.approx(57 / 60, rel=1e-6)
+    assert ratios["cdiff"] == pytest.approx(129 / 135, rel=1e-6)
+    swapped = mm.level_ratios(freq, other, base, 117e6)
+    assert swapped["gm1"] == pytest.approx(1.083 / 1.039, rel=1e-6)
+
+
+def test_level_ratios_fail_on_a_factor_of_three_or_a_bad_run():
+    freq = np.logspace(1, 10, 181)
+    base = stage_one_run(freq, 1.0e-3, 60e-15, 135e-15)
+    with pytest.raises(mm.MeasureError):
+        mm.level_ratios(freq, base, stage_one_run(freq, 3.0e-3, 60e-15, 135e-15), 100e6)
+    with pytest.raises(mm.MeasureError):
+        mm.level_ratios(freq, base, stage_one_run(freq, 1.0e-3, 60e-15, -135e-15), 100e6)
+    with pytest.raises(mm.MeasureError):
+        mm.level_ratios(freq, base, base, 20e9)
