@@ -22,6 +22,23 @@ i1 = i1_dn * tanh(gm1 * vd / i1_dn)    for vd > 0 (a rising output)
 i1 = i1_up * tanh(gm1 * vd / i1_up)    for vd < 0
 ```
 
+The tail of stage 1 runs short of headroom at the top of the input range, most at ss_cold, where it
+has 20 mV left at 0.40 V. gm1, cin and cdiff therefore follow the input level. The level is the mean
+of the two inputs through a node with the time constant t_cm (1 ns, not fitted), taken on the scale
+x = (2 V(cm) - vcm_low - vcm_high) / (vcm_high - vcm_low) and held smoothly within 1.25 of the centre.
+Each of the three values is a quadratic through its value at the card's level and its ratios at
+vcm_low and vcm_high:
+
+```
+k(x) = 1 + (k_high - k_low) x / 2 + ((k_high + k_low) / 2 - 1) x^2
+gm1(x) = gm1 k_gm1(x)
+```
+
+The single-ended input capacitance follows the level of its own input and is written as a charge,
+the integral of cin k_cin over the input voltage, so that charge is conserved. cdiff follows the
+filtered level and its charge is cdiff k_cdiff(x) (V(inp) - V(inn)). A level-dependent factor outside
+the time derivative stalled the transient at its first edge (`doc/failures.md`).
+
 The folding, mirror and booster nodes of stage 1 pass i1 to O1 through a pole pair at fp1 with the
 quality factor q1. The rate of change of that current is limited to sr1_dn and sr1_up, the stage's own
 slew when a large input step hits it. O1 carries R1 and C1 to VSS, where C1 includes the gate of the
@@ -77,6 +94,9 @@ t_park. On release the bias returns with the time constant t_wake.
 | cc, rz, cgd2 | F, Ohm, F | Miller branch and overlap | stage 2, AC, admittance from OUT into O1 |
 | cout, cb2, rb2 | F, F, Ohm | OUT to VSS | stage 2, AC, admittance of OUT to VSS |
 | cin, cdiff, tin | F, F, s | inputs | stage 1, AC on INP, at the transistors' crossover |
+| vcm_low, vcm_high | V | input levels of the fit, 0.10 and 0.40 V | the loop check's lowest and highest level |
+| gm1_low, gm1_high, cin_low, cin_high, cdiff_low, cdiff_high | - | gm1, cin and cdiff at vcm_low and vcm_high over their values at 0.25 V | stage 1, AC on INP at 0.10 and 0.40 V with O1 held where stage 2 puts it, each against the run at 0.25 V at the transistors' crossover of that level |
+| t_cm | s | time constant of the input level | not fitted, default 1 ns |
 | vos | V | input offset, added at inp | loop-break operating point at OUT = 0.25 V |
 | t_wake | s | bias time constant on release | not fitted, default 30 ns |
 | t_park | s | time to pull O1 and OUT down when parked | not fitted, default 1 ns |
@@ -108,14 +128,19 @@ with the block they load:
 
 | block run | contents |
 |---|---|
-| stage 1 | kd_core (extracted), kd_boost, kd_bias, kd_startup and kd_opamp's wire loads except the one on OUT, with O1 held at stage 2's O1 and both inputs at 0.25 V |
+| stage 1 | kd_core (extracted), kd_boost, kd_bias, kd_startup and kd_opamp's wire loads except the one on OUT, with O1 held at stage 2's O1 and both inputs at 0.25 V, and an AC run alone at 0.10 and at 0.40 V |
 | stage 2 | kd_stage2 with kd_bias, kd_startup and the wire load on OUT, with O1 and OUT held |
 | loop-break | kd_opamp with the 10 kOhm source and the kd_sampler on OUT, broken between OUT and INN by double injection |
 
 Before any step, the bench runs the model's own loop-break at OUT = 0.10, 0.25 and 0.40 V beside the
 transistors' and prints both (`ugb_p100_mhz`, `model_ugb_p100_mhz` and so on). The card stands only if
 the model's crossover is within 5 % and its phase margin within 3 degrees of the transistors' at each
-level. Otherwise the bench exits non-zero after it has printed its figures.
+level. The bench prints the deviations at each level (`loop_ugb_dev_p100_pct`, `loop_pm_dev_p100_deg`
+and so on), the signed pair of the level furthest apart in units of its tolerance (`loop_ugb_dev_pct`,
+`loop_pm_dev_deg`) and the number of levels apart (`loop_misses`), which row model_card_loop holds at 0.
+A card that does not stand still runs its steps, so its figures can be read, and the bench exits zero
+when every run worked. It exits non-zero when a run fails (an ngspice error, a missing file or an
+unparsed line).
 
 Then the transistors and the model each take the same sequence from the 10 kOhm source with 1 ns edges
 into the transistor kd_sampler with its switch closed: the 0.10 to 0.40 V step and its reverse, then
@@ -127,46 +152,45 @@ of the final value is read on CS for each step, as in the settle bench.
 | t_err_pct | worse of the model's errors on the large step up and down, in % of the transistors' time on the same direction | model_agreement, at most 15 % |
 | t_err_small_pct | worst of the model's errors on the six 20 mV steps, each against the same step of the transistors | model_small_step_agreement, at most 15 % |
 | code_err_pct | worst error of the model 50 ns after the edge over the 240 steps between 16 levels, in % of the final value | all_code_settling, at most 0.1 % |
+| loop_misses | number of levels whose loop is apart | model_card_loop, at most 0 |
 
 The 16 levels of `code_err_pct` are picked from the 64-level grid of `make model_grid`, whose results
 are in `doc/model_grid.md`. The bench writes in its run folder `card.txt`, `step_up.csv` and
-`step_down.csv` (CS of both on a common 0.05 ns grid), `codes.csv` and `exit_status.txt`, which
-`make model_grid` and `make model_card` read.
+`step_down.csv` (CS of both on a common 0.05 ns grid), `codes.csv`, `loop_misses.txt` and
+`exit_status.txt`. `make model_grid` and `make model_card` refuse the card of a run whose exit status is
+not 0 or whose `loop_misses.txt` is missing, unparsed or not 0.
 
 ## Results
 
 The tables give the figures of `signoff sim signoff/kudzu.toml model` at each corner on commit
-b2a66e2, with kd_core extracted and the other blocks as schematics. The settling times come from the
-transistors and the model as named, and `code_err_pct` from the model alone.
+d345435, with kd_core extracted and the other blocks as schematics. The settling times come from the
+transistors and the model as named, and `code_err_pct` from the model alone. Each loop entry gives the
+transistors' crossover and margin, then the model's, then the model's deviation.
 
-| corner | loop at 0.10 V, transistors and model (MHz, deg) | at 0.25 V | at 0.40 V | card stands |
+| corner | loop at 0.10 V (MHz, deg) | at 0.25 V | at 0.40 V | loop_misses |
 |---|---|---|---|---|
-| tt | 79.0, 74.6 and 79.8, 75.4 | 104.7, 66.4 and 107.6, 66.1 | 104.3, 67.1 and 108.9, 66.2 | yes |
-| ss_cold | 110.1, 70.5 and 109.8, 71.8 | 127.0, 65.8 and 129.5, 65.3 | 117.0, 73.8 and 123.5, 69.9 | no |
-| ss_hot | 61.0, 81.0 and 60.2, 82.4 | 92.0, 68.4 and 95.2, 67.5 | 89.1, 71.8 and 92.3, 69.2 | yes |
-| ff_hot | 64.1, 71.3 and 65.3, 72.4 | 96.1, 61.3 and 99.5, 61.3 | 97.8, 60.7 and 99.8, 61.0 | yes |
+| tt | 79.0, 74.6 and 79.5, 75.4 (+0.7 %, +0.8 deg) | 104.7, 66.4 and 107.6, 66.1 (+2.8 %, -0.3 deg) | 104.3, 67.1 and 108.2, 66.7 (+3.8 %, -0.4 deg) | 0 |
+| ss_cold | 110.1, 70.5 and 110.7, 71.1 (+0.5 %, +0.6 deg) | 127.0, 65.8 and 129.5, 65.3 (+2.0 %, -0.6 deg) | 117.0, 73.8 and 119.7, 73.3 (+2.4 %, -0.6 deg) | 0 |
+| ss_hot | 61.0, 81.0 and 60.5, 82.1 (-1.0 %, +1.2 deg) | 92.0, 68.4 and 95.2, 67.5 (+3.5 %, -0.9 deg) | 89.1, 71.8 and 90.3, 71.3 (+1.4 %, -0.5 deg) | 0 |
+| ff_hot | 64.1, 71.3 and 64.6, 72.8 (+0.7 %, +1.5 deg) | 96.1, 61.3 and 99.5, 61.3 (+3.6 %, +0.0 deg) | 97.8, 60.7 and 100.1, 60.9 (+2.3 %, +0.3 deg) | 0 |
 
-| corner | t_tr up, down (ns) | t_model up, down (ns) | t_err_pct | t_err_small_pct | code_err_pct | bench time (s) |
+| corner | t_tr up, down (ns) | t_model up, down (ns) | error up, down | t_err_small_pct (step) | code_err_pct | bench time (s) |
 |---|---|---|---|---|---|---|
-| tt | 18.6, 26.0 | 20.2, 25.4 | 8.7 % | 27.1 % | 0.000076 % | 61 |
-| ss_cold | 23.4, 30.8 | 23.7, 30.1 | 2.4 % | 10.4 % | 0.00081 % | 61 |
-| ss_hot | 23.3, 34.9 | 25.1, 34.7 | 7.8 % | 17.4 % | 0.0040 % | 54 |
-| ff_hot | 21.5, 20.2 | 16.5, 18.1 | 23.3 % | 13.5 % | 0.00000025 % | 57 |
+| tt | 18.6, 26.0 | 20.3, 25.2 | 9.3 %, 3.0 % | 27.1 % (0.26 to 0.24 V) | 0.000067 % | 76 |
+| ss_cold | 23.4, 30.8 | 24.2, 29.8 | 3.6 %, 3.5 % | 10.4 % (0.26 to 0.24 V) | 0.00071 % | 77 |
+| ss_hot | 23.3, 34.9 | 25.5, 34.5 | 9.6 %, 1.3 % | 17.6 % (0.40 to 0.38 V) | 0.0037 % | 52 |
+| ff_hot | 21.5, 20.2 | 16.6, 17.5 | 22.9 %, 13.2 % | 13.4 % (0.24 to 0.26 V) | 0.00000021 % | 61 |
 
-At ss_cold the model's loop is 5.6 % and 3.9 degrees apart from the transistors' at 0.40 V, where the
-tail of stage 1 has 20 mV of headroom and the pair's gm and input capacitances move with the input
-level, which a card of one level does not follow. The bench then exits non-zero and its figures at that
-corner count as not measured. At ff_hot the model settles the rising step 23 % too fast, and the 20 mV
-steps at tt and ss_hot miss by up to 27 %, where both ring near 200 MHz at the edge of the 0.1 % band.
-`doc/failures.md` records what was tried.
+The gm1 of stage 1 at 0.40 V is 0.958 times its value at 0.25 V at ss_cold and 0.988 to 0.996 times
+at the other corners, and cin and cdiff move by up to 9 %. With these ratios on the card every corner
+stands. Row model_agreement (15 %) misses at ff_hot, where the model settles the rising step 22.9 %
+too fast. The transistors' OUT overshoots to 458 mV and rings for about 8 ns, while the model's peaks
+at 419 mV. Row model_small_step_agreement (15 %) misses at tt and ss_hot, where both ring near 200 MHz
+at the edge of the 0.1 % band on the 20 mV steps. `doc/failures.md` records what was tried.
 
-`make model_grid` on commit 69651a8 ran all 4032 steps at tt, ss_hot and ff_hot with no step above
-0.1 % (worst 0.00044, 0.0036 and 0.00048 %) and refused the card of ss_cold, whose bench exited
-non-zero (`doc/model_grid.md`).
-
-The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it into
-the card (3.58 pF at tt), and `code_err_pct` reads 0.40 % at tt and 1.50 % at ss_hot against
-0.1 % (model bench on a patched copy of commit b2a66e2). The settling
-times follow the transistors within 1.4 % on both directions at both corners. The patched card misses the
-loop check at 0.40 V (crossover 5.9 % high at tt, 5.5 % high and margin 3.2 degrees low at ss_hot), so the
-bench also exits non-zero there.
+The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it
+into the card (3.58 pF at tt, 3.94 pF at ss_hot), and `code_err_pct` reads 0.40 % at tt and 1.46 % at
+ss_hot against 0.1 % (model bench on a patched copy of commit d345435). The patched card stands at
+both corners, with its loop furthest apart at 0.40 V at tt (+4.8 %, -1.1 deg) and at 0.25 V at ss_hot
+(+4.2 %, -1.4 deg). The settling times follow the transistors within 1.7 % on both directions at
+both corners.
