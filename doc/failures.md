@@ -493,3 +493,55 @@ jumps by one half period of that ringing when a peak falls just inside or outsid
 model before the input lead, scaling q1 by 0.8 took three of the four steps at 0.25 and 0.40 V to -6 %
 and left the fourth at +23 %, while the loop's crossover moved by only -5 %, so the figure is set by
 the ringing's last peak more than by the loop's crossover and margin.
+
+## Two-stage model's loop at ss_cold with the input level
+
+The card now carries the ratios of gm1, cin and cdiff at 0.10 and 0.40 V to their values at 0.25 V,
+each from an AC run of stage 1 alone at that level and read at the transistors' crossover of that
+level (`doc/model.md`). The model takes the level from the inputs' mean through a node with a 1 ns
+time constant, holds it within 1.25 times the fitted half range and follows each value quadratically.
+The loop check is now the row model_card_loop (figure `loop_misses`), and the bench exits zero when
+its runs work.
+
+1. gm1, cin and cdiff as a factor in front of the time derivative of each input. The loop check met
+   at ss_cold, but the transient of the steps stopped with "timestep too small" 0.14 ps after its
+   start (model bench, ss_cold, on commit b151f4e with the model changed). The same happened with the
+   level taken from the raw inputs, with t_cm of 0.1 and 10 ns, and with every ratio set to 1 on the
+   card. With the capacitances fixed and only gm1 moving the steps ran, so the factor outside the
+   derivative is the cause.
+2. cin written as a charge, the integral of its quadratic over the input's own voltage, and cdiff as
+   the charge cdiff k(x) (V(inp) - V(inn)) inside the derivative. The steps run and every corner
+   stands, ss_cold with +0.5 % and +0.6 deg, +2.0 % and -0.6 deg,
+   +2.4 % and -0.6 deg at 0.10, 0.25 and 0.40 V (model bench, ss_cold, commit d345435). The ratios at
+   ss_cold are 1.016 and 0.958 for gm1, 1.004 and 1.093 for cin, 1.022 and 0.953 for cdiff. With gm1
+   alone moving, ss_cold also stood (+2.0 %, +2.0 % and -0.1 %) but the margin at 0.40 V was 1.7 deg
+   low, so the capacitances were kept.
+3. With `tests/faults/miller_cap_doubled.patch` applied on a copy, the card now stands at tt (worst
+   +4.8 % and -1.1 deg at 0.40 V) and ss_hot (worst +4.2 % and -1.4 deg at 0.25 V), and
+   `code_err_pct` reads 0.40 % and 1.46 % (model bench on a patched copy of commit d345435).
+
+## Two-stage model's rising step at ff_hot, large-signal input charge
+
+The rising step at ff_hot still settles 22.9 % too fast in the model (16.6 against 21.5 ns, model
+bench, ff_hot, commit d345435). The transistors' column line reaches 468 mV at 27 ns, the model's
+457 mV at 26 ns, and the transistors' OUT slews at 65 V/us against the model's 78 V/us. To see
+whether the steered pair loads the column line more than its small-signal capacitance, the stage 1
+block run of ff_hot was repeated with the input currents saved over the 0.2 V step with 0.2 ns edges.
+The charge into INP was 36.6 fC (183 fF over 0.2 V) and into INN -25.5 fC (128 fF), against the
+model's 197 and 137 fF, on both edges. The steered pair loads its inputs 7 % less than the card, so
+the input capacitance does not explain the later and higher kick.
+
+Two more block runs of stage 1 at ff_hot were made to look for a current that the card lacks while
+OUT slews. With INP at 0.45 V and INN ramped at 65 V/us from 0.10 to 0.30 V and back, the output
+current differed from the DC sweep by less than 2 uA of 115 uA, which makes the tail's capacitance
+worth 30 fF at most. With INP at 0.55 V and O1 swept, the largest current out of O1 stays at 114 to
+115 uA down to O1 = 0.20 V and falls to 98 uA at 0.10 V, while O1 dips only to 0.252 V in the model's
+step and 0.266 V in the transistors'. Neither explains the slower rise.
+
+The transistors' step at ff_hot with the inner nodes saved shows the cause more likely in the
+boosters. During the rising step F2 falls from 0.183 to 0.123 V and CG2 from 0.405 to 0.232 V, and both
+come back only after about 5 ns, while OUT overshoots. The model's stage 1 has no slow large-signal
+state, and no block run yet gives one. The stage 1 block run with O1 held and INP stepped from 0.10
+to 0.40 V reaches 110 uA within 3 ns and creeps to 117 uA over the next 10 ns, with CG2 at 0.05 V,
+which differs from the closed loop because there F2 falls instead of rising. The model was not changed
+for this step, and model_agreement still misses at ff_hot.

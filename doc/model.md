@@ -114,7 +114,8 @@ N1 VIN OUT OUT VDD 0 PD kd_typical
 
 `model/kd_typical.card` holds the card of the tt corner as `.model kd_typical kd_driver`. It is
 written by `make model_card`, which runs the model bench at tt and copies its card with lines that
-name the commit and the run. The card is refused when the bench exited with an error.
+name the commit and the run. The card is refused when the bench exited with an error or when the
+card does not stand.
 
 ## Model bench
 
@@ -187,6 +188,10 @@ stands. Row model_agreement (15 %) misses at ff_hot, where the model settles the
 too fast. The transistors' OUT overshoots to 458 mV and rings for about 8 ns, while the model's peaks
 at 419 mV. Row model_small_step_agreement (15 %) misses at tt and ss_hot, where both ring near 200 MHz
 at the edge of the 0.1 % band on the 20 mV steps. `doc/failures.md` records what was tried.
+
+`make model_grid` on commit 75d771d (the model of d345435) ran all 4032 steps at every corner, each
+card standing, with no step above 0.1 % (worst 0.00044 % at tt, 0.0012 % at ss_cold, 0.0033 % at
+ss_hot and 0.00049 % at ff_hot, `doc/model_grid.md`).
 
 The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it
 into the card (3.58 pF at tt, 3.94 pF at ss_hot), and `code_err_pct` reads 0.40 % at tt and 1.46 % at
