@@ -34,8 +34,9 @@ k(x) = 1 + (k_high - k_low) x / 2 + ((k_high + k_low) / 2 - 1) x^2
 gm1(x) = gm1 k_gm1(x)
 ```
 
-The single-ended input capacitance follows the level of its own input and is written as a charge,
-the integral of cin k_cin over the input voltage, so that charge is conserved. cdiff follows the
+The single-ended input capacitance follows the level of its own input, on the same scale but
+without the hold, and is written as a charge, the integral of cin k_cin over the input voltage, so
+that charge is conserved. cdiff follows the
 filtered level and its charge is cdiff k_cdiff(x) (V(inp) - V(inn)). A level-dependent factor outside
 the time derivative stalled the transient at its first edge (`doc/failures.md`).
 
