@@ -53,6 +53,7 @@ CODE_STEP = 0.2e-9
 CODE_LIMIT_PCT = 0.1
 
 STATUS = "exit_status.txt"
+LOOP = "loop_misses.txt"
 
 FAILURE = re.compile(r"error|timestep too small|simulation interrupted|singular matrix|can't find|cannot", re.IGNORECASE)
 HARMLESS = re.compile(r"^\s*warning", re.IGNORECASE)
@@ -323,21 +324,35 @@ def stage_two_ac_deck(o1, out):
     return "\n".join(body) + control(commands)
 
 
+def stage_one_body(o1, level, source=""):
+    return [
+        preamble("Kudzu-drive model bench, stage 1 alone", with_bias=True, with_model=False),
+        stage_one_subckt(),
+        f"* stage 1 with O1 held where stage 2 puts it at OUT = {level:g} V",
+        "xblock VDD 0 INP INN O1 IREF PD kd_stage1_block",
+        f"vinp INP 0 dc {level:g} ac 0 {source}",
+        f"vinn INN 0 dc {level:g}",
+        f"vo1 O1 0 dc {o1:.6g} ac 0",
+        "",
+    ]
+
+
+def stage_one_level_deck(o1, level):
+    """The AC run of stage 1 alone at another input level."""
+    commands = [
+        "alter vinp acmag = 1",
+        "ac dec 20 10 10g",
+        f"wrdata s1_gm_{level_name(level)}.txt i(vo1) i(vinp) i(vinn)",
+    ]
+    return "\n".join(stage_one_body(o1, level)) + control(commands)
+
+
 def stage_one_deck(o1, level):
     low, high = level - PAIR_STEP, level + PAIR_STEP
     first = PAIR_START
     second = PAIR_START + PAIR_HOLD
     points = [(0, low), (first, low), (first + PAIR_EDGE, high), (second, high), (second + PAIR_EDGE, low)]
-    body = [
-        preamble("Kudzu-drive model bench, stage 1 alone", with_bias=True, with_model=False),
-        stage_one_subckt(),
-        f"* stage 1 with O1 held where stage 2 puts it at OUT = {level:g} V",
-        "xblock VDD 0 INP INN O1 IREF PD kd_stage1_block",
-        f"vinp INP 0 dc {level:g} ac 0 {pwl(points)}",
-        f"vinn INN 0 dc {level:g}",
-        f"vo1 O1 0 dc {o1:.6g} ac 0",
-        "",
-    ]
+    body = stage_one_body(o1, level, pwl(points))
     commands = [
         f"dc vinp {level - PAIR_SWEEP:g} {level + PAIR_SWEEP:g} 0.002",
         "wrdata s1_dc.txt v(inp) i(vo1)",
@@ -590,6 +605,28 @@ def stage_one(folder, crossover):
             "r1": r1, "cin": inputs - cdiff, "cdiff": cdiff, "tin": tin}, c1
 
 
+def stage_one_levels(folder, transistor_loop):
+    """Ratios of gm1, cin and cdiff at the lowest and highest level to those at the card's level.
+
+    Each ratio is taken at the transistors' crossover at its own level, where the loop check reads it.
+    """
+    def run(name):
+        names, data = mm.read_table(os.path.join(folder, name))
+        return mm.column(names, data, "frequency"), {key: mm.complex_column(names, data, key)
+                                                     for key in ("i(vo1)", "i(vinp)", "i(vinn)")}
+
+    freq, base = run("s1_gm.txt")
+    card = {"vcm_low": LEVELS[0], "vcm_high": LEVELS[-1]}
+    for level, suffix in ((LEVELS[0], "low"), (LEVELS[-1], "high")):
+        other_freq, other = run(f"s1_gm_{level_name(level)}.txt")
+        if not np.allclose(freq, other_freq):
+            raise BenchError(f"the AC runs of stage 1 at {CARD_LEVEL:g} and {level:g} V have different frequencies")
+        ratios = mm.level_ratios(freq, base, other, transistor_loop[level][1])
+        for key, ratio in ratios.items():
+            card[f"{key}_{suffix}"] = ratio
+    return card
+
+
 # Card
 
 def make_card(folder, transistor_loop, offsets):
@@ -600,6 +637,11 @@ def make_card(folder, transistor_loop, offsets):
     passives, gate = stage_two_ac(folder)
     simulate(folder, "s1", stage_one_deck(o1, CARD_LEVEL))
     first, c1_own = stage_one(folder, transistor_loop[CARD_LEVEL][1])
+
+    # stage 1 at the lowest and highest level
+    for level in (LEVELS[0], LEVELS[-1]):
+        simulate(folder, f"s1_{level_name(level)}", stage_one_level_deck(o1_levels[level], level))
+    first.update(stage_one_levels(folder, transistor_loop))
     key = f"vos_{level_name(CARD_LEVEL)}"
     if key not in offsets:
         raise BenchError(f"the loop deck printed no {key}")
@@ -622,6 +664,12 @@ def write_card(folder, card, transistor_loop, model_loop):
     text.append(mm.format_card(card))
     with open(os.path.join(folder, "card.txt"), "w") as handle:
         handle.write("\n".join(text))
+
+
+def write_loop(folder, misses):
+    """Leave the count of loop levels apart beside the card, for make model_grid and make model_card."""
+    with open(os.path.join(folder, LOOP), "w") as handle:
+        handle.write(f"loop_misses = {misses}\n")
 
 
 # Steps
@@ -718,6 +766,8 @@ def bench(folder):
                 report(f"{owner}pm_{name}_deg", pm)
         for level, reason in misses:
             progress(f"the model's loop at OUT = {level:g} V is apart from the transistors': {reason}")
+        worst_level, ugb_dev, pm_dev = mm.loop_deviation(transistor_loop, model_loop, PM_TOLERANCE, UGB_TOLERANCE)
+        write_loop(folder, len(misses))
 
         # both step kinds, and the steps between codes while the transistors still run
         simulate(folder, "model_step", model_step_deck(card))
@@ -763,6 +813,9 @@ def bench(folder):
     report("cin_ff", card["cin"] * 1e15)
     report("cdiff_ff", card["cdiff"] * 1e15)
     report("tin_ps", card["tin"] * 1e12)
+    for key in ("gm1", "cin", "cdiff"):
+        report(f"{key}_low", card[f"{key}_low"])
+        report(f"{key}_high", card[f"{key}_high"])
     report("sr_rise_v_us", measured["sr_rise"] / 1e6)
     report("sr_fall_v_us", measured["sr_fall"] / 1e6)
     report("model_sr_rise_v_us", modelled["sr_rise"] / 1e6)
@@ -783,11 +836,20 @@ def bench(folder):
     report("code_err_pct", worst)
     report("code_steps", len(steps))
     report("code_above", above)
+    for level in LEVELS:
+        _, ugb, pm = transistor_loop[level]
+        _, model_ugb, model_pm = model_loop[level]
+        report(f"loop_ugb_dev_{level_name(level)}_pct", 100 * (model_ugb / ugb - 1))
+        report(f"loop_pm_dev_{level_name(level)}_deg", model_pm - pm)
+    report("loop_ugb_dev_pct", ugb_dev)
+    report("loop_pm_dev_deg", pm_dev)
+    report("loop_misses", len(misses))
     progress(f"worse agreement on the {worst_direction} step, worst small step {small_worst}")
-    progress(f"bench took {clock.time() - started:.1f} s")
     if misses:
-        raise BenchError("the card does not stand, its loop is apart from the transistors' at "
-                         + ", ".join(f"{level:g} V" for level, _ in misses))
+        progress("the card does not stand, its loop is apart from the transistors' at "
+                 + ", ".join(f"{level:g} V" for level, _ in misses))
+    progress(f"loop furthest apart at OUT = {worst_level:g} V")
+    progress(f"bench took {clock.time() - started:.1f} s")
 
 
 def main(argv=None):

@@ -552,6 +552,37 @@ def test_loop_misses_fail_without_a_level():
 
 
 @pytest.mark.parametrize("order", [0, 1])
+def test_loop_deviation_keeps_the_sign_of_the_level_furthest_apart(order):
+    # 0.25 V: +6 % and +0.6 deg (1.2 tolerances), 0.40 V: +1.6 % and -3.9 deg (1.3 tolerances)
+    model = {0.10: (77.0, 79.79e6, 75.4), 0.25: (89.0, 110.982e6, 67.0), 0.40: (90.0, 105.9688e6, 63.2)}
+    transistors = TRANSISTOR_LOOP
+    if order:
+        model = dict(reversed(list(model.items())))
+        transistors = dict(reversed(list(transistors.items())))
+    level, ugb_dev, pm_dev = mm.loop_deviation(transistors, model, 3.0, 0.05)
+    assert level == 0.40
+    assert ugb_dev == pytest.approx(1.6, abs=1e-3)
+    assert pm_dev == pytest.approx(-3.9, abs=1e-9)
+
+
+def test_loop_deviation_of_a_low_crossover():
+    model = {level: (a0, ugb / 2, pm) for level, (a0, ugb, pm) in TRANSISTOR_LOOP.items()}
+    assert mm.loop_deviation(TRANSISTOR_LOOP, model)[1:] == pytest.approx((-50.0, 0.0))
+
+
+def test_loop_deviation_fails_without_a_level_or_on_nan():
+    model = dict(TRANSISTOR_LOOP)
+    del model[0.40]
+    with pytest.raises(mm.MeasureError):
+        mm.loop_deviation(TRANSISTOR_LOOP, model)
+    model[0.40] = (90.2, 104.3e6, float("nan"))
+    with pytest.raises(mm.MeasureError):
+        mm.loop_deviation(TRANSISTOR_LOOP, model)
+    with pytest.raises(mm.MeasureError):
+        mm.loop_deviation({}, TRANSISTOR_LOOP)
+
+
+@pytest.mark.parametrize("order", [0, 1])
 def test_worst_step_error_in_both_orders(order):
     transistors = {"small_up_p250": 10e-9, "small_down_p100": 16e-9}
     model = {"small_up_p250": 12e-9, "small_down_p100": 8e-9}
@@ -590,3 +621,36 @@ def test_input_lead_of_a_leading_capacitor():
     assert lead == pytest.approx(100e-12, rel=1e-3)
     with pytest.raises(mm.MeasureError):
         mm.input_lead(freq, 1j * omega * 190e-15 / (1 + 1j * omega * 100e-12), 100e6)
+
+
+# Stage 1 at other input levels
+
+def stage_one_run(freq, gm, cin, cdiff, lead=100e-12):
+    """AC run of stage 1 with INP driven: i(vo1), i(vinp) and i(vinn) of a known pair."""
+    omega = 2j * np.pi * freq
+    return {"i(vo1)": -gm / (1 + 1j * freq / 300e6) + 0j * freq,
+            "i(vinp)": -omega * (cin + cdiff) * (1 + omega * lead),
+            "i(vinn)": omega * cdiff}
+
+
+def test_level_ratios_known_answer():
+    freq = np.logspace(1, 10, 181)
+    base = stage_one_run(freq, 1.083e-3, 60e-15, 135e-15)
+    other = stage_one_run(freq, 1.039e-3, 57e-15, 129e-15)
+    ratios = mm.level_ratios(freq, base, other, 117e6)
+    assert ratios["gm1"] == pytest.approx(1.039 / 1.083, rel=1e-6)
+    assert ratios["cin"] == pytest.approx(57 / 60, rel=1e-6)
+    assert ratios["cdiff"] == pytest.approx(129 / 135, rel=1e-6)
+    swapped = mm.level_ratios(freq, other, base, 117e6)
+    assert swapped["gm1"] == pytest.approx(1.083 / 1.039, rel=1e-6)
+
+
+def test_level_ratios_fail_on_a_factor_of_three_or_a_bad_run():
+    freq = np.logspace(1, 10, 181)
+    base = stage_one_run(freq, 1.0e-3, 60e-15, 135e-15)
+    with pytest.raises(mm.MeasureError):
+        mm.level_ratios(freq, base, stage_one_run(freq, 3.0e-3, 60e-15, 135e-15), 100e6)
+    with pytest.raises(mm.MeasureError):
+        mm.level_ratios(freq, base, stage_one_run(freq, 1.0e-3, 60e-15, -135e-15), 100e6)
+    with pytest.raises(mm.MeasureError):
+        mm.level_ratios(freq, base, base, 20e9)
