@@ -129,46 +129,49 @@ is no longer deferred during a track by logic_bench, and a dropped well tie in t
 
 ## Driver model
 
-The Verilog-A model (`model/kd_driver.va`) stands for kd_opamp where a run is too long for transistors.
-A tanh-limited transconductor, with a separate current limit for each edge, drives an integrating node
-with the DC gain and the dominant pole. A lead-lag stage follows, whose zero stands for the nulling
-resistor and whose pole is placed from the phase margin, and the output drives your load through the
-output resistance. The inputs carry their capacitance to VSS and between them, so the model kicks the
-column line as the transistors do.
+The Verilog-A model (`model/kd_driver.va`) stands for kd_opamp where a run is too long for transistors,
+such as the settling of every step between codes and the sequencer's testbench. It is built as the
+circuit is, as a two-stage macromodel. Stage 1 is a tanh-limited transconductor with its largest
+current each way, a pole pair for the folding, mirror and booster nodes and a slew limit of its own,
+into O1 with its resistance and capacitance (the gate of the output device included). Stage 2 is an
+EKV output device against a nearly constant load current, so its gm and gds fall near the bottom of the
+range as the transistors' do, and a rising output is limited by the load current. Cc in series with
+Rz, the overlap Cgd2 and the output capacitance complete it. The inputs carry their capacitance to VSS
+and between them, so the model kicks the column line as the transistors do, and gm1 and the input
+capacitances follow the input level, because the tail runs short of headroom at the top of the range
+at ss_cold.
 
-The model bench fits the card at each corner from block runs of the transistors: a loop-break at
-OUT = 0.25 V gives the gain, the crossover and the margin (which the model's own loop with the
-kd_sampler is fitted to), the zero and the output resistance, the input capacitances and the offset,
-and the 0.10 to 0.40 V step gives both slew rates. The figures below come from the CI run of commit
-bbcdd9f. The settling times are to 0.1 % on CS.
+Every value on the card comes from a block run of the transistors at the same corner (stage 1 with
+kd_core extracted, kd_boost and the real bias, with O1 held; stage 2 with O1 and OUT held), never from
+the steps that judge it. Before any step, the model bench runs the model's loop-break beside the
+transistors' at OUT = 0.10, 0.25 and 0.40 V, and the card stands only if the model's crossover is within
+5 % and its margin within 3 degrees of theirs at each level (row model_card_loop). `doc/model.md`
+gives the equations, each parameter with the block run that gives it, and the loops at every corner.
+
+The figures below come from the model bench (`signoff sim signoff/kudzu.toml model`) at each corner on
+commit d345435, with kd_core extracted. The settling times are to 0.1 % on CS, and each error compares a
+step of the model with the same step of the transistors.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| transistors, step up (ns) | 18.6 | 23.4 | 23.3 | 21.5 |
-| model, step up (ns) | 23.0 | 26.8 | 29.2 | 16.0 |
-| error, step up (%) | 23.5 | 14.6 | 25.7 | 25.4 |
-| transistors, step down (ns) | 26.0 | 30.8 | 34.9 | 20.2 |
-| model, step down (ns) | 28.6 | 33.3 | 36.1 | 22.8 |
-| error, step down (%) | 10.2 | 7.95 | 3.43 | 12.9 |
-| zero of the card (MHz) | 44.3 | 37.5 | 37.1 | 51.3 |
-| slew rate up, down (V/us) | 63.2, 100 | 63.5, 98.0 | 57.6, 86.6 | 65.2, 103 |
-| worst error at 50 ns, 240 steps between 16 levels (%) | 0.000672 | 0.00365 | 0.00724 | 0.0000366 |
+| transistors, 0.10 to 0.40 V up, down (ns) | 18.6, 26.0 | 23.4, 30.8 | 23.3, 34.9 | 21.5, 20.2 |
+| model, 0.10 to 0.40 V up, down (ns) | 20.3, 25.2 | 24.2, 29.8 | 25.5, 34.5 | 16.6, 17.5 |
+| error up, down (%) | 9.3, 3.0 | 3.6, 3.5 | 9.6, 1.3 | **22.9**, 13.2 |
+| worst error on the 20 mV steps (%) | **27.1** | 10.4 | **17.6** | 13.4 |
+| loop apart at (levels) | none | none | none | none |
+| worst error at 50 ns, 240 steps between 16 levels (%) | 0.000067 | 0.00071 | 0.0037 | 0.00000021 |
 
-The falling step agrees within 13 % at every corner. The rising step does not, because the model's zero
-leaves a slow tail after the slew that the transistors, which ring and then settle quickly, do not
-have. On 20 mV steps the transistors settle as a model with a zero near 45 MHz would at OUT = 0.10 V,
-and as one near 60 MHz would at 0.25 to 0.40 V, while their loop-break shows the same zero at every
-level. A card from the loop-break alone therefore cannot match both directions, and the row
-model_agreement is unmet. A card fitted to the transistors' closed-loop response up to half the
-crossover met the row at tt and ss_cold but not at ss_hot (+16.4 %) or ff_hot (-22 %, where the
-transistors' settling is set by their ringing near the crossover), so the loop-break card was kept. The all-code figures rest on the same model, so you should read them as the
-model's settling, which on the rising step is slower than that of the transistors at tt and ss_hot and
-faster at ff_hot.
+The large step agrees within 10 % at tt, ss_cold and ss_hot. At ff_hot the model settles the rising
+step 22.9 % faster than the transistors, whose output overshoots to 458 mV and rings for about 8 ns
+while the boosters' nodes recover, a large-signal state that the model does not carry. On the 20 mV
+steps the model and the transistors both ring near 200 MHz at the edge of the 0.1 % band, and the
+model misses the 15 % of the project's row at tt and ss_hot. Both rows stand in `signoff/pending`, and
+the attempts are recorded in `doc/failures.md`. The all-code figures rest on the same model, so you
+should read them as the model's settling.
 
 The model's settling error 50 ns after the edge on every step of a 64-level grid (4032 steps at each
-corner, `make model_grid`, commit a8814b8) is at most 0.0071 % (ss_hot), and no step exceeds 0.1 %. The
-full table is in the model grid table beside this datasheet.
-
+corner, `make model_grid`, commit 75d771d, which has the model of d345435) is at most 0.0033 % (ss_hot),
+and no step exceeds 0.1 %. The full table is in the model grid table beside this datasheet.
 
 ## Held sample
 
@@ -256,7 +259,7 @@ The drawn core, kd_core, from its GDS (`make image`):
 ![kd_core](kd_core.png)
 
 The model's settling error 50 ns after the edge on every step of the 64-level grid at each corner
-(`make model_grid` on commit a8814b8). The diagonal holds no step:
+(`make model_grid` on commit 75d771d). The diagonal holds no step:
 
 ![Model settling error on every step between codes](model_grid.png)
 
@@ -293,7 +296,7 @@ listed with the headroom rows.
 The Verilog-A model (`model/kd_driver.va`) is compiled by OpenVAF into `build/model/kd_driver.osdi`
 with `make model`. Load it in ngspice with `pre_osdi` before the netlist is parsed, give it a `.model`
 card, and place it with an instance whose name begins with N. The ports are INP, INN, OUT, VDD, VSS and
-PD (high parks), and the output drives your own load through the model's output resistance.
+PD (high parks). The model carries its own output stage, so OUT drives your load directly.
 
 ```
 Column driver model in a system deck
@@ -301,14 +304,13 @@ Column driver model in a system deck
 pre_osdi build/model/kd_driver.osdi
 .endc
 
-.model kd_drv kd_driver a0_db=89.04 ugb=192.3e6 pm=106.0 fz=44.27e6 sr_rise=63.16e6 sr_fall=100.5e6
-+ rout=187.7 vos=-0.146e-3 cin=53.4e-15 cdiff=129.3e-15
+.include model/kd_typical.card
 
 vdd VDD 0 1.2
 vpd PD 0 0
 vsrc SRC 0 pwl(0 0.10 20n 0.10 21n 0.40)
 rsrc SRC VIN 10k
-ndrv VIN OUT OUT VDD 0 PD kd_drv
+ndrv VIN OUT OUT VDD 0 PD kd_typical
 cs OUT 0 2p
 
 .control
@@ -318,15 +320,13 @@ meas tran v_end find v(out) at=120n
 .end
 ```
 
-This card is the one that the model bench fitted at tt in the CI run of commit bbcdd9f, rounded. ugb
-and pm are the model's own figures, before its output resistance and your load, and the bench chose
-them so that the model's loop with the kd_sampler crosses over at the transistors' 104.7 MHz with their
-66.4 degrees (OUT = 0.25 V). With a plain 2 pF on OUT the loop differs a little, because the switch's
-resistance is gone. For another corner, take the whole card from the model bench's run folder
-(`card.txt`). The deck above runs as shown in ngspice 45 from the project's root, and OUT ends at
-0.3998 V (the offset and the finite gain). Note that the model settles the rising step up to 26 %
-away from the transistors (see Driver model), so keep that margin on any settling figure that you take
-from it.
+`model/kd_typical.card` holds the card that the model bench makes at tt, as `.model kd_typical
+kd_driver`, and its first lines name the commit and the run that made it (`make model_card` writes it
+again). For another corner, take the card from the model bench's run folder (`card.txt`). The deck
+above runs as shown in ngspice 45 from the project's root after `make model`, and OUT ends at 0.3998 V
+(the offset and the finite gain). Note that the model settles the rising step at ff_hot 23 % faster
+than the transistors and the 20 mV steps up to 27 % away from them (see Driver model), so keep that
+margin on any settling figure that you take from it.
 
 ## Regenerating the figures
 
