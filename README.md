@@ -122,12 +122,20 @@ RTL and checks RDY 16 clocks after every release over park and wake cycles. The 
 stimulus buffers from a supply of their own, so the `pd` bench's `dvdd_pd_ua` is the sequencer's current
 alone, and the project row `pd_logic_current` holds it to 10 uA at 85 C.
 
-The `model` bench (`scripts/model_bench.py`) fits the card of `model/kd_driver.va` at each corner to
-block runs of the transistors (a loop-break at OUT = 0.25 V and the 0.10 to 0.40 V step), then runs
-that step and its reverse on both and prints the settling times and their error. It also runs the
-model on the 240 steps between 16 levels of the code grid and prints the worst error at 50 ns
+The driver model (`model/kd_driver.va`) is built as the circuit is, a two-stage macromodel with a
+tanh-limited stage 1 with its own pole pair and slew limit into O1, an EKV output device against the
+load current, Cc with Rz, and the input capacitances that kick the column line. The `model` bench
+(`scripts/model_bench.py`) takes every value of its card at each corner from block runs of the
+transistors (stage 1 with kd_core extracted, kd_boost and the real bias; stage 2 with O1 and OUT held),
+never from the steps that judge it. It then runs the model's loop-break beside the transistors' at
+OUT = 0.10, 0.25 and 0.40 V, and the project row `model_card_loop` holds the card to a crossover within
+5 % and a margin within 3 degrees of theirs at each level. Both then take the 0.10 to 0.40 V step and
+the 20 mV steps at 0.10, 0.25 and 0.40 V, each both ways (rows model_agreement and
+model_small_step_agreement), and the model runs the 240 steps between 16 levels of the code grid
 (`code_err_pct`). `make model_grid` runs all 4032 steps of the 64-level grid at each corner and writes
-`doc/model_grid.md` and `doc/model_grid.csv` (commit a8814b8, at most 0.0071 % and no step above 0.1 %).
+`doc/model_grid.md` and `doc/model_grid.csv`, and `make model_card` writes the card of tt into
+`model/kd_typical.card`, which the logic bench and your own decks include. `doc/model.md` describes the
+model and its bench.
 
 Four faults are planted, each a patch in `tests/faults/` that the sign-off applies to a copy.
 `no_nulling_resistor` leaves Rz out of kd_stage2, and phase_margin catches it. `miller_cap_doubled`
@@ -208,7 +216,8 @@ make main
 ```
 
 Run the tests and the whole sign-off on every configuration in `signoff/`, which prints the time that
-each configuration took:
+each configuration took. The tests run in the background beside the sign-off, because the sequencer's
+transistor-level smoke deck alone takes three to four minutes, and their log is printed at the end:
 
 ```
 make test
@@ -224,11 +233,18 @@ signoff sim signoff/kudzu.toml model --corner tt
 ```
 
 Run the model on every step of the 64-level grid at each corner and rewrite `doc/model_grid.md` and
-`doc/model_grid.csv` (about 8 minutes, two corners at a time). Commit them with the tree that made
+`doc/model_grid.csv` (about 12 minutes, two corners at a time). Commit them with the tree that made
 them, because they name its commit:
 
 ```
 make model_grid
+```
+
+Write the typical card again from the model bench at tt (commit it with the tree that made it, because
+it names its commit):
+
+```
+make model_card
 ```
 
 Run the crossings outside CI and rewrite `doc/crossings.md`, failures included. The run takes about
