@@ -26,6 +26,8 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   parameter real q1 = 0.7 from (0:inf);            // its quality factor
   parameter real sr1_up = 20e6 from (0:inf);       // slew of the output current towards i1_up (A/s)
   parameter real sr1_dn = 20e6 from (0:inf);       // slew of the output current towards i1_dn (A/s)
+  parameter real sr1_return_up = 20e6 from (0:inf); // slew back to zero from the i1_up side (A/s)
+  parameter real sr1_return_dn = 20e6 from (0:inf); // slew back to zero from the i1_dn side (A/s)
   parameter real r1 = 10e6 from (0:inf);           // output resistance at O1 (Ohm)
   parameter real c1 = 0.2e-12 from (0:inf);        // O1 to VSS, stage 2's gate included (F)
   parameter real vo1 = 0.35 from (-inf:inf);       // O1 where R1 carries no current, stage 2's O1 at OUT = 0.25 V (V)
@@ -74,6 +76,9 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   // A thousandth of the rate passes the slew limit, so that the operating point keeps
   // a slope on node p while stage 1 is steered.
   localparam real leak = 1e-3;
+  // The limit changes from the outward to the return slew over 5 uA of output current, because
+  // a hard switch at zero current stalls the time step.
+  localparam real side_width = 5e-3;
   // width of the PD threshold
   localparam real pd_width = 20e-3;
   // The level is held within 1.25 times the fitted half range, so that the quadratic
@@ -81,12 +86,14 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   localparam real level_edge = 1.25;
   localparam real level_width = 0.05;
 
-  real mid, half, level, g1, vd, i1, vp, wn, limit_up, limit_dn, en, bias, vg, vo, forward, reverse, i_n, i_p;
+  real mid, half, level, g1, vd, i1, vp, wn, limit_up, limit_dn, return_up, return_dn, side, rising, falling, en, bias, vg, vo, forward, reverse, i_n, i_p;
 
   analog begin
     wn = 2 * `M_PI * fp1;
     limit_up = (1 - leak) * sr1_up * rn / wn;
     limit_dn = (1 - leak) * sr1_dn * rn / wn;
+    return_up = (1 - leak) * sr1_return_up * rn / wn;
+    return_dn = (1 - leak) * sr1_return_dn * rn / wn;
 
     // bias state: 1 when released, 0 when parked
     // Release over a few tens of mV around half the supply, because a hard threshold
@@ -117,10 +124,15 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
 
     // folding and mirror pole pair: p carries the output current, q its rate of change
     // over the pair's natural frequency, and q is limited to the stage's own slew.
+    // After the pair was steered the booster nodes recover slowly, so the current returns
+    // to zero at its own, lower slew.
+    side = 0.5 * (1 + tanh(V(p) / side_width));
+    rising = side * limit_dn + (1 - side) * return_up;
+    falling = side * return_dn + (1 - side) * limit_up;
     if (V(q) > 0)
-      I(p) <+ -wn * limit_dn * tanh(V(q) / limit_dn);
+      I(p) <+ -wn * rising * tanh(V(q) / rising);
     else
-      I(p) <+ -wn * limit_up * tanh(V(q) / limit_up);
+      I(p) <+ -wn * falling * tanh(V(q) / falling);
     I(p) <+ -leak * wn * V(q) + ddt(V(p));
     I(q) <+ -wn * (i1 * rn - V(p) - V(q) / q1) + ddt(V(q));
 

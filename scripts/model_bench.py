@@ -37,6 +37,8 @@ PAIR_STEP = 0.1
 PAIR_EDGE = 0.2e-9
 PAIR_START = 5e-9
 PAIR_HOLD = 40e-9
+RETURN_EDGE = 1e-9
+RETURN_HOLD = 55e-9
 C1_FREQUENCY = 10e6
 CAP_FREQUENCY = 10e6
 MILLER_BAND = (5e6, 2e9)
@@ -370,6 +372,31 @@ def stage_one_deck(o1, level):
     return "\n".join(body) + control(commands)
 
 
+def stage_one_return_deck(o1, first, cc):
+    """Stage 1 with INP stepped over the large step and INN following at the slew that Cc allows.
+
+    INN stands for OUT in unity gain, so that the pair is steered and then brought back as in the
+    closed loop, and the current's return to zero shows how slowly the booster nodes recover.
+    """
+    low, high = LEVELS[0], LEVELS[-1]
+    rise = (high - low) * cc / first["i1_dn"]
+    fall = (high - low) * cc / first["i1_up"]
+    second = PAIR_START + RETURN_HOLD
+    inp = [(0, low), (PAIR_START, low), (PAIR_START + RETURN_EDGE, high), (second, high),
+           (second + RETURN_EDGE, low), (second + RETURN_HOLD, low)]
+    inn = [(0, low), (PAIR_START, low), (PAIR_START + rise, high), (second, high),
+           (second + fall, low), (second + RETURN_HOLD, low)]
+    body = stage_one_body(o1, CARD_LEVEL)
+    body = [line for line in body if not line.startswith(("vinp ", "vinn "))]
+    body += [f"vinp INP 0 dc {low:g} {pwl(inp)}", f"vinn INN 0 dc {low:g} {pwl(inn)}", ""]
+    commands = [
+        "save i(vo1)",
+        f"tran 0.05n {(second + RETURN_HOLD) * 1e9:g}n",
+        "wrdata s1_return.txt i(vo1)",
+    ]
+    return "\n".join(body) + control(commands), PAIR_START + rise, second + fall
+
+
 def model_loop_deck(card, levels):
     body = [
         preamble("Kudzu-drive model bench, loop-break of the model"),
@@ -605,6 +632,15 @@ def stage_one(folder, crossover):
             "r1": r1, "cin": inputs - cdiff, "cdiff": cdiff, "tin": tin}, c1
 
 
+def stage_one_return(folder, rise_end, fall_end):
+    names, data = mm.read_table(os.path.join(folder, "s1_return.txt"))
+    time = mm.column(names, data, "time")
+    drawn = -mm.column(names, data, "i(vo1)")
+    second = PAIR_START + RETURN_HOLD
+    return {"sr1_return_dn": mm.return_slew(time, drawn, rise_end, second),
+            "sr1_return_up": mm.return_slew(time, drawn, fall_end, second + RETURN_HOLD)}
+
+
 def stage_one_levels(folder, transistor_loop):
     """Ratios of gm1, cin and cdiff at the lowest and highest level to those at the card's level.
 
@@ -637,6 +673,9 @@ def make_card(folder, transistor_loop, offsets):
     passives, gate = stage_two_ac(folder)
     simulate(folder, "s1", stage_one_deck(o1, CARD_LEVEL))
     first, c1_own = stage_one(folder, transistor_loop[CARD_LEVEL][1])
+    deck, rise_end, fall_end = stage_one_return_deck(o1, first, passives["cc"])
+    simulate(folder, "s1_return", deck)
+    first.update(stage_one_return(folder, rise_end, fall_end))
 
     # stage 1 at the lowest and highest level
     for level in (LEVELS[0], LEVELS[-1]):
@@ -799,6 +838,8 @@ def bench(folder):
     report("q1", card["q1"])
     report("sr1_up_ua_ns", card["sr1_up"] * 1e-3)
     report("sr1_dn_ua_ns", card["sr1_dn"] * 1e-3)
+    report("sr1_return_up_ua_ns", card["sr1_return_up"] * 1e-3)
+    report("sr1_return_dn_ua_ns", card["sr1_return_dn"] * 1e-3)
     report("r1_mohm", card["r1"] / 1e6)
     report("c1_ff", card["c1"] * 1e15)
     report("c1_gate_ff", extra["c1_gate"] * 1e15)

@@ -204,6 +204,31 @@ def current_slew(time, current, start, end, rising, window=0.5e-9):
     return slew_rate(time, current, start, end, rising, window)
 
 
+def return_slew(time, current, start, end, high=0.8, low=0.2):
+    """Rate at which a current falls back towards zero after start, between high and low of its value there, in A/s.
+
+    The value at start sets the side, so the figure is positive on either side.
+    """
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few points after the ramp")
+    begin = float(np.interp(start, time, current))
+    if not math.isfinite(begin) or begin == 0:
+        raise MeasureError("no current left at the end of the ramp")
+    t = time[inside]
+    magnitude = current[inside] / begin
+    crossings = []
+    for fraction in (high, low):
+        below = np.nonzero(magnitude <= fraction)[0]
+        if len(below) == 0 or below[0] == 0:
+            raise MeasureError(f"the current never falls to {fraction:g} of its value at the end of the ramp")
+        k = below[0]
+        crossings.append(level_crossing(t[k - 1:k + 1], magnitude[k - 1:k + 1], fraction))
+    if crossings[1] <= crossings[0]:
+        raise MeasureError("the current does not fall back in order")
+    return abs(begin) * (high - low) / (crossings[1] - crossings[0])
+
+
 # Stage 2 from its block runs
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
@@ -482,7 +507,7 @@ def resample(time, signal, start, stop, step):
 
 # Model card
 
-CARD_KEYS = ["gm1", "i1_up", "i1_dn", "fp1", "q1", "sr1_up", "sr1_dn", "r1", "c1", "vo1",
+CARD_KEYS = ["gm1", "i1_up", "i1_dn", "fp1", "q1", "sr1_up", "sr1_dn", "sr1_return_up", "sr1_return_dn", "r1", "c1", "vo1",
              "is2", "vt2", "n2", "lambda2", "sigma2", "ut2", "ip2", "gp2", "cc", "rz", "cgd2", "cout", "cb2", "rb2",
              "vos", "cin", "cdiff", "tin", "vcm_low", "vcm_high", "gm1_low", "gm1_high", "cin_low", "cin_high",
              "cdiff_low", "cdiff_high"]

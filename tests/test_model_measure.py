@@ -654,3 +654,55 @@ def test_level_ratios_fail_on_a_factor_of_three_or_a_bad_run():
         mm.level_ratios(freq, base, stage_one_run(freq, 1.0e-3, 60e-15, -135e-15), 100e6)
     with pytest.raises(mm.MeasureError):
         mm.level_ratios(freq, base, base, 20e9)
+
+
+def linear_return(begin, slew):
+    """A current held until 10 ns, then falling linearly to zero at slew, with a 2 ns tail at zero."""
+    time = np.linspace(0, 40e-9, 4001)
+    fall = abs(begin) / slew
+    level = np.clip(1 - (time - 10e-9) / fall, 0, 1)
+    return time, begin * np.where(time < 10e-9, 1.0, level)
+
+
+@pytest.mark.parametrize("begin", [60e-6, -80e-6])
+def test_return_slew_of_a_linear_fall(begin):
+    time, current = linear_return(begin, 30e3)
+    assert mm.return_slew(time, current, 10e-9, 40e-9) == pytest.approx(30e3, rel=1e-3)
+
+
+def test_return_slew_tells_a_factor_of_two():
+    time, current = linear_return(60e-6, 30e3)
+    _, faster = linear_return(60e-6, 60e3)
+    slow = mm.return_slew(time, current, 10e-9, 40e-9)
+    fast = mm.return_slew(time, faster, 10e-9, 40e-9)
+    assert fast / slow == pytest.approx(2.0, rel=1e-3)
+
+
+def test_return_slew_fails_on_a_current_that_stays_or_grows():
+    time = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(mm.MeasureError):
+        mm.return_slew(time, np.full_like(time, 50e-6), 10e-9, 40e-9)
+    with pytest.raises(mm.MeasureError):
+        mm.return_slew(time, 50e-6 * (1 + time / 40e-9), 10e-9, 40e-9)
+    with pytest.raises(mm.MeasureError):
+        mm.return_slew(time, np.zeros_like(time), 10e-9, 40e-9)
+    with pytest.raises(mm.MeasureError):
+        mm.return_slew(time[:5], np.full(5, 50e-6), 10e-9, 40e-9)
+
+
+def test_stage_one_return_reads_each_side(tmp_path):
+    second = model_bench.PAIR_START + model_bench.RETURN_HOLD
+    time = np.linspace(0, second + model_bench.RETURN_HOLD, 24001)
+    drawn = np.zeros_like(time)
+    rise_end, fall_end = 10e-9, second + 5e-9
+    drawn += np.where(time >= rise_end, np.clip(1 - (time - rise_end) * 30e3 / 60e-6, 0, 1), 1) * 60e-6 * (time < second)
+    drawn -= np.where(time >= fall_end, np.clip(1 - (time - fall_end) * 60e3 / 90e-6, 0, 1), 1) * 90e-6 * (time >= second)
+    write_table(tmp_path / "s1_return.txt", ["time", "i(vo1)"], [time, -drawn])
+    found = model_bench.stage_one_return(str(tmp_path), rise_end, fall_end)
+    assert found["sr1_return_dn"] == pytest.approx(30e3, rel=1e-2)
+    assert found["sr1_return_up"] == pytest.approx(60e3, rel=1e-2)
+
+
+def test_stage_one_return_fails_without_its_run(tmp_path):
+    with pytest.raises(mm.MeasureError):
+        model_bench.stage_one_return(str(tmp_path), 10e-9, 70e-9)
