@@ -545,3 +545,36 @@ state, and no block run yet gives one. The stage 1 block run with O1 held and IN
 to 0.40 V reaches 110 uA within 3 ns and creeps to 117 uA over the next 10 ns, with CG2 at 0.05 V,
 which differs from the closed loop because there F2 falls instead of rising. The model was not changed
 for this step, and model_agreement still misses at ff_hot.
+
+## Two-stage model's rising step at ff_hot, return slew of stage 1
+
+The stage 1 block run of ff_hot (kd_core extracted, kd_boost, real bias, O1 held at 0.329 V) was
+driven as in the closed loop: INP stepped from 0.10 to 0.40 V with a 1 ns edge, and INN ramped behind
+it at 71 V/us (i1_dn over Cc) or at 40 V/us. With the 71 V/us ramp the current rose to 99 uA, and
+when INN caught up at 9.2 ns it was still 52 uA at 9.5 ns and 39 uA at 10 ns. It fell at about
+28 uA/ns and crossed zero at 11.3 ns, while F2 fell to 0.095 V and CG2 to 0.25 V. The model's
+equations of stage 1 on the same inputs gave 34 and 8 uA at 9.5 and 10 ns. The card's own slew run,
+a 0.2 V step with 0.2 ns edges, gives 150 to 172 uA/ns because there the input drives the pair hard
+the other way. The rms error of those equations against the block over 5 to 20 ns was 9.4 uA
+(71 V/us) and 10.8 uA (40 V/us), and 10.0 and 10.9 uA with the tanh placed after the pole pair
+instead of before it, so that variant was dropped.
+
+1. A return slew, the limit on the rate at which the current of stage 1 goes back to zero, set by
+   hand on the ff_hot card of the model bench on commit 8c8a5a0. With 30 uA/ns after a rising output
+   and 40 uA/ns after a falling one, the rising step settled in 19.45 against 21.52 ns (-9.6 %).
+   With 20 and 30 uA/ns it took 23.22 ns (+7.9 %). The falling and the 20 mV steps moved by less
+   than 0.1 ns.
+2. The return slews fitted by the model bench from that block run (`doc/model.md`), between 80 % and
+   20 % of the current left when INN reaches INP: 29.0 and 66.5 uA/ns at ff_hot, 36.3 and 52.5 at
+   tt, 40.6 and 54.7 at ss_hot, 62.3 and 53.0 at ss_cold (after a rising and a falling output). The
+   rising step errors became 9.0 % at ff_hot (was 22.9 %), 11.1 % at tt (was 9.3 %), 9.2 % at ss_hot
+   (was 9.6 %) and 3.6 % at ss_cold (unchanged). The loop figures and the 20 mV steps did not move
+   (model bench at every corner, commit 91aaeda). This model is kept. Row model_agreement is met at
+   every corner, although tt's rising step is 1.8 points further off than before.
+
+The model's OUT slews faster than the transistors' at every corner (77.6 against 65.2 V/us at
+ff_hot). i1_dn is not taken at the wrong O1, because the largest current stays at 114 to 115 uA down
+to O1 = 0.20 V. In the ramped block run the transistors' current peaks at 99 uA, while the model's
+equations reach 114 uA, since the pole pair (q1 0.86 at ff_hot) lets the current overshoot what the
+tanh passes to it. This was not changed, because a slower slew would also slow tt's rising step,
+which the model already settles too late.

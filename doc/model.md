@@ -42,11 +42,17 @@ the time derivative stalled the transient at its first edge (`doc/failures.md`).
 
 The folding, mirror and booster nodes of stage 1 pass i1 to O1 through a pole pair at fp1 with the
 quality factor q1. The rate of change of that current is limited to sr1_dn and sr1_up, the stage's own
-slew when a large input step hits it. O1 carries R1 and C1 to VSS, where C1 includes the gate of the
-output device, so
+slew when a large input step hits it. Once the pair has been steered, the booster nodes F2 and CG2
+are pulled away from their operating point and take a few nanoseconds to recover, so the current
+comes back to zero more slowly than it left. Its rate on the way back is therefore limited to
+sr1_return_dn after a rising output and to sr1_return_up after a falling one. The limit changes from
+the outward to the return value over 5 uA of output current. At the operating point the rate is
+zero, so the loop does not see these limits. O1 carries R1 and C1 to VSS, where C1 includes the gate
+of the output device, so
 
 ```
-i_o1'' / wn^2 + i_o1' / (wn q1) + i_o1 = i1,   wn = 2 pi fp1,   |i_o1'| <= sr1
+i_o1'' / wn^2 + i_o1' / (wn q1) + i_o1 = i1,   wn = 2 pi fp1
+|i_o1'| <= sr1_dn or sr1_up away from zero, sr1_return_dn or sr1_return_up back towards it
 C1 dV(O1)/dt = -i_o1 - (V(O1) - vo1) / R1 - (Miller and Cgd2 currents)
 ```
 
@@ -87,6 +93,7 @@ t_park. On release the bias returns with the time constant t_wake.
 | i1_up, i1_dn | A | largest current into and out of O1 | stage 1, DC sweep of INP by 0.3 V each way |
 | fp1, q1 | Hz, - | pole pair of stage 1 | stage 1, AC, the transconductance at the transistors' crossover |
 | sr1_up, sr1_dn | A/s | slew of stage 1's output current | stage 1, transient, a 0.2 V input step with 0.2 ns edges |
+| sr1_return_up, sr1_return_dn | A/s | slew of that current back to zero after the pair was steered | stage 1 return run, from 80 % to 20 % of the current left when INN has caught up with INP |
 | r1, c1 | Ohm, F | O1 to VSS | stage 1, AC on O1 (R1 at 10 Hz, its own C at 10 MHz), plus the gate from stage 2 |
 | vo1 | V | O1 where R1 carries no current | stage 2, DC, O1 that holds OUT at 0.25 V |
 | is2, vt2, n2, lambda2, sigma2 | A, V, -, 1/V, - | output device | stage 2, DC sweep of O1 and OUT, fitted |
@@ -131,6 +138,7 @@ with the block they load:
 | block run | contents |
 |---|---|
 | stage 1 | kd_core (extracted), kd_boost, kd_bias, kd_startup and kd_opamp's wire loads except the one on OUT, with O1 held at stage 2's O1 and both inputs at 0.25 V, and an AC run alone at 0.10 and at 0.40 V |
+| stage 1 return | the same stage 1 with O1 held, INP stepped from 0.10 to 0.40 V and back with 1 ns edges, and INN ramped behind it at i1_dn / Cc up and i1_up / Cc down (Cc from the stage 2 run), as OUT follows in unity gain |
 | stage 2 | kd_stage2 with kd_bias, kd_startup and the wire load on OUT, with O1 and OUT held |
 | loop-break | kd_opamp with the 10 kOhm source and the kd_sampler on OUT, broken between OUT and INN by double injection |
 
@@ -165,7 +173,8 @@ not 0 or whose `loop_misses.txt` is missing, unparsed or not 0.
 ## Results
 
 The tables give the figures of `signoff sim signoff/kudzu.toml model` at each corner on commit
-d345435, with kd_core extracted and the other blocks as schematics. The settling times come from the
+91aaeda (tt through `make model_card`, the other corners on the same model and bench just before that
+commit), with kd_core extracted and the other blocks as schematics. The settling times come from the
 transistors and the model as named, and `code_err_pct` from the model alone. Each loop entry gives the
 transistors' crossover and margin, then the model's, then the model's deviation.
 
@@ -178,16 +187,28 @@ transistors' crossover and margin, then the model's, then the model's deviation.
 
 | corner | t_tr up, down (ns) | t_model up, down (ns) | error up, down | t_err_small_pct (step) | code_err_pct | bench time (s) |
 |---|---|---|---|---|---|---|
-| tt | 18.6, 26.0 | 20.3, 25.2 | 9.3 %, 3.0 % | 27.1 % (0.26 to 0.24 V) | 0.000067 % | 76 |
-| ss_cold | 23.4, 30.8 | 24.2, 29.8 | 3.6 %, 3.5 % | 10.4 % (0.26 to 0.24 V) | 0.00071 % | 77 |
-| ss_hot | 23.3, 34.9 | 25.5, 34.5 | 9.6 %, 1.3 % | 17.6 % (0.40 to 0.38 V) | 0.0037 % | 52 |
-| ff_hot | 21.5, 20.2 | 16.6, 17.5 | 22.9 %, 13.2 % | 13.4 % (0.24 to 0.26 V) | 0.00000021 % | 61 |
+| tt | 18.6, 26.0 | 20.7, 25.2 | 11.1 %, 3.0 % | 27.1 % (0.24 to 0.26 V) | 0.000067 % | 71 |
+| ss_cold | 23.4, 30.8 | 24.2, 29.8 | 3.6 %, 3.5 % | 10.4 % (0.26 to 0.24 V) | 0.00071 % | 79 |
+| ss_hot | 23.3, 34.9 | 25.4, 34.5 | 9.2 %, 1.3 % | 17.6 % (0.40 to 0.38 V) | 0.0037 % | 61 |
+| ff_hot | 21.5, 20.2 | 19.6, 17.5 | 9.0 %, 13.2 % | 13.3 % (0.24 to 0.26 V) | 0.0000010 % | 77 |
+
+| corner | sr1_return_dn, sr1_return_up (uA/ns) | OUT slew up, transistors and model (V/us) |
+|---|---|---|
+| tt | 36.3, 52.5 | 63.2, 71.5 |
+| ss_cold | 62.3, 53.0 | 63.5, 69.2 |
+| ss_hot | 40.6, 54.7 | 57.6, 65.4 |
+| ff_hot | 29.0, 66.5 | 65.2, 77.6 |
 
 The gm1 of stage 1 at 0.40 V is 0.958 times its value at 0.25 V at ss_cold and 0.988 to 0.996 times
 at the other corners, and cin and cdiff move by up to 9 %. With these ratios on the card every corner
-stands. Row model_agreement (15 %) misses at ff_hot, where the model settles the rising step 22.9 %
-too fast. The transistors' OUT overshoots to 458 mV and rings for about 8 ns, while the model's peaks
-at 419 mV. Row model_small_step_agreement (15 %) misses at tt and ss_hot, where both ring near 200 MHz
+stands. The return slews keep the current of stage 1 flowing for a few nanoseconds after INN has
+caught up with INP, which gives the overshoot of the rising step at ff_hot. Before they were on the
+card, the model settled that step 22.9 % too fast (16.6 against 21.5 ns, commit d345435). Row
+model_agreement (15 %) is now met at every corner. The model's OUT still slews 9 to 19 % faster than
+the transistors'. In the return run at ff_hot the transistors' current peaks at 99 uA, while the
+model's equations of stage 1 on the same inputs reach 114 uA, because the pole pair (q1 0.86) lets
+the current overshoot what the tanh passes to it. i1_dn itself is not the cause, as it holds at
+114 to 115 uA from the card's O1 down to 0.20 V. Row model_small_step_agreement (15 %) misses at tt and ss_hot, where both ring near 200 MHz
 at the edge of the 0.1 % band on the 20 mV steps. `doc/failures.md` records what was tried.
 
 `make model_grid` on commit 75d771d (the model of d345435) ran all 4032 steps at every corner, each
