@@ -86,7 +86,8 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   localparam real level_edge = 1.25;
   localparam real level_width = 0.05;
 
-  real mid, half, level, g1, vd, i1, vp, wn, limit_up, limit_dn, return_up, return_dn, side, rising, falling, en, bias, vg, vo, forward, reverse, i_n, i_p;
+  real mid, half, level, g1, vd, i1, vp, wn, limit_up, limit_dn, return_up, return_dn, side, rising, falling;
+  real en, bias, vg, vo, forward, reverse, i_n, i_p;
 
   analog begin
     wn = 2 * `M_PI * fp1;

@@ -569,7 +569,8 @@ instead of before it, so that variant was dropped.
    tt, 40.6 and 54.7 at ss_hot, 62.3 and 53.0 at ss_cold (after a rising and a falling output). The
    rising step errors became 9.0 % at ff_hot (was 22.9 %), 11.1 % at tt (was 9.3 %), 9.2 % at ss_hot
    (was 9.6 %) and 3.6 % at ss_cold (unchanged). The loop figures did not move and the 20 mV steps
-   moved by 0.1 points at most (model bench at every corner, commit 91aaeda). This model is kept.
+   moved by 0.1 points at most (model bench at every corner, commit ad7add8, the model of 91aaeda).
+   This model is kept.
    Row model_agreement is met at every corner, although tt's rising step is 1.8 points further off
    than before.
 

@@ -173,8 +173,7 @@ not 0 or whose `loop_misses.txt` is missing, unparsed or not 0.
 ## Results
 
 The tables give the figures of `signoff sim signoff/kudzu.toml model` at each corner on commit
-91aaeda (tt through `make model_card`, the other corners on the same model and bench just before that
-commit), with kd_core extracted and the other blocks as schematics. The settling times come from the
+ad7add8 (the model and bench of 91aaeda, whose runs gave the same figures), with kd_core extracted and the other blocks as schematics. The settling times come from the
 transistors and the model as named, and `code_err_pct` from the model alone. Each loop entry gives the
 transistors' crossover and margin, then the model's, then the model's deviation.
 
@@ -187,10 +186,10 @@ transistors' crossover and margin, then the model's, then the model's deviation.
 
 | corner | t_tr up, down (ns) | t_model up, down (ns) | error up, down | t_err_small_pct (step) | code_err_pct | bench time (s) |
 |---|---|---|---|---|---|---|
-| tt | 18.6, 26.0 | 20.7, 25.2 | 11.1 %, 3.0 % | 27.1 % (0.24 to 0.26 V) | 0.000067 % | 71 |
-| ss_cold | 23.4, 30.8 | 24.2, 29.8 | 3.6 %, 3.5 % | 10.4 % (0.26 to 0.24 V) | 0.00071 % | 79 |
-| ss_hot | 23.3, 34.9 | 25.4, 34.5 | 9.2 %, 1.3 % | 17.6 % (0.40 to 0.38 V) | 0.0037 % | 61 |
-| ff_hot | 21.5, 20.2 | 19.6, 17.5 | 9.0 %, 13.2 % | 13.3 % (0.24 to 0.26 V) | 0.0000010 % | 77 |
+| tt | 18.6, 26.0 | 20.7, 25.2 | 11.1 %, 3.0 % | 27.1 % (0.24 to 0.26 V) | 0.000067 % | 63 |
+| ss_cold | 23.4, 30.8 | 24.2, 29.8 | 3.6 %, 3.5 % | 10.4 % (0.26 to 0.24 V) | 0.00071 % | 71 |
+| ss_hot | 23.3, 34.9 | 25.4, 34.5 | 9.2 %, 1.3 % | 17.6 % (0.40 to 0.38 V) | 0.0037 % | 51 |
+| ff_hot | 21.5, 20.2 | 19.6, 17.5 | 9.0 %, 13.2 % | 13.3 % (0.24 to 0.26 V) | 0.0000010 % | 61 |
 
 | corner | sr1_return_dn, sr1_return_up (uA/ns) | OUT slew up, transistors and model (V/us) |
 |---|---|---|
@@ -199,25 +198,26 @@ transistors' crossover and margin, then the model's, then the model's deviation.
 | ss_hot | 40.6, 54.7 | 57.6, 65.4 |
 | ff_hot | 29.0, 66.5 | 65.2, 77.6 |
 
-The gm1 of stage 1 at 0.40 V is 0.958 times its value at 0.25 V at ss_cold and 0.988 to 0.996 times
-at the other corners, and cin and cdiff move by up to 9 %. With these ratios on the card every corner
-stands. The return slews keep the current of stage 1 flowing for a few nanoseconds after INN has
-caught up with INP, which gives the overshoot of the rising step at ff_hot. Before they were on the
-card, the model settled that step 22.9 % too fast (16.6 against 21.5 ns, commit d345435). Row
-model_agreement (15 %) is now met at every corner. The model's OUT still slews 9 to 19 % faster than
-the transistors'. In the return run at ff_hot the transistors' current peaks at 99 uA, while the
-model's equations of stage 1 on the same inputs reach 114 uA, because the pole pair (q1 0.86) lets
-the current overshoot what the tanh passes to it. i1_dn itself is not the cause, as it holds at
-114 to 115 uA from the card's O1 down to 0.20 V. Row model_small_step_agreement (15 %) misses at tt and ss_hot, where both ring near 200 MHz
-at the edge of the 0.1 % band on the 20 mV steps. `doc/failures.md` records what was tried.
+The gm1 of stage 1 at 0.40 V is 0.958 times its value at 0.25 V at ss_cold and 0.988 to 0.996 times at
+the other corners, and cin and cdiff move by up to 9 %. With these ratios on the card every corner
+stands. The return slews keep the current of stage 1 flowing for a few nanoseconds after INN has caught
+up with INP, which gives the overshoot of the rising step at ff_hot. Before they were on the card, the
+model settled that step 22.9 % too fast (16.6 against 21.5 ns, commit d345435). Row model_agreement
+(15 %) is now met at every corner. The model's OUT still slews 9 to 19 % faster than the transistors'.
+In the return run at ff_hot the transistors' current peaks at 99 uA, while the model's equations of
+stage 1 on the same inputs reach 114 uA, because the pole pair (q1 0.86 at ff_hot) lets the current
+overshoot what the tanh passes to it. The limit i1_dn is not the cause, because it holds at 114 to 115
+uA from the card's O1 down to 0.20 V. Row model_small_step_agreement (15 %) misses at tt and ss_hot,
+where both ring near 200 MHz at the edge of the 0.1 % band on the 20 mV steps. `doc/failures.md`
+records what was tried.
 
-`make model_grid` on commit 75d771d (the model of d345435) ran all 4032 steps at every corner, each
+`make model_grid` on commit 12719f4 (the model of 91aaeda) ran all 4032 steps at every corner, each
 card standing, with no step above 0.1 % (worst 0.00044 % at tt, 0.0012 % at ss_cold, 0.0033 % at
 ss_hot and 0.00049 % at ff_hot, `doc/model_grid.md`).
 
 The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it
 into the card (3.58 pF at tt, 3.94 pF at ss_hot), and `code_err_pct` reads 0.40 % at tt and 1.46 % at
-ss_hot against 0.1 % (model bench on a patched copy of commit d345435). The patched card stands at
-both corners, with its loop furthest apart at 0.40 V at tt (+4.8 %, -1.1 deg) and at 0.25 V at ss_hot
-(+4.2 %, -1.4 deg). The settling times follow the transistors within 1.7 % on both directions at
-both corners.
+ss_hot against 0.1 % (model bench on a patched copy of commit fd7f6d2, the model of 91aaeda). The
+patched card stands at both corners, with its loop furthest apart at 0.40 V at tt (+4.8 %, -1.1 deg)
+and at 0.25 V at ss_hot (+4.2 %, -1.4 deg). The settling times follow the transistors within 1.8 % on
+both directions at both corners.
