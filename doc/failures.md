@@ -570,9 +570,8 @@ instead of before it, so that variant was dropped.
    rising step errors became 9.0 % at ff_hot (was 22.9 %), 11.1 % at tt (was 9.3 %), 9.2 % at ss_hot
    (was 9.6 %) and 3.6 % at ss_cold (unchanged). The loop figures did not move and the 20 mV steps
    moved by 0.1 points at most (model bench at every corner, commit ad7add8, the model of 91aaeda).
-   This model is kept.
-   Row model_agreement is met at every corner, although tt's rising step is 1.8 points further off
-   than before.
+   This model is kept. Row model_agreement is met at every corner, although tt's rising step is
+   1.8 points further off than before.
 
 The model's OUT slews faster than the transistors' at every corner (77.6 against 65.2 V/us at
 ff_hot). i1_dn is not taken at the wrong O1, because the largest current stays at 114 to 115 uA down
