@@ -148,29 +148,32 @@ transistors' at OUT = 0.10, 0.25 and 0.40 V, and the card stands only if the mod
 5 % and its margin within 3 degrees of theirs at each level (row model_card_loop). `doc/model.md`
 gives the equations, each parameter with the block run that gives it, and the loops at every corner.
 
+Stage 1 also carries the rate at which its current returns to zero after the pair was steered,
+fitted from a block run of stage 1 with INN ramped behind a step on INP as OUT follows in the loop.
+It keeps stage 1's current flowing for a few nanoseconds after INN has caught up, which gives the
+transistors' overshoot on the rising step.
+
 The figures below come from the model bench (`signoff sim signoff/kudzu.toml model`) at each corner on
-commit d345435, with kd_core extracted. The settling times are to 0.1 % on CS, and each error compares a
+commit ad7add8, with kd_core extracted. The settling times are to 0.1 % on CS, and each error compares a
 step of the model with the same step of the transistors.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | transistors, 0.10 to 0.40 V up, down (ns) | 18.6, 26.0 | 23.4, 30.8 | 23.3, 34.9 | 21.5, 20.2 |
-| model, 0.10 to 0.40 V up, down (ns) | 20.3, 25.2 | 24.2, 29.8 | 25.5, 34.5 | 16.6, 17.5 |
-| error up, down (%) | 9.3, 3.0 | 3.6, 3.5 | 9.6, 1.3 | **22.9**, 13.2 |
-| worst error on the 20 mV steps (%) | **27.1** | 10.4 | **17.6** | 13.4 |
+| model, 0.10 to 0.40 V up, down (ns) | 20.7, 25.2 | 24.2, 29.8 | 25.4, 34.5 | 19.6, 17.5 |
+| error up, down (%) | 11.1, 3.0 | 3.6, 3.5 | 9.2, 1.3 | 9.0, 13.2 |
+| worst error on the 20 mV steps (%) | **27.1** | 10.4 | **17.6** | 13.3 |
 | loop apart at (levels) | none | none | none | none |
-| worst error at 50 ns, 240 steps between 16 levels (%) | 0.000067 | 0.00071 | 0.0037 | 0.00000021 |
+| worst error at 50 ns, 240 steps between 16 levels (%) | 0.000067 | 0.00071 | 0.0037 | 0.0000010 |
 
-The large step agrees within 10 % at tt, ss_cold and ss_hot. At ff_hot the model settles the rising
-step 22.9 % faster than the transistors, whose output overshoots to 458 mV and rings for about 8 ns
-while the boosters' nodes recover, a large-signal state that the model does not carry. On the 20 mV
-steps the model and the transistors both ring near 200 MHz at the edge of the 0.1 % band, and the
-model misses the 15 % of the project's row at tt and ss_hot. Both rows stand in `signoff/pending`, and
-the attempts are recorded in `doc/failures.md`. The all-code figures rest on the same model, so you
-should read them as the model's settling.
+The large step agrees within 15 % in both directions at every corner (row model_agreement). On the
+20 mV steps the model and the transistors both ring near 200 MHz at the edge of the 0.1 % band, and
+the model misses the 15 % of the project's row at tt and ss_hot. That row stands in
+`signoff/pending`, and the attempts are recorded in `doc/failures.md`. The all-code figures rest on the
+same model, so you should read them as the model's settling.
 
 The model's settling error 50 ns after the edge on every step of a 64-level grid (4032 steps at each
-corner, `make model_grid`, commit 75d771d, which has the model of d345435) is at most 0.0033 % (ss_hot),
+corner, `make model_grid`, commit 12719f4) is at most 0.0033 % (ss_hot),
 and no step exceeds 0.1 %. The full table is in the model grid table beside this datasheet.
 
 ## Held sample
@@ -259,7 +262,7 @@ The drawn core, kd_core, from its GDS (`make image`):
 ![kd_core](kd_core.png)
 
 The model's settling error 50 ns after the edge on every step of the 64-level grid at each corner
-(`make model_grid` on commit 75d771d). The diagonal holds no step:
+(`make model_grid` on commit 12719f4). The diagonal holds no step:
 
 ![Model settling error on every step between codes](model_grid.png)
 
@@ -324,9 +327,9 @@ meas tran v_end find v(out) at=120n
 kd_driver`, and its first lines name the commit and the run that made it (`make model_card` writes it
 again). For another corner, take the card from the model bench's run folder (`card.txt`). The deck
 above runs as shown in ngspice 45 from the project's root after `make model`, and OUT ends at 0.3998 V
-(the offset and the finite gain). Note that the model settles the rising step at ff_hot 23 % faster
-than the transistors and the 20 mV steps up to 27 % away from them (see Driver model), so keep that
-margin on any settling figure that you take from it.
+(the offset and the finite gain). Note that the model settles the large step within 14 % of the
+transistors but the 20 mV steps up to 27 % away from them (see Driver model), so keep that margin on
+any settling figure that you take from it.
 
 ## Regenerating the figures
 
