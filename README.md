@@ -25,7 +25,7 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 ## Results
 
 Every figure below comes from `signoff run signoff/kudzu.toml` in the clean-clone CI run of commit
-bbcdd9f (`.ci/run`, 974 s in all on 8 cores). kd_core is simulated as extracted from its drawn
+c37e12c (`.ci/run`, 1085 s in all on 8 cores, the tests running beside the sign-off). kd_core is simulated as extracted from its drawn
 layout (capacitance only, coupling included) and every other block as its schematic, with the kit's
 ngspice models. The sign-off's own table marks these figures "on the schematic" because the other
 blocks are not drawn, while the netlists of the run hold kd_core as extracted. Rows of the Verilog-A
@@ -38,37 +38,41 @@ a count in brackets covers fixed-seed mismatch samples.
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | settling | extracted kd_core | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns |
-| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110.1 MHz | 61.0 MHz | 64.1 MHz |
+| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110 MHz | 61.0 MHz | 64.1 MHz |
 | phase_margin | extracted kd_core | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg |
 | dc_gain | extracted kd_core | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB |
-| wake_up | extracted kd_core | at most 200 ns | 71.3 ns | 66.0 ns | 66.7 ns | 73.9 ns |
-| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.028 uA | 0.008 uA | 0.008 uA | 0.108 uA |
-| active_current | extracted kd_core | at most 1.6 mA (tt) | 0.80 mA | | | |
-| main_tt | extracted kd_core | at most 0.1 % | 0.0014 % | | | |
-| main | extracted kd_core | at most 0.1 % | 0.0014 % | 0.0012 % | 0.0021 % | 0.0012 % |
-| startup | extracted kd_core | at most 5 mV | 0.15 mV | 0.009 mV | 0.085 mV | 0.42 mV |
-| model_agreement | model | at most 15 % | **23.5 % (unmet)** | 14.6 % | **25.7 % (unmet)** | **25.4 % (unmet)** |
-| logic_bench | RTL | no failure | 0 | | | |
-| logic_setup_slack | routed | at least 0 ns | 4.42 ns | | | |
-| logic_hold_slack | routed | at least 0 ns | 0.094 ns | | | |
-| logic_route | routed | no violation | 0 | | | |
-| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (30) | | | |
+| wake_up | extracted kd_core | at most 200 ns | 71.5 ns | 66.3 ns | 67.1 ns | 74.1 ns |
+| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.0283 uA | 0.00808 uA | 0.00808 uA | 0.108 uA |
+| active_current | extracted kd_core | at most 1.6 mA | 0.802 mA |  |  |  |
+| main_tt | extracted kd_core | at most 0.1 % | 0.00182 % |  |  |  |
+| main | extracted kd_core | at most 0.1 % | 0.00182 % | 0.00127 % | 0.00207 % | 0.00115 % |
+| startup | extracted kd_core | at most 5 mV | 0.146 mV | 0.00850 mV | 0.0846 mV | 0.420 mV |
+| model_agreement | model | at most 15 % | 11.1 % | 3.56 % | 9.24 % | 13.2 % |
+| logic_bench | RTL | at most 0 | 0 |  |  |  |
+| logic_setup_slack | routed | at least 0 ns | 4.49 ns |  |  |  |
+| logic_hold_slack | routed | at least 0 ns | 0.0980 ns |  |  |  |
+| logic_route | routed | at most 0 | 0 |  |  |  |
+| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (sigma of 30) |  |  |  |
 | input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz |
 | headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** |
 | headroom_top | extracted kd_core | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV |
+| wake_up_rising | extracted kd_core | at most 200 ns | 57.2 ns | 63.8 ns | 59.1 ns | 51.9 ns |
+| pd_logic_current (85 C) | extracted kd_core | at most 10 uA | 4.56 uA | 3.91 uA | 3.91 uA | 5.72 uA |
+| main_pd_request | extracted kd_core | at most 0.1 % | 0.00594 % | 0.00551 % | 0.0116 % | 0.00291 % |
+| dc_gain_mismatch | extracted kd_core | at least 66 dB |  |  | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) |
+| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core | at least 66 dB |  |  |  | 68.6 to 70.1 dB (30) |
 | booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg |
-| dc_gain_mismatch | extracted kd_core | at least 66 dB | | | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) |
-| dc_gain_mismatch_low_supply (1.08 V) | extracted kd_core | at least 66 dB | | | | 68.6 to 70.1 dB (30) |
-| main_pd_request | extracted kd_core | at most 0.1 % | 0.0024 % | 0.0029 % | 0.0080 % | 0.0030 % |
-| wake_up_rising | extracted kd_core | at most 200 ns | 57.0 ns | 63.5 ns | 58.8 ns | 51.8 ns |
-| all_code_settling | model | at most 0.1 % | 0.00067 % | 0.0037 % | 0.0072 % | 0.00004 % |
+| all_code_settling | model | at most 0.1 % | 6.71e-05 % | 0.000714 % | 0.00369 % | 1.03e-06 % |
+| model_small_step_agreement | model | at most 15 % | **27.1 % (unmet)** | 10.4 % | **17.6 % (unmet)** | 13.3 % |
+| model_card_loop | model | at most 0 | 0 | 0 | 0 | 0 |
 
 Every locked transistor row is met at the four corners with kd_core extracted, and so are the
 sequencer's bench, slack and routing rows. The rows from `headroom_bottom` down are the project's own.
-The model's agreement with the transistors misses at three corners: the falling step agrees within
-13 % everywhere, but on the rising step the model settles 23 to 26 % away from the transistors at tt,
-ss_hot and ff_hot. Five attempts are recorded in `doc/failures.md`, and the row stands in
-`signoff/pending` with its figures. The two headroom rows miss (25.9 mV at ff_hot and 20.1 mV at
+The two-stage model agrees with the transistors within 15 % on the 0.10 to 0.40 V step in both
+directions at every corner (13.2 % worst, the falling step at ff_hot), and its loop-break stands
+within 5 % and 3 degrees of theirs at three levels at every corner. On the 20 mV steps it misses the
+project's 15 % at tt (27.1 %) and ss_hot (17.6 %), where both ring near 200 MHz at the edge of the
+0.1 % band, and that row stands in `signoff/pending` with its recorded attempts. The two headroom rows miss (25.9 mV at ff_hot and 20.1 mV at
 ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each, because no
 locked row is lost there. The input noise misses its stretch row at ss_hot, which gates nothing.
 

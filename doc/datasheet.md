@@ -70,39 +70,42 @@ model with its card fitted at that corner to block runs of the same transistors,
 is marked "RTL" and its flow "routed".
 
 The table holds every row of the specification and the project's own rows at every corner. It comes
-from the clean-clone CI run of commit bbcdd9f (`.ci/run`, `signoff run signoff/kudzu.toml`, 974 s in
+from the clean-clone CI run of commit c37e12c (`.ci/run`, `signoff run signoff/kudzu.toml`, 1085 s in
 all on 8 cores). The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed mismatch samples. The table
 is written by `scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as
 shown in Regenerating the figures.
 
-| row | view | limit | tt | ss_cold | ss_hot | ff_hot | verdict |
-|---|---|---|---|---|---|---|---|
-| settling | extracted kd_core | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns | met |
-| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110 MHz | 61.0 MHz | 64.1 MHz | met |
-| phase_margin | extracted kd_core | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg | met |
-| dc_gain | extracted kd_core | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB | met |
-| wake_up | extracted kd_core | at most 200 ns | 71.3 ns | 66.0 ns | 66.7 ns | 73.9 ns | met |
-| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.0283 uA | 0.00808 uA | 0.00808 uA | 0.108 uA | met |
-| active_current | extracted kd_core | at most 1.6 mA | 0.802 mA |  |  |  | met |
-| main_tt | extracted kd_core | at most 0.1 % | 0.00142 % |  |  |  | met |
-| main | extracted kd_core | at most 0.1 % | 0.00142 % | 0.00125 % | 0.00214 % | 0.00115 % | met |
-| startup | extracted kd_core | at most 5 mV | 0.146 mV | 0.00850 mV | 0.0846 mV | 0.420 mV | met |
-| model_agreement | model | at most 15 % | **23.5 % (unmet)** | 14.6 % | **25.7 % (unmet)** | **25.4 % (unmet)** | unmet at tt, ss_hot, ff_hot, pending |
-| logic_bench | RTL | at most 0 | 0 |  |  |  | met |
-| logic_setup_slack | routed | at least 0 ns | 4.42 ns |  |  |  | met |
-| logic_hold_slack | routed | at least 0 ns | 0.0938 ns |  |  |  | met |
-| logic_route | routed | at most 0 | 0 |  |  |  | met |
-| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (sigma of 30) |  |  |  | met, gates nothing |
-| input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz | unmet at ss_hot, gates nothing |
-| headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** | unmet at ff_hot, pending |
-| headroom_top | extracted kd_core | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV | unmet at ss_cold, pending |
-| wake_up_rising | extracted kd_core | at most 200 ns | 57.0 ns | 63.5 ns | 58.8 ns | 51.8 ns | met |
-| main_pd_request | extracted kd_core | at most 0.1 % | 0.00245 % | 0.00292 % | 0.00798 % | 0.00298 % | met |
-| dc_gain_mismatch | extracted kd_core | at least 66 dB |  |  | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) | met |
-| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core | at least 66 dB |  |  |  | 68.6 to 70.1 dB (30) | met |
-| booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg | met |
-| all_code_settling | model | at most 0.1 % | 0.000672 % | 0.00365 % | 0.00724 % | 3.66e-05 % | met |
+| row | view | limit | tt | ss_cold | ss_hot | ff_hot | verdict | sign-off report |
+|---|---|---|---|---|---|---|---|---|
+| settling | extracted kd_core | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns | met | 34.9108 ns (at most 50) at ss_hot; 4 values from 21.523 to 34.911 |
+| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110 MHz | 61.0 MHz | 64.1 MHz | met | 61.0454 MHz (at least 40) at ss_hot; 4 values from 61.045 to 110.14 |
+| phase_margin | extracted kd_core | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg | met | 60.6794 deg (at least 55) at ff_hot; 4 values from 60.679 to 68.398 |
+| dc_gain | extracted kd_core | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB | met | 69.5487 dB (at least 66) at ss_hot; 4 values from 69.549 to 80.208 |
+| wake_up | extracted kd_core | at most 200 ns | 71.5 ns | 66.3 ns | 67.1 ns | 74.1 ns | met | 74.0753 ns (at most 200) at ff_hot; 4 values from 66.338 to 74.075 |
+| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.0283 uA | 0.00808 uA | 0.00808 uA | 0.108 uA | met | 0.107704 uA (at most 1) at ff_hot temp=85; 4 values from 0.0080794 to 0.1077 |
+| active_current | extracted kd_core | at most 1.6 mA | 0.802 mA |  |  |  | met | 0.802316 mA (at most 1.6) at tt |
+| main_tt | extracted kd_core | at most 0.1 % | 0.00182 % |  |  |  | met | 0.00181981 % (at most 0.1) at tt |
+| main | extracted kd_core | at most 0.1 % | 0.00182 % | 0.00127 % | 0.00207 % | 0.00115 % | met | 0.00206833 % (at most 0.1) at ss_hot; 4 values from 0.0011516 to 0.0020683 |
+| startup | extracted kd_core | at most 5 mV | 0.146 mV | 0.00850 mV | 0.0846 mV | 0.420 mV | met | 0.4204 mV (at most 5) at ff_hot; 4 values from 0.0085 to 0.4204 |
+| model_agreement | model | at most 15 % | 11.1 % | 3.56 % | 9.24 % | 13.2 % | met | 13.2003 % (at most 15) at ff_hot; 4 values from 3.5574 to 13.2 |
+| logic_bench | RTL | at most 0 | 0 |  |  |  | met | 0 (at most 0) at tt |
+| logic_setup_slack | routed | at least 0 ns | 4.49 ns |  |  |  | met | 4.4898 ns (at least 0) at tt |
+| logic_hold_slack | routed | at least 0 ns | 0.0980 ns |  |  |  | met | 0.098 ns (at least 0) at tt |
+| logic_route | routed | at most 0 | 0 |  |  |  | met | 0 (at most 0) at tt |
+| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (sigma of 30) |  |  |  | met, gates nothing | 1.030204 mV (at most 4) at tt, sigma of 30 samples |
+| input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | 15.6 nV/rtHz | 14.3 nV/rtHz | unmet, gates nothing | 15.6183 nV/rtHz (at most 15) at ss_hot; 4 values from 11.7 to 15.618, 1 outside |
+| headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | 25.9 mV | unmet, pending | 25.9341 mV (at least 30) at ff_hot; 4 values from 25.934 to 36.343, 1 outside |
+| headroom_top | extracted kd_core | at least 30 mV | 190 mV | 20.1 mV | 35.0 mV | 365 mV | unmet, pending | 20.1308 mV (at least 30) at ss_cold; 4 values from 20.131 to 364.63, 1 outside |
+| wake_up_rising | extracted kd_core | at most 200 ns | 57.2 ns | 63.8 ns | 59.1 ns | 51.9 ns | met | 63.8187 ns (at most 200) at ss_cold; 4 values from 51.908 to 63.819 |
+| pd_logic_current (85 C) | extracted kd_core | at most 10 uA | 4.56 uA | 3.91 uA | 3.91 uA | 5.72 uA | met | 5.72495 uA (at most 10) at ff_hot temp=85; 4 values from 3.9114 to 5.7249 |
+| main_pd_request | extracted kd_core | at most 0.1 % | 0.00594 % | 0.00551 % | 0.0116 % | 0.00291 % | met | 0.0115888 % (at most 0.1) at ss_hot; 4 values from 0.0029114 to 0.011589 |
+| dc_gain_mismatch | extracted kd_core | at least 66 dB |  |  | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) | met | 68.6238 dB (at least 66) at ss_hot sample 26; 60 values from 68.624 to 72.508 |
+| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core | at least 66 dB |  |  |  | 68.6 to 70.1 dB (30) | met | 68.6169 dB (at least 66) at ff_hot dvdd=1.08 vdd=1.08 sample 1; 30 values from 68.617 to 70.106 |
+| booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg | met | 47.3797 deg (at least 45) at ff_hot; 4 values from 47.38 to 53.489 |
+| all_code_settling | model | at most 0.1 % | 6.71e-05 % | 0.000714 % | 0.00369 % | 1.03e-06 % | met | 0.00368568 % (at most 0.1) at ss_hot; 4 values from 1.0338e-06 to 0.0036857 |
+| model_small_step_agreement | model | at most 15 % | 27.1 % | 10.4 % | 17.6 % | 13.3 % | unmet, pending | 27.0911 % (at most 15) at tt; 4 values from 10.367 to 27.091, 2 outside |
+| model_card_loop | model | at most 0 | 0 | 0 | 0 | 0 | met | 0 (at most 0) at tt; 4 values from 0 to 0 |
 
 The sequencer's bench, reset test and flow run once, at the flow's own slow and fast library corners
 and in RTL, so their rows have a figure at tt only. The violations of logic_route are those that the
@@ -116,7 +119,7 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 
 | item | state | reason |
 |---|---|---|
-| model_agreement | 23.5 % at tt, 25.7 % at ss_hot and 25.4 % at ff_hot against 15 % | on the rising step the model settles up to 26 % away from the transistors, while the falling step agrees within 13 %; five recorded attempts (see Driver model) |
+| model_small_step_agreement | 27.1 % at tt and 17.6 % at ss_hot against 15 % | on the 20 mV steps the model and the transistors both ring near 200 MHz at the edge of the 0.1 % band, so a settling time moves by half a period of that ringing; attempts recorded (see Driver model) |
 | headroom_bottom | 25.9 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 71.9 dB at ff_hot) |
 | headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 80.2 dB at ss_cold) |
 | input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
@@ -184,15 +187,15 @@ at 0.10 V and of a 50 ns track at 0.40 V (just before the next track closes the 
 pedestal at each level and the gain between them, (high sample - low sample) / 0.30 V. The offset and the
 injection are common to every row of one column, so they are not counted as settling error.
 
-These figures come from the `top_pd` testbench in the CI run of commit bbcdd9f, the whole circuit with
+These figures come from the `top_pd` testbench in the CI run of commit c37e12c, the whole circuit with
 kd_core extracted, the other blocks as schematics and kd_seq as kit cells. The table was written by
 `scripts/results.py figures` from that run.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| pedestal_low_mv | -3.487 | -1.416 | -1.882 | -6.595 |
-| pedestal_high_mv | 1.122 | 1.350 | 1.266 | -0.6067 |
-| held_gain | 1.015 | 1.009 | 1.010 | 1.020 |
+| pedestal_low_mv | -3.477 | -1.408 | -1.888 | -6.575 |
+| pedestal_high_mv | 1.133 | 1.358 | 1.274 | -0.5723 |
+| held_gain | 1.015 | 1.009 | 1.011 | 1.020 |
 
 At tt the held sample sits 3.5 mV under a 0.10 V input and 1.1 mV over a 0.40 V input, which gives a
 gain of 1.015 from the column line to the sample. The pedestal is largest at ff_hot, 6.6 mV under a
@@ -206,7 +209,7 @@ is kicked past its new level before it settles. The settle testbench prints, for
 excursion of VIN beyond the new source level in the direction of the step (`kick_STEP_mv`) and the
 overshoot of the sample beyond its final value (`os_STEP_mv`). Both settle within the settling row. If
 another load shares the column line, you should allow for this kick. The figures below come from the
-same CI run of commit bbcdd9f (settle testbench, kd_core extracted).
+same CI run of commit c37e12c (settle testbench, kd_core extracted).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -222,7 +225,7 @@ The noise figure is an estimate from a small-signal `.noise` analysis of the dri
 the sampler closed, at 1 MHz and VIN = 0.25 V. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise of the switched sample is not simulated. The driver's
 input-referred density is taken with the column source resistor noiseless, and the source resistor's
-own thermal noise is printed apart. The figures come from the same CI run of commit bbcdd9f (noise
+own thermal noise is printed apart. The figures come from the same CI run of commit c37e12c (noise
 testbench, kd_core extracted).
 
 | figure at 1 MHz | tt | ss_cold | ss_hot | ff_hot |
@@ -236,10 +239,10 @@ The driver misses the stretch row of 15 nV/rtHz at ss_hot only.
 
 The plots are made by `make plots` from a whole sign-off run (see Regenerating the figures). Each names
 its run and view in its title. Every plot below except the layout and the grid comes from the same CI
-run of commit bbcdd9f.
+run of commit c37e12c.
 
 The 0.10 to 0.40 V step and its reverse on CS, on the transistors and on the model, at the corner of
-the worst agreement (ss_hot):
+the worst agreement (ff_hot):
 
 ![Step on transistors and model](step.png)
 
