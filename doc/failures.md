@@ -405,7 +405,8 @@ The logic bench found RDY 200.8 to 209.8 ns after PD_REQ falls. The release take
 clocks (two synchroniser flops and the release register) and RDY follows it by 18 clocks, so at
 100 MHz RDY cannot come both 18 clocks after the release and within 200 ns of PD_REQ, as the plan's
 pin table asks. No change was made, because RDY is status only and the sample is within 1 % by 74 ns
-(wake_up row). The item stands in `signoff/pending`.
+(wake_up row). The item stood in `signoff/pending` until the count was cut to 16 clocks (see RDY
+within 200 ns of PD_REQ below).
 
 ## DVDD current while parked
 
