@@ -27,7 +27,7 @@ the plan. Where a finding is open, its last column names the work that will cove
      - TRK gated by RDY kept the old row's level on the sample until 210 to 220 ns after PD_REQ
        fell, and a bench that drives PD directly with the switch closed hid it.
      - Breaks a function
-     - TRK is TRK_REQ and not PD. RDY is status only and rises 16 clocks after PD falls (18 at first, see DR-13's run). Wake-up
+     - TRK is TRK_REQ and not PD. RDY is status only and rises 16 clocks after PD falls. Wake-up
        is measured on kd_top from PD_REQ with TRK_REQ high and the sample preset to the far end.
      - ``wake`` bench (kd_top with kd_seq as kit cells, both directions), row ``wake_up`` at every
        corner
