@@ -167,7 +167,10 @@ labelled on metal in the top cell.
 The core is 58.9 by 56.8 um (3349 um2). In the CI run above it passes the kit's DRC with no error and
 matches `cells/kd_core.spice` in LVS (`signoff run signoff/kudzu_core.toml`). `make layout` also
 measures LU.b and the wide-metal spacing on the GDS (`layout/rules.py`) and keeps no layout that
-breaks either. The farthest N+ lies 9.2 um from a substrate tie, against 20 um.
+breaks either. The farthest N+ lies 9.2 um from a substrate tie, against 20 um. The kit's main DRC
+deck that the sign-off runs executes LU.b and the wide-line spacing rules M1.e and M1.f to M5.e and
+M5.f as well (its logs in `build/signoff/kudzu_core/drc`), while its extra deck holds neither, so the
+project's own measure runs beside the kit's check and does not stand in for it.
 
 `signoff/kudzu_core.toml` holds the core to its own row, the input transconductance on the extracted
 core, at least 0.75 mS at every corner of that file. Its bench (`benches/core_gm.sp`) attaches the
