@@ -216,15 +216,16 @@ def control(lines):
                       *lines, ".endc", ".end", ""])
 
 
-def transistor_loop_deck(levels):
+def loop_deck(heading, amplifier, prefix, levels, offsets=False):
+    """Loop-break between OUT (x) and INN (y) at each level, by voltage and by current injection."""
     body = [
-        preamble("Kudzu-drive model bench, loop-break of the transistors", with_opamp=True, with_model=False),
+        *heading,
         "* column source",
         "vsrc SRC 0 dc 0.25 ac 0",
         f"rsrc SRC VIN {SOURCE_OHM:g}",
         "",
         "* loop broken between OUT (x) and INN (y)",
-        "xdut VDD 0 VIN Y X IREF PD kd_opamp",
+        amplifier,
         "vinj Y X dc 0 ac 1",
         "iinj 0 X dc 0 ac 0",
         "xs VDD 0 X CS TRK TRKB kd_sampler",
@@ -233,25 +234,26 @@ def transistor_loop_deck(levels):
     commands = []
     for level in levels:
         name = level_name(level)
+        commands += ["", f"* output at {level:g} V", f"alter vsrc dc = {level:g}"]
+        if offsets:
+            commands += ["op", "let offset = v(x) - v(vin)", f'echo "card: vos_{name} = $&offset"']
         commands += [
-            "",
-            f"* output at {level:g} V",
-            f"alter vsrc dc = {level:g}",
-            "op",
-            "let offset = v(x) - v(vin)",
-            f'echo "card: vos_{name} = $&offset"',
-            "alter vsrc acmag = 0",
             "alter vinj acmag = 1",
             "alter iinj acmag = 0",
             "ac dec 20 10 10g",
-            f"wrdata tr_loop_{name}_v.txt v(x) v(y) v(vin)",
+            f"wrdata {prefix}_{name}_v.txt v(x) v(y) v(vin)",
             "alter vinj acmag = 0",
             "alter iinj acmag = 1",
             "ac dec 20 10 10g",
-            f"wrdata tr_loop_{name}_i.txt i(vinj)",
+            f"wrdata {prefix}_{name}_i.txt i(vinj)",
             "alter iinj acmag = 0",
         ]
     return "\n".join(body) + control(commands)
+
+
+def transistor_loop_deck(levels):
+    heading = [preamble("Kudzu-drive model bench, loop-break of the transistors", with_opamp=True, with_model=False)]
+    return loop_deck(heading, "xdut VDD 0 VIN Y X IREF PD kd_opamp", "tr_loop", levels, offsets=True)
 
 
 def step_deck(title, amplifier, table, extra=""):
@@ -398,37 +400,8 @@ def stage_one_return_deck(o1, first, cc):
 
 
 def model_loop_deck(card, levels):
-    body = [
-        preamble("Kudzu-drive model bench, loop-break of the model"),
-        mm.format_card(card),
-        "* column source",
-        "vsrc SRC 0 dc 0.25",
-        f"rsrc SRC VIN {SOURCE_OHM:g}",
-        "",
-        "* loop broken between OUT (x) and INN (y)",
-        "n1 VIN Y X VDD 0 PD kdm",
-        "vinj Y X dc 0 ac 1",
-        "iinj 0 X dc 0 ac 0",
-        "xs VDD 0 X CS TRK TRKB kd_sampler",
-        "",
-    ]
-    commands = []
-    for level in levels:
-        name = level_name(level)
-        commands += [
-            "",
-            f"* output at {level:g} V",
-            f"alter vsrc dc = {level:g}",
-            "alter vinj acmag = 1",
-            "alter iinj acmag = 0",
-            "ac dec 20 10 10g",
-            f"wrdata model_loop_{name}_v.txt v(x) v(y)",
-            "alter vinj acmag = 0",
-            "alter iinj acmag = 1",
-            "ac dec 20 10 10g",
-            f"wrdata model_loop_{name}_i.txt i(vinj)",
-        ]
-    return "\n".join(body) + control(commands)
+    heading = [preamble("Kudzu-drive model bench, loop-break of the model"), mm.format_card(card)]
+    return loop_deck(heading, "n1 VIN Y X VDD 0 PD kdm", "model_loop", levels)
 
 
 def code_deck(card, steps, table):
