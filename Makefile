@@ -41,7 +41,7 @@ LAYOUT_PYTHON ?= python3
 
 layout: $(BUILD)/layout/kd_core.gds
 
-$(BUILD)/layout/kd_core.gds: layout/kd_core.py layout/rules.py
+$(BUILD)/layout/kd_core.gds: layout/kd_core.py layout/draw.py layout/rules.py
 	mkdir -p $(@D)
 	$(LAYOUT_PYTHON) layout/kd_core.py $(@:.gds=.new.gds)
 	python3 layout/rules.py $(@:.gds=.new.gds)
