@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import time as clock
@@ -75,6 +76,11 @@ def standing_card(run):
 
 def bench_corner(corner, out):
     folder = os.path.join(out, corner)
+
+    # Remove the last run of this corner, so that a bench that leaves nothing cannot pass off an old card
+    shutil.rmtree(folder, ignore_errors=True)
+    if os.path.exists(folder):
+        raise GridError(f"{corner}: the old run folder {folder} could not be removed")
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", folder]
     progress(" ".join(command))
     result = subprocess.run(command, capture_output=True, text=True)

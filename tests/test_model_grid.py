@@ -60,6 +60,16 @@ def test_read_loop_misses_counts(tmp_path):
     assert model_grid.read_loop_misses(str(path)) == 2
 
 
+def test_grid_reads_no_card_left_by_an_earlier_run(tmp_path, monkeypatch):
+    # an earlier run left a standing card, then the bench leaves nothing at all
+    fake_bench(monkeypatch, 0)
+    model_grid.bench_corner("tt", str(tmp_path))
+    monkeypatch.setattr(model_grid.subprocess, "run",
+                        lambda command, **_: subprocess.CompletedProcess(command, 1, "", "crash\n"))
+    with pytest.raises(model_grid.GridError):
+        model_grid.bench_corner("tt", str(tmp_path))
+
+
 def test_grid_needs_a_card(tmp_path, monkeypatch):
     fake_bench(monkeypatch, 0, card=False)
     with pytest.raises(model_grid.GridError):
