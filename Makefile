@@ -20,9 +20,14 @@ $(BUILD)/rtl/kd_seq.spice: rtl/kd_seq.sv scripts/synth_seq.tcl scripts/seq_to_sp
 	python3 scripts/seq_to_spice.py --ports $(SEQ_PORTS) $(@D)/kd_seq.json $@
 
 # Driver model
-model: $(BUILD)/model/kd_driver.osdi
+# The second build brings O1 out, for the model bench's replay of stage 1
+model: $(BUILD)/model/kd_driver.osdi $(BUILD)/model/kd_driver_o1.osdi
 
 $(BUILD)/model/kd_driver.osdi: model/kd_driver.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+$(BUILD)/model/kd_driver_o1.osdi: model/kd_driver_o1.va model/kd_driver.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 

@@ -13,10 +13,17 @@
 `define charge(v, low, high) (((v) - mid) / half + 0.25 * ((high) - (low)) * pow(((v) - mid) / half, 2) \
   + (0.5 * ((high) + (low)) - 1) / 3 * pow(((v) - mid) / half, 3))
 
+// Bring O1 out as a port where O1_PORT is defined, so that a bench can hold it and read stage 1 alone
+`ifdef O1_PORT
+module kd_driver_o1(inp, inn, out, vdd, vss, pd, o1);
+  inout inp, inn, out, vdd, vss, pd, o1;
+  electrical inp, inn, out, vdd, vss, pd, o1;
+`else
 module kd_driver(inp, inn, out, vdd, vss, pd);
   inout inp, inn, out, vdd, vss, pd;
-  electrical inp, inn, out, vdd, vss, pd;
-  electrical o1, p, q, zc, zb, b, rate_p, rate_n, rate_d, cm;
+  electrical inp, inn, out, vdd, vss, pd, o1;
+`endif
+  electrical p, q, zc, zb, b, rate_p, rate_n, rate_d, cm;
 
   // stage 1, folded cascode
   parameter real gm1 = 1.5e-3 from (0:inf);        // transconductance (S)
@@ -81,8 +88,9 @@ module kd_driver(inp, inn, out, vdd, vss, pd);
   localparam real side_width = 5e-3;
   // width of the PD threshold
   localparam real pd_width = 20e-3;
-  // The level is held within 1.25 times the fitted half range, so that the quadratic
-  // never extrapolates far on a kick or while parked.
+  // The level that sets gm1 and cdiff is held within 1.25 times the fitted half range, so that
+  // their quadratic does not extrapolate far on a kick or while parked. The input charges take
+  // their own node's voltage instead, so their polynomial does extrapolate outside that range.
   localparam real level_edge = 1.25;
   localparam real level_width = 0.05;
 

@@ -14,6 +14,7 @@ import model_measure as mm
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "build", "model", "kd_driver.osdi")
+MODEL_O1 = os.path.join(ROOT, "build", "model", "kd_driver_o1.osdi")
 OPAMP = os.path.join(ROOT, "cells", "kd_opamp.spice")
 
 LEVELS = (0.10, 0.25, 0.40)
@@ -33,12 +34,17 @@ UGB_TOLERANCE = 0.05
 STAGE_ONE_NETS = {"INP", "INN", "O1", "F1", "F2", "CG1", "CG2"}
 STAGE_TWO_NETS = {"OUT"}
 PAIR_SWEEP = 0.3
-PAIR_STEP = 0.1
+PAIR_STEP = 0.2
 PAIR_EDGE = 0.2e-9
 PAIR_START = 5e-9
 PAIR_HOLD = 40e-9
 RETURN_EDGE = 1e-9
 RETURN_HOLD = 55e-9
+RETURN_SLOWER = 2.0
+WIDE_WINDOW = (0.9, 0.1)
+FIT_BAND = (0.5, 3.0)
+FITS = ("point", "band")
+STAGE_ONE_FIT = "point"
 C1_FREQUENCY = 10e6
 CAP_FREQUENCY = 10e6
 MILLER_BAND = (5e6, 2e9)
@@ -161,7 +167,7 @@ def stage_two_subckt():
 
 # Decks
 
-def preamble(title, with_opamp=False, with_bias=False, with_model=True):
+def preamble(title, with_opamp=False, with_bias=False, with_model=True, model=MODEL):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
@@ -169,9 +175,9 @@ def preamble(title, with_opamp=False, with_bias=False, with_model=True):
             raise BenchError(f"{name} names no file ({path})")
     lines = [title]
     if with_model:
-        if not os.path.isfile(MODEL):
-            raise BenchError(f"no compiled model at {MODEL}, run make model")
-        lines += [".control", f"pre_osdi {MODEL}", ".endc"]
+        if not os.path.isfile(model):
+            raise BenchError(f"no compiled model at {model}, run make model")
+        lines += [".control", f"pre_osdi {model}", ".endc"]
     lines += [f".include {header}", f".include {netlist}"]
     if with_opamp:
         lines.append(f".include {OPAMP}")
@@ -351,12 +357,20 @@ def stage_one_level_deck(o1, level):
     return "\n".join(stage_one_body(o1, level)) + control(commands)
 
 
+def pair_steps(level):
+    """INP's steps of the stage-1 run: from the inputs equal up by PAIR_STEP, back, then down by PAIR_STEP.
+
+    Each outward step starts from zero output current, so that no return slew acts on it.
+    """
+    points = [(0, level)]
+    for index, target in enumerate((level + PAIR_STEP, level, level - PAIR_STEP)):
+        start = PAIR_START + index * PAIR_HOLD
+        points += [(start, points[-1][1]), (start + PAIR_EDGE, target)]
+    return points
+
+
 def stage_one_deck(o1, level):
-    low, high = level - PAIR_STEP, level + PAIR_STEP
-    first = PAIR_START
-    second = PAIR_START + PAIR_HOLD
-    points = [(0, low), (first, low), (first + PAIR_EDGE, high), (second, high), (second + PAIR_EDGE, low)]
-    body = stage_one_body(o1, level, pwl(points))
+    body = stage_one_body(o1, level, pwl(pair_steps(level)))
     commands = [
         f"dc vinp {level - PAIR_SWEEP:g} {level + PAIR_SWEEP:g} 0.002",
         "wrdata s1_dc.txt v(inp) i(vo1)",
@@ -368,35 +382,62 @@ def stage_one_deck(o1, level):
         "ac dec 20 10 10g",
         "wrdata s1_y.txt i(vo1)",
         "save i(vo1)",
-        f"tran 0.05n {(second + PAIR_HOLD) * 1e9:g}n",
+        f"tran 0.05n {(PAIR_START + 3 * PAIR_HOLD) * 1e9:g}n",
         "wrdata s1_tran.txt i(vo1)",
     ]
     return "\n".join(body) + control(commands)
 
 
-def stage_one_return_deck(o1, first, cc):
-    """Stage 1 with INP stepped over the large step and INN following at the slew that Cc allows.
+def return_ramps(first, cc, slower=1.0):
+    """INP and INN of the ramped run, with the ends of INN's two ramps.
 
-    INN stands for OUT in unity gain, so that the pair is steered and then brought back as in the
-    closed loop, and the current's return to zero shows how slowly the booster nodes recover.
+    INN stands for OUT in unity gain and follows INP at the slew that Cc allows, or slower times
+    slower, so that the pair is steered and then brought back as in the closed loop.
     """
     low, high = LEVELS[0], LEVELS[-1]
-    rise = (high - low) * cc / first["i1_dn"]
-    fall = (high - low) * cc / first["i1_up"]
+    rise = slower * (high - low) * cc / first["i1_dn"]
+    fall = slower * (high - low) * cc / first["i1_up"]
     second = PAIR_START + RETURN_HOLD
     inp = [(0, low), (PAIR_START, low), (PAIR_START + RETURN_EDGE, high), (second, high),
            (second + RETURN_EDGE, low), (second + RETURN_HOLD, low)]
     inn = [(0, low), (PAIR_START, low), (PAIR_START + rise, high), (second, high),
            (second + fall, low), (second + RETURN_HOLD, low)]
+    return inp, inn, PAIR_START + rise, second + fall
+
+
+def stage_one_return_deck(o1, inp, inn, table):
+    """Stage 1 on the ramped inputs; the current's return to zero shows how slowly the booster nodes recover."""
     body = stage_one_body(o1, CARD_LEVEL)
     body = [line for line in body if not line.startswith(("vinp ", "vinn "))]
-    body += [f"vinp INP 0 dc {low:g} {pwl(inp)}", f"vinn INN 0 dc {low:g} {pwl(inn)}", ""]
+    body += [f"vinp INP 0 dc {inp[0][1]:g} {pwl(inp)}", f"vinn INN 0 dc {inn[0][1]:g} {pwl(inn)}", ""]
     commands = [
         "save i(vo1)",
-        f"tran 0.05n {(second + RETURN_HOLD) * 1e9:g}n",
-        "wrdata s1_return.txt i(vo1)",
+        f"tran 0.05n {inp[-1][0] * 1e9:g}n",
+        f"wrdata {table} i(vo1)",
     ]
-    return "\n".join(body) + control(commands), PAIR_START + rise, second + fall
+    return "\n".join(body) + control(commands)
+
+
+def replay_deck(card, runs):
+    """Stage 1 of the model with O1 and OUT held, one instance for each stage-1 block run.
+
+    runs maps a name to the PWL points of INP and INN.
+    """
+    body = [preamble("Kudzu-drive model bench, stage 1 of the model on the block runs' inputs", model=MODEL_O1),
+            mm.format_card(card, "kdm1", "kd_driver_o1"),
+            f"vout OUT 0 dc {CARD_LEVEL:g}", ""]
+    saved = []
+    stop = 0.0
+    for name, (inp, inn) in runs.items():
+        body += [f"* {name}",
+                 f"vinp_{name} INP_{name} 0 dc {inp[0][1]:g} {pwl(inp)}",
+                 f"vinn_{name} INN_{name} 0 dc {inn[0][1]:g} {pwl(inn)}",
+                 f"vo1_{name} O1_{name} 0 dc {card['vo1']:.6g}",
+                 f"n_{name} INP_{name} INN_{name} OUT VDD 0 PD O1_{name} kdm1", ""]
+        saved.append(f"i(vo1_{name})")
+        stop = max(stop, inp[-1][0], inn[-1][0])
+    commands = ["save " + " ".join(saved), f"tran 0.05n {stop * 1e9:g}n", "wrdata replay.txt " + " ".join(saved)]
+    return "\n".join(body) + control(commands)
 
 
 def model_loop_deck(card, levels):
@@ -585,7 +626,12 @@ def stage_one(folder, crossover):
     # 10 kOhm source makes the loop there hang on it.
     names, data = mm.read_table(os.path.join(folder, "s1_gm.txt"))
     freq = mm.column(names, data, "frequency")
-    gm1, fp1, q1 = mm.pole_pair(freq, mm.complex_column(names, data, "i(vo1)"), crossover)
+    transconductance = mm.complex_column(names, data, "i(vo1)")
+    gm1, fp1, q1 = mm.pole_pair(freq, transconductance, crossover)
+    scale, fp1_band, q1_band, band_error = mm.pole_pair_band(freq, transconductance, crossover, FIT_BAND)
+    point_error, _, _ = mm.band_fit(freq, transconductance, crossover, q1, FIT_BAND)
+    fits = {"point": {"gm1": gm1, "fp1": fp1, "q1": q1, "scale": 1.0, "band_error": point_error},
+            "band": {"gm1": gm1 * scale, "fp1": fp1_band, "q1": q1_band, "scale": scale, "band_error": band_error}}
     inputs, tin = mm.input_lead(freq, -mm.complex_column(names, data, "i(vinp)"), crossover)
     cdiff = mm.node_capacitance(freq, mm.complex_column(names, data, "i(vinn)"), crossover)
     if inputs <= cdiff:
@@ -595,23 +641,48 @@ def stage_one(folder, crossover):
     r1, c1 = mm.output_admittance(mm.column(names, data, "frequency"), -mm.complex_column(names, data, "i(vo1)"),
                                   C1_FREQUENCY)
 
+    # Take each outward slew from its own step out of zero current.
     names, data = mm.read_table(os.path.join(folder, "s1_tran.txt"))
     time = mm.column(names, data, "time")
     drawn = -mm.column(names, data, "i(vo1)")
-    second = PAIR_START + PAIR_HOLD
-    sr1_dn = mm.current_slew(time, drawn, PAIR_START, second, rising=True)
-    sr1_up = mm.current_slew(time, drawn, second, second + PAIR_HOLD, rising=False)
-    return {"gm1": gm1, "i1_up": i1_up, "i1_dn": i1_dn, "fp1": fp1, "q1": q1, "sr1_up": sr1_up, "sr1_dn": sr1_dn,
-            "r1": r1, "cin": inputs - cdiff, "cdiff": cdiff, "tin": tin}, c1
+    sr1_dn = mm.current_slew(time, drawn, PAIR_START, PAIR_START + PAIR_HOLD, rising=True)
+    third = PAIR_START + 2 * PAIR_HOLD
+    sr1_up = mm.current_slew(time, drawn, third, third + PAIR_HOLD, rising=False)
+
+    # The band fit keeps gm1 x |pair| at the crossover, so R1 is scaled down with gm1 to keep the DC gain.
+    fit = fits[STAGE_ONE_FIT]
+    card = {"gm1": fit["gm1"], "i1_up": i1_up, "i1_dn": i1_dn, "fp1": fit["fp1"], "q1": fit["q1"],
+            "sr1_up": sr1_up, "sr1_dn": sr1_dn, "r1": r1 / fit["scale"], "cin": inputs - cdiff, "cdiff": cdiff,
+            "tin": tin}
+    return card, c1, fits
 
 
-def stage_one_return(folder, rise_end, fall_end):
-    names, data = mm.read_table(os.path.join(folder, "s1_return.txt"))
+def stage_one_return(folder, table, rise_end, fall_end, window=(0.8, 0.2)):
+    names, data = mm.read_table(os.path.join(folder, table))
     time = mm.column(names, data, "time")
     drawn = -mm.column(names, data, "i(vo1)")
     second = PAIR_START + RETURN_HOLD
-    return {"sr1_return_dn": mm.return_slew(time, drawn, rise_end, second),
-            "sr1_return_up": mm.return_slew(time, drawn, fall_end, second + RETURN_HOLD)}
+    return {"sr1_return_dn": mm.return_slew(time, drawn, rise_end, second, *window),
+            "sr1_return_up": mm.return_slew(time, drawn, fall_end, second + RETURN_HOLD, *window)}
+
+
+def replay(folder, card, o1):
+    """rms error of the model's stage 1 against each stage-1 block run, over the larger current limit."""
+    end = PAIR_START + 3 * PAIR_HOLD
+    runs = {"steps": (pair_steps(CARD_LEVEL) + [(end, CARD_LEVEL - PAIR_STEP)], [(0, CARD_LEVEL), (end, CARD_LEVEL)]),
+            "ramped": return_ramps(card, card["cc"])[:2],
+            "ramped_slower": return_ramps(card, card["cc"], RETURN_SLOWER)[:2]}
+    simulate(folder, "replay", replay_deck(card, runs))
+    names, data = mm.read_table(os.path.join(folder, "replay.txt"))
+    model_time = mm.column(names, data, "time")
+    scale = max(card["i1_up"], card["i1_dn"])
+    errors = {}
+    for name, table in (("steps", "s1_tran.txt"), ("ramped", "s1_return.txt"),
+                        ("ramped_slower", "s1_return_slower.txt")):
+        tr_names, tr_data = mm.read_table(os.path.join(folder, table))
+        errors[name] = mm.replay_error(mm.column(tr_names, tr_data, "time"), mm.column(tr_names, tr_data, "i(vo1)"),
+                                       model_time, mm.column(names, data, f"i(vo1_{name})"), scale)
+    return errors
 
 
 def stage_one_levels(folder, transistor_loop):
@@ -645,10 +716,17 @@ def make_card(folder, transistor_loop, offsets):
     simulate(folder, "s2_ac", stage_two_ac_deck(o1, CARD_LEVEL))
     passives, gate = stage_two_ac(folder)
     simulate(folder, "s1", stage_one_deck(o1, CARD_LEVEL))
-    first, c1_own = stage_one(folder, transistor_loop[CARD_LEVEL][1])
-    deck, rise_end, fall_end = stage_one_return_deck(o1, first, passives["cc"])
-    simulate(folder, "s1_return", deck)
-    first.update(stage_one_return(folder, rise_end, fall_end))
+    first, c1_own, fits = stage_one(folder, transistor_loop[CARD_LEVEL][1])
+    inp, inn, rise_end, fall_end = return_ramps(first, passives["cc"])
+    simulate(folder, "s1_return", stage_one_return_deck(o1, inp, inn, "s1_return.txt"))
+    first.update(stage_one_return(folder, "s1_return.txt", rise_end, fall_end))
+
+    # Read the return slews again with a wider window and on a run ramped more slowly, as a record of how
+    # much they depend on the ramp; neither goes into the card.
+    inp, inn, slow_rise_end, slow_fall_end = return_ramps(first, passives["cc"], RETURN_SLOWER)
+    simulate(folder, "s1_return_slower", stage_one_return_deck(o1, inp, inn, "s1_return_slower.txt"))
+    returns = {"wide": stage_one_return(folder, "s1_return.txt", rise_end, fall_end, WIDE_WINDOW),
+               "slower": stage_one_return(folder, "s1_return_slower.txt", slow_rise_end, slow_fall_end)}
 
     # stage 1 at the lowest and highest level
     for level in (LEVELS[0], LEVELS[-1]):
@@ -661,7 +739,8 @@ def make_card(folder, transistor_loop, offsets):
     card["c1"] = c1_own + gate
     card["vo1"] = o1
     card["vos"] = offsets[key]
-    extra = {"c1_stage1": c1_own, "c1_gate": gate, "device_fit_rms": rms}
+    extra = {"c1_stage1": c1_own, "c1_gate": gate, "device_fit_rms": rms, "fits": fits, "returns": returns,
+             "replay": replay(folder, card, o1)}
     return card, extra
 
 
@@ -809,10 +888,20 @@ def bench(folder):
     report("i1_dn_ua", card["i1_dn"] * 1e6)
     report("fp1_mhz", card["fp1"] / 1e6)
     report("q1", card["q1"])
+    for name, fit in extra["fits"].items():
+        report(f"q1_{name}", fit["q1"])
+        report(f"fp1_{name}_mhz", fit["fp1"] / 1e6)
+        report(f"gm1_scale_{name}", fit["scale"])
+        report(f"pair_band_err_{name}_pct", 100 * fit["band_error"])
     report("sr1_up_ua_ns", card["sr1_up"] * 1e-3)
     report("sr1_dn_ua_ns", card["sr1_dn"] * 1e-3)
     report("sr1_return_up_ua_ns", card["sr1_return_up"] * 1e-3)
     report("sr1_return_dn_ua_ns", card["sr1_return_dn"] * 1e-3)
+    for name, slews in extra["returns"].items():
+        for key in ("sr1_return_up", "sr1_return_dn"):
+            report(f"{key}_{name}_ua_ns", slews[key] * 1e-3)
+    for name, error in extra["replay"].items():
+        report(f"replay_{name}_rms_pct", 100 * error)
     report("r1_mohm", card["r1"] / 1e6)
     report("c1_ff", card["c1"] * 1e15)
     report("c1_gate_ff", extra["c1_gate"] * 1e15)
@@ -867,8 +956,12 @@ def bench(folder):
 
 
 def main(argv=None):
+    global STAGE_ONE_FIT
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--fit", choices=FITS, default=STAGE_ONE_FIT,
+                        help="stage 1's pole pair: through its magnitude and phase at the crossover (point), "
+                             "or with its quality factor fitted over 0.5 to 3 times the crossover as well (band)")
+    STAGE_ONE_FIT = parser.parse_args(argv).fit
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not os.path.isdir(folder):
         print("model: SIGNOFF_DIR names no folder", file=sys.stderr)

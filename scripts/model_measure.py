@@ -153,6 +153,81 @@ def pole_pair(freq, transconductance, frequency):
     return float(abs(values[0])), natural, quality
 
 
+def pair_phase_point(lag, quality, iterations=80):
+    """f / fn at which the pair 1 / (1 - x^2 + j x / q) lags by lag radians, by bisection."""
+    if not 0 < lag < math.pi:
+        raise MeasureError(f"a lag of {math.degrees(lag):.3g} deg is out of a pole pair's reach")
+    low, high = 0.0, 1.0
+    while math.atan2(high / quality, 1 - high * high) < lag:
+        high *= 2
+        if high > 1e6:
+            raise MeasureError(f"no pole pair of quality {quality:.3g} lags by {math.degrees(lag):.3g} deg")
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        if math.atan2(middle / quality, 1 - middle * middle) < lag:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def band_fit(freq, transconductance, frequency, quality, band=(0.5, 3.0)):
+    """A pole pair of the given quality factor through the measured magnitude and phase at frequency.
+
+    The natural frequency is set by the phase at frequency and a scale on the DC value by the
+    magnitude there. Returns the relative rms error over the band, the scale and the natural frequency.
+    """
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(transconductance, dtype=complex)
+    target = value_at(freq, values, frequency) / values[0]
+    inside = (freq >= band[0] * frequency) & (freq <= band[1] * frequency)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"too few points between {band[0]:g} and {band[1]:g} times {frequency:.4g} Hz")
+    natural = frequency / pair_phase_point(-math.atan2(target.imag, target.real), quality)
+    x = freq[inside] / natural
+    pair = 1 / (1 - x * x + 1j * x / quality)
+    at = frequency / natural
+    scale = abs(target) * abs(1 - at * at + 1j * at / quality)
+    error = float(np.sqrt(np.mean(np.abs(scale * pair / (values[inside] / values[0]) - 1) ** 2)))
+    return error, scale, natural
+
+
+def pole_pair_band(freq, transconductance, frequency, band=(0.5, 3.0), qualities=(0.3, 3.0), count=200):
+    """Scale, natural frequency and quality factor of a pole pair fitted over a band around frequency.
+
+    Every candidate holds the measured magnitude and phase at frequency exactly (band_fit), and the
+    quality factor with the least relative error over the band is kept. Returns the scale, natural
+    frequency, quality factor and the band's rms error of that fit.
+    """
+    best = None
+    for quality in np.geomspace(*qualities, count):
+        error, scale, natural = band_fit(freq, transconductance, frequency, float(quality), band)
+        if best is None or error < best[0]:
+            best = (error, scale, natural, float(quality))
+    error, scale, natural, quality = best
+    if quality in (float(qualities[0]), float(qualities[-1])) or math.isclose(quality, qualities[0]) \
+            or math.isclose(quality, qualities[-1]):
+        raise MeasureError(f"the band fit ends at the edge of its quality range ({quality:.3g})")
+    return scale, natural, quality, error
+
+
+def replay_error(time, transistors, model_time, model, scale):
+    """rms difference of a model's waveform from the transistors' on the transistors' time points, over scale."""
+    time = np.asarray(time, dtype=float)
+    model_time = np.asarray(model_time, dtype=float)
+    if len(time) < 10 or len(model_time) < 10:
+        raise MeasureError("too few points to compare")
+    if model_time[0] > time[0] + 1e-15 or model_time[-1] < time[-1] - 1e-15:
+        raise MeasureError("the model's run does not cover the transistors'")
+    if scale <= 0 or not math.isfinite(scale):
+        raise MeasureError(f"scale {scale:.3g} is not positive")
+    weights = np.gradient(time)
+    difference = np.interp(time, model_time, np.asarray(model, dtype=float)) - np.asarray(transistors, dtype=float)
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("a waveform holds a value that is not a number")
+    return float(np.sqrt(np.sum(weights * difference ** 2) / np.sum(weights)) / scale)
+
+
 def output_admittance(freq, admittance, frequency):
     """Resistance and capacitance of an output from its admittance: R at the lowest frequency, C at frequency."""
     low = np.asarray(admittance, dtype=complex)[0]
@@ -513,12 +588,12 @@ CARD_KEYS = ["gm1", "i1_up", "i1_dn", "fp1", "q1", "sr1_up", "sr1_dn", "sr1_retu
              "cdiff_low", "cdiff_high"]
 
 
-def format_card(card, name="kdm"):
+def format_card(card, name="kdm", module="kd_driver"):
     """The .model line of the card, one parameter a continuation line."""
     missing = [key for key in CARD_KEYS if key not in card]
     if missing:
         raise MeasureError(f"card lacks {', '.join(missing)}")
-    lines = [f".model {name} kd_driver"]
+    lines = [f".model {name} {module}"]
     for key in CARD_KEYS:
         value = card[key]
         if not math.isfinite(value):

@@ -434,6 +434,69 @@ def test_pole_pair_fails_on_a_single_pole_or_a_lead():
         mm.pole_pair(freq, 1e-3 * (1 + 1j * freq / 200e6), 100e6)
 
 
+@pytest.mark.parametrize("natural, quality, scale", [(270e6, 0.9, 1.0), (400e6, 0.5, 1.0), (300e6, 1.2, 1.1)])
+def test_pole_pair_band_finds_a_pure_pair(natural, quality, scale):
+    # a pure pair, scaled above its DC value from 1 MHz up as a low doublet would, is found whole
+    freq = np.logspace(1, 10, 361)
+    response = pair_response(freq, natural, quality) * np.where(freq > 1e6, scale, 1.0)
+    found_scale, found_natural, found_quality, error = mm.pole_pair_band(freq, response, 100e6)
+    assert found_quality == pytest.approx(quality, rel=0.02)
+    assert found_natural == pytest.approx(natural, rel=0.02)
+    assert found_scale == pytest.approx(scale, rel=0.01)
+    assert error < 0.01
+
+
+def test_pole_pair_band_keeps_the_crossover_where_the_point_fit_peaks():
+    # a low doublet lifts the band by 4 %, which the point fit can only give as a higher quality factor
+    freq = np.logspace(1, 10, 361)
+    response = pair_response(freq, 300e6, 0.6) * np.where(freq > 1e6, 1.04, 1.0)
+    point = mm.pole_pair(freq, response, 100e6)
+    scale, natural, quality, _ = mm.pole_pair_band(freq, response, 100e6)
+    model = scale * pair_response(freq, natural, quality)
+    at = mm.value_at(freq, model, 100e6) / mm.value_at(freq, response, 100e6)
+    assert abs(at) == pytest.approx(1.0, abs=1e-6)
+    assert np.angle(at) == pytest.approx(0.0, abs=1e-6)
+    assert quality == pytest.approx(0.6, rel=0.02)
+    assert point[2] > 0.7
+
+
+def test_pole_pair_band_fails_on_a_lead_or_a_short_band():
+    freq = np.logspace(1, 10, 181)
+    with pytest.raises(mm.MeasureError):
+        mm.pole_pair_band(freq, 1e-3 * (1 + 1j * freq / 200e6), 100e6)
+    sparse = np.array([1e1, 1e6, 1e8, 1e10])
+    with pytest.raises(mm.MeasureError):
+        mm.pole_pair_band(sparse, pair_response(sparse, 270e6, 0.9), 1e8)
+
+
+def test_pair_phase_point_of_a_known_pair():
+    # at x = 1 the pair lags by exactly 90 deg, whatever its quality factor
+    assert mm.pair_phase_point(math.pi / 2, 0.7) == pytest.approx(1.0, rel=1e-9)
+    assert mm.pair_phase_point(math.pi / 4, 1.0) == pytest.approx((math.sqrt(5) - 1) / 2, rel=1e-9)
+    with pytest.raises(mm.MeasureError):
+        mm.pair_phase_point(-0.1, 1.0)
+
+
+def test_replay_error_of_a_known_offset():
+    time = np.linspace(0, 100e-9, 1001)
+    current = 50e-6 * np.tanh(time / 10e-9)
+    assert mm.replay_error(time, current, time, current + 2e-6, 100e-6) == pytest.approx(0.02, rel=1e-6)
+    assert mm.replay_error(time, current, time, current - 4e-6, 100e-6) == pytest.approx(0.04, rel=1e-6)
+    finer = np.linspace(0, 100e-9, 4001)
+    assert mm.replay_error(time, current, finer, 50e-6 * np.tanh(finer / 10e-9), 100e-6) < 1e-3
+
+
+def test_replay_error_fails_on_a_short_or_garbled_run():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.zeros_like(time)
+    with pytest.raises(mm.MeasureError):
+        mm.replay_error(time, current, time[:500], current[:500], 1e-4)
+    with pytest.raises(mm.MeasureError):
+        mm.replay_error(time, current, time, np.full_like(time, np.nan), 1e-4)
+    with pytest.raises(mm.MeasureError):
+        mm.replay_error(time, current, time, current, 0.0)
+
+
 def test_output_admittance_of_r_and_c():
     freq = np.logspace(1, 9, 161)
     r, c = mm.output_admittance(freq, 1 / 2e6 + 2j * np.pi * freq * 90e-15, 10e6)
@@ -698,11 +761,11 @@ def test_stage_one_return_reads_each_side(tmp_path):
     drawn += np.where(time >= rise_end, np.clip(1 - (time - rise_end) * 30e3 / 60e-6, 0, 1), 1) * 60e-6 * (time < second)
     drawn -= np.where(time >= fall_end, np.clip(1 - (time - fall_end) * 60e3 / 90e-6, 0, 1), 1) * 90e-6 * (time >= second)
     write_table(tmp_path / "s1_return.txt", ["time", "i(vo1)"], [time, -drawn])
-    found = model_bench.stage_one_return(str(tmp_path), rise_end, fall_end)
+    found = model_bench.stage_one_return(str(tmp_path), "s1_return.txt", rise_end, fall_end)
     assert found["sr1_return_dn"] == pytest.approx(30e3, rel=1e-2)
     assert found["sr1_return_up"] == pytest.approx(60e3, rel=1e-2)
 
 
 def test_stage_one_return_fails_without_its_run(tmp_path):
     with pytest.raises(mm.MeasureError):
-        model_bench.stage_one_return(str(tmp_path), 10e-9, 70e-9)
+        model_bench.stage_one_return(str(tmp_path), "s1_return.txt", 10e-9, 70e-9)

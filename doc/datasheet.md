@@ -347,7 +347,7 @@ make plots RUN_NAME="the CI run of commit abc1234"
 python3 scripts/results.py figures build/signoff/kudzu top_pd pedestal_low_mv pedestal_high_mv held_gain --digits 4
 python3 scripts/results.py figures build/signoff/kudzu settle kick_0p10_0p40_mv kick_0p40_0p10_mv os_0p10_0p40_mv
 python3 scripts/results.py figures build/signoff/kudzu noise en_nv en_source_nv
-python3 scripts/results.py figures build/signoff/kudzu model t_tr_up_ns t_model_up_ns t_err_up_pct t_tr_down_ns t_model_down_ns t_err_down_pct fz_mhz sr_rise_v_us sr_fall_v_us code_err_pct
+python3 scripts/results.py figures build/signoff/kudzu model t_tr_up_ns t_model_up_ns t_err_up_pct t_tr_down_ns t_model_down_ns t_err_down_pct q1 sr1_up_ua_ns sr1_dn_ua_ns replay_steps_rms_pct replay_ramped_rms_pct sr_rise_v_us sr_fall_v_us code_err_pct
 ```
 
 `make plots` writes `loop_gain.png`, `wake.png`, `offset.png`, `step.png` and `model_grid.png` in
