@@ -12,7 +12,9 @@ to stage 1 after the plain cascodes left the open-loop gain at 48 to 55 dB (``do
 reviewer had the specification, the plan and the changed block, and simulated the cases below on the
 schematic with the project's benches, outside CI. The fixes were checked the same way at the cases
 named, and the lock corners are checked by every CI run. DR-13 to DR-17 came from a third review of
-the plan. Where a finding is open, its last column names the work that will cover it.
+the plan, and DR-18 to DR-21 from a fourth, of the plan to draw the folded cascode whole, simulate the
+sequencer as routed and refit the model's stage 1. Where a finding is open, its last column names the
+work that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -204,10 +206,13 @@ the plan. Where a finding is open, its last column names the work that will cove
        ``settle_count`` and ``ready`` are cleared only on the edge after ``run`` falls, which is
        gated off. ``ready`` then stays high through the park, and RDY rises with PD on the next wake,
        16 clocks early. The logic bench compiles the RTL without ``SYNTHESIS``, so a gate made of a
-       kit cell would be absent there.
+       kit cell would be absent there. A later reading of the RTL as built showed that kd_seq clears
+       ``ready`` on the edge that sets ``run`` again, so without the ``ready`` term RDY would not rise
+       early in the RTL. The term guards against a glitch on RDY at gate level, where ``run`` can
+       rise before ``ready`` falls, which the logic bench cannot tell apart.
      - Breaks a function
      - The gate is open while ``run``, the synchronised release request, a counting hold or
-       ``ready`` is high, and the logic bench runs the gate.
+       ``ready`` is high, and the logic bench runs the gate. The ``ready`` term stays.
      - ``logic`` bench (row logic_bench) over park, wake, park, wake and a release parked again
        before RDY, with RDY checked 16 clocks after every release and within 200 ns of PD_REQ
        falling; ``pd`` bench, row pd_logic_current
@@ -258,3 +263,42 @@ the plan. Where a finding is open, its last column names the work that will cove
        DVDD 1.32 V, VDDH 3.0 V, 85 C) are added to ``signoff/kudzu_hv.toml``.
      - Open. The work that builds the level shifter of the 3.3 V variant adds the ``ls`` bench,
        which prints flip, delay and skew at the sampler at both crossings
+   * - DR-18
+     - The routed kd_seq in every whole-circuit bench. The pd bench on it took about four times as
+       long, and ``top`` and ``top_pd`` take 4 to 5.3 minutes a corner already, so CI would reach 27 to
+       37 minutes against 25.
+     - Breaks a gate (CI time)
+     - Only the pd bench holds the routed netlist, because only its parked DVDD row depends on the
+       clock tree. The other whole-circuit benches keep the synthesised netlist of the same RTL.
+     - ``pd`` bench rows ``pd_current`` and ``pd_logic_current`` on the routed netlist;
+       ``.ci/run`` prints the time of each configuration's run
+   * - DR-19
+     - The parked DVDD row on the routed sequencer at ff_hot and 85 C: the flow's clock tree costs
+       32.6 uA. A smaller buffer cell scales only the cells' share (about 14 uA left), one gate
+       driving the 12 gated flops breaks the library's fanout limit of 8, and dropping the
+       synchroniser's buffers moves its launch against run's hold slack of 0.098 ns.
+     - Blocks a row
+     - Two clock gates of six flops each, the CLK port net kept out of clock-tree synthesis (it drives
+       the two synchroniser flops and the two gates), and hold repair on the synchroniser's path.
+     - Row ``pd_logic_current`` on the routed netlist after a release, track, hold and park; rows
+       ``logic_route`` and ``logic_hold_slack``
+   * - DR-20
+     - Fitting the pole pair of the model's stage 1 over 0.5 to 3 times the crossover moves the
+       magnitude at the crossover, where the model already stands 3.5 to 3.8 % off the transistors'
+       against a 5 % window, so model_card_loop would fail. model_agreement had 13.2 % against 15 %
+       at ff_hot, so slews that speed the model break a locked row.
+     - Breaks a met row
+     - The band fit keeps the pair's magnitude and phase at the crossover and fits only its quality
+       factor over the band. Every refit runs at ff_hot first, and a refit that misses the loop check
+       or model_agreement is recorded and not kept. The band fit missed model_agreement at ff_hot
+       (``doc/failures.md``), so the card keeps the fit at the crossover.
+     - ``model`` bench at every corner (rows ``model_card_loop`` and ``model_agreement``), which
+       prints both fits and the replay errors of stage 1
+   * - DR-21
+     - The plan dropped the project's own measure of LU.b and the wide-metal spacing because the
+       kit's main deck runs them, but the specification asks for both to be measured by a script of
+       the project's own as well.
+     - Drops a requirement
+     - ``layout/rules.py`` measures both rules on every drawn GDS, kd_boost's included, before the GDS
+       takes its place.
+     - ``make layout``, which ``.ci/run`` runs and which prints each measure

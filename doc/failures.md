@@ -580,3 +580,34 @@ to O1 = 0.20 V. In the ramped block run the transistors' current peaks at 99 uA,
 equations reach 114 uA, since the pole pair (q1 0.86 at ff_hot) lets the current overshoot what the
 tanh passes to it. This was not changed, because a slower slew would also slow tt's rising step,
 which the model already settles too late.
+
+## Two-stage model's stage 1, slews from zero current and a band fit of its pole pair
+
+The outward slews sr1_up and sr1_dn were read from a 0.2 V step that swung the current of stage 1 from
+one limit through zero to the other, where the model's return slews act too, so the model could not
+reproduce the run that gave them. They are now read from two steps that each start with the inputs
+equal (zero current) and move INP by 0.2 V up and then down. The slews fell from 150 to 173 uA/ns to
+127 and 128 uA/ns at ff_hot, and are 123 to 130 uA/ns at tt and ss_cold and 109 to 117 uA/ns at ss_hot.
+The step figures moved by less than 0.1 point: model_agreement 11.2 % at tt, 3.6 % at ss_cold, 9.3 %
+at ss_hot and 13.2 % at ff_hot, model_small_step_agreement 27.1, 10.4, 17.6 and 13.3 % (model bench on
+commit 5854fad, kd_core extracted, kd_boost as its schematic). The bench replays the step run and both
+ramped runs through the model's own stage 1 (the compiled model with O1 brought out and held) and prints
+each rms error over the larger current limit: 3.4 to 6.6 % on the steps, 4.0 to 5.3 % on the ramped run
+and 4.7 to 6.0 % on the slower one.
+
+The return slews were read again with a 90 % to 10 % window instead of 80 % to 20 %, which moved them
+by 3 to 7 %, and on a run whose INN ramps twice as slowly, which moved them by up to a factor of 3.5
+(62.3 to 17.8 uA/ns after a rising output at ss_cold, 54.7 to 26.5 after a falling one at ss_hot). The
+slower ramp leaves the pair steered for longer, so the booster nodes are pulled further away. The card
+keeps the ramp that follows i1 / Cc, the slew of the closed loop.
+
+Third attempt at model_small_step_agreement. The pole pair of stage 1 was placed through the measured
+magnitude and phase at the crossover, as before, and its quality factor was fitted over 0.5 to 3 times
+the crossover, with a scale on gm1 (1.03 at ff_hot) that keeps the magnitude there and R1 scaled down
+by the same factor to keep the DC gain. The fit lowered q1 from 0.93 to 0.79 at tt, 0.91 to 0.74 at
+ss_cold, 0.89 to 0.72 at ss_hot and 0.86 to 0.75 at ff_hot, and the relative error over the band from
+11.6 to 8.7 % at ff_hot. Every card stood. model_small_step_agreement went to 22.3 % at tt, 7.7 % at
+ss_cold, 12.0 % at ss_hot and 14.3 % at ff_hot, but model_agreement went to 19.2 % at ff_hot (5.7, 6.2
+and 7.0 % elsewhere), so the band fit breaks a locked row and is not kept (`--fit band` of the model
+bench on commit 5854fad). The card keeps the fit at the crossover, and model_small_step_agreement stays
+pending at tt and ss_hot with three recorded attempts.
