@@ -156,7 +156,7 @@ def read_figures(folder):
 
 
 def cells_view(folder):
-    """Say whether a run simulated kd_core extracted or as its schematic."""
+    """Say which of the driver's blocks a run simulated extracted, or that all were schematics."""
     path = os.path.join(folder, "cells.spice")
     if not os.path.isfile(path):
         raise ResultsError(f"no cells.spice in {folder}")
@@ -165,22 +165,39 @@ def cells_view(folder):
 
 
 def netlist_view(lines):
-    """The view of kd_core in a netlist's lines, or None where it holds no kd_core."""
+    """The view of the driver's blocks in a netlist's lines, or None where it holds no kd_core.
+
+    A block is extracted where the comment line above its .subckt says so.
+    """
+    extracted = []
+    found = False
     for number, line in enumerate(lines):
-        if line.lower().startswith(".subckt kd_core "):
-            before = lines[number - 1].lower() if number else ""
-            return "extracted kd_core" if "extracted" in before else "schematic"
-    return None
+        words = line.lower().split()
+        if words[:1] != [".subckt"] or len(words) < 2 or not words[1].startswith("kd_"):
+            continue
+        found = found or words[1] == "kd_core"
+        before = lines[number - 1].lower() if number else ""
+        if "extracted" in before:
+            extracted.append(words[1])
+    if not found:
+        return None
+    if not extracted:
+        return "schematic"
+    return "extracted " + " and ".join(sorted(extracted))
 
 
 def row_view(root, row, corners):
     bench = row["figure"].split(".")[0]
-    if bench in VIEWS:
-        return VIEWS[bench]
     views = set()
     for corner in corners:
         for folder in run_folders(root, bench, corner):
-            views.add(cells_view(folder))
+            if bench not in VIEWS or os.path.isfile(os.path.join(folder, "cells.spice")):
+                views.add(cells_view(folder))
+    if bench in VIEWS:
+        # Name the transistors that the model was compared with, where its run folder holds them
+        if bench == "model" and views:
+            return f"model (against {' and '.join(sorted(views))})"
+        return VIEWS[bench]
     if not views:
         raise ResultsError(f"row {row['name']} has values but no run folder of bench {bench}")
     return " and ".join(sorted(views))

@@ -282,6 +282,17 @@ def test_value_without_run_folder_fails(tmp_path):
         spec_rows(str(root))
 
 
+def test_view_names_every_extracted_block():
+    lines = ["* kd_core, extracted by Magic", ".subckt kd_core VDD VSS", ".ends",
+             "* kd_boost, extracted by Magic", ".subckt kd_boost VDD VSS", ".ends",
+             ".subckt kd_stage2 VDD VSS", ".ends"]
+    assert results.netlist_view(lines) == "extracted kd_boost and kd_core"
+    assert results.netlist_view(lines[3:] + lines[:3]) == "extracted kd_boost and kd_core"
+    assert results.netlist_view(["* schematic", ".subckt kd_core VDD VSS"] + lines[3:]) == "extracted kd_boost"
+    assert results.netlist_view(["* schematic", ".subckt kd_core VDD VSS"]) == "schematic"
+    assert results.netlist_view(["* kd_boost, extracted by Magic", ".subckt kd_boost VDD VSS"]) is None
+
+
 def test_view_follows_the_netlist(tmp_path):
     root = copy_run(tmp_path)
     for corner in ("tt", "ss_hot"):
@@ -319,3 +330,15 @@ def test_figure_table_reads_a_command_log():
     rows = table_rows(results.figure_table(RUN, CONFIG, "model", ["t_err_pct", "t_tr_ns"], project=PROJECT))
     assert rows["t_err_pct"][1:] == ["10.2", "not run"]
     assert rows["t_tr_ns"][1] == "26.0"
+
+
+def test_model_rows_name_the_transistors_they_were_compared_with(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    row = {"name": "model_agreement", "figure": "model.t_err_pct"}
+    assert results.row_view(str(tmp_path), row, ["tt"]) == "model"
+    (folder / "cells.spice").write_text("* kd_core, extracted by Magic\n.subckt kd_core VDD VSS\n.ends\n"
+                                        "* kd_boost, extracted by Magic\n.subckt kd_boost VDD VSS\n.ends\n")
+    assert results.row_view(str(tmp_path), row, ["tt"]) == "model (against extracted kd_boost and kd_core)"
+    logic = {"name": "logic_bench", "figure": "logic.failures"}
+    assert results.row_view(str(tmp_path), logic, ["tt"]) == "RTL"
