@@ -17,14 +17,14 @@ XSK1 F1 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, saturated by 38 m
 XSK2 F2 VBN VSS VSS sg13_lv_nmos w=150u l=1u ng=30 $ gm/Id 17, saturated by 38 mV or more with F on REF
 
 * regulated folding cascodes
-XCN1 O1 CG1 F1 VSS sg13_lv_nmos w=45u l=0.5u ng=15 $ lower Vdsat for O1 near 0.32 V at ff_hot, its gate load sets the booster speed
-XCN2 G CG2 F2 VSS sg13_lv_nmos w=45u l=0.5u ng=15 $ lower Vdsat for O1 near 0.32 V at ff_hot, its gate load sets the booster speed
+XCN1 O1 CG1 F1 VSS sg13_lv_nmos w=45u l=0.5u ng=12 $ lower Vdsat for O1 near 0.32 V at ff_hot, its gate load sets the booster speed; 12 fingers, drawn ABBA in units of 6
+XCN2 G CG2 F2 VSS sg13_lv_nmos w=45u l=0.5u ng=12 $ lower Vdsat for O1 near 0.32 V at ff_hot, its gate load sets the booster speed; 12 fingers, drawn ABBA in units of 6
 
 * wide-swing mirror, diode on the INN side
-XMP1 M1 G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ bias unit, 4u per 10 uA
-XMP2 M2 G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ bias unit, 4u per 10 uA
-XCP1 O1 VCASP M1 VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ bias unit, 4u per 10 uA
-XCP2 G VCASP M2 VDD sg13_lv_pmos w=20u l=0.5u ng=5 $ bias unit, 4u per 10 uA
+XMP1 M1 G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ bias unit, 4u per 10 uA; 4 fingers, drawn ABBA in units of 2
+XMP2 M2 G VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ bias unit, 4u per 10 uA; 4 fingers, drawn ABBA in units of 2
+XCP1 O1 VCASP M1 VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ bias unit, 4u per 10 uA; 4 fingers, drawn ABBA in units of 2
+XCP2 G VCASP M2 VDD sg13_lv_pmos w=20u l=0.5u ng=4 $ bias unit, 4u per 10 uA; 4 fingers, drawn ABBA in units of 2
 
 * park switches
 * Park the mirror gate at VSS, not VDD. With G at VDD the INN-side cascode leaks
