@@ -43,8 +43,8 @@ vrinp RINP 0 dc 0
 vrinn RINN 0 dc 0
 xrsk1 RF1 RVBN 0 0 sg13_lv_nmos w=150u l=1u ng=30 $ XSK1
 xrsk2 RF2 RVBN 0 0 sg13_lv_nmos w=150u l=1u ng=30 $ XSK2
-xrcn1 RO1 RCG1 RF1 0 sg13_lv_nmos w=45u l=0.5u ng=15 $ XCN1
-xrcn2 RG RCG2 RF2 0 sg13_lv_nmos w=45u l=0.5u ng=15 $ XCN2
+xrcn1 RO1 RCG1 RF1 0 sg13_lv_nmos w=45u l=0.5u ng=12 $ XCN1
+xrcn2 RG RCG2 RF2 0 sg13_lv_nmos w=45u l=0.5u ng=12 $ XCN2
 xrup RF1 RINP RXP RXP sg13_lv_pmos w=120u l=0.2u ng=24 $ XUP
 xrun RF2 RINN RXN RXN sg13_lv_pmos w=120u l=0.2u ng=24 $ XUN
 xrtail RT RVBP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10 $ XTAIL
