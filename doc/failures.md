@@ -611,3 +611,15 @@ ss_cold, 12.0 % at ss_hot and 14.3 % at ff_hot, but model_agreement went to 19.2
 and 7.0 % elsewhere), so the band fit breaks a locked row and is not kept (`--fit band` of the model
 bench on commit 5854fad). The card keeps the fit at the crossover, and model_small_step_agreement stays
 pending at tt and ss_hot with three recorded attempts.
+
+## Folding cascodes interdigitated in two-finger units
+
+The folding cascodes XCN1 and XCN2 were first interdigitated in units of two fingers, to bring their
+centroids together. Every unit then ends in its own source strip on F, which put 15.3 um2 of junction
+on F1 from XCN1 alone against 9.0 um2 side by side, and so more capacitance on the folding node that
+sets the booster and mirror poles. The units were made six fingers wide (ABBA, 12 fingers a device,
+same W and L), which gives 10.8 um2. The interleaved tracks still add 3.2 and 1.8 fF of wiring on F1 and
+F2 and 2.2 and 0.8 fF on CG1 and CG2, while G and O1 lose 1.1 and 0.2 fF (`make wiring`). No track
+order, the BAAB order or moving the F risers over their own units did better by more than 0.4 fF on
+any net, and no locked row moved by more than 0.15 deg, 0.2 MHz, 0.1 dB or 0.01 ns (loop and settle
+benches with kd_core extracted at ff_hot and ss_hot).
