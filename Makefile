@@ -36,27 +36,31 @@ model_card: rtl layout model
 	-signoff sim signoff/kudzu.toml model --corner tt
 	python3 scripts/model_card.py $(MODEL_CARD_RUN) model/kd_typical.card
 
-# Drawn core. The rules are measured before the GDS takes its place, so a failed check leaves no stale layout.
+# Drawn blocks. The rules are measured before the GDS takes its place, so a failed check leaves no stale layout.
 LAYOUT_PYTHON ?= python3
+DRAWN := kd_core kd_boost
 
-layout: $(BUILD)/layout/kd_core.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/kd_core.gds: layout/kd_core.py layout/draw.py layout/rules.py
+$(BUILD)/layout/%.gds: layout/%.py layout/draw.py layout/rules.py
 	mkdir -p $(@D)
-	$(LAYOUT_PYTHON) layout/kd_core.py $(@:.gds=.new.gds)
+	$(LAYOUT_PYTHON) layout/$*.py $(@:.gds=.new.gds)
 	python3 layout/rules.py $(@:.gds=.new.gds)
 	mv $(@:.gds=.new.gds) $@
 
-# Extracted wiring of the core against the schematic's wire loads
+# Extracted wiring of the drawn blocks against the schematics' wire loads
 wiring: layout
-	signoff extract signoff/kudzu_core.toml kd_core
-	python3 scripts/wiring.py $(BUILD)/extracted/kd_core.spice
+	signoff extract signoff/kudzu_core.toml $(DRAWN)
+	python3 scripts/wiring.py $(DRAWN:%=$(BUILD)/extracted/%.spice)
 
-# Picture of the core for the documents
-image: doc/kd_core.png
+# Pictures of the drawn blocks for the documents
+image: doc/kd_core.png doc/kd_boost.png
 
 doc/kd_core.png: layout/snapshot.py $(BUILD)/layout/kd_core.gds
 	$(LAYOUT_PYTHON) layout/snapshot.py $(BUILD)/layout/kd_core.gds $@
+
+doc/kd_boost.png: layout/snapshot.py $(BUILD)/layout/kd_boost.gds
+	$(LAYOUT_PYTHON) layout/snapshot.py $(BUILD)/layout/kd_boost.gds $@ 560 420
 
 # Tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

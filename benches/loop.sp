@@ -25,7 +25,7 @@ vinj Y X dc 0 ac 1
 iinj 0 X dc 0 ac 0
 xs VDD 0 X CS TRK TRKB kd_sampler
 
-* replicas of the core's devices, biased from its node voltages after each op
+* replicas of the core's and the boosters' devices, biased from their node voltages after each op
 * Keep each replica at its core device's W, L and fingers. In a mismatch run a replica
 * draws its own sample, so its margin is not that sample's core device.
 vrf1 RF1 0 dc 0
@@ -41,6 +41,8 @@ vrt RT 0 dc 0
 vrvbp RVBP 0 dc 0
 vrinp RINP 0 dc 0
 vrinn RINN 0 dc 0
+vrbt1 RBT1 0 dc 0
+vrbt2 RBT2 0 dc 0
 xrsk1 RF1 RVBN 0 0 sg13_lv_nmos w=150u l=1u ng=30 $ XSK1
 xrsk2 RF2 RVBN 0 0 sg13_lv_nmos w=150u l=1u ng=30 $ XSK2
 xrcn1 RO1 RCG1 RF1 0 sg13_lv_nmos w=45u l=0.5u ng=15 $ XCN1
@@ -48,6 +50,8 @@ xrcn2 RG RCG2 RF2 0 sg13_lv_nmos w=45u l=0.5u ng=15 $ XCN2
 xrup RF1 RINP RXP RXP sg13_lv_pmos w=120u l=0.2u ng=24 $ XUP
 xrun RF2 RINN RXN RXN sg13_lv_pmos w=120u l=0.2u ng=24 $ XUN
 xrtail RT RVBP VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10 $ XTAIL
+xrbi1 RCG1 RF1 RBT1 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ XBI1
+xrbi2 RCG2 RF2 RBT2 VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ XBI2
 
 .control
 set num_threads=1
@@ -55,8 +59,8 @@ set wr_singlescale
 set wr_vecnames
 
 * saturation margins (vds - vdss) at five output levels
-* Read the core's devices through bench replicas biased from its node voltages, because
-* an extracted core renumbers its devices and a direct probe would void the run.
+* Read the devices of the core and the boosters through bench replicas biased from their node
+* voltages, because an extracted block renumbers its devices and a direct probe would void the run.
 foreach level 100 175 250 325 400
   let source = $level / 1000
   alter vsrc dc = $&source
@@ -83,6 +87,10 @@ foreach level 100 175 250 325 400
   alter vrt dc = $&node
   let node = v(xdut.vbp)
   alter vrvbp dc = $&node
+  let node = v(xdut.xbst.bt1)
+  alter vrbt1 dc = $&node
+  let node = v(xdut.xbst.bt2)
+  alter vrbt2 dc = $&node
   let node = v(vin)
   alter vrinp dc = $&node
   let node = v(y)
@@ -96,8 +104,8 @@ foreach level 100 175 250 325 400
   let upper1 = 1e3 * @n.xrup.nsg13_lv_pmos[vsat]
   let upper2 = 1e3 * @n.xrun.nsg13_lv_pmos[vsat]
   let tail = 1e3 * @n.xrtail.nsg13_lv_pmos[vsat]
-  let booster1 = 1e3 * @n.xdut.xbst.xbi1.nsg13_lv_pmos[vsat]
-  let booster2 = 1e3 * @n.xdut.xbst.xbi2.nsg13_lv_pmos[vsat]
+  let booster1 = 1e3 * @n.xrbi1.nsg13_lv_pmos[vsat]
+  let booster2 = 1e3 * @n.xrbi2.nsg13_lv_pmos[vsat]
   echo "sat_sk1_p{$level}_mv = $&sink1"
   echo "sat_sk2_p{$level}_mv = $&sink2"
   echo "sat_cn1_p{$level}_mv = $&cascode1"

@@ -35,11 +35,4 @@ XCB2 CG2 VSS cap_cmim w=8u l=8u $ 96 fF, matches XCB1
 XSC1 CG1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, cascode gate
 XSC2 CG2 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, cascode gate
 
-* wire loads
-XCWBT1 BT1 VDD cparasitic c=3f
-XCWBT2 BT2 VDD cparasitic c=3f
-XCWBD1 BD1 VSS cparasitic c=3f
-XCWBD2 BD2 VSS cparasitic c=3f
-XCWREF REF VSS cparasitic c=5f
-XCWRG RG VSS cparasitic c=3f
 .ends kd_boost

@@ -7,6 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width, height = (int(sys.argv[3]), int(sys.argv[4])) if len(sys.argv) > 4 else (900, 880)
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # Load the layout with the kit's colours, all levels shown
@@ -28,5 +29,5 @@ while not layer.at_end():
         node.visible = False
     layer.next()
 
-view.save_image(png, 900, 880)
+view.save_image(png, width, height)
 print(f"snapshot: wrote {png}, {os.path.getsize(png) // 1024} kB")
