@@ -24,7 +24,7 @@ X_CG = 19.4
 
 # Booster PMOS in one row on VDD, the REF pair in the middle
 pair_width = width(0.5, 2)
-tail_width = width(0.5, 4)
+tail_width = width(0.5, 6)
 middle = width(0.5, 1) + UNIT_GAP + width(0.5, 2)
 pair_span = 4 * pair_width + 3 * UNIT_GAP
 pair_left = -middle / 2 - GROUP_GAP - pair_span
@@ -45,8 +45,8 @@ for side, booster in ((-1, "1"), (1, "2")):
 
     # Tail on the outer side of its pair
     tail_x = start - UNIT_GAP - tail_width if side < 0 else start + pair_span + UNIT_GAP
-    boost.mos("pmos", 4, 0.5, 4, tail_x, Y_P, "VDD", bt, "VBP", "bottom", rails, groups={"VBP": part})
-    boost.riser("VBP", tail_x + tail_width / 2, [(Y_P - 0.48, part), Y_VBP])
+    boost.mos("pmos", 4, 0.5, 6, tail_x, Y_P, "VDD", bt, "VBP", "bottom", rails, groups={"VBP": part})
+    boost.riser("VBP", tail_x + tail_width / 2 - side * 1.0, [(Y_P - 0.48, part), Y_VBP])
     tap_x = tail_x - 0.6 - 1.0 if side < 0 else tail_x + tail_width + 0.6
     boost.tap("ntap1", tap_x, Y_P, 1.0, 4.0, "VDD", rails["VDD"])
     edge = tap_x if side < 0 else tap_x + 1.0
@@ -66,18 +66,18 @@ boost.box("psd", psd_left, Y_P - 0.3, psd_right, Y_P + 4.3)
 boost.box("nwell", well_left, Y_P - 0.31, well_right, Y_P + 4.31)
 
 # Mirror loads, ABBA for each booster, dummies at the row ends
-load_width = width(2, 1)
+load_width = width(1, 1)
 span = 10 * load_width + 9 * UNIT_GAP
 rails = tracks(Y_M, VSS=[0], BD1=[1], BD2=[1], CG1=[2], CG2=[2])
 x = -span / 2
-boost.mos("nmos", 2, 2, 1, x, Y_M, "VSS", "VSS", "VSS", "bottom", rails, dummy=True)
+boost.mos("nmos", 2, 1, 1, x, Y_M, "VSS", "VSS", "VSS", "bottom", rails, dummy=True)
 x += load_width + UNIT_GAP
 for booster in "12":
     for device in "ABBA":
         drain = "BD" + booster if device == "A" else "CG" + booster
-        boost.mos("nmos", 2, 2, 1, x, Y_M, "VSS", drain, "BD" + booster, "bottom", rails)
+        boost.mos("nmos", 2, 1, 1, x, Y_M, "VSS", drain, "BD" + booster, "bottom", rails)
         x += load_width + UNIT_GAP
-boost.mos("nmos", 2, 2, 1, x, Y_M, "VSS", "VSS", "VSS", "bottom", rails, dummy=True)
+boost.mos("nmos", 2, 1, 1, x, Y_M, "VSS", "VSS", "VSS", "bottom", rails, dummy=True)
 for side in (-1, 1):
     boost.tap("ptap1", side * X_VSS - 0.5, Y_M, 1.0, 2.0, "VSS", rails["VSS"])
 
@@ -121,7 +121,7 @@ def via_stack(x, y, top):
         boost.square("topvia1", x, y + 0.5, 0.42)
 
 
-CAP = 8.0
+CAP = 6.5
 for side, booster in ((-1, "1"), (1, "2")):
     x0 = -X_VSS + 0.3 if side < 0 else X_VSS - 0.3 - CAP
     boost.pcell("cmim", {"w": f"{CAP:.3f}u", "l": f"{CAP:.3f}u"}, x0, Y_CAP)
