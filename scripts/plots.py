@@ -313,10 +313,11 @@ def plot_offset(args, entries, plt):
 
 
 def check_layout(args, entries, plt):
-    path = os.path.join(args.doc, "kd_core.png")
-    if not os.path.isfile(path):
-        raise PlotError(f"no {path}; make image draws it from the GDS")
-    progress(f"kept {path} ({os.path.getsize(path) // 1024} kB), drawn by make image")
+    for name in ("kd_core.png", "kd_boost.png"):
+        path = os.path.join(args.doc, name)
+        if not os.path.isfile(path):
+            raise PlotError(f"no {path}; make image draws it from the GDS")
+        progress(f"kept {path} ({os.path.getsize(path) // 1024} kB), drawn by make image")
 
 
 def main(argv=None):

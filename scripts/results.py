@@ -156,7 +156,7 @@ def read_figures(folder):
 
 
 def cells_view(folder):
-    """Say whether a run simulated kd_core extracted or as its schematic."""
+    """Say which drawn blocks a run simulated extracted, or that it ran the schematics."""
     path = os.path.join(folder, "cells.spice")
     if not os.path.isfile(path):
         raise ResultsError(f"no cells.spice in {folder}")
@@ -164,13 +164,26 @@ def cells_view(folder):
         return netlist_view(handle.read().splitlines()) or "schematic"
 
 
+DRAWN = ["kd_core", "kd_boost"]
+
+
 def netlist_view(lines):
-    """The view of kd_core in a netlist's lines, or None where it holds no kd_core."""
+    """The view of the drawn blocks in a netlist's lines, or None where it holds no kd_core."""
+    extracted = []
+    found = False
     for number, line in enumerate(lines):
-        if line.lower().startswith(".subckt kd_core "):
-            before = lines[number - 1].lower() if number else ""
-            return "extracted kd_core" if "extracted" in before else "schematic"
-    return None
+        words = line.lower().split()
+        if len(words) < 2 or words[0] != ".subckt" or words[1] not in DRAWN:
+            continue
+        found = found or words[1] == "kd_core"
+        before = lines[number - 1].lower() if number else ""
+        if "extracted" in before:
+            extracted.append(words[1])
+    if not found:
+        return None
+    if not extracted:
+        return "schematic"
+    return "extracted " + " and ".join(cell for cell in DRAWN if cell in extracted)
 
 
 def row_view(root, row, corners):

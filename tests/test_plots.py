@@ -194,7 +194,8 @@ def test_loop_levels_fail_on_an_empty_folder(tmp_path):
 # Whole script on the small run
 
 def test_plots_from_the_small_run(tmp_path, capsys):
-    shutil.copy(os.path.join(os.path.dirname(__file__), "..", "doc", "kd_core.png"), tmp_path)
+    for name in ("kd_core.png", "kd_boost.png"):
+        shutil.copy(os.path.join(os.path.dirname(__file__), "..", "doc", name), tmp_path)
     status = plots.main([RUN, "--run", "small run", "--only", "step", "grid", "offset", "layout",
                          "--corner", "tt", "--grid", GRID, "--doc", str(tmp_path)])
     assert status == 0
@@ -219,3 +220,10 @@ def test_plot_view_comes_from_the_netlist():
     assert plots.folder_view(os.path.join(RUN, "spec", "loop", "tt")) == "extracted kd_core"
     assert plots.folder_view(os.path.join(RUN, "spec", "pd", "tt_temp_85")) == "schematic"
     assert results.cells_view(os.path.join(RUN, "spec", "loop", "ss_hot")) == "extracted kd_core"
+
+
+def test_layout_check_fails_without_the_boost_picture(tmp_path, capsys):
+    shutil.copy(os.path.join(os.path.dirname(__file__), "..", "doc", "kd_core.png"), tmp_path)
+    status = plots.main([RUN, "--run", "small run", "--only", "layout", "--doc", str(tmp_path)])
+    assert status == 1
+    assert "kd_boost.png" in capsys.readouterr().err

@@ -319,3 +319,29 @@ def test_figure_table_reads_a_command_log():
     rows = table_rows(results.figure_table(RUN, CONFIG, "model", ["t_err_pct", "t_tr_ns"], project=PROJECT))
     assert rows["t_err_pct"][1:] == ["10.2", "not run"]
     assert rows["t_tr_ns"][1] == "26.0"
+
+
+# View of the drawn blocks in a netlist
+
+CORE = ["* kd_core, extracted by Magic", ".subckt kd_core VDD VSS", ".ends kd_core"]
+BOOST = ["* kd_boost, extracted by Magic", ".subckt kd_boost VDD VSS", ".ends kd_boost"]
+BOOST_SCHEMATIC = ["* kd_boost", ".subckt kd_boost VDD VSS", ".ends kd_boost"]
+
+
+@pytest.mark.parametrize("lines", [CORE + BOOST, BOOST + CORE])
+def test_view_names_both_extracted_blocks(lines):
+    print("results: both blocks extracted, both orders")
+    assert results.netlist_view(lines) == "extracted kd_core and kd_boost"
+
+
+def test_view_names_the_core_alone():
+    print("results: kd_boost as its schematic")
+    assert results.netlist_view(CORE + BOOST_SCHEMATIC) == "extracted kd_core"
+
+
+def test_view_of_schematics_and_of_no_core():
+    print("results: no extracted block, and no kd_core")
+    core_schematic = ["* kd_core", ".subckt kd_core VDD VSS", ".ends kd_core"]
+    assert results.netlist_view(core_schematic + BOOST_SCHEMATIC) == "schematic"
+    assert results.netlist_view(BOOST) is None
+    assert results.netlist_view([]) is None
