@@ -156,7 +156,7 @@ def read_figures(folder):
 
 
 def cells_view(folder):
-    """Say which of the driver's blocks a run simulated extracted, or that all were schematics."""
+    """Say which drawn blocks a run simulated extracted, or that it ran the schematics."""
     path = os.path.join(folder, "cells.spice")
     if not os.path.isfile(path):
         raise ResultsError(f"no cells.spice in {folder}")
@@ -164,16 +164,16 @@ def cells_view(folder):
         return netlist_view(handle.read().splitlines()) or "schematic"
 
 
-def netlist_view(lines):
-    """The view of the driver's blocks in a netlist's lines, or None where it holds no kd_core.
+DRAWN = ["kd_core", "kd_boost"]
 
-    A block is extracted where the comment line above its .subckt says so.
-    """
+
+def netlist_view(lines):
+    """The view of the drawn blocks in a netlist's lines, or None where it holds no kd_core."""
     extracted = []
     found = False
     for number, line in enumerate(lines):
         words = line.lower().split()
-        if words[:1] != [".subckt"] or len(words) < 2 or not words[1].startswith("kd_"):
+        if len(words) < 2 or words[0] != ".subckt" or words[1] not in DRAWN:
             continue
         found = found or words[1] == "kd_core"
         before = lines[number - 1].lower() if number else ""
@@ -183,7 +183,7 @@ def netlist_view(lines):
         return None
     if not extracted:
         return "schematic"
-    return "extracted " + " and ".join(sorted(extracted))
+    return "extracted " + " and ".join(cell for cell in DRAWN if cell in extracted)
 
 
 def row_view(root, row, corners):

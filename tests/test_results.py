@@ -282,17 +282,6 @@ def test_value_without_run_folder_fails(tmp_path):
         spec_rows(str(root))
 
 
-def test_view_names_every_extracted_block():
-    lines = ["* kd_core, extracted by Magic", ".subckt kd_core VDD VSS", ".ends",
-             "* kd_boost, extracted by Magic", ".subckt kd_boost VDD VSS", ".ends",
-             ".subckt kd_stage2 VDD VSS", ".ends"]
-    assert results.netlist_view(lines) == "extracted kd_boost and kd_core"
-    assert results.netlist_view(lines[3:] + lines[:3]) == "extracted kd_boost and kd_core"
-    assert results.netlist_view(["* schematic", ".subckt kd_core VDD VSS"] + lines[3:]) == "extracted kd_boost"
-    assert results.netlist_view(["* schematic", ".subckt kd_core VDD VSS"]) == "schematic"
-    assert results.netlist_view(["* kd_boost, extracted by Magic", ".subckt kd_boost VDD VSS"]) is None
-
-
 def test_view_follows_the_netlist(tmp_path):
     root = copy_run(tmp_path)
     for corner in ("tt", "ss_hot"):
@@ -339,6 +328,32 @@ def test_model_rows_name_the_transistors_they_were_compared_with(tmp_path):
     assert results.row_view(str(tmp_path), row, ["tt"]) == "model"
     (folder / "cells.spice").write_text("* kd_core, extracted by Magic\n.subckt kd_core VDD VSS\n.ends\n"
                                         "* kd_boost, extracted by Magic\n.subckt kd_boost VDD VSS\n.ends\n")
-    assert results.row_view(str(tmp_path), row, ["tt"]) == "model (against extracted kd_boost and kd_core)"
+    assert results.row_view(str(tmp_path), row, ["tt"]) == "model (against extracted kd_core and kd_boost)"
     logic = {"name": "logic_bench", "figure": "logic.failures"}
     assert results.row_view(str(tmp_path), logic, ["tt"]) == "RTL"
+
+
+# View of the drawn blocks in a netlist
+
+CORE = ["* kd_core, extracted by Magic", ".subckt kd_core VDD VSS", ".ends kd_core"]
+BOOST = ["* kd_boost, extracted by Magic", ".subckt kd_boost VDD VSS", ".ends kd_boost"]
+BOOST_SCHEMATIC = ["* kd_boost", ".subckt kd_boost VDD VSS", ".ends kd_boost"]
+
+
+@pytest.mark.parametrize("lines", [CORE + BOOST, BOOST + CORE])
+def test_view_names_both_extracted_blocks(lines):
+    print("results: both blocks extracted, both orders")
+    assert results.netlist_view(lines) == "extracted kd_core and kd_boost"
+
+
+def test_view_names_the_core_alone():
+    print("results: kd_boost as its schematic")
+    assert results.netlist_view(CORE + BOOST_SCHEMATIC) == "extracted kd_core"
+
+
+def test_view_of_schematics_and_of_no_core():
+    print("results: no extracted block, and no kd_core")
+    core_schematic = ["* kd_core", ".subckt kd_core VDD VSS", ".ends kd_core"]
+    assert results.netlist_view(core_schematic + BOOST_SCHEMATIC) == "schematic"
+    assert results.netlist_view(BOOST) is None
+    assert results.netlist_view([]) is None
