@@ -31,9 +31,11 @@ export SKIP_BUFFER_REMOVAL = 1
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# The library's fanout limit of 8 binds the clock tree as well
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Build clock trees only under the two clock gates. CLK drives the two synchroniser flops and the
+# two gates directly, because a tree ahead of the gates would run on through every park.
+# The library's fanout limit of 8 binds the gated trees as well.
+export CTS_ARGS = -clk_nets {hold_clock settle_clock} -sink_clustering_enable -sink_clustering_size 8 \
+  -distance_between_buffers 100 -repair_clock_nets
 
 # Fill without decap cells, which leave the router clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -23,7 +23,8 @@ module kd_seq #(
   logic       ready;
   logic       hold_done;
   logic       clock_enable;
-  logic       gated_clock;
+  logic       hold_clock;
+  logic       settle_clock;
 
   // Synchronise the park request
   always_ff @(posedge CLK or negedge RST_N)
@@ -33,13 +34,16 @@ module kd_seq #(
       release_sync <= {release_sync[0], ~PD_REQ};
 
   // Gate the clock of every other flop while parked and idle.
-  // The gate stays open while ready is high, so the edge after run falls clears ready and the
-  // RDY counter before the clock stops. A ready left high through the park would be cleared
-  // only on the edge that sets run again, and RDY could pulse on that edge.
+  // The gate stays open while ready is high, so the edge after run falls clears ready before the
+  // clock stops. A ready left high through the park would fall only on the wake edge that raises
+  // run again, and in the kit cells run can rise before ready falls, which glitches RDY.
   assign clock_enable = run | release_sync[1] | (hold_count != 5'd0) | ready;
 
+  // Two gates of six flops each keep every clock net within the library's fanout limit of 8,
+  // with no clock tree between CLK and the gates.
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 u_clock_gate (.GCLK(gated_clock), .CLK(CLK), .GATE(clock_enable));
+  (* keep *) sg13g2_lgcp_1 u_hold_gate   (.GCLK(hold_clock),   .CLK(CLK), .GATE(clock_enable));
+  (* keep *) sg13g2_lgcp_1 u_settle_gate (.GCLK(settle_clock), .CLK(CLK), .GATE(clock_enable));
 `else
   logic enable_latch;
 
@@ -47,7 +51,8 @@ module kd_seq #(
     if (!CLK)
       enable_latch <= clock_enable;
 
-  assign gated_clock = CLK & enable_latch;
+  assign hold_clock   = CLK & enable_latch;
+  assign settle_clock = CLK & enable_latch;
 `endif
 
   // Count the hold time after a track.
@@ -56,7 +61,7 @@ module kd_seq #(
   assign tracking  = TRK_REQ & run;
   assign hold_done = (hold_count == 5'd0) && !TRK_REQ;
 
-  always_ff @(posedge gated_clock or negedge RST_N)
+  always_ff @(posedge hold_clock or negedge RST_N)
     if (!RST_N)
       hold_count <= 5'd0;
     else if (tracking)
@@ -65,7 +70,7 @@ module kd_seq #(
       hold_count <= hold_count - 5'd1;
 
   // Release at once, park only after the hold time
-  always_ff @(posedge gated_clock or negedge RST_N)
+  always_ff @(posedge hold_clock or negedge RST_N)
     if (!RST_N)
       run <= 1'b0;
     else if (release_sync[1])
@@ -74,7 +79,7 @@ module kd_seq #(
       run <= 1'b0;
 
   // Count settling clocks after release
-  always_ff @(posedge gated_clock or negedge RST_N)
+  always_ff @(posedge settle_clock or negedge RST_N)
     if (!RST_N) begin
       settle_count <= 5'd0;
       ready        <= 1'b0;
