@@ -15,8 +15,13 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_input_delay -max 3.0 -clock clk [get_ports TRK_REQ]
 set_input_delay -min 0.5 -clock clk [get_ports TRK_REQ]
 
-# PD_REQ is synchronised inside, and RST_N is an asynchronous park
-set_false_path -from [get_ports {PD_REQ RST_N}]
+# PD_REQ is asynchronous and synchronised inside. Its wire into the first flop is still held to
+# one period, so that the flop's input is timed, and it has no hold to meet.
+set_input_delay 0.0 -clock clk [get_ports PD_REQ]
+set_false_path -hold -from [get_ports PD_REQ]
+
+# RST_N is an asynchronous park
+set_false_path -from [get_ports RST_N]
 
 # Load the outputs with the sampler gates, the park switches and a status input
 set_load 0.10 [get_ports {TRK TRK_N}]

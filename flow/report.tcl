@@ -31,9 +31,17 @@ puts "flow: max_capacitance_violations [sta::max_capacitance_violation_count]"
 puts "flow: max_fanout_violations [sta::max_fanout_violation_count]"
 puts "flow: antenna_violations [check_antennas]"
 
-# Count the instantiated cells, the output stage and the clock gate, that the flow changed or removed
+# Count the endpoints that no constraint reaches, listing them first
+check_setup -unconstrained_endpoints -verbose
+set unconstrained 0
+foreach error [sta::check_timing_cmd 0 0 0 0 1 0 0] {
+  incr unconstrained [expr {[llength $error] - 1}]
+}
+puts "flow: unconstrained_endpoints $unconstrained"
+
+# Count the instantiated cells, the output stage and the clock gates, that the flow changed or removed
 set changed 0
-foreach {name master} {u_trk_and sg13g2_and2_2 u_trk_nand sg13g2_nand2_2 u_trk_buf sg13g2_buf_8 u_trk_n_buf sg13g2_buf_8 u_pd_buf sg13g2_buf_8 u_clock_gate sg13g2_lgcp_1} {
+foreach {name master} {u_trk_and sg13g2_and2_2 u_trk_nand sg13g2_nand2_2 u_trk_buf sg13g2_buf_8 u_trk_n_buf sg13g2_buf_8 u_pd_buf sg13g2_buf_8 u_hold_gate sg13g2_lgcp_1 u_settle_gate sg13g2_lgcp_1} {
   set instance [[ord::get_db_block] findInst $name]
   if { $instance == "NULL" || [[$instance getMaster] getName] != $master } {
     puts "kept cell: $name is no longer $master"

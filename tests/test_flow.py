@@ -83,3 +83,41 @@ def test_route_log_without_count_fails():
 def test_report_and_router_disagreeing_fails():
     with pytest.raises(flow.FlowError):
         flow.figures(case("flow_report.txt"), case("flow_drc.rpt"), "Number of violations = 3.\n")
+
+
+def test_unconstrained_endpoint_fails():
+    report = case("flow_report.txt").replace("flow: unconstrained_endpoints 0",
+                                              "Warning: There is 1 unconstrained endpoint.\n"
+                                              "  release_sync[0]$_DFF_PN0_/D\n"
+                                              "flow: unconstrained_endpoints 1")
+    with pytest.raises(flow.FlowError, match="unconstrained"):
+        flow.parse_report(report)
+
+
+def test_missing_unconstrained_count_fails():
+    report = case("flow_report.txt").replace("flow: unconstrained_endpoints 0\n", "")
+    with pytest.raises(flow.FlowError, match="unconstrained_endpoints"):
+        flow.parse_report(report)
+
+
+def test_unconstrained_count_against_the_timer_warning_fails():
+    report = case("flow_report.txt").replace("flow: unconstrained_endpoints 0",
+                                              "Warning: There are 3 unconstrained endpoints.\n"
+                                              "flow: unconstrained_endpoints 0")
+    with pytest.raises(flow.FlowError, match="warns of 3"):
+        flow.parse_report(report)
+
+
+def test_fraction_of_an_endpoint_fails():
+    report = case("flow_report.txt").replace("flow: unconstrained_endpoints 0", "flow: unconstrained_endpoints 0.5")
+    with pytest.raises(flow.FlowError):
+        flow.parse_report(report)
+
+
+def test_results_of_other_sources_are_refused():
+    stamp = "aaaa  rtl/kd_seq.sv\nbbbb  flow/config.mk\n"
+    flow.check_fingerprint(stamp, stamp)
+    with pytest.raises(flow.FlowError, match="config.mk"):
+        flow.check_fingerprint(stamp, stamp.replace("bbbb", "cccc"))
+    with pytest.raises(flow.FlowError, match="run make routed"):
+        flow.check_fingerprint("", stamp)
