@@ -2,9 +2,9 @@
 
 BUILD := build
 
-.PHONY: all rtl layout model wiring image clean
+.PHONY: all rtl routed layout model wiring image clean
 
-all: rtl layout model
+all: rtl routed layout model
 
 clean:
 	rm -rf $(BUILD)
@@ -18,6 +18,22 @@ $(BUILD)/rtl/kd_seq.spice: rtl/kd_seq.sv scripts/synth_seq.tcl scripts/seq_to_sp
 	mkdir -p $(@D)
 	SEQ_RTL=$< SEQ_JSON=$(@D)/kd_seq.json yosys -q -l $(@D)/kd_seq.log -c scripts/synth_seq.tcl
 	python3 scripts/seq_to_spice.py --ports $(SEQ_PORTS) $(@D)/kd_seq.json $@
+
+# Routed sequencer for the pd bench: the stock flow's netlist, read back with each net's SPEF total
+# lumped to VSS. The flow bench times these same results, so the flow runs once.
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/kd_seq/base
+
+routed: $(BUILD)/rtl/kd_seq_routed.spice
+
+$(FLOW_RESULTS)/6_final.v: rtl/kd_seq.sv $(wildcard flow/*) scripts/flow.py
+	python3 scripts/flow.py --build
+
+$(BUILD)/rtl/kd_seq_routed.spice: $(FLOW_RESULTS)/6_final.v scripts/seq_to_spice.py scripts/spef.py
+	mkdir -p $(@D)
+	yosys -q -l $(@D)/kd_seq_routed.log -p "read_liberty -lib $(KIT_LIBERTY); read_verilog $<; hierarchy -check -top kd_seq; write_json $(@D)/kd_seq_routed.json"
+	python3 scripts/seq_to_spice.py --ports $(SEQ_PORTS) --name kd_seq_routed --source $< \
+	  --spef $(FLOW_RESULTS)/6_final.spef $(@D)/kd_seq_routed.json $@
 
 # Driver model
 model: $(BUILD)/model/kd_driver.osdi
@@ -65,7 +81,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Run the tests beside the sign-off, because the sequencer's smoke deck alone takes minutes,
 # and print their log once both are done
-test: rtl layout model
+test: rtl routed layout model
 	@echo "pytest: running in the background, log in $(BUILD)/pytest.log"
 	@python3 -m pytest -q tests > $(BUILD)/pytest.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
@@ -74,11 +90,11 @@ test: rtl layout model
 	echo "pytest exited with $$tests_status, signoff with $$signoff_status"; \
 	[ $$tests_status -eq 0 ] && [ $$signoff_status -eq 0 ]
 
-pytest: rtl layout model
+pytest: rtl routed layout model
 	python3 -m pytest -q tests
 
 # Print the wall time of each configuration, because CI has a time budget
-signoff: rtl layout model
+signoff: rtl routed layout model
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  start=$$(date +%s); \
@@ -91,7 +107,7 @@ signoff: rtl layout model
 # Sequencer testbench and flow, as CI runs them
 .PHONY: logic
 
-logic: rtl model
+logic: rtl routed model
 	signoff sim signoff/kudzu.toml logic flow --corner tt
 
 # Whole-circuit runs at the typical corner
@@ -117,7 +133,7 @@ results:
 
 CROSSING_JOBS ?= 3
 
-crossings: rtl layout
+crossings: rtl routed layout
 	python3 scripts/crossings.py -j $(CROSSING_JOBS)
 
 # Settling of every step between codes on the model, recorded in doc/model_grid.md
