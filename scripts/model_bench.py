@@ -341,7 +341,7 @@ def stage_one_body(o1, level, source=""):
         f"* stage 1 with O1 held where stage 2 puts it at OUT = {level:g} V",
         "xblock VDD 0 INP INN O1 IREF PD kd_stage1_block",
         f"vinp INP 0 dc {level:g} ac 0 {source}",
-        f"vinn INN 0 dc {level:g}",
+        f"vinn INN 0 dc {level:g} ac 0",
         f"vo1 O1 0 dc {o1:.6g} ac 0",
         "",
     ]
@@ -377,7 +377,13 @@ def stage_one_deck(o1, level):
         "alter vinp acmag = 1",
         "ac dec 20 10 10g",
         "wrdata s1_gm.txt i(vo1) i(vinp) i(vinn)",
+        "alter vinp acmag = 0.5",
+        "alter vinn acmag = 0.5",
+        "alter vinn acphase = 180",
+        "ac dec 20 10 10g",
+        "wrdata s1_gmd.txt i(vo1)",
         "alter vinp acmag = 0",
+        "alter vinn acmag = 0",
         "alter vo1 acmag = 1",
         "ac dec 20 10 10g",
         "wrdata s1_y.txt i(vo1)",
@@ -622,9 +628,9 @@ def stage_one(folder, crossover):
     vd = mm.column(names, data, "v(inp)") - CARD_LEVEL
     i1_up, i1_dn = mm.current_limits(vd, -mm.column(names, data, "i(vo1)"))
 
-    # The pair's input admittance is taken at the crossover too, because the column line's
-    # 10 kOhm source makes the loop there hang on it.
-    names, data = mm.read_table(os.path.join(folder, "s1_gm.txt"))
+    # Take the transconductance from the run that drives the inputs apart, because the loop drives INN,
+    # and INP alone adds a common-mode share that lifts the transconductance by 4 % at twice the crossover.
+    names, data = mm.read_table(os.path.join(folder, "s1_gmd.txt"))
     freq = mm.column(names, data, "frequency")
     transconductance = mm.complex_column(names, data, "i(vo1)")
     gm1, fp1, q1 = mm.pole_pair(freq, transconductance, crossover)
@@ -632,6 +638,11 @@ def stage_one(folder, crossover):
     point_error, _, _ = mm.band_fit(freq, transconductance, crossover, q1, FIT_BAND)
     fits = {"point": {"gm1": gm1, "fp1": fp1, "q1": q1, "scale": 1.0, "band_error": point_error},
             "band": {"gm1": gm1 * scale, "fp1": fp1_band, "q1": q1_band, "scale": scale, "band_error": band_error}}
+    # The pair's input admittance is taken at the crossover too, because the column line's
+    # 10 kOhm source makes the loop there hang on it.
+    names, data = mm.read_table(os.path.join(folder, "s1_gm.txt"))
+    if not np.allclose(freq, mm.column(names, data, "frequency")):
+        raise BenchError("the AC runs of stage 1 have different frequencies")
     inputs, tin = mm.input_lead(freq, -mm.complex_column(names, data, "i(vinp)"), crossover)
     cdiff = mm.node_capacitance(freq, mm.complex_column(names, data, "i(vinn)"), crossover)
     if inputs <= cdiff:

@@ -623,3 +623,34 @@ F2 and 2.2 and 0.8 fF on CG1 and CG2, while G and O1 lose 1.1 and 0.2 fF (`make 
 order, the BAAB order or moving the F risers over their own units did better by more than 0.4 fF on
 any net, and no locked row moved by more than 0.15 deg, 0.2 MHz, 0.1 dB or 0.01 ns (loop and settle
 benches with kd_core extracted at ff_hot and ss_hot).
+
+## Two-stage model's rising step at tt after kd_boost was drawn
+
+Drawing kd_boost and speeding up its loops (mirror loads at 1 um, larger tails, 63 fF on each cascode
+gate) took the transistors' rising 0.10 to 0.40 V step at tt from 18.6 to 17.0 ns. It now overshoots
+by 22 mV at 8 ns and is within 0.1 mV from 18 ns, while the model stays below its final value and
+reaches the band only at 19.7 ns, so model_agreement read 16.0 % at tt against 15 % (model bench on
+commit ef14d7e, kd_core and kd_boost extracted). The model's loop stands within 0.23 dB and 0.8 deg of
+the transistors' up to the crossover but has 1.1 dB more gain at 200 MHz and 2.7 dB at 316 MHz, where
+the closed loop rings. Stage 2's block run matches its fitted card within 0.1 % up to 1 GHz, so the
+excess lies in stage 1 and the inputs.
+
+1. Stage 1's transconductance taken from a run that drives the inputs apart (INP +0.5, INN -0.5)
+   instead of INP alone. Driving INP alone adds a common-mode share, and the loop drives INN, whose
+   transconductance is 4 % lower than INP's at twice the crossover (0.33 dB at 200 MHz at tt). The
+   card's q1 fell from 0.89 to 0.88 at tt. model_agreement gave 15.9 % at tt, 5.0 % at ss_cold and
+   1.8 % at ff_hot, with every card standing. This fit is kept, because it is the transconductance
+   of the model's own differential input, but it does not bring tt under 15 %.
+2. The input capacitances taken at twice the crossover, where the transistors' loop sensitivity
+   |1/(1+T)| peaks (2.0 to 2.2 times the crossover at every corner) and a step rings. The capacitance
+   between the inputs grows from 130 to 145 fF there. model_agreement became 7.8 % at tt, 5.7 % at
+   ss_cold, 3.0 % at ss_hot and 9.5 % at ff_hot, and model_small_step_agreement 20.4, 3.0, 3.7 and
+   25.3 %, but the card at ss_cold crossed over 5.4 % below the transistors' and missed the loop check,
+   so this fit is not kept.
+3. The band fit of stage 1's pole pair (the record above) on the drawn kd_boost gave 15.2 % at tt. It
+   is not kept either.
+
+model_agreement stays unmet at tt with 15.9 % and is listed in signoff/pending. The model holds one
+capacitance between its inputs at one frequency, while the transistors' grows by 11 % from the
+crossover to twice it and turns from a negative to a positive conductance there, which a passive
+branch of fixed value cannot follow.
