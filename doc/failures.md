@@ -654,3 +654,41 @@ model_agreement stays unmet at tt with 15.9 % and is listed in signoff/pending. 
 capacitance between its inputs at one frequency, while the transistors' grows by 11 % from the
 crossover to twice it and turns from a negative to a positive conductance there, which a passive
 branch of fixed value cannot follow.
+
+## Booster loops ringing after the large steps
+
+With kd_boost drawn as first sized (96 fF on each cascode gate, mirror loads 4u/2u, tails 16u), the
+0.10 to 0.40 V step overshot by 12 % (37 mV) and rang near 160 MHz for about 20 ns, and the booster
+loops crossed over only 1.26 to 1.32 times above the main loop (boost_loop and settle benches at tt and
+ff_hot, both blocks extracted). The main loop closed on itself peaks by 0.08 dB at most, while each
+booster loop peaks by 1.2 to 1.5 dB at 126 to 141 MHz, and the ring period followed the booster
+crossover when it was moved, so the boosters ring when the slewing pair throws the folding nodes. The
+long mirror loads put about 140 fF of gate on the mirror node BD, a pole near 0.2 GHz at the booster
+crossover.
+
+1. The cascode-gate capacitor cut from 96 to 64 fF alone. The crossover rose only 13 % (143 to
+   155 MHz at tt), because the cascode's own gate is most of the load on CG, and the booster phase
+   margin fell to 45.7 deg at tt, so ff_hot would have dropped under 45 deg. Not kept.
+2. The same with the mirror loads at 4u/1u (4 um2, the smallest the booster offset allows). The
+   booster margin rose to 51.3 deg and the 20 mV steps stopped overshooting, but the crossover stood
+   at 1.59 to 1.61 times the main loop's, and the shorter mirror moved the booster's systematic
+   offset, which lowered F by about 3 mV and the sinks' window at ss_hot to 27.1 mV. Not kept.
+3. The same with the booster tails at six VBP units (24u) instead of four. This is the drawn design.
+   The crossover is 1.68 to 1.89 times the main loop's, the booster phase margin 49.2 deg or more,
+   and the sinks' window at ss_hot is back at 29.8 mV. It costs 42 uA of supply and 0.7 to 1.5 dB of
+   DC gain, because the booster gain fell from 25 to 23.5 dB (boost_gain row, kudzu_boost.toml).
+
+## Parked logic current on the routed sequencer
+
+The pd bench on the flow's routed netlist, with each net's SPEF capacitance, parked DVDD at 32.0 uA
+(tt, 85 C) and 38.1 uA (ff_hot) against the 10 uA row, because clock-tree synthesis had put eight
+sg13g2_buf_4 on the ungated clock ahead of the gate and the two synchroniser flops. The clock is now
+gated by two sg13g2_lgcp_1 of six flops each, and clock-tree synthesis builds trees only under the
+gates (CTS_ARGS -clk_nets), so CLK drives the two synchroniser flops and the two gates directly.
+The bench gives 5.77 uA at tt and 7.39 uA at ff_hot after a real park. The first version of the new
+pd bench ran to 1050 ns and took 6 min 13 s at ss_cold against the 6-minute budget. It was shortened
+to 950 ns (5 min 13 s).
+
+The flow's new check for unconstrained endpoints found one on the design as it was: the false path on
+PD_REQ left the first synchroniser flop's D unconstrained. PD_REQ now has an input delay of 0 on the
+clock, with a false path for hold only.
