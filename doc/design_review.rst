@@ -110,8 +110,9 @@ work that will cover it.
      - A booster's input offset moves its folding node one for one, and no sampled run looked at
        the gain.
      - Degrades a margin
-     - Booster devices of 8 um2 each. A row holds every one of 30 fixed-seed mismatch samples of the
-       loop gain to 66 dB at ss_hot and ff_hot.
+     - Booster input devices of 8 um2 each and mirror loads of 4 um2 each (shortened to 1 um to keep
+       their pole above the booster crossover). A row holds every one of 30 fixed-seed mismatch samples
+       of the loop gain to 66 dB at ss_hot and ff_hot (67.9 dB worst, ``make test`` on commit aabdd80).
      - Row ``dc_gain_mismatch`` (30 samples, ss_hot and ff_hot)
    * - DR-11
      - The whole-circuit bench took 9 to 12 minutes a corner against 6, with two wake-ups, a 500 ns
@@ -126,10 +127,11 @@ work that will cover it.
      - kd_core alone leaves CG1 and CG2 undriven, and fixed sources on them would measure another
        circuit.
      - Blocks a row
-     - The core's own row is taken on the extracted kd_core with the kd_boost schematic attached, and
-       its bias is made in the bench from current sources into kit diode devices.
-     - ``core`` bench of ``signoff/kudzu_core.toml``, row ``core_gm1``; pending while kd_boost has
-       no layout
+     - The core's own row is taken on the extracted kd_core with kd_boost attached (its schematic at
+       first, its extracted layout once drawn), and its bias is made in the bench from current sources
+       into kit diode devices.
+     - ``core`` bench of ``signoff/kudzu_core.toml``, row ``core_gm1``, now with kd_boost drawn and
+       extracted as well (SIGNOFF PASS)
    * - R-1
      - The first cut kept 56.0 degrees of phase margin at ff_hot (OUT = 0.40 V) before any layout
        parasitic, while UGB and settling had 60 % and 54 % to spare.

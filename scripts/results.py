@@ -21,6 +21,10 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:
 SIGMA_WHERE = re.compile(r"^(\w+), (\w+) of (\d+) samples$")
 VIEWS = {"model": "model", "logic": "RTL", "flow": "routed"}
 
+# Figures under the solver's resolution, which are printed as below it: the model's settling error
+# after 50 ns in % of a 0.1 to 0.4 V sample, where reltol = 1e-4 resolves about 0.01 %
+RESOLUTION = {"all_code_settling": 0.01}
+
 
 # Configuration
 
@@ -342,7 +346,11 @@ def corner_cell(row, entries):
         return f"{number_text(min(values))} to {with_unit(number_text(max(values)), unit)} ({len(samples)})"
     if len(nominal) != 1:
         raise ResultsError(f"row {row['name']}: {len(nominal)} nominal values at one corner")
-    return with_unit(number_text(nominal[0]["value"]), unit)
+    value = nominal[0]["value"]
+    floor = RESOLUTION.get(row["name"])
+    if floor is not None and abs(value) < floor:
+        return f"below {with_unit(number_text(floor, 1), unit)}"
+    return with_unit(number_text(value), unit)
 
 
 def spec_table(root, config, run_label=None, project=".", report=None):

@@ -357,3 +357,11 @@ def test_view_of_schematics_and_of_no_core():
     assert results.netlist_view(core_schematic + BOOST_SCHEMATIC) == "schematic"
     assert results.netlist_view(BOOST) is None
     assert results.netlist_view([]) is None
+
+
+def test_figures_under_the_resolution_are_printed_as_below_it():
+    row = {"name": "all_code_settling", "unit": "%"}
+    entry = {"statistic": None, "sample": None}
+    assert results.corner_cell(row, [dict(entry, value=0.0042)]) == "below 0.01 %"
+    assert results.corner_cell(row, [dict(entry, value=0.042)]) == "0.0420 %"
+    assert results.corner_cell({"name": "settling", "unit": "ns"}, [dict(entry, value=0.0042)]) == "0.00420 ns"

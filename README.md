@@ -8,7 +8,9 @@ two lower devices in one n-well tied to the tail, and each upper device in an n-
 its own source. The second stage is a class A NMOS common source with a cap_cmim Miller capacitor and an
 rppd nulling resistor. Each NMOS folding cascode of stage 1 is regulated by a small booster that holds
 its folding node at a replica level. A wide-swing cascode bias with a start-up, park switches and a small sequencer
-(kd_seq) let the driver power down between rows and wake in under 200 ns.
+(kd_seq) let the driver power down between rows and wake in under 200 ns. The folded cascode is drawn
+whole from the kit's PCells: the matched core (kd_core) and its boosters (kd_boost) are laid out, pass
+the kit's DRC and LVS, and every testbench simulates them as extracted.
 
 ```
          10 kOhm (bench)    stage 1                  stage 2
@@ -24,70 +26,81 @@ its folding node at a replica level. A wide-swing cascode bias with a start-up, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kudzu.toml` in the clean-clone CI run of commit
-c37e12c (`.ci/run`, 1085 s in all on 8 cores, the tests running beside the sign-off). kd_core is simulated as extracted from its drawn
-layout (capacitance only, coupling included) and every other block as its schematic, with the kit's
-ngspice models. The sign-off's own table marks these figures "on the schematic" because the other
-blocks are not drawn, while the netlists of the run hold kd_core as extracted. Rows of the Verilog-A
-model (view: model) take its card from block runs of those same transistors at each corner, the
-sequencer's bench runs its RTL in Icarus and its flow times the routed netlist. CI repeats the run on
-every landing and leaves the full table in `build/signoff/kudzu/spec/table.md`. The corners are tt
-(1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with
-a count in brackets covers fixed-seed mismatch samples.
+Every figure below comes from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s
+on 8 cores with the tests running beside it). kd_core and kd_boost are simulated as extracted from
+their drawn layouts (capacitance only, coupling included) and every other block as its schematic, with
+the kit's ngspice models. The sign-off's own table marks these figures "on the schematic" because
+kd_stage2, kd_bias and kd_startup are not drawn yet, while the netlists of the run hold both drawn
+blocks as extracted. Rows of the Verilog-A model take its card from block runs of those same
+transistors at each corner and compare it with them. The sequencer's bench runs its RTL in Icarus and
+its flow times the routed netlist. CI repeats the run on every landing and leaves the full table in
+`build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed
+mismatch samples.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| settling | extracted kd_core | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns |
-| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110 MHz | 61.0 MHz | 64.1 MHz |
-| phase_margin | extracted kd_core | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg |
-| dc_gain | extracted kd_core | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB |
-| wake_up | extracted kd_core | at most 200 ns | 71.5 ns | 66.3 ns | 67.1 ns | 74.1 ns |
-| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.0283 uA | 0.00808 uA | 0.00808 uA | 0.108 uA |
-| active_current | extracted kd_core | at most 1.6 mA | 0.802 mA |  |  |  |
-| main_tt | extracted kd_core | at most 0.1 % | 0.00182 % |  |  |  |
-| main | extracted kd_core | at most 0.1 % | 0.00182 % | 0.00127 % | 0.00207 % | 0.00115 % |
-| startup | extracted kd_core | at most 5 mV | 0.146 mV | 0.00850 mV | 0.0846 mV | 0.420 mV |
-| model_agreement | model | at most 15 % | 11.1 % | 3.56 % | 9.24 % | 13.2 % |
+| settling | extracted kd_core and kd_boost | at most 50 ns | 26.2 ns | 30.9 ns | 34.9 ns | 18.1 ns |
+| ugb | extracted kd_core and kd_boost | at least 40 MHz | 77.6 MHz | 108 MHz | 60.2 MHz | 63.4 MHz |
+| phase_margin | extracted kd_core and kd_boost | at least 55 deg | 71.2 deg | 70.4 deg | 73.3 deg | 65.2 deg |
+| dc_gain | extracted kd_core and kd_boost | at least 66 dB | 76.1 dB | 79.6 dB | 68.9 dB | 70.5 dB |
+| wake_up | extracted kd_core and kd_boost | at most 200 ns | 72.6 ns | 67.2 ns | 68.2 ns | 75.7 ns |
+| pd_current (85 C) | extracted kd_core and kd_boost | at most 1 uA | 0.0295 uA | 0.00843 uA | 0.00843 uA | 0.112 uA |
+| active_current | extracted kd_core and kd_boost | at most 1.6 mA | 0.844 mA |  |  |  |
+| main_tt | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % |  |  |  |
+| main | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % | 0.00102 % | 0.00162 % | 0.000676 % |
+| startup | extracted kd_core and kd_boost | at most 5 mV | 0.161 mV | 0.00860 mV | 0.0898 mV | 0.451 mV |
+| model_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | **15.9 % (unmet)** | 5.02 % | 6.37 % | 1.78 % |
 | logic_bench | RTL | at most 0 | 0 |  |  |  |
-| logic_setup_slack | routed | at least 0 ns | 4.49 ns |  |  |  |
-| logic_hold_slack | routed | at least 0 ns | 0.0980 ns |  |  |  |
+| logic_setup_slack | routed | at least 0 ns | 4.47 ns |  |  |  |
+| logic_hold_slack | routed | at least 0 ns | 0.0956 ns |  |  |  |
 | logic_route | routed | at most 0 | 0 |  |  |  |
-| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (sigma of 30) |  |  |  |
-| input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz |
-| headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | **25.9 mV (unmet)** |
-| headroom_top | extracted kd_core | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV |
-| wake_up_rising | extracted kd_core | at most 200 ns | 57.2 ns | 63.8 ns | 59.1 ns | 51.9 ns |
-| pd_logic_current (85 C) | extracted kd_core | at most 10 uA | 4.56 uA | 3.91 uA | 3.91 uA | 5.72 uA |
-| main_pd_request | extracted kd_core | at most 0.1 % | 0.00594 % | 0.00551 % | 0.0116 % | 0.00291 % |
-| dc_gain_mismatch | extracted kd_core | at least 66 dB |  |  | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) |
-| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core | at least 66 dB |  |  |  | 68.6 to 70.1 dB (30) |
-| booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg |
-| all_code_settling | model | at most 0.1 % | 6.71e-05 % | 0.000714 % | 0.00369 % | 1.03e-06 % |
-| model_small_step_agreement | model | at most 15 % | **27.1 % (unmet)** | 10.4 % | **17.6 % (unmet)** | 13.3 % |
-| model_card_loop | model | at most 0 | 0 | 0 | 0 | 0 |
+| offset_sigma (stretch) | extracted kd_core and kd_boost | at most 4 mV | 1.18 mV (sigma of 30) |  |  |  |
+| input_noise (stretch) | extracted kd_core and kd_boost | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz |
+| headroom_bottom | extracted kd_core and kd_boost | at least 30 mV | 32.1 mV | 36.8 mV | 30.1 mV | **26.6 mV (unmet)** |
+| headroom_top | extracted kd_core and kd_boost | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV |
+| wake_up_rising | extracted kd_core and kd_boost | at most 200 ns | 54.5 ns | 62.6 ns | 57.6 ns | 43.8 ns |
+| pd_logic_current (85 C) | extracted kd_core and kd_boost | at most 10 uA | 5.77 uA | 4.90 uA | 4.90 uA | 7.39 uA |
+| main_pd_request | extracted kd_core and kd_boost | at most 0.1 % | 0.0112 % | 0.00452 % | 0.00545 % | 0.0247 % |
+| dc_gain_mismatch | extracted kd_core and kd_boost | at least 66 dB |  |  | 67.9 to 69.4 dB (30) | 69.8 to 71.0 dB (30) |
+| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core and kd_boost | at least 66 dB |  |  |  | 67.6 to 68.8 dB (30) |
+| booster_phase_margin | extracted kd_core and kd_boost | at least 45 deg | 49.0 deg | 49.8 deg | 52.4 deg | 49.9 deg |
+| booster_crossover | extracted kd_core and kd_boost | at least 1.5 | 1.88 | 1.68 | 1.80 | 1.88 |
+| all_code_settling | model (against extracted kd_core and kd_boost) | at most 0.1 % | below 0.01 % | below 0.01 % | below 0.01 % | below 0.01 % |
+| model_small_step_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | **26.3 % (unmet)** | 6.51 % | 2.84 % | **33.9 % (unmet)** |
+| model_card_loop | model (against extracted kd_core and kd_boost) | at most 0 | 0 | 0 | 0 | 0 |
 
-Every locked transistor row is met at the four corners with kd_core extracted, and so are the
-sequencer's bench, slack and routing rows. The rows from `headroom_bottom` down are the project's own.
-The two-stage model agrees with the transistors within 15 % on the 0.10 to 0.40 V step in both
-directions at every corner (13.2 % worst, the falling step at ff_hot), and its loop-break stands
-within 5 % and 3 degrees of theirs at three levels at every corner. On the 20 mV steps it misses the
-project's 15 % at tt (27.1 %) and ss_hot (17.6 %), where both ring near 200 MHz at the edge of the
-0.1 % band, and that row stands in `signoff/pending` with its recorded attempts. The two headroom rows miss (25.9 mV at ff_hot and 20.1 mV at
-ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each, because no
-locked row is lost there. The input noise misses its stretch row at ss_hot, which gates nothing.
+Every locked transistor row is met at the four corners with kd_core and kd_boost extracted, and so
+are the sequencer's bench, slack and routing rows. The rows from `headroom_bottom` down are the
+project's own. The figures of all_code_settling lie between 5e-7 and 0.004 %, below what the solver
+resolves with its relative tolerance of 1e-4 on a 0.1 to 0.4 V sample, so they say only that the row
+is met.
+
+The two-stage model misses the locked row model_agreement at tt with 15.9 %, and it stands in
+`signoff/pending` after three recorded attempts. When kd_boost was drawn and its loops were made
+faster, the transistors' rising 0.10 to 0.40 V step at tt shortened from 18.6 to 17.0 ns, while the
+model still reaches the 0.1 % band at 19.7 ns. The model's loop-break stands within 5 % and 3 degrees
+of the transistors' at three levels at every corner (row model_card_loop), but above the crossover it
+has about 1 dB more gain than theirs at 200 MHz, where both ring. The same excess sets the 20 mV steps
+at tt (26.3 %) and ff_hot (33.9 %) against the project's 15 %. The two headroom rows miss (26.6 mV at
+ff_hot and 20.1 mV at ss_cold against 30 mV) and stand in `signoff/pending` after three recorded
+attempts each, because no locked row is lost there. The input noise misses its stretch row at ss_hot,
+which gates nothing.
 
 The settle bench prints, for each step, the peak overshoot of the sample beyond its final value
 (`os_STEP_mv`) and the excursion of VIN beyond the new source level in the direction of the step
-(`kick_STEP_mv`), which is the kick that the column line sees. The worst are 59 mV and 68 mV (ff_hot), both on
-the 0.10 to 0.40 V step.
+(`kick_STEP_mv`), which is the kick that the column line sees. The worst are 53 mV and 68 mV (ff_hot),
+both on the 0.10 to 0.40 V step.
 
 The loop bench prints the saturation margin (vds - vdss) of the sinks, the folding cascodes, the upper
 composite devices, the tail and the booster inputs at all five output levels (`sat_DEVICE_pLEVEL_mv`).
-The core's devices are read through replicas in the bench biased from the core's node voltages,
-because an extracted core renumbers its devices. The cascode under O1 runs up to 12 mV out of
-saturation at ff_hot for OUT of 0.25 V and more, where its booster keeps the gain at 85 dB or more. The
-`boost_loop` bench breaks each booster loop at its cascode gate with the main loop closed, and the
-project row `booster_phase_margin` holds the worse of the two to 45 degrees.
+The devices of both drawn blocks are read through replicas in the bench biased from their node
+voltages, because an extracted block renumbers its devices. The cascode under O1 runs up to 11 mV out
+of saturation at ff_hot for OUT = 0.40 V, where its booster keeps the gain at 86 dB. The `boost_loop`
+bench breaks each booster loop at its cascode gate with the main loop closed. The project row
+`booster_phase_margin` holds the worse of the two to 45 degrees (49.0 degrees worst), and
+`booster_crossover` holds each booster's crossover to at least 1.5 times the main loop's at the same
+level (1.68 worst, ss_cold), so that the boosters do not ring after a large step.
 
 The whole circuit runs in four testbenches with kd_seq as kit cells: `top` steps the input up for a
 50 ns track and reads the held sample against a 200 ns reference track, `top_pd` steps it down with
@@ -95,121 +108,169 @@ PD_REQ raised in the middle of the track, and `wake` and `wake_rise` release the
 towards each end of the range. The locked rows main_tt, main and wake_up read `top` and `wake`, and the
 project rows main_pd_request and wake_up_rising hold the other two to the same limits. `top_pd` also
 prints the held sample's pedestal against a 0.10 V and a 0.40 V input (`pedestal_low_mv`,
-`pedestal_high_mv`) and the gain between them (`held_gain`), which the datasheet lists by corner.
+`pedestal_high_mv`) and the gain between them (`held_gain`), which the datasheet lists by corner. Note
+that the held-sample errors of `top_pd` (0.005 to 0.025 %) are within a factor of four of what the
+solver resolves there, because its reference level moves by about 0.1 mV between relative tolerances of
+1e-4 and 1e-5.
 
 The crossings of process, supply, temperature and passives that the lock corners leave out were run
-once outside CI with `make crossings`, with kd_core extracted (commit 529aa58). Only the loop,
+once outside CI with `make crossings`, with kd_core extracted and kd_boost as its first schematic
+(commit 529aa58). They were not run again after kd_boost was drawn and resized. Only the loop,
 boost_loop, settle, startup, idd and pd testbenches ran there. They cover the rows settling, ugb,
 phase_margin, dc_gain, pd_current, active_current and startup of the specification, which are met at
 every crossing, and the project's headroom, booster and gain-under-mismatch rows. The whole-circuit,
-wake-up, model, logic, offset and noise rows were not run at the crossings.
-The crossing table is in the datasheet and in `doc/crossings.md`.
+wake-up, model, logic, offset and noise rows were not run at the crossings. The crossing table is in
+the datasheet and in `doc/crossings.md`.
+
+## Sequencer
 
 The sequencer kd_seq has a testbench of its own (`logic`, `scripts/logic.py` with
 `benches/logic.sp`). Its RTL runs in Icarus inside ngspice through d_cosim, with the Verilog-A driver
 model in unity gain and the transistor kd_sampler, and the bench checks every sequence with its
 expected time: the release within three clocks of PD_REQ falling, RDY 16 clocks after PD falls and
-within 200 ns of PD_REQ falling, TRK following
-TRK_REQ while released, the park deferred during a track and the 16-clock hold, PD_REQ and RST_N raised
-in the middle of a track, and PD_REQ toggled faster than the hold. An Icarus reset test
-(`benches/kd_seq_reset.sv`) holds RST_N low from power-up with every input at 0, 1 and X in turn, on the
-RTL and on the synthesised netlist, and fails on any unknown output. The `flow` bench
-(`scripts/flow.py`) runs the stock OpenROAD flow for ihp-sg13g2 on kd_seq with a 10 ns clock, the slow
-and fast corners and a 5 % derate, and times the routed result, the clock gate through clock-tree
-synthesis included.
+within 200 ns of PD_REQ falling, TRK following TRK_REQ while released, the park deferred during a track
+and the 16-clock hold, PD_REQ and RST_N raised in the middle of a track, and PD_REQ toggled faster than
+the hold. An Icarus reset test (`benches/kd_seq_reset.sv`) holds RST_N low from power-up with every
+input at 0, 1 and X in turn, on the RTL and on the synthesised netlist, and fails on any unknown output.
 
-While the driver is parked and idle, the kit's clock gate (sg13g2_lgcp_1) stops the clock of every
-flop but the two synchroniser flops. The gate is open while the driver is released, while the
-synchronised release request is high, while a hold is counting and while RDY's flag is still set, so
-that the flag is cleared before the clock stops. The logic bench runs the gate as a latch and AND in the
-RTL and checks RDY 16 clocks after every release over park and wake cycles. The testbenches feed their
-stimulus buffers from a supply of their own, so the `pd` bench's `dvdd_pd_ua` is the sequencer's current
-alone, and the project row `pd_logic_current` holds it to 10 uA at 85 C.
+The stock OpenROAD flow for ihp-sg13g2 runs as a build step (`make routed`, about 40 s, part of
+`make all`) with a 10 ns clock, the slow and fast corners and a 5 % derate. The `flow` bench
+(`scripts/flow.py`) times its routed result without running it again, refuses results that were built
+from other sources than the current RTL and flow settings, and fails on any unconstrained endpoint. The
+routed netlist is read back through Yosys and written as SPICE with each net's SPEF capacitance lumped
+to VSS (`build/rtl/kd_seq_routed.spice`, not committed).
+
+While the driver is parked and idle, two of the kit's clock gates (sg13g2_lgcp_1) stop the clock of
+every flop but the two synchroniser flops. One gate clocks the hold counter and the run flag, the other
+the RDY counter and its flag, six flops each, because one gate cannot drive twelve flops within the
+library's fanout limit of 8. The gates are open while the driver is released, while the synchronised
+release request is high, while a hold is counting and while RDY's flag is still set, so that the flag
+is cleared before the clock stops. Clock-tree synthesis builds trees only under the two gates, so CLK
+drives the two synchroniser flops and the two gates directly, and hold repair pads the synchroniser's
+path (hold slack 0.096 ns). The logic bench runs the gates as a latch and AND in the RTL and checks RDY
+16 clocks after every release over park and wake cycles.
+
+The `pd` bench holds the routed sequencer, the only row that depends on the clock tree. It measures
+the parked VDD current from reset at both input levels, then releases the driver, tracks, raises
+PD_REQ during the hold and parks, and takes the parked DVDD current from reset and after that park. It
+prints no parked figure when DVDD draws less than 20 uA while awake or when PD did not follow the
+sequence. The testbenches feed their stimulus buffers from a supply of their own, so `dvdd_pd_ua` is
+the sequencer's current alone, and the project row `pd_logic_current` holds it to 10 uA at 85 C. It is
+5.77 uA at tt and 7.39 uA at ff_hot. With the clock stopped the routed sequencer draws 0.12 uA at tt,
+so nearly all of the parked current is the clock inside the four cells that CLK still reaches (a
+scratch run of the sequencer alone at tt and 85 C, outside the benches). The other whole-circuit
+benches keep the synthesised netlist of the same RTL, because `top` on the routed one took 8 minutes at
+ss_cold against 4.5 minutes.
+
+## Driver model
 
 The driver model (`model/kd_driver.va`) is built as the circuit is, a two-stage macromodel with a
 tanh-limited stage 1 with its own pole pair and slew limit into O1, an EKV output device against the
 load current, Cc with Rz, and the input capacitances that kick the column line. The `model` bench
 (`scripts/model_bench.py`) takes every value of its card at each corner from block runs of the
-transistors (stage 1 with kd_core extracted, kd_boost and the real bias; stage 2 with O1 and OUT held),
-never from the steps that judge it. It then runs the model's loop-break beside the transistors' at
-OUT = 0.10, 0.25 and 0.40 V, and the project row `model_card_loop` holds the card to a crossover within
-5 % and a margin within 3 degrees of theirs at each level. Both then take the 0.10 to 0.40 V step and
-the 20 mV steps at 0.10, 0.25 and 0.40 V, each both ways (rows model_agreement and
+transistors (stage 1 with kd_core and kd_boost extracted and the real bias; stage 2 with O1 and OUT
+held), never from the steps that judge it. Stage 1's transconductance comes from a run that drives the
+inputs apart, its outward slews from steps that start with the inputs equal, and its return slews from
+a run in which INN follows INP at the slew that Cc allows. The bench replays these stage-1 runs through
+the model's own stage 1 (the model compiled with O1 brought out) and prints each rms error
+(`replay_steps_rms_pct`, `replay_ramped_rms_pct`). It then runs the model's loop-break beside the
+transistors' at OUT = 0.10, 0.25 and 0.40 V, and the project row `model_card_loop` holds the card to a
+crossover within 5 % and a margin within 3 degrees of theirs at each level. Both then take the 0.10 to
+0.40 V step and the 20 mV steps at 0.10, 0.25 and 0.40 V, each both ways (rows model_agreement and
 model_small_step_agreement), and the model runs the 240 steps between 16 levels of the code grid
 (`code_err_pct`). `make model_grid` runs all 4032 steps of the 64-level grid at each corner and writes
 `doc/model_grid.md` and `doc/model_grid.csv`, and `make model_card` writes the card of tt into
 `model/kd_typical.card`, which the logic bench and your own decks include. `doc/model.md` describes the
 model and its bench.
 
+## Planted faults
+
 Four faults are planted, each a patch in `tests/faults/` that the sign-off applies to a copy.
 `no_nulling_resistor` leaves Rz out of kd_stage2, and phase_margin catches it. `miller_cap_doubled`
 draws the Miller capacitor at twice its size, which the model's card carries into the all-code figure,
 and all_code_settling catches it. `park_not_deferred` lets PD follow the synchronised request during a
 track, and logic_bench catches it. `dropped_well_tie` (`signoff/kudzu_core.toml`) drops the metal tie
-of one upper composite device's well to its source in the layout script, and LVS catches it. The CI
-run above caught all four.
+of one upper composite device's well to its source in the layout script, and LVS catches it. The run
+above caught all four.
 
-## Drawn core
+## Drawn blocks
 
-kd_core is drawn by `layout/kd_core.py`, which places the kit's SG13_dev PCells one at a time and
-writes `build/layout/kd_core.gds`. The lower devices of both composites are interdigitated ABBA in one
-n-well on T. Each upper device is split over two wells of its own, placed crosswise about the centre
-so that the pair is common-centroid, and each of those wells is tied to its device's source with
-metal. The sinks are interdigitated over two mirrored rows with shorted dummies at the row ends, the
-folding cascodes sit side by side in the row above them, and the tail flanks the pair in two halves.
-The mirror and its cascodes share one well at the top in the order ABBAABBAAB with dummies at the row
-ends, which leaves their centroids 0.2 finger pitches apart, because five fingers each cannot be
-placed symmetrically in one row. Substrate ties ring the NMOS, the core has one VSS, and every port is
-labelled on metal in the top cell.
+kd_core and kd_boost are drawn by `layout/kd_core.py` and `layout/kd_boost.py`, which place the kit's
+SG13_dev PCells one at a time through the drawing class in `layout/draw.py` and write
+`build/layout/kd_core.gds` and `build/layout/kd_boost.gds`. `make layout` measures LU.b and the
+wide-metal spacing on each GDS (`layout/rules.py`) and keeps no layout that breaks either. The kit's
+main DRC deck that the sign-off runs executes LU.b and the wide-line spacing rules M1.e and M1.f to
+M5.e and M5.f as well (its logs in `build/signoff/kudzu_core/drc`), while its extra deck holds
+neither, so the project's own measure runs beside the kit's check and does not stand in for it.
+
+In kd_core the lower devices of both composites are interdigitated ABBA in one n-well on T. Each upper
+device is split over two wells of its own, placed crosswise about the centre so that the pair is
+common-centroid, and each of those wells is tied to its device's source with metal. The sinks are
+interdigitated over two mirrored rows with shorted dummies at the row ends, and the folding cascodes
+are interdigitated ABBA in six-finger units in the row above them. The tail flanks the pair in two
+halves. The mirror and its cascodes each form one row ABBA of two-finger units with a dummy at each
+end, four fingers a device, so that the centroids of both sides coincide in every row. Substrate ties
+ring the NMOS, the core has one VSS, and every port is labelled on metal in the top cell. The core is
+58.9 by 59.8 um (3526 um2), and its farthest N+ lies 9.2 um from a substrate tie, against 20 um.
 
 ![kd_core](doc/kd_core.png)
 
-The core is 58.9 by 56.8 um (3349 um2). In the CI run above it passes the kit's DRC with no error and
-matches `cells/kd_core.spice` in LVS (`signoff run signoff/kudzu_core.toml`). `make layout` also
-measures LU.b and the wide-metal spacing on the GDS (`layout/rules.py`) and keeps no layout that
-breaks either. The farthest N+ lies 9.2 um from a substrate tie, against 20 um. The kit's main DRC
-deck that the sign-off runs executes LU.b and the wide-line spacing rules M1.e and M1.f to M5.e and
-M5.f as well (its logs in `build/signoff/kudzu_core/drc`), while its extra deck holds neither, so the
-project's own measure runs beside the kit's check and does not stand in for it.
+In kd_boost each booster's input pair is interdigitated ABBA in one PMOS row, with the tails at the
+row ends and the REF devices in the middle. The two mirror loads of each booster are interdigitated
+ABBA in two-unit devices with shorted dummies at the row ends, the REF NMOS devices sit between the
+park switches, and the two 63 fF cap_cmim sit above, each at its own cascode-gate end. The block is
+41.7 by 28.1 um, and its farthest N+ lies 5.5 um from a substrate tie.
 
-`signoff/kudzu_core.toml` holds the core to its own row, the input transconductance on the extracted
-core, at least 0.75 mS at every corner of that file. Its bench (`benches/core_gm.sp`) attaches the
-kd_boost schematic on F1, F2, CG1 and CG2 and makes VBP, VBN and VCASP from bench currents into
-diode-connected kit devices. The row gives 0.97 mS at tt, 1.12 mS at ss_cold and 0.88 mS at ff_hot.
-kd_boost has no layout yet, so the sign-off counts the row as met on a schematic only, and the run ends
-SIGNOFF OPEN with the row in `signoff/pending`.
+![kd_boost](doc/kd_boost.png)
 
-The extracted wiring (`make wiring`, which `.ci/run` prints) is far above the loads that the schematic
-carried on the folding nodes, the mirror gate and the pair's inner nodes. Most of it is the coupling
-between the PCells' own source and drain strips and to the gates beside them, which no routing can
-remove at these finger counts.
+Each drawn block has a sign-off configuration of kind analog with DRC, LVS and one row of its own.
+`signoff/kudzu_core.toml` holds the extracted core's input transconductance with the extracted kd_boost
+attached, at least 0.75 mS (0.97 mS at tt, 1.11 mS at ss_cold and 0.88 mS at ff_hot).
+`signoff/kudzu_boost.toml` holds the DC gain of the worse booster from its folding node to its cascode
+gate, with both blocks extracted and the folding nodes moved only by the core's own devices, at least
+20 dB (24.2 dB at tt, 23.6 dB at ss_cold and 24.2 dB at ff_hot). The 20 dB follows from the open-loop
+gain of 48 dB without boosting and 69.5 dB with it, which puts the locked 66 dB at about 19 dB of
+booster gain. Both benches make VBP, VBN and VCASP from bench currents into diode-connected kit
+devices. In the run above both configurations end SIGNOFF PASS.
 
-| net | extracted wiring | schematic wire load |
-|---|---|---|
-| F1, F2 | 43.8, 45.5 fF | 5 fF each (kd_opamp) |
-| CG1, CG2 | 7.0, 7.0 fF | 5 fF each (kd_opamp) |
-| G | 20.5 fF | 5 fF |
-| O1 | 14.0 fF | 20 fF (10 in kd_core, 10 in kd_opamp) |
-| T | 51.4 fF | 10 fF |
-| XP, XN | 38.5, 38.6 fF | 5 fF each |
+The extracted wiring (`make wiring`, which `.ci/run` prints) is far above the loads that the
+schematics carried on the folding nodes, the mirror gate and the pair's inner nodes. Most of it is the
+coupling between the PCells' own source and drain strips and to the gates beside them, which no routing
+can remove at these finger counts.
 
-The phase margin is therefore budgeted from the extracted figures. The table compares the CI run above
-with the same tree simulated with kd_core as its schematic (`signoff sim signoff/kudzu.toml loop
-settle --schematic --samples 0 --corner CORNER`), which no longer carries the core's own wire loads.
+| net | kd_core | kd_boost | both blocks | schematic wire load |
+|---|---|---|---|---|
+| F1, F2 | 47.0, 47.3 fF | 4.6, 4.6 fF | 51.6, 51.9 fF | 5 fF each (kd_opamp) |
+| CG1, CG2 | 9.2, 7.9 fF | 11.5, 11.0 fF | 20.6, 18.9 fF | 5 fF each (kd_opamp) |
+| G | 19.5 fF | | | 5 fF |
+| O1 | 13.7 fF | | | 20 fF (10 in kd_core, 10 in kd_opamp) |
+| T | 51.4 fF | | | 10 fF |
+| XP, XN | 38.5, 38.6 fF | | | 5 fF each |
+| BT1, BT2 | | 7.7, 7.7 fF | | 3 fF each |
+| BD1, BD2 | | 10.0, 9.5 fF | | 3 fF each |
+| REF, RG | | 11.9, 9.8 fF | | 5, 3 fF |
+
+The phase margin is therefore budgeted from the extracted figures. The table compares the run above
+with the same tree simulated with both blocks as their schematics (`signoff sim signoff/kudzu.toml
+loop settle --schematic --samples 0 --corner CORNER`), which no longer carry their own wire loads.
 
 | corner | phase margin | UGB | DC gain | settling |
 |---|---|---|---|---|
-| tt | 66.4 deg (67.7) | 79.0 MHz (74.1) | 77.2 dB (77.2) | 26.0 ns (25.1) |
-| ss_cold | 65.0 deg (68.3) | 110.1 MHz (100.4) | 80.2 dB (80.2) | 30.8 ns (29.9) |
-| ss_hot | 68.4 deg (70.0) | 61.0 MHz (58.4) | 69.5 dB (69.5) | 34.9 ns (34.0) |
-| ff_hot | 60.7 deg (61.0) | 64.1 MHz (61.5) | 71.9 dB (71.9) | 21.5 ns (18.9) |
+| tt | 71.2 deg (71.5) | 77.6 MHz (73.1) | 76.1 dB (76.1) | 26.2 ns (24.9) |
+| ss_cold | 70.4 deg (72.6) | 108.4 MHz (99.0) | 79.6 dB (79.6) | 30.9 ns (29.9) |
+| ss_hot | 73.3 deg (74.1) | 60.2 MHz (57.7) | 68.9 dB (68.9) | 34.9 ns (34.0) |
+| ff_hot | 65.2 deg (64.7) | 63.4 MHz (60.9) | 70.5 dB (70.5) | 18.1 ns (15.6) |
+
+The figures in brackets are the schematics' (`signoff sim` of both benches at each corner on commit
+aabdd80 with `--schematic --samples 0`). The drawn blocks cost at most 2.2 degrees of phase margin and
+add 0.9 to 2.5 ns of settling, while their wiring raises the crossover by 4 to 10 %.
 
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code model, Yosys with
 read_slang, OpenVAF (for the Verilog-A model), Icarus Verilog 13 with its shared library (for d_cosim
 and the reset test), OpenROAD with its stock flow under `$FLOW_HOME` (platform ihp-sg13g2), KLayout with
-its Python module, Magic and Netgen (which the sign-off uses to extract and match the drawn core),
+its Python module, Magic and Netgen (which the sign-off uses to extract and match the drawn blocks),
 Python 3 with NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off. While rows are pending a run ends SIGNOFF OPEN.
 
@@ -230,7 +291,9 @@ transistor-level smoke deck alone takes three to four minutes, and their log is 
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, builds everything from source and then runs `make test`.
+`make all`, which `make test` runs first, synthesises the sequencer, runs the OpenROAD flow on it
+(about 40 s), draws both blocks and compiles the model. CI runs `.ci/run`, which installs what it
+needs, builds everything from source, prints the extracted wiring and then runs `make test`.
 
 Run the sequencer's testbench and its flow, or the model bench at one corner, while you work:
 
@@ -278,11 +341,11 @@ make plots RUN_NAME="the CI run of commit abc1234"
 | cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels |
 | rtl/ | kd_seq in SystemVerilog |
 | model/ | the driver's Verilog-A model |
-| flow/ | the OpenROAD flow settings and the timing report script for kd_seq |
-| layout/ | the script that draws kd_core from the kit's PCells, its rule measures and its picture |
-| scripts/ | sequencer synthesis and its SPICE writer, waveform measurements, the model bench and its grid, the logic bench and the flow, crossing runs, extracted wiring, the datasheet's results table and plots |
+| flow/ | the OpenROAD flow settings, constraints and timing report script for kd_seq |
+| layout/ | the scripts that draw kd_core and kd_boost from the kit's PCells, their rule measures and their pictures |
+| scripts/ | sequencer synthesis and its SPICE writer with the SPEF reader, waveform measurements, the model bench and its grid, the logic bench and the flow, crossing runs, extracted wiring, the datasheet's results table and plots |
 | benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the driver, and each drawn block), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet with its plots, the model's description and grid table, design review, design failures and the crossing table |

@@ -17,7 +17,7 @@ give the driver a 10 uA reference current and a 100 MHz clock, and control it wi
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | analog supply, whose current every current figure measures |
-| DVDD | supply | equal to VDD | sequencer supply, on its own pin; while parked only the synchroniser is clocked |
+| DVDD | supply | equal to VDD | sequencer supply, on its own pin; while parked only the synchroniser and the two clock gates see the clock |
 | VIN | input | 0.10 to 0.40 V | column line, through its source resistance |
 | OUT | output | 0.10 to 0.40 V | driver output, to the sampling switch |
 | IREF | input | 10 uA into the pin | reference current from your own supply, kept on while parked |
@@ -52,9 +52,10 @@ has passed. TRK must have been low for 16 full clocks (160 ns at 100 MHz), and P
 clock edge. A park request made during a track is therefore deferred until that row's hold is over.
 You should make the ADC's conversion fit in the hold, because parking pulls OUT to VSS and the open
 switch then leaks the held sample. Do not start a track on the clock edge at which PD rises, because
-TRK can then pulse for a gate delay. Once parked and idle, the sequencer stops its own clock behind the
-kit's clock gate (sg13g2_lgcp_1), and only the two synchroniser flops stay clocked, so DVDD draws the
-synchroniser's current alone (see pd_logic_current).
+TRK can then pulse for a gate delay. Once parked and idle, the sequencer stops its own clock behind
+two of the kit's clock gates (sg13g2_lgcp_1, six flops each). The clock then reaches only the two
+synchroniser flops and the two gates, with no buffer ahead of them in the routed sequencer, so DVDD
+draws 5.8 uA at tt and 7.4 uA at ff_hot at 85 C (see pd_logic_current).
 
 RST_N parks the driver and opens the switch at once, whatever the sequencer is doing. A reset during a
 track therefore spoils that row's sample, and you must discard it.
@@ -62,50 +63,53 @@ track therefore spoils that row's sample, and you must discard it.
 ## Figures
 
 Every transistor figure below comes from a simulation in ngspice with the kit's models. kd_core (the
-input pair and folded cascode) is simulated as extracted from its drawn layout, with capacitance only,
-and every other block as its schematic. The view column says so for each row ("extracted kd_core"). The
-sign-off's own report marks these rows "on the schematic", because the other blocks are not drawn,
-while the netlists of the run hold kd_core as extracted. Rows marked "model" come from the Verilog-A
-model with its card fitted at that corner to block runs of the same transistors, the sequencer's bench
-is marked "RTL" and its flow "routed".
+input pair and folded cascode) and kd_boost (its cascode boosters) are simulated as extracted from
+their drawn layouts, with capacitance only, and every other block as its schematic. The view column
+says so for each row ("extracted kd_core and kd_boost"). The sign-off's own report marks these rows
+"on the schematic", because kd_stage2, kd_bias and kd_startup are not drawn, while the netlists of the
+run hold both drawn blocks as extracted. Rows marked "model" come from the Verilog-A model with its card
+fitted at that corner to block runs of the same transistors, and name the transistors that it was
+compared with. The sequencer's bench is marked "RTL" and its flow "routed". The parked DVDD row
+(pd_logic_current) is taken on the routed sequencer with its net capacitances, and the other
+whole-circuit rows on the synthesised one.
 
 The table holds every row of the specification and the project's own rows at every corner. It comes
-from the clean-clone CI run of commit c37e12c (`.ci/run`, `signoff run signoff/kudzu.toml`, 1085 s in
-all on 8 cores). The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
+from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s on 8 cores). The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed mismatch samples. The table
 is written by `scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as
 shown in Regenerating the figures.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot | verdict | sign-off report |
 |---|---|---|---|---|---|---|---|---|
-| settling | extracted kd_core | at most 50 ns | 26.0 ns | 30.8 ns | 34.9 ns | 21.5 ns | met | 34.9108 ns (at most 50) at ss_hot; 4 values from 21.523 to 34.911 |
-| ugb | extracted kd_core | at least 40 MHz | 79.0 MHz | 110 MHz | 61.0 MHz | 64.1 MHz | met | 61.0454 MHz (at least 40) at ss_hot; 4 values from 61.045 to 110.14 |
-| phase_margin | extracted kd_core | at least 55 deg | 66.4 deg | 65.0 deg | 68.4 deg | 60.7 deg | met | 60.6794 deg (at least 55) at ff_hot; 4 values from 60.679 to 68.398 |
-| dc_gain | extracted kd_core | at least 66 dB | 77.2 dB | 80.2 dB | 69.5 dB | 71.9 dB | met | 69.5487 dB (at least 66) at ss_hot; 4 values from 69.549 to 80.208 |
-| wake_up | extracted kd_core | at most 200 ns | 71.5 ns | 66.3 ns | 67.1 ns | 74.1 ns | met | 74.0753 ns (at most 200) at ff_hot; 4 values from 66.338 to 74.075 |
-| pd_current (85 C) | extracted kd_core | at most 1 uA | 0.0283 uA | 0.00808 uA | 0.00808 uA | 0.108 uA | met | 0.107704 uA (at most 1) at ff_hot temp=85; 4 values from 0.0080794 to 0.1077 |
-| active_current | extracted kd_core | at most 1.6 mA | 0.802 mA |  |  |  | met | 0.802316 mA (at most 1.6) at tt |
-| main_tt | extracted kd_core | at most 0.1 % | 0.00182 % |  |  |  | met | 0.00181981 % (at most 0.1) at tt |
-| main | extracted kd_core | at most 0.1 % | 0.00182 % | 0.00127 % | 0.00207 % | 0.00115 % | met | 0.00206833 % (at most 0.1) at ss_hot; 4 values from 0.0011516 to 0.0020683 |
-| startup | extracted kd_core | at most 5 mV | 0.146 mV | 0.00850 mV | 0.0846 mV | 0.420 mV | met | 0.4204 mV (at most 5) at ff_hot; 4 values from 0.0085 to 0.4204 |
-| model_agreement | model | at most 15 % | 11.1 % | 3.56 % | 9.24 % | 13.2 % | met | 13.2003 % (at most 15) at ff_hot; 4 values from 3.5574 to 13.2 |
+| settling | extracted kd_core and kd_boost | at most 50 ns | 26.2 ns | 30.9 ns | 34.9 ns | 18.1 ns | met | 34.9448 ns (at most 50) at ss_hot; 4 values from 18.065 to 34.945 |
+| ugb | extracted kd_core and kd_boost | at least 40 MHz | 77.6 MHz | 108 MHz | 60.2 MHz | 63.4 MHz | met | 60.1879 MHz (at least 40) at ss_hot; 4 values from 60.188 to 108.44 |
+| phase_margin | extracted kd_core and kd_boost | at least 55 deg | 71.2 deg | 70.4 deg | 73.3 deg | 65.2 deg | met | 65.2401 deg (at least 55) at ff_hot; 4 values from 65.24 to 73.343 |
+| dc_gain | extracted kd_core and kd_boost | at least 66 dB | 76.1 dB | 79.6 dB | 68.9 dB | 70.5 dB | met | 68.8695 dB (at least 66) at ss_hot; 4 values from 68.87 to 79.563 |
+| wake_up | extracted kd_core and kd_boost | at most 200 ns | 72.6 ns | 67.2 ns | 68.2 ns | 75.7 ns | met | 75.6667 ns (at most 200) at ff_hot; 4 values from 67.241 to 75.667 |
+| pd_current (85 C) | extracted kd_core and kd_boost | at most 1 uA | 0.0295 uA | 0.00843 uA | 0.00843 uA | 0.112 uA | met | 0.111552 uA (at most 1) at ff_hot temp=85; 4 values from 0.0084315 to 0.11155 |
+| active_current | extracted kd_core and kd_boost | at most 1.6 mA | 0.844 mA |  |  |  | met | 0.843675 mA (at most 1.6) at tt |
+| main_tt | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % |  |  |  | met | 0.000847628 % (at most 0.1) at tt |
+| main | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % | 0.00102 % | 0.00162 % | 0.000676 % | met | 0.00161982 % (at most 0.1) at ss_hot; 4 values from 0.00067598 to 0.0016198 |
+| startup | extracted kd_core and kd_boost | at most 5 mV | 0.161 mV | 0.00860 mV | 0.0898 mV | 0.451 mV | met | 0.4509 mV (at most 5) at ff_hot; 4 values from 0.0086 to 0.4509 |
+| model_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | 15.9 % | 5.02 % | 6.37 % | 1.78 % | unmet, pending | 15.9371 % (at most 15) at tt; 4 values from 1.7826 to 15.937, 1 outside |
 | logic_bench | RTL | at most 0 | 0 |  |  |  | met | 0 (at most 0) at tt |
-| logic_setup_slack | routed | at least 0 ns | 4.49 ns |  |  |  | met | 4.4898 ns (at least 0) at tt |
-| logic_hold_slack | routed | at least 0 ns | 0.0980 ns |  |  |  | met | 0.098 ns (at least 0) at tt |
+| logic_setup_slack | routed | at least 0 ns | 4.47 ns |  |  |  | met | 4.468 ns (at least 0) at tt |
+| logic_hold_slack | routed | at least 0 ns | 0.0956 ns |  |  |  | met | 0.0956 ns (at least 0) at tt |
 | logic_route | routed | at most 0 | 0 |  |  |  | met | 0 (at most 0) at tt |
-| offset_sigma (stretch) | extracted kd_core | at most 4 mV | 1.03 mV (sigma of 30) |  |  |  | met, gates nothing | 1.030204 mV (at most 4) at tt, sigma of 30 samples |
-| input_noise (stretch) | extracted kd_core | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | 15.6 nV/rtHz | 14.3 nV/rtHz | unmet, gates nothing | 15.6183 nV/rtHz (at most 15) at ss_hot; 4 values from 11.7 to 15.618, 1 outside |
-| headroom_bottom | extracted kd_core | at least 30 mV | 32.2 mV | 36.3 mV | 30.1 mV | 25.9 mV | unmet, pending | 25.9341 mV (at least 30) at ff_hot; 4 values from 25.934 to 36.343, 1 outside |
-| headroom_top | extracted kd_core | at least 30 mV | 190 mV | 20.1 mV | 35.0 mV | 365 mV | unmet, pending | 20.1308 mV (at least 30) at ss_cold; 4 values from 20.131 to 364.63, 1 outside |
-| wake_up_rising | extracted kd_core | at most 200 ns | 57.2 ns | 63.8 ns | 59.1 ns | 51.9 ns | met | 63.8187 ns (at most 200) at ss_cold; 4 values from 51.908 to 63.819 |
-| pd_logic_current (85 C) | extracted kd_core | at most 10 uA | 4.56 uA | 3.91 uA | 3.91 uA | 5.72 uA | met | 5.72495 uA (at most 10) at ff_hot temp=85; 4 values from 3.9114 to 5.7249 |
-| main_pd_request | extracted kd_core | at most 0.1 % | 0.00594 % | 0.00551 % | 0.0116 % | 0.00291 % | met | 0.0115888 % (at most 0.1) at ss_hot; 4 values from 0.0029114 to 0.011589 |
-| dc_gain_mismatch | extracted kd_core | at least 66 dB |  |  | 68.6 to 70.5 dB (30) | 71.2 to 72.5 dB (30) | met | 68.6238 dB (at least 66) at ss_hot sample 26; 60 values from 68.624 to 72.508 |
-| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core | at least 66 dB |  |  |  | 68.6 to 70.1 dB (30) | met | 68.6169 dB (at least 66) at ff_hot dvdd=1.08 vdd=1.08 sample 1; 30 values from 68.617 to 70.106 |
-| booster_phase_margin | extracted kd_core | at least 45 deg | 49.3 deg | 51.7 deg | 53.5 deg | 47.4 deg | met | 47.3797 deg (at least 45) at ff_hot; 4 values from 47.38 to 53.489 |
-| all_code_settling | model | at most 0.1 % | 6.71e-05 % | 0.000714 % | 0.00369 % | 1.03e-06 % | met | 0.00368568 % (at most 0.1) at ss_hot; 4 values from 1.0338e-06 to 0.0036857 |
-| model_small_step_agreement | model | at most 15 % | 27.1 % | 10.4 % | 17.6 % | 13.3 % | unmet, pending | 27.0911 % (at most 15) at tt; 4 values from 10.367 to 27.091, 2 outside |
-| model_card_loop | model | at most 0 | 0 | 0 | 0 | 0 | met | 0 (at most 0) at tt; 4 values from 0 to 0 |
+| offset_sigma (stretch) | extracted kd_core and kd_boost | at most 4 mV | 1.18 mV (sigma of 30) |  |  |  | met, gates nothing | 1.179108 mV (at most 4) at tt, sigma of 30 samples |
+| input_noise (stretch) | extracted kd_core and kd_boost | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | 15.6 nV/rtHz | 14.3 nV/rtHz | unmet, gates nothing | 15.6179 nV/rtHz (at most 15) at ss_hot; 4 values from 11.709 to 15.618, 1 outside |
+| headroom_bottom | extracted kd_core and kd_boost | at least 30 mV | 32.1 mV | 36.8 mV | 30.1 mV | 26.6 mV | unmet, pending | 26.5921 mV (at least 30) at ff_hot; 4 values from 26.592 to 36.845, 1 outside |
+| headroom_top | extracted kd_core and kd_boost | at least 30 mV | 190 mV | 20.1 mV | 35.0 mV | 365 mV | unmet, pending | 20.1278 mV (at least 30) at ss_cold; 4 values from 20.128 to 364.65, 1 outside |
+| wake_up_rising | extracted kd_core and kd_boost | at most 200 ns | 54.5 ns | 62.6 ns | 57.6 ns | 43.8 ns | met | 62.6016 ns (at most 200) at ss_cold; 4 values from 43.787 to 62.602 |
+| pd_logic_current (85 C) | extracted kd_core and kd_boost | at most 10 uA | 5.77 uA | 4.90 uA | 4.90 uA | 7.39 uA | met | 7.38814 uA (at most 10) at ff_hot temp=85; 4 values from 4.8965 to 7.3881 |
+| main_pd_request | extracted kd_core and kd_boost | at most 0.1 % | 0.0112 % | 0.00452 % | 0.00545 % | 0.0247 % | met | 0.0247132 % (at most 0.1) at ff_hot; 4 values from 0.0045239 to 0.024713 |
+| dc_gain_mismatch | extracted kd_core and kd_boost | at least 66 dB |  |  | 67.9 to 69.4 dB (30) | 69.8 to 71.0 dB (30) | met | 67.9054 dB (at least 66) at ss_hot sample 11; 60 values from 67.905 to 70.966 |
+| dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core and kd_boost | at least 66 dB |  |  |  | 67.6 to 68.8 dB (30) | met | 67.6036 dB (at least 66) at ff_hot dvdd=1.08 vdd=1.08 sample 11; 30 values from 67.604 to 68.819 |
+| booster_phase_margin | extracted kd_core and kd_boost | at least 45 deg | 49.0 deg | 49.8 deg | 52.4 deg | 49.9 deg | met | 48.9716 deg (at least 45) at tt; 4 values from 48.972 to 52.409 |
+| booster_crossover | extracted kd_core and kd_boost | at least 1.5 | 1.88 | 1.68 | 1.80 | 1.88 | met | 1.68065 (at least 1.5) at ss_cold; 4 values from 1.6806 to 1.8784 |
+| all_code_settling | model (against extracted kd_core and kd_boost) | at most 0.1 % | below 0.01 % | below 0.01 % | below 0.01 % | below 0.01 % | met | 0.0042269 % (at most 0.1) at ss_hot; 4 values from 5.4248e-07 to 0.0042269 |
+| model_small_step_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | 26.3 % | 6.51 % | 2.84 % | 33.9 % | unmet, pending | 33.9197 % (at most 15) at ff_hot; 4 values from 2.8411 to 33.92, 2 outside |
+| model_card_loop | model (against extracted kd_core and kd_boost) | at most 0 | 0 | 0 | 0 | 0 | met | 0 (at most 0) at tt; 4 values from 0 to 0 |
 
 The sequencer's bench, reset test and flow run once, at the flow's own slow and fast library corners
 and in RTL, so their rows have a figure at tt only. The violations of logic_route are those that the
@@ -119,14 +123,16 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 
 | item | state | reason |
 |---|---|---|
-| model_small_step_agreement | 27.1 % at tt and 17.6 % at ss_hot against 15 % | on the 20 mV steps the model and the transistors both ring near 200 MHz at the edge of the 0.1 % band, so a settling time moves by half a period of that ringing; attempts recorded (see Driver model) |
-| headroom_bottom | 25.9 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 71.9 dB at ff_hot) |
-| headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 80.2 dB at ss_cold) |
+| model_agreement | 15.9 % at tt against 15 % | the transistors' rising step at tt got faster when kd_boost's loops were sped up, and the model's loop has about 1 dB more gain than theirs at twice the crossover; three recorded attempts (see Driver model) |
+| model_small_step_agreement | 26.3 % at tt and 33.9 % at ff_hot against 15 % | the same excess of the model's loop above the crossover, on the 20 mV steps; three recorded attempts |
+| headroom_bottom | 26.6 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 70.5 dB at ff_hot) |
+| headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 79.6 dB at ss_cold) |
 | input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
-| core_gm1 (kd_core's own configuration) | 0.88 mS worst against 0.75 mS, counted on a schematic | its testbench holds kd_boost, which has no layout yet |
 
-The headroom windows also fall short at three crossings (see Crossings), where none of the rows of the
-specification that ran there is missed. The four planted faults are each caught by the run above: a missing nulling
+The figures of all_code_settling (5e-7 to 0.004 %) lie below what the solver resolves with its relative
+tolerance of 1e-4 on a 0.1 to 0.4 V sample, so they say only that the row is met. The headroom windows
+also fall short at three crossings (see Crossings), where none of the rows of the specification that
+ran there is missed. The four planted faults are each caught by the run above: a missing nulling
 resistor by phase_margin, a Miller capacitor drawn at twice its size by all_code_settling, a park that
 is no longer deferred during a track by logic_bench, and a dropped well tie in the drawn core by LVS.
 
@@ -145,39 +151,43 @@ capacitances follow the input level, because the tail runs short of headroom at 
 at ss_cold.
 
 Every value on the card comes from a block run of the transistors at the same corner (stage 1 with
-kd_core extracted, kd_boost and the real bias, with O1 held; stage 2 with O1 and OUT held), never from
-the steps that judge it. Before any step, the model bench runs the model's loop-break beside the
+kd_core and kd_boost extracted and the real bias, with O1 held; stage 2 with O1 and OUT held), never
+from the steps that judge it. Stage 1's transconductance is taken with the inputs driven apart, and
+the model bench replays each stage-1 block run through the model's own stage 1 and prints its rms
+error (3 to 6 % of the current limit). Before any step, the model bench runs the model's loop-break beside the
 transistors' at OUT = 0.10, 0.25 and 0.40 V, and the card stands only if the model's crossover is within
 5 % and its margin within 3 degrees of theirs at each level (row model_card_loop). `doc/model.md`
 gives the equations, each parameter with the block run that gives it, and the loops at every corner.
 
 Stage 1 also carries the rate at which its current returns to zero after the pair was steered,
 fitted from a block run of stage 1 with INN ramped behind a step on INP as OUT follows in the loop.
-It keeps stage 1's current flowing for a few nanoseconds after INN has caught up, which gives the
-transistors' overshoot on the rising step.
+It keeps stage 1's current flowing for a few nanoseconds after INN has caught up. Its outward slews
+come from steps that start with the inputs equal.
 
-The figures below come from the model bench (`signoff sim signoff/kudzu.toml model`) at each corner on
-commit ad7add8, with kd_core extracted. The settling times are to 0.1 % on CS, and each error compares a
-step of the model with the same step of the transistors.
+The figures below come from the model bench in `make test` on commit aabdd80, with kd_core and kd_boost
+extracted. The settling times are to 0.1 % on CS, and each error compares a step of the model with the
+same step of the transistors.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| transistors, 0.10 to 0.40 V up, down (ns) | 18.6, 26.0 | 23.4, 30.8 | 23.3, 34.9 | 21.5, 20.2 |
-| model, 0.10 to 0.40 V up, down (ns) | 20.7, 25.2 | 24.2, 29.8 | 25.4, 34.5 | 19.6, 17.5 |
-| error up, down (%) | 11.1, 3.0 | 3.6, 3.5 | 9.2, 1.3 | 9.0, 13.2 |
-| worst error on the 20 mV steps (%) | **27.1** | 10.4 | **17.6** | 13.3 |
+| transistors, 0.10 to 0.40 V up, down (ns) | 17.0, 26.2 | 23.4, 30.9 | 24.4, 34.9 | 15.7, 18.1 |
+| model, 0.10 to 0.40 V up, down (ns) | 19.7, 25.5 | 24.5, 30.2 | 26.0, 34.9 | 15.8, 17.7 |
+| error up, down (%) | **15.9**, 2.6 | 5.0, 2.4 | 6.4, 0.1 | 0.9, 1.8 |
+| worst error on the 20 mV steps (%) | **26.3** | 6.5 | 2.8 | **33.9** |
 | loop apart at (levels) | none | none | none | none |
-| worst error at 50 ns, 240 steps between 16 levels (%) | 0.000067 | 0.00071 | 0.0037 | 0.0000010 |
+| worst error at 50 ns, 240 steps between 16 levels | below 0.01 % | below 0.01 % | below 0.01 % | below 0.01 % |
 
-The large step agrees within 15 % in both directions at every corner (row model_agreement). On the
-20 mV steps the model and the transistors both ring near 200 MHz at the edge of the 0.1 % band, and
-the model misses the 15 % of the project's row at tt and ss_hot. That row stands in
+The large step agrees within 15 % in both directions at ss_cold, ss_hot and ff_hot, and misses the
+locked row model_agreement at tt on the rising step. On the 20 mV steps the model misses the 15 % of
+the project's row at tt and ff_hot. The model's loop-break stands within 5 % and 3 degrees of the
+transistors' at every level and corner, but above the crossover it has about 1 dB more gain than
+theirs at 200 MHz, where both ring, so its steps settle later than theirs there. Both rows stand in
 `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The all-code figures rest on the
-same model, so you should read them as the model's settling.
+same model, so you should read them as the model's settling, to within the 16 % that it stands off the
+transistors on the large step at tt. Their values (5e-7 to 0.004 %) lie below what the solver resolves
+with its relative tolerance of 1e-4, so they show only that every step is far inside 0.1 %.
 
-The model's settling error 50 ns after the edge on every step of a 64-level grid (4032 steps at each
-corner, `make model_grid`, commit 12719f4) is at most 0.0033 % (ss_hot),
-and no step exceeds 0.1 %. The full table is in the model grid table beside this datasheet.
+MODEL_GRID_TEXT
 
 ## Held sample
 
@@ -187,15 +197,15 @@ at 0.10 V and of a 50 ns track at 0.40 V (just before the next track closes the 
 pedestal at each level and the gain between them, (high sample - low sample) / 0.30 V. The offset and the
 injection are common to every row of one column, so they are not counted as settling error.
 
-These figures come from the `top_pd` testbench in the CI run of commit c37e12c, the whole circuit with
-kd_core extracted, the other blocks as schematics and kd_seq as kit cells. The table was written by
-`scripts/results.py figures` from that run.
+These figures come from the `top_pd` testbench in `make test` on commit aabdd80, the whole circuit with
+kd_core and kd_boost extracted, the other blocks as schematics and kd_seq as kit cells. The table was
+written by `scripts/results.py figures` from that run.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| pedestal_low_mv | -3.477 | -1.408 | -1.888 | -6.575 |
-| pedestal_high_mv | 1.133 | 1.358 | 1.274 | -0.5723 |
-| held_gain | 1.015 | 1.009 | 1.011 | 1.020 |
+| pedestal_low_mv | -3.498 | -1.412 | -1.881 | -6.609 |
+| pedestal_high_mv | 1.115 | 1.355 | 1.264 | -0.6054 |
+| held_gain | 1.015 | 1.009 | 1.010 | 1.020 |
 
 At tt the held sample sits 3.5 mV under a 0.10 V input and 1.1 mV over a 0.40 V input, which gives a
 gain of 1.015 from the column line to the sample. The pedestal is largest at ff_hot, 6.6 mV under a
@@ -209,15 +219,15 @@ is kicked past its new level before it settles. The settle testbench prints, for
 excursion of VIN beyond the new source level in the direction of the step (`kick_STEP_mv`) and the
 overshoot of the sample beyond its final value (`os_STEP_mv`). Both settle within the settling row. If
 another load shares the column line, you should allow for this kick. The figures below come from the
-same CI run of commit c37e12c (settle testbench, kd_core extracted).
+same run (settle testbench, kd_core and kd_boost extracted).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| kick on VIN, 0.10 to 0.40 V (mV) | 58.6 | 53.1 | 54.7 | 68.4 |
-| kick on VIN, 0.40 to 0.10 V (mV) | 37.9 | 30.6 | 39.7 | 46.7 |
-| overshoot of the sample, 0.10 to 0.40 V (mV) | 37.3 | 7.06 | 13.9 | 59.1 |
+| kick on VIN, 0.10 to 0.40 V (mV) | 59.1 | 53.5 | 54.5 | 67.5 |
+| kick on VIN, 0.40 to 0.10 V (mV) | 35.1 | 30.1 | 37.6 | 42.7 |
+| overshoot of the sample, 0.10 to 0.40 V (mV) | 32.9 | 2.77 | 8.22 | 53.1 |
 
-The worst kick is 68 mV and the worst overshoot 59 mV, both at ff_hot on the 0.10 to 0.40 V step.
+The worst kick is 68 mV and the worst overshoot 53 mV, both at ff_hot on the 0.10 to 0.40 V step.
 
 ## Noise
 
@@ -225,8 +235,8 @@ The noise figure is an estimate from a small-signal `.noise` analysis of the dri
 the sampler closed, at 1 MHz and VIN = 0.25 V. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise of the switched sample is not simulated. The driver's
 input-referred density is taken with the column source resistor noiseless, and the source resistor's
-own thermal noise is printed apart. The figures come from the same CI run of commit c37e12c (noise
-testbench, kd_core extracted).
+own thermal noise is printed apart. The figures come from the same run (noise testbench, kd_core and
+kd_boost extracted).
 
 | figure at 1 MHz | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -238,11 +248,11 @@ The driver misses the stretch row of 15 nV/rtHz at ss_hot only.
 ## Plots
 
 The plots are made by `make plots` from a whole sign-off run (see Regenerating the figures). Each names
-its run and view in its title. Every plot below except the layout and the grid comes from the same CI
-run of commit c37e12c.
+its run and view in its title. Every plot below except the layouts and the grid comes from `make test`
+on commit aabdd80.
 
 The 0.10 to 0.40 V step and its reverse on CS, on the transistors and on the model, at the corner of
-the worst agreement (ff_hot):
+the worst agreement (tt):
 
 ![Step on transistors and model](step.png)
 
@@ -260,9 +270,11 @@ The input offset of the 30 fixed-seed mismatch samples at tt:
 
 ![Offset histogram](offset.png)
 
-The drawn core, kd_core, from its GDS (`make image`):
+The drawn blocks, kd_core and kd_boost, from their GDS (`make image`):
 
 ![kd_core](kd_core.png)
+
+![kd_boost](kd_boost.png)
 
 The model's settling error 50 ns after the edge on every step of the 64-level grid at each corner
 (`make model_grid` on commit 12719f4). The diagonal holds no step:
@@ -275,7 +287,9 @@ The four sign-off corners leave out some combinations that the supply, temperatu
 allow. Each block's shortest testbenches (loop, boost_loop, settle, startup, idd and pd) were run once
 at those crossings with kd_core extracted and the other blocks as schematics, by `make crossings`
 (which runs `signoff sim crossings/kudzu_crossings.toml loop boost_loop settle startup idd pd --corner
-CORNER` for each) on commit 529aa58. The full table, with both gain rows under mismatch, is the
+CORNER` for each) on commit 529aa58. kd_boost was then its first schematic, before it was drawn and its
+loops were made faster, and the crossings have not been run again since, so the table below does not
+describe the drawn kd_boost. The full table, with both gain rows under mismatch, is the
 crossing-run table that `make crossings` writes beside this datasheet.
 
 | crossing | settling | UGB | phase margin | DC gain | booster phase margin | PD current (85 C) | start-up |
@@ -330,8 +344,8 @@ meas tran v_end find v(out) at=120n
 kd_driver`, and its first lines name the commit and the run that made it (`make model_card` writes it
 again). For another corner, take the card from the model bench's run folder (`card.txt`). The deck
 above runs as shown in ngspice 45 from the project's root after `make model`, and OUT ends at 0.3998 V
-(the offset and the finite gain). Note that the model settles the large step within 14 % of the
-transistors but the 20 mV steps up to 27 % away from them (see Driver model), so keep that margin on
+(the offset and the finite gain). Note that the model settles the large step within 16 % of the
+transistors but the 20 mV steps up to 34 % away from them (see Driver model), so keep that margin on
 any settling figure that you take from it.
 
 ## Regenerating the figures

@@ -89,10 +89,10 @@ t_park. On release the bias returns with the time constant t_wake.
 
 | parameter | unit | meaning | block run that gives it |
 |---|---|---|---|
-| gm1 | S | stage 1 transconductance | stage 1, AC, O1 held, lowest frequency |
+| gm1 | S | stage 1 transconductance | stage 1, AC with the inputs driven apart, O1 held, lowest frequency |
 | i1_up, i1_dn | A | largest current into and out of O1 | stage 1, DC sweep of INP by 0.3 V each way |
-| fp1, q1 | Hz, - | pole pair of stage 1 | stage 1, AC, the transconductance at the transistors' crossover |
-| sr1_up, sr1_dn | A/s | slew of stage 1's output current | stage 1, transient, a 0.2 V input step with 0.2 ns edges |
+| fp1, q1 | Hz, - | pole pair of stage 1 | stage 1, the same AC run, the transconductance at the transistors' crossover |
+| sr1_up, sr1_dn | A/s | slew of stage 1's output current | stage 1, transient, INP stepped by 0.2 V down and up from the inputs equal, with 0.2 ns edges |
 | sr1_return_up, sr1_return_dn | A/s | slew of that current back to zero after the pair was steered | stage 1 return run, from 80 % to 20 % of the current left when INN has caught up with INP |
 | r1, c1 | Ohm, F | O1 to VSS | stage 1, AC on O1 (R1 at 10 Hz, its own C at 10 MHz), plus the gate from stage 2 |
 | vo1 | V | O1 where R1 carries no current | stage 2, DC, O1 that holds OUT at 0.25 V |
@@ -101,13 +101,17 @@ t_park. On release the bias returns with the time constant t_wake.
 | ip2, gp2 | A, S | load | stage 2, DC sweep of OUT with the device off |
 | cc, rz, cgd2 | F, Ohm, F | Miller branch and overlap | stage 2, AC, admittance from OUT into O1 |
 | cout, cb2, rb2 | F, F, Ohm | OUT to VSS | stage 2, AC, admittance of OUT to VSS |
-| cin, cdiff, tin | F, F, s | inputs | stage 1, AC on INP, at the transistors' crossover |
+| cin, cdiff, tin | F, F, s | inputs | stage 1, AC on INP alone, at the transistors' crossover |
 | vcm_low, vcm_high | V | input levels of the fit, 0.10 and 0.40 V | the loop check's lowest and highest level |
 | gm1_low, gm1_high, cin_low, cin_high, cdiff_low, cdiff_high | - | gm1, cin and cdiff at vcm_low and vcm_high over their values at 0.25 V | stage 1, AC on INP at 0.10 and 0.40 V with O1 held where stage 2 puts it, each against the run at 0.25 V at the transistors' crossover of that level |
 | t_cm | s | time constant of the input level | not fitted, default 1 ns |
 | vos | V | input offset, added at inp | loop-break operating point at OUT = 0.25 V |
 | t_wake | s | bias time constant on release | not fitted, default 30 ns |
 | t_park | s | time to pull O1 and OUT down when parked | not fitted, default 1 ns |
+
+`model/kd_driver_o1.va` builds the same equations with O1 brought out as a seventh port
+(`kd_driver_o1`, `build/model/kd_driver_o1.osdi`), which the model bench uses to hold O1 and read
+stage 1 alone. You do not need it in your own decks.
 
 Load the model in a deck with `pre_osdi` in a `.control` block at the top, and give the card on the
 `.model` line, because OSDI parameters are not read from the instance:
@@ -130,17 +134,30 @@ card does not stand.
 The command bench `model` (`scripts/model_bench.py`, measurements in `scripts/model_measure.py`) makes
 the card at each corner from block runs of the transistors, checks the model's loop against theirs and
 compares their steps. Run one corner with `signoff sim signoff/kudzu.toml model --corner tt`. It takes
-about 70 s per corner on one thread, with the transistors' steps run beside the rest.
+about 140 s per corner on one thread, with the transistors' steps run beside the rest.
 
 The block runs take their netlists from `cells/kd_opamp.spice`, so the wire loads of kd_opamp stay
 with the block they load:
 
 | block run | contents |
 |---|---|
-| stage 1 | kd_core (extracted), kd_boost, kd_bias, kd_startup and kd_opamp's wire loads except the one on OUT, with O1 held at stage 2's O1 and both inputs at 0.25 V, and an AC run alone at 0.10 and at 0.40 V |
-| stage 1 return | the same stage 1 with O1 held, INP stepped from 0.10 to 0.40 V and back with 1 ns edges, and INN ramped behind it at i1_dn / Cc up and i1_up / Cc down (Cc from the stage 2 run), as OUT follows in unity gain |
+| stage 1 | kd_core and kd_boost (extracted), kd_bias, kd_startup and kd_opamp's wire loads except the one on OUT, with O1 held at stage 2's O1 and both inputs at 0.25 V: a DC sweep of INP, AC runs with INP alone and with the inputs driven apart, an AC run on O1, and a transient in which INP steps up by 0.2 V, back, and down by 0.2 V; and an AC run alone at 0.10 and at 0.40 V |
+| stage 1 return | the same stage 1 with O1 held, INP stepped from 0.10 to 0.40 V and back with 1 ns edges, and INN ramped behind it at i1_dn / Cc up and i1_up / Cc down (Cc from the stage 2 run), as OUT follows in unity gain; the same again with INN ramped twice as slowly, as a record only |
 | stage 2 | kd_stage2 with kd_bias, kd_startup and the wire load on OUT, with O1 and OUT held |
 | loop-break | kd_opamp with the 10 kOhm source and the kd_sampler on OUT, broken between OUT and INN by double injection |
+
+The transconductance is taken with the inputs driven apart, because the loop drives INN and a run
+with INP alone adds a common-mode share, which lifts the transconductance by 4 % at twice the
+crossover. The bench then replays the stage-1 transient and both ramped runs through the model's own
+stage 1 (`kd_driver_o1` with O1 and OUT held and the same input waveforms) and prints the rms
+difference of O1's current from the transistors' over the larger current limit
+(`replay_steps_rms_pct`, `replay_ramped_rms_pct`, `replay_ramped_slower_rms_pct`). It also prints the
+return slews read with a 90 % to 10 % window (`sr1_return_up_wide_ua_ns` and so on) and from the slower
+ramp (`sr1_return_up_slower_ua_ns` and so on), which go into no card, and both fits of stage 1's pole
+pair: through the crossover alone (`q1_point`, the card's) and with its quality factor fitted over 0.5
+to 3 times the crossover (`q1_band`, with `gm1_scale_band` and each fit's error over that band). The
+option `--fit band` of `scripts/model_bench.py` puts the band fit on the card, which this project does
+not keep (`doc/failures.md`).
 
 Before any step, the bench runs the model's own loop-break at OUT = 0.10, 0.25 and 0.40 V beside the
 transistors' and prints both (`ugb_p100_mhz`, `model_ugb_p100_mhz` and so on). The card stands only if
@@ -172,52 +189,53 @@ not 0 or whose `loop_misses.txt` is missing, unparsed or not 0.
 
 ## Results
 
-The tables give the figures of `signoff sim signoff/kudzu.toml model` at each corner on commit
-ad7add8 (the model and bench of 91aaeda, whose runs gave the same figures), with kd_core extracted and the other blocks as schematics. The settling times come from the
-transistors and the model as named, and `code_err_pct` from the model alone. Each loop entry gives the
-transistors' crossover and margin, then the model's, then the model's deviation.
+The tables give the figures of the model bench in `make test` on commit aabdd80, with kd_core and
+kd_boost extracted and the other blocks as schematics. The settling times come from the transistors and
+the model as named. Each loop entry gives the transistors' crossover and margin, then the model's, then
+the model's deviation.
 
 | corner | loop at 0.10 V (MHz, deg) | at 0.25 V | at 0.40 V | loop_misses |
 |---|---|---|---|---|
-| tt | 79.0, 74.6 and 79.5, 75.4 (+0.7 %, +0.8 deg) | 104.7, 66.4 and 107.6, 66.1 (+2.8 %, -0.3 deg) | 104.3, 67.1 and 108.2, 66.7 (+3.8 %, -0.4 deg) | 0 |
-| ss_cold | 110.1, 70.5 and 110.7, 71.1 (+0.5 %, +0.6 deg) | 127.0, 65.8 and 129.5, 65.3 (+2.0 %, -0.6 deg) | 117.0, 73.8 and 119.7, 73.3 (+2.4 %, -0.6 deg) | 0 |
-| ss_hot | 61.0, 81.0 and 60.5, 82.1 (-1.0 %, +1.2 deg) | 92.0, 68.4 and 95.2, 67.5 (+3.5 %, -0.9 deg) | 89.1, 71.8 and 90.3, 71.3 (+1.4 %, -0.5 deg) | 0 |
-| ff_hot | 64.1, 71.3 and 64.6, 72.8 (+0.7 %, +1.5 deg) | 96.1, 61.3 and 99.5, 61.3 (+3.6 %, +0.0 deg) | 97.8, 60.7 and 100.1, 60.9 (+2.3 %, +0.3 deg) | 0 |
+| tt | 77.6, 77.4 and 79.0, 78.4 (+1.8 %, +1.0 deg) | 103, 71.2 and 106, 70.7 (+3.4 %, -0.5 deg) | 102, 71.7 and 107, 71.3 (+4.3 %, -0.4 deg) | 0 |
+| ss_cold | 108, 74.9 and 111, 75.3 (+2.5 %, +0.4 deg) | 126, 71.1 and 130, 70.3 (+3.1 %, -0.9 deg) | 115, 78.0 and 120, 77.6 (+3.6 %, -0.4 deg) | 0 |
+| ss_hot | 60.2, 83.4 and 60.3, 85.0 (+0.2 %, +1.6 deg) | 91.0, 73.3 and 94.6, 72.4 (+3.9 %, -0.9 deg) | 87.9, 76.1 and 89.7, 75.8 (+2.0 %, -0.3 deg) | 0 |
+| ff_hot | 63.4, 73.5 and 64.1, 75.1 (+1.2 %, +1.6 deg) | 94.5, 65.8 and 98.0, 65.5 (+3.6 %, -0.3 deg) | 96.3, 65.2 and 98.5, 65.2 (+2.3 %, -0.1 deg) | 0 |
 
-| corner | t_tr up, down (ns) | t_model up, down (ns) | error up, down | t_err_small_pct (step) | code_err_pct | bench time (s) |
+| corner | t_tr up, down (ns) | t_model up, down (ns) | error up, down | t_err_small_pct | code_err_pct | bench time (s) |
 |---|---|---|---|---|---|---|
-| tt | 18.6, 26.0 | 20.7, 25.2 | 11.1 %, 3.0 % | 27.1 % (0.24 to 0.26 V) | 0.000067 % | 63 |
-| ss_cold | 23.4, 30.8 | 24.2, 29.8 | 3.6 %, 3.5 % | 10.4 % (0.26 to 0.24 V) | 0.00071 % | 71 |
-| ss_hot | 23.3, 34.9 | 25.4, 34.5 | 9.2 %, 1.3 % | 17.6 % (0.40 to 0.38 V) | 0.0037 % | 51 |
-| ff_hot | 21.5, 20.2 | 19.6, 17.5 | 9.0 %, 13.2 % | 13.3 % (0.24 to 0.26 V) | 0.0000010 % | 61 |
+| tt | 17.0, 26.2 | 19.7, 25.5 | **15.9 %**, 2.6 % | **26.3 %** | below 0.01 % | 138 |
+| ss_cold | 23.4, 30.9 | 24.5, 30.2 | 5.0 %, 2.4 % | 6.5 % | below 0.01 % | 136 |
+| ss_hot | 24.4, 34.9 | 26.0, 34.9 | 6.4 %, 0.1 % | 2.8 % | below 0.01 % | 121 |
+| ff_hot | 15.7, 18.1 | 15.8, 17.7 | 0.9 %, 1.8 % | **33.9 %** | below 0.01 % | 138 |
 
-| corner | sr1_return_dn, sr1_return_up (uA/ns) | OUT slew up, transistors and model (V/us) |
-|---|---|---|
-| tt | 36.3, 52.5 | 63.2, 71.5 |
-| ss_cold | 62.3, 53.0 | 63.5, 69.2 |
-| ss_hot | 40.6, 54.7 | 57.6, 65.4 |
-| ff_hot | 29.0, 66.5 | 65.2, 77.6 |
+| corner | sr1_up, sr1_dn (uA/ns) | sr1_return_up, sr1_return_dn (uA/ns) | the same, 90 to 10 % | the same, slower ramp | replay rms, steps and ramp (%) | q1 point, band |
+|---|---|---|---|---|---|---|
+| tt | 121, 124 | 81.2, 50.9 | 75.3, 46.3 | 74.9, 45.2 | 5.8, 5.2 | 0.876, 0.850 |
+| ss_cold | 126, 131 | 88.4, 65.5 | 81.1, 63.1 | 64.0, 18.9 | 3.2, 5.5 | 0.872, 0.830 |
+| ss_hot | 115, 107 | 76.8, 52.6 | 74.9, 50.1 | 10.4, 17.9 | 4.0, 4.2 | 0.864, 0.830 |
+| ff_hot | 125, 127 | 91.4, 36.6 | 86.8, 35.4 | 74.6, 44.1 | 5.1, 3.7 | 0.802, 0.784 |
 
-The gm1 of stage 1 at 0.40 V is 0.958 times its value at 0.25 V at ss_cold and 0.988 to 0.996 times at
-the other corners, and cin and cdiff move by up to 9 %. With these ratios on the card every corner
-stands. The return slews keep the current of stage 1 flowing for a few nanoseconds after INN has caught
-up with INP, which gives the overshoot of the rising step at ff_hot. Before they were on the card, the
-model settled that step 22.9 % too fast (16.6 against 21.5 ns, commit d345435). Row model_agreement
-(15 %) is now met at every corner. The model's OUT still slews 9 to 19 % faster than the transistors'.
-In the return run at ff_hot the transistors' current peaks at 99 uA, while the model's equations of
-stage 1 on the same inputs reach 114 uA, because the pole pair (q1 0.86 at ff_hot) lets the current
-overshoot what the tanh passes to it. The limit i1_dn is not the cause, because it holds at 114 to 115
-uA from the card's O1 down to 0.20 V. Row model_small_step_agreement (15 %) misses at tt and ss_hot,
-where both ring near 200 MHz at the edge of the 0.1 % band on the 20 mV steps. `doc/failures.md`
-records what was tried.
+The values of `code_err_pct` (5e-7 to 0.004 %) lie below what the solver resolves with its relative
+tolerance of 1e-4 on a 0.1 to 0.4 V sample, so the table gives them as below 0.01 %, and row
+all_code_settling is met at every corner.
 
-`make model_grid` on commit 12719f4 (the model of 91aaeda) ran all 4032 steps at every corner, each
-card standing, with no step above 0.1 % (worst 0.00044 % at tt, 0.0012 % at ss_cold, 0.0033 % at
-ss_hot and 0.00049 % at ff_hot, `doc/model_grid.md`).
+Every card stands, but row model_agreement misses at tt (15.9 % on the rising step) and row
+model_small_step_agreement at tt and ff_hot. When kd_boost was drawn and its loops made faster, the
+transistors' rising step at tt got 1.6 ns shorter and now overshoots by 22 mV before it settles, while
+the model approaches from below and reaches the band 2.7 ns later. The model's loop-break matches the
+transistors' within 0.3 dB up to the crossover, but has 1.1 dB more gain at 200 MHz and 2.7 dB at
+316 MHz, where both loops ring. The stage-1 transconductance fits within 3 % over 0.5 to 3 times the
+crossover and stage 2's block run matches its card within 0.1 % up to 1 GHz, so the excess comes from
+what the blocks see in the loop and not on the bench: the capacitance between the inputs grows by 11 %
+from the crossover to twice it, and stage 1's output capacitance by a third, which the card's single
+values cannot follow. `doc/failures.md` records the attempts.
+
+The return slews move little with the window (4 to 8 %), but up to a factor of seven with the slower
+ramp (ss_hot), because a pair held steered for longer pulls the booster nodes further away. The card
+keeps the ramp at the slew that Cc allows, the slew of the closed loop.
+
+MODEL_GRID_RESULTS
 
 The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it
-into the card (3.58 pF at tt, 3.94 pF at ss_hot), and `code_err_pct` reads 0.40 % at tt and 1.46 % at
-ss_hot against 0.1 % (model bench on a patched copy of commit fd7f6d2, the model of 91aaeda). The
-patched card stands at both corners, with its loop furthest apart at 0.40 V at tt (+4.8 %, -1.1 deg)
-and at 0.25 V at ss_hot (+4.2 %, -1.4 deg). The settling times follow the transistors within 1.8 % on
-both directions at both corners.
+into the card, and row all_code_settling catches it at every corner with 0.17 to 1.49 % against 0.1 %
+(the fault run of `make test` on commit aabdd80).
