@@ -100,7 +100,10 @@ of saturation at ff_hot for OUT = 0.40 V, where its booster keeps the gain at 86
 bench breaks each booster loop at its cascode gate with the main loop closed. The project row
 `booster_phase_margin` holds the worse of the two to 45 degrees (49.0 degrees worst), and
 `booster_crossover` holds each booster's crossover to at least 1.5 times the main loop's at the same
-level (1.68 worst, ss_cold), so that the boosters do not ring after a large step.
+level (1.68 worst, ss_cold), so that the boosters do not ring after a large step. Drawing kd_boost
+moved the worst settling time from 34.91 to 34.94 ns (ss_hot), and its first drawn sizes gave the same
+34.94 ns, so the 0.03 ns comes with its wiring and not with the faster loops. That step's last 0.1 % is
+the 10 kOhm column source recharging the kicked input, not a booster doublet.
 
 The whole circuit runs in four testbenches with kd_seq as kit cells: `top` steps the input up for a
 50 ns track and reads the held sample against a 200 ns reference track, `top_pd` steps it down with

@@ -677,6 +677,8 @@ crossover.
    The crossover is 1.68 to 1.89 times the main loop's, the booster phase margin 49.2 deg or more,
    and the sinks' window at ss_hot is back at 29.8 mV. It costs 42 uA of supply and 0.7 to 1.5 dB of
    DC gain, because the booster gain fell from 25 to 23.5 dB (boost_gain row, kudzu_boost.toml).
+   Settling at ss_hot reads 34.94 ns against 34.91 ns before kd_boost was drawn, the same as with the
+   first drawn sizes, so the 0.03 ns comes with the drawn wiring.
 
 ## Parked logic current on the routed sequencer
 
