@@ -15,6 +15,7 @@ import model_measure as mm
 CONFIG = "signoff/kudzu.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CHUNK = 504
+RESOLUTION_PCT = 0.01
 
 
 class GridError(Exception):
@@ -127,6 +128,11 @@ def commit_name():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def worst_text(error):
+    """A worst error in %, or that it lies below the solver's resolution."""
+    return f"below {RESOLUTION_PCT:g}" if abs(error) < RESOLUTION_PCT else f"{error:.3g}"
+
+
 def write_tables(markdown, table, results, levels, commit, command):
     with open(table, "w") as handle:
         handle.write("corner,from_v,to_v,err_pct\n")
@@ -141,7 +147,7 @@ def write_tables(markdown, table, results, levels, commit, command):
         f"from {mb.GRID_RANGE[0]:.2f} to {mb.GRID_RANGE[1]:.2f} V ({steps} steps) at each corner. Each step comes "
         "through the 10 kOhm source with a 1 ns edge and drives the transistor kd_sampler with its switch "
         "closed. The model card of each corner comes from the model bench, which fits it to block runs of "
-        "the transistors at that corner with kd_core extracted. The error is read on CS "
+        "the transistors at that corner with kd_core and kd_boost extracted. The error is read on CS "
         f"{mb.CODE_DELAY * 1e9:.0f} ns after the edge starts, relative to the final value as in the settling "
         "row, and the final value is the mean of the last 5 ns of a 200 ns run.",
         "",
@@ -149,6 +155,11 @@ def write_tables(markdown, table, results, levels, commit, command):
         f"are written by `scripts/model_grid.py` on commit {commit} and are not edited by hand. To make them "
         f"again, run `{command}`. CI runs a {mb.CI_LEVELS}-level subset of the same grid in the model bench, "
         "held by the row all_code_settling.",
+        "",
+        f"The solver's relative tolerance of 1e-4 resolves about {RESOLUTION_PCT:g} % of a 0.1 to 0.4 V sample, "
+        "so a worst error below that is given as below it. It says that every step is far inside "
+        f"{mb.CODE_LIMIT_PCT} %, and its own digits are the solver's. The per-step errors in the table beside "
+        "this file carry those digits as the runs printed them.",
         "",
         "| corner | gm1 (mS) | fp1 (MHz), q1 | i1 up, down (uA) | Cc (pF), Rz (Ohm) | ip2 (uA) "
         f"| worst error (%) | worst step (V) | steps above {mb.CODE_LIMIT_PCT} % | run time (s) |",
@@ -162,7 +173,8 @@ def write_tables(markdown, table, results, levels, commit, command):
         lines.append(
             f"| {corner} | {card['gm1'] * 1e3:.3f} | {card['fp1'] / 1e6:.0f}, {card['q1']:.2f} "
             f"| {card['i1_up'] * 1e6:.0f}, {card['i1_dn'] * 1e6:.0f} | {card['cc'] * 1e12:.3f}, {card['rz']:.0f} "
-            f"| {card['ip2'] * 1e6:.0f} | {result['worst']:.3g} | {result['step'][0]:.4f} to {result['step'][1]:.4f} "
+            f"| {card['ip2'] * 1e6:.0f} | {worst_text(result['worst'])} "
+            f"| {result['step'][0]:.4f} to {result['step'][1]:.4f} "
             f"| {result['above']} | {result['seconds']:.0f} |")
     lines += [
         "",

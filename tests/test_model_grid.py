@@ -92,3 +92,9 @@ def test_tables_name_each_corner_and_its_failure(tmp_path):
     assert "abc1234" in text
     assert table.read_text().splitlines() == ["corner,from_v,to_v,err_pct", "tt,0.10000,0.40000,0.0001",
                                               "tt,0.40000,0.10000,0.003"]
+
+
+def test_worst_error_under_the_solver_resolution_is_given_as_below_it():
+    assert model_grid.worst_text(0.0038) == "below 0.01"
+    assert model_grid.worst_text(0.042) == "0.042"
+    assert model_grid.worst_text(1.46) == "1.46"
