@@ -187,7 +187,10 @@ same model, so you should read them as the model's settling, to within the 16 % 
 transistors on the large step at tt. Their values (5e-7 to 0.004 %) lie below what the solver resolves
 with its relative tolerance of 1e-4, so they show only that every step is far inside 0.1 %.
 
-MODEL_GRID_TEXT
+The model's settling error 50 ns after the edge on every step of a 64-level grid (4032 steps at each
+corner, `make model_grid` on commit 9fb3aaa, kd_core and kd_boost extracted in the block runs) lies
+below 0.01 % at every corner, the solver's resolution, and no step comes near 0.1 %. The full table
+is in the model grid table beside this datasheet.
 
 ## Held sample
 
@@ -277,7 +280,7 @@ The drawn blocks, kd_core and kd_boost, from their GDS (`make image`):
 ![kd_boost](kd_boost.png)
 
 The model's settling error 50 ns after the edge on every step of the 64-level grid at each corner
-(`make model_grid` on commit 12719f4). The diagonal holds no step:
+(`make model_grid` on commit 9fb3aaa). The diagonal holds no step:
 
 ![Model settling error on every step between codes](model_grid.png)
 

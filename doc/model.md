@@ -234,7 +234,8 @@ The return slews move little with the window (4 to 8 %), but up to a factor of s
 ramp (ss_hot), because a pair held steered for longer pulls the booster nodes further away. The card
 keeps the ramp at the slew that Cc allows, the slew of the closed loop.
 
-MODEL_GRID_RESULTS
+`make model_grid` on commit 9fb3aaa ran all 4032 steps at every corner, each card standing, and every
+corner's worst error lies below 0.01 % (`doc/model_grid.md`), so no step comes near 0.1 %.
 
 The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it
 into the card, and row all_code_settling catches it at every corner with 0.17 to 1.49 % against 0.1 %
