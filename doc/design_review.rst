@@ -91,8 +91,10 @@ work that will cover it.
        drawn. The drawn core carries 44 to 46 fF on F1 and F2, 7 fF on CG1 and CG2 and 21 fF on G,
        above the schematic's 5 fF each, so the margin is budgeted from the extracted loop-break:
        60.7 degrees at ff_hot and 56.3 degrees at the worst crossing (ff, 1.32 V, 85 C, wcs), with the
-       booster compensation included (``doc/failures.md``, ``doc/crossings.md``).
-     - ``loop`` bench at every corner with kd_core extracted, row ``phase_margin``; ``make
+       booster compensation included (``doc/failures.md``). With kd_boost drawn as well and its loops
+       made faster, it is 65.2 degrees at ff_hot (``make test`` on commit aabdd80) and 62.2 degrees at
+       that crossing (``make crossings`` on commit b94dbc9, ``doc/crossings.md``).
+     - ``loop`` bench at every corner with kd_core and kd_boost extracted, row ``phase_margin``; ``make
        crossings``; ``make wiring`` (run by ``.ci/run``) prints the extracted wiring of F1, F2,
        CG1, CG2, G and O1 against the schematic's wire loads
    * - DR-9

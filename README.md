@@ -117,13 +117,13 @@ solver resolves there, because its reference level moves by about 0.1 mV between
 1e-4 and 1e-5.
 
 The crossings of process, supply, temperature and passives that the lock corners leave out were run
-once outside CI with `make crossings`, with kd_core extracted and kd_boost as its first schematic
-(commit 529aa58). They were not run again after kd_boost was drawn and resized. Only the loop,
-boost_loop, settle, startup, idd and pd testbenches ran there. They cover the rows settling, ugb,
-phase_margin, dc_gain, pd_current, active_current and startup of the specification, which are met at
-every crossing, and the project's headroom, booster and gain-under-mismatch rows. The whole-circuit,
-wake-up, model, logic, offset and noise rows were not run at the crossings. The crossing table is in
-the datasheet and in `doc/crossings.md`.
+once outside CI with `make crossings`, with kd_core and kd_boost extracted and the routed sequencer in
+the pd testbench (commit b94dbc9). Only the loop, boost_loop, settle, startup, idd and pd testbenches
+ran there. They cover the rows settling, ugb, phase_margin, dc_gain, pd_current, active_current and
+startup of the specification, which are met at every crossing, and the project's headroom, booster,
+parked-logic and gain-under-mismatch rows, of which only the headroom rows miss (at three crossings).
+The whole-circuit, wake-up, model, logic, offset and noise rows were not run at the crossings. The
+crossing table is in the datasheet and in `doc/crossings.md`.
 
 ## Sequencer
 
@@ -321,8 +321,8 @@ make model_card
 ```
 
 Run the crossings outside CI and rewrite `doc/crossings.md`, failures included. The run takes about
-30 minutes on 8 cores with seven jobs, mostly in the 60 mismatch samples of the loop bench at each
-crossing. Commit the table with the tree that made it, because it names its commit:
+60 minutes on 8 cores with seven jobs, about 10 minutes a crossing, mostly in the 60 mismatch samples
+of the loop bench and the pd bench on the routed sequencer. Commit the table with the tree that made it, because it names its commit:
 
 ```
 make crossings CROSSING_JOBS=7

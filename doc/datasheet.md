@@ -288,29 +288,30 @@ The model's settling error 50 ns after the edge on every step of the 64-level gr
 
 The four sign-off corners leave out some combinations that the supply, temperature and passive ranges
 allow. Each block's shortest testbenches (loop, boost_loop, settle, startup, idd and pd) were run once
-at those crossings with kd_core extracted and the other blocks as schematics, by `make crossings`
-(which runs `signoff sim crossings/kudzu_crossings.toml loop boost_loop settle startup idd pd --corner
-CORNER` for each) on commit 529aa58. kd_boost was then its first schematic, before it was drawn and its
-loops were made faster, and the crossings have not been run again since, so the table below does not
-describe the drawn kd_boost. The full table, with both gain rows under mismatch, is the
-crossing-run table that `make crossings` writes beside this datasheet.
+at those crossings with kd_core and kd_boost extracted, the other blocks as schematics and the routed
+sequencer in the pd testbench, by `make crossings` (which runs `signoff sim
+crossings/kudzu_crossings.toml loop boost_loop settle startup idd pd --corner CORNER` for each) on
+commit b94dbc9. The full table, with both gain rows under mismatch, is the crossing-run table that
+`make crossings` writes beside this datasheet.
 
 | crossing | settling | UGB | phase margin | DC gain | booster phase margin | PD current (85 C) | start-up |
 |---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 85 C, bcs | 20.1 ns | 63.1 MHz | 62.7 deg | 69.3 dB | 49.7 deg | 0.098 uA | 0.28 mV |
-| ss, 1.32 V, -40 C, wcs | 30.4 ns | 117.6 MHz | 60.5 deg | 84.3 dB | 49.1 deg | 0.010 uA | 0.09 mV |
-| ff, 1.32 V, -40 C, bcs | 21.3 ns | 101.1 MHz | 64.7 deg | 83.9 dB | 45.5 deg | 0.108 uA | 0.17 mV |
-| ss, 1.08 V, 85 C, bcs | 21.5 ns | 58.0 MHz | 65.4 deg | 68.7 dB | 51.1 deg | 0.008 uA | 0.10 mV |
-| ss, 1.08 V, -40 C, bcs | 21.3 ns | 92.2 MHz | 67.3 deg | 79.7 dB | 49.4 deg | 0.008 uA | 0.01 mV |
-| ff, 1.32 V, 85 C, wcs | 31.4 ns | 71.8 MHz | 56.3 deg | 71.3 dB | 49.3 deg | 0.108 uA | 0.61 mV |
+| ff, 1.08 V, 85 C, bcs | 18.1 ns | 62.4 MHz | 66.9 deg | 68.4 dB | 51.4 deg | 0.102 uA | 0.30 mV |
+| ss, 1.32 V, -40 C, wcs | 30.6 ns | 115.8 MHz | 66.6 deg | 83.3 dB | 46.1 deg | 0.010 uA | 0.10 mV |
+| ff, 1.32 V, -40 C, bcs | 18.7 ns | 99.2 MHz | 68.9 deg | 82.7 dB | 46.7 deg | 0.112 uA | 0.19 mV |
+| ss, 1.08 V, 85 C, bcs | 20.5 ns | 57.3 MHz | 68.8 deg | 68.0 dB | 52.8 deg | 0.008 uA | 0.11 mV |
+| ss, 1.08 V, -40 C, bcs | 19.1 ns | 90.7 MHz | 70.8 deg | 79.1 dB | 50.2 deg | 0.008 uA | 0.01 mV |
+| ff, 1.32 V, 85 C, wcs | 31.4 ns | 70.9 MHz | 62.2 deg | 69.9 dB | 49.7 deg | 0.112 uA | 0.64 mV |
 
 Of the specification, the rows settling, ugb, phase_margin, dc_gain, pd_current, active_current and
 startup ran at the crossings, and each of them is met at every crossing. The whole-circuit, wake-up,
-model, logic, offset and noise rows were not run there. The least phase margin (56.3 degrees) is at
+model, logic, offset and noise rows were not run there. The least phase margin (62.2 degrees) is at
 the fast corner with wcs passives, where the Miller capacitor and the nulling resistor are both at
-their high end. The least gain under mismatch is 67.6 dB (ss, 1.08 V, 85 C with bcs passives, 30
-samples). The headroom of stage 1 (the project's own 30 mV rows) is short at three crossings: 25.1 mV
-at ff, 1.08 V, 85 C and 26.0 mV at ss, 1.08 V, 85 C with bcs passives at the bottom of the range, and
+their high end. The least gain under mismatch is 67.0 dB (ss, 1.08 V, 85 C with bcs passives, and ff,
+1.32 V, 85 C with wcs passives at 1.08 V, 30 samples each). The booster loops keep 46.1 degrees or more
+and cross over at 1.52 times the main loop or more, and the parked DVDD current stays at 7.4 uA or
+less. The headroom of stage 1 (the project's own 30 mV rows) is short at three crossings: 24.3 mV at
+ff, 1.08 V, 85 C and 25.9 mV at ss, 1.08 V, 85 C with bcs passives at the bottom of the range, and
 26.1 mV at ss, 1.08 V, -40 C with bcs passives at the top. The gain holds there, and these misses are
 listed with the headroom rows.
 
