@@ -27,7 +27,8 @@ the kit's DRC and LVS, and every testbench simulates them as extracted.
 ## Results
 
 Every figure below comes from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s
-on 8 cores with the tests running beside it). kd_core and kd_boost are simulated as extracted from
+on 8 cores with the tests running beside it). The clean-clone CI run of commit f26174e (`.ci/run` with
+an empty HOME) gave the same figures in 1317 s in all, of which the driver's sign-off took 1258 s. kd_core and kd_boost are simulated as extracted from
 their drawn layouts (capacitance only, coupling included) and every other block as its schematic, with
 the kit's ngspice models. The sign-off's own table marks these figures "on the schematic" because
 kd_stage2, kd_bias and kd_startup are not drawn yet, while the netlists of the run hold both drawn

@@ -74,7 +74,8 @@ compared with. The sequencer's bench is marked "RTL" and its flow "routed". The 
 whole-circuit rows on the synthesised one.
 
 The table holds every row of the specification and the project's own rows at every corner. It comes
-from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s on 8 cores). The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
+from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s on 8 cores), and the
+clean-clone CI run of commit f26174e gave the same figures. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed mismatch samples. The table
 is written by `scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as
 shown in Regenerating the figures.
