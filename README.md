@@ -151,7 +151,7 @@ library's fanout limit of 8. The gates are open while the driver is released, wh
 release request is high, while a hold is counting and while RDY's flag is still set, so that the flag
 is cleared before the clock stops. Clock-tree synthesis builds trees only under the two gates, so CLK
 drives the two synchroniser flops and the two gates directly, and hold repair pads the synchroniser's
-path (hold slack 0.096 ns). The logic bench runs the gates as a latch and AND in the RTL and checks RDY
+path (hold slack 0.096 ns in the run above). The logic bench runs the gates as a latch and AND in the RTL and checks RDY
 16 clocks after every release over park and wake cycles.
 
 The `pd` bench holds the routed sequencer, the only row that depends on the clock tree. It measures
@@ -164,7 +164,7 @@ the sequencer's current alone, and the project row `pd_logic_current` holds it t
 so nearly all of the parked current is the clock inside the four cells that CLK still reaches (a
 scratch run of the sequencer alone at tt and 85 C, outside the benches). The other whole-circuit
 benches keep the synthesised netlist of the same RTL, because `top` on the routed one took 8 minutes at
-ss_cold against 4.5 minutes.
+ss_cold against 4.5 minutes (a trial run of a scratch copy of the deck, outside the benches).
 
 ## Driver model
 
@@ -215,7 +215,7 @@ are interdigitated ABBA in six-finger units in the row above them. The tail flan
 halves. The mirror and its cascodes each form one row ABBA of two-finger units with a dummy at each
 end, four fingers a device, so that the centroids of both sides coincide in every row. Substrate ties
 ring the NMOS, the core has one VSS, and every port is labelled on metal in the top cell. The core is
-58.9 by 59.8 um (3526 um2), and its farthest N+ lies 9.2 um from a substrate tie, against 20 um.
+58.9 by 59.8 um (3526 um2, the area that the sign-off measures), and its farthest N+ lies 9.2 um from a substrate tie, against 20 um.
 
 ![kd_core](doc/kd_core.png)
 
@@ -237,7 +237,7 @@ gain of 48 dB without boosting and 69.5 dB with it, which puts the locked 66 dB 
 booster gain. Both benches make VBP, VBN and VCASP from bench currents into diode-connected kit
 devices. In the run above both configurations end SIGNOFF PASS.
 
-The extracted wiring (`make wiring`, which `.ci/run` prints) is far above the loads that the
+The extracted wiring (`make wiring` on commit aabdd80, which `.ci/run` prints) is far above the loads that the
 schematics carried on the folding nodes, the mirror gate and the pair's inner nodes. Most of it is the
 coupling between the PCells' own source and drain strips and to the gates beside them, which no routing
 can remove at these finger counts.
