@@ -102,16 +102,40 @@ test: rtl routed layout model
 pytest: rtl routed layout model
 	python3 -m pytest -q tests
 
-# Print the wall time of each configuration, because CI has a time budget
+# Print the wall time of each configuration, because CI has a time budget. The 3.3 V variant's
+# configuration runs in the background on HV_JOBS cores beside the others, whose runs leave cores
+# idle in their long single-threaded decks; its log is printed once all are done.
+HV_CONFIGS := signoff/kudzu_hv.toml
+HV_JOBS ?= 4
+SERIAL_CONFIGS := $(filter-out $(HV_CONFIGS),$(CONFIGS))
+
 signoff: rtl routed layout model
-	@for config in $(CONFIGS); do \
+	@for config in $(HV_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config: in the background on $(HV_JOBS) cores, log in $(BUILD)/signoff_$$name.log"; \
+	  ( start=$$(date +%s); status=0; \
+	    signoff run $$config -j $(HV_JOBS) > $(BUILD)/signoff_$$name.log 2>&1 || status=$$?; \
+	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s" >> $(BUILD)/signoff_$$name.log; \
+	    echo $$status > $(BUILD)/signoff_$$name.status ) & \
+	done; \
+	status=0; \
+	for config in $(SERIAL_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  start=$$(date +%s); \
-	  status=0; \
-	  signoff run $$config || status=$$?; \
+	  config_status=0; \
+	  signoff run $$config || config_status=$$?; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  [ $$config_status -eq 0 ] || status=$$config_status; \
+	done; \
+	wait; \
+	for config in $(HV_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; \
+	  cat $(BUILD)/signoff_$$name.log; \
+	  config_status=$$(cat $(BUILD)/signoff_$$name.status 2>/dev/null || echo 1); \
+	  [ "$$config_status" -eq 0 ] || status=$$config_status; \
+	done; \
+	exit $$status
 
 # Sequencer testbench and flow, as CI runs them
 .PHONY: logic

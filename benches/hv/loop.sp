@@ -45,8 +45,8 @@ xrsk1 RF1 RVBN 0 0 sg13_hv_nmos w=250u l=1u ng=50 $ XSK1
 xrsk2 RF2 RVBN 0 0 sg13_hv_nmos w=250u l=1u ng=50 $ XSK2
 xrcn1 RO1 RVCASN RF1 0 sg13_hv_nmos w=150u l=0.5u ng=30 $ XCN1
 xrcn2 RG RVCASN RF2 0 sg13_hv_nmos w=150u l=0.5u ng=30 $ XCN2
-xrup RF1 RINP RXP RXP sg13_hv_pmos w=60u l=0.45u ng=12 $ XUP
-xrun RF2 RINN RXN RXN sg13_hv_pmos w=60u l=0.45u ng=12 $ XUN
+xrup RF1 RINP RXP RXP sg13_hv_pmos w=72u l=0.45u ng=12 $ XUP
+xrun RF2 RINN RXN RXN sg13_hv_pmos w=72u l=0.45u ng=12 $ XUN
 xrtail RT RVBP VDDH VDDH sg13_hv_pmos w=200u l=1u ng=40 $ XTAIL
 
 .control

@@ -5,12 +5,12 @@
 XTAIL T VBP VDDH VDDH sg13_hv_pmos w=200u l=1u ng=40 $ 20 VBP units, 200 uA for 100 V/us into Cc
 
 * composite inputs, lower devices in the well on T
-XLP XP INP T T sg13_hv_pmos w=60u l=0.45u ng=12 $ same W/L as upper, so it stays in triode
-XLN XN INN T T sg13_hv_pmos w=60u l=0.45u ng=12 $ same W/L as upper, so it stays in triode
+XLP XP INP T T sg13_hv_pmos w=72u l=0.45u ng=12 $ same W/L as upper, so it stays in triode; 72u brings the offset sigma under 4 mV (60u gave 4.07)
+XLN XN INN T T sg13_hv_pmos w=72u l=0.45u ng=12 $ same W/L as upper, so it stays in triode; 72u brings the offset sigma under 4 mV (60u gave 4.07)
 
 * composite inputs, upper devices in own wells
-XUP F1 INP XP XP sg13_hv_pmos w=60u l=0.45u ng=12 $ short L for the lower Vth at the top window
-XUN F2 INN XN XN sg13_hv_pmos w=60u l=0.45u ng=12 $ short L for the lower Vth at the top window
+XUP F1 INP XP XP sg13_hv_pmos w=72u l=0.45u ng=12 $ short L for the lower Vth at the top window; width as the lower device
+XUN F2 INN XN XN sg13_hv_pmos w=72u l=0.45u ng=12 $ short L for the lower Vth at the top window; width as the lower device
 
 * folding sinks
 XSK1 F1 VBN VSS VSS sg13_hv_nmos w=250u l=1u ng=50 $ 25 VBN units, more than the tail so the slew is I_tail/Cc
