@@ -103,18 +103,19 @@ pytest: rtl routed layout model
 	python3 -m pytest -q tests
 
 # Print the wall time of each configuration, because CI has a time budget. The 3.3 V variant's
-# configuration runs in the background on HV_JOBS cores beside the others, whose runs leave cores
-# idle in their long single-threaded decks; its log is printed once all are done.
+# configuration runs in the background at the lowest priority beside the others, so that it takes
+# the cores that their long single-threaded decks leave idle and does not slow them; its log is
+# printed once all are done.
 HV_CONFIGS := signoff/kudzu_hv.toml
-HV_JOBS ?= 4
+HV_JOBS ?= 8
 SERIAL_CONFIGS := $(filter-out $(HV_CONFIGS),$(CONFIGS))
 
 signoff: rtl routed layout model
 	@for config in $(HV_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config: in the background on $(HV_JOBS) cores, log in $(BUILD)/signoff_$$name.log"; \
+	  echo "signoff run $$config: in the background at nice 19 on $(HV_JOBS) cores, log in $(BUILD)/signoff_$$name.log"; \
 	  ( start=$$(date +%s); status=0; \
-	    signoff run $$config -j $(HV_JOBS) > $(BUILD)/signoff_$$name.log 2>&1 || status=$$?; \
+	    nice -n 19 signoff run $$config -j $(HV_JOBS) > $(BUILD)/signoff_$$name.log 2>&1 || status=$$?; \
 	    echo "signoff run $$config took $$(( $$(date +%s) - start )) s" >> $(BUILD)/signoff_$$name.log; \
 	    echo $$status > $(BUILD)/signoff_$$name.status ) & \
 	done; \

@@ -17,14 +17,14 @@ xbclk CLK CLKI DBENCH 0 sg13g2_buf_2
 vrst RSTI 0 pwl(0 0 20n 0 20.1n {dvdd})
 xbrst RST_N RSTI DBENCH 0 sg13g2_buf_2
 
-* release at 602 ns, a short track, then a park requested inside its hold, due at 815 ns
-vpdr PDRI 0 pwl(0 {dvdd} 602n {dvdd} 602.1n 0 652n 0 652.1n {dvdd})
+* release at 402 ns, a short track, then a park requested inside its hold, due at 615 ns
+vpdr PDRI 0 pwl(0 {dvdd} 402n {dvdd} 402.1n 0 452n 0 452.1n {dvdd})
 xbpdr PD_REQ PDRI DBENCH 0 sg13g2_buf_2
-vtrkr TRKRI 0 pwl(0 0 628n 0 628.1n {dvdd} 648n {dvdd} 648.1n 0)
+vtrkr TRKRI 0 pwl(0 0 428n 0 428.1n {dvdd} 448n {dvdd} 448.1n 0)
 xbtrkr TRK_REQ TRKRI DBENCH 0 sg13g2_buf_2
 
 * column source at both ends of the range
-vsrc SRC 0 pwl(0 0.30 300n 0.30 301n 1.70)
+vsrc SRC 0 pwl(0 0.30 200n 0.30 201n 1.70)
 rsrc SRC VIN 10k
 
 * driver with its sequencer and level shifters into the sampler
@@ -37,20 +37,20 @@ xs VDDH 0 OUT CS TRK TRK_N kdh_sampler
 .control
 set num_threads=1
 save i(vdd) i(vdvdd) v(xtop.pd) v(vddh)
-tran 1n 950n
+tran 1n 750n
 
-* average over ten whole clock periods at each level, 200 ns after the start and after the step
-meas tran vdd_low avg i(vdd) from=200n to=300n
-meas tran vdd_high avg i(vdd) from=500n to=600n
-meas tran dvdd_low avg i(vdvdd) from=200n to=300n
-meas tran dvdd_high avg i(vdvdd) from=500n to=600n
+* average over ten whole clock periods at each level, 80 ns after the reset and 99 ns after the step
+meas tran vdd_low avg i(vdd) from=100n to=200n
+meas tran vdd_high avg i(vdd) from=300n to=400n
+meas tran dvdd_low avg i(vdvdd) from=100n to=200n
+meas tran dvdd_high avg i(vdvdd) from=300n to=400n
 
 * the same after a release, a track and its hold, and the park that followed
-meas tran vdd_parked avg i(vdd) from=850n to=950n
-meas tran dvdd_awake avg i(vdvdd) from=700n to=800n
-meas tran dvdd_parked avg i(vdvdd) from=850n to=950n
-meas tran pd_awake find v(xtop.pd) at=700n
-meas tran pd_parked find v(xtop.pd) at=850n
+meas tran vdd_parked avg i(vdd) from=650n to=750n
+meas tran dvdd_awake avg i(vdvdd) from=500n to=600n
+meas tran dvdd_parked avg i(vdvdd) from=650n to=750n
+meas tran pd_awake find v(xtop.pd) at=500n
+meas tran pd_parked find v(xtop.pd) at=650n
 
 let analog = -1e6 * vdd_low
 if -1e6 * vdd_high > analog
@@ -74,10 +74,10 @@ echo "pd: DVDD awake $&awake uA, parked after reset and after a park $&logic uA"
 * a driver that never woke would read as parked and prove nothing of the park.
 let half = 0.5 * v(vddh)[0]
 if pd_awake > half
-  echo "pd: FAIL PD is high at 700 ns, so the driver was never released"
+  echo "pd: FAIL PD is high at 500 ns, so the driver was never released"
 else
   if pd_parked < half
-    echo "pd: FAIL PD is low at 850 ns, so the driver did not park"
+    echo "pd: FAIL PD is low at 650 ns, so the driver did not park"
   else
     echo "i_pd_ua = $&analog"
     echo "dvdd_awake_ua = $&awake"

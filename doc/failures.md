@@ -694,3 +694,47 @@ to 950 ns (5 min 13 s).
 The flow's new check for unconstrained endpoints found one on the design as it was: the false path on
 PD_REQ left the first synchroniser flop's D unconstrained. PD_REQ now has an input delay of 0 on the
 clock, with a false path for hold only.
+
+## 3.3 V variant: level shifter at the weak crossing
+
+kdh_ls was sized at the crossing where it can stick: DVDD 1.08 V, VDDH 3.6 V, sf, -40 C (corner ls_flip
+of signoff/kudzu_hv.toml, ls bench, schematic). Against the 1u/0.4u cross-coupled hv PMOS, hv NMOS
+pull-downs of 3u/0.45u did not flip, and 4u flipped only after 10.8 ns. The pull-downs are 8u/0.45u
+(two fingers), twice the least width that flips: the ls bench then prints all four edges flipped with
+0.930 ns of delay at ls_flip and 0.611 ns at ls_delay (fs, DVDD 1.32 V, VDDH 3.0 V, 85 C), and at most
+0.046 ns of skew between TRK and TRK_N at the sampler's gates.
+
+## 3.3 V variant: start-up bench stopped at its first time point
+
+The first start-up bench of the variant built its own level shifter from a kit buffer whose input sat at
+DVDD while the bench's DVDD ramped from 0 V, and ngspice stopped at the first time point ("timestep too
+small", node xbpd.net1, tt). The bench now drives PD and the sampler's gates through kdh_ls from kit
+buffers whose inputs stay within their ramping supply, as in the whole circuit, and the row reads
+3.08 mV at tt (signoff sim, schematic).
+
+## 3.3 V variant: input noise and offset of the first core
+
+The first kdh_core (composites of 60u/0.45u, sinks 250u/1u, mirror 150u/1u) gave 21.5 nV/rtHz at 1 MHz at
+tt against the stretch row's 15, and an offset sigma of 4.07 mV against 4 (30 samples, tt); the signoff
+run of signoff/kudzu_hv.toml on commit bc863ab read the noise from 18.9 (ss_cold) to 24.6 nV/rtHz
+(ss_hot). A .noise run of the noise bench at tt with one summary point, outside the sign-off, put two
+thirds of the output noise power in the two folding sinks (channel thermal 31 %, flicker 14 %, induced gate noise and the gate, well and bulk
+resistances the rest), 22 % in the PMOS mirror and 11 % in the composites, so the sinks' and mirror's
+gm over the composites' sets both rows. Each attempt below ran the noise and loop benches at tt on the
+schematic (signoff sim).
+
+1. Composites twice as wide (120u): 16.3 nV/rtHz, but the phase margin fell from 77.1 to 61.7 deg at
+   tt (UGB 73.9 MHz); with Rz at about 2.4 kOhm instead of 1.6, 61.2 deg. Not kept.
+2. Composites three times as wide (180u): 14.1 nV/rtHz, phase margin 55.5 deg at tt; with Rz at about
+   2.4 kOhm, 59.0 deg and 87.5 MHz. ff_hot runs 7 deg under tt on the first core's loop, so this would
+   miss the phase-margin row there. Not kept.
+3. Mirror at L = 2u (150u): 20.7 nV/rtHz and 3.86 mV of offset sigma, but the mirror's gate pole took
+   the UGB from 70.1 to 57.6 MHz and the margin to 69.0 deg at tt, which would cost the settling row its
+   margin at ss_hot (42.5 of 50 ns). With composites of 90u as well: 17.6 nV/rtHz, 3.29 mV, 60.0 deg.
+   Not kept.
+
+Kept: composites of 72u, which give 3.79 mV of offset sigma and 20.0 nV/rtHz at tt, 65.9 deg at ff_hot
+and 42.8 ns of settling at ss_hot (signoff sim of the loop and settle benches at those corners). The
+input_noise stretch row stays unmet, listed in signoff/pending; it gates nothing. Meeting it needs the
+sinks' noise cut by more than half, for example by degenerated sinks with F raised into the folding
+cascode's spare margin (328 mV at OUT = 0.30 V, tt), which is a change of the bias as well as the core.
