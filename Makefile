@@ -162,6 +162,19 @@ plots:
 results:
 	python3 scripts/results.py --run "$(RUN_NAME)" spec $(RUN_FOLDER)
 
+# The same for the 3.3 V variant, from the run folder of signoff/kudzu_hv.toml; its plots are
+# written as doc/hv_*.png
+HV_RUN_FOLDER ?= build/signoff/kudzu_hv
+HV_RUN_NAME ?= the sign-off run in $(HV_RUN_FOLDER)
+
+.PHONY: hv_plots hv_results
+
+hv_plots:
+	python3 scripts/plots.py $(HV_RUN_FOLDER) --run "$(HV_RUN_NAME)" --only loop wake --prefix hv_
+
+hv_results:
+	python3 scripts/results.py --config signoff/kudzu_hv.toml --run "$(HV_RUN_NAME)" spec $(HV_RUN_FOLDER)
+
 # Crossing runs outside CI, recorded in doc/crossings.md
 .PHONY: crossings
 

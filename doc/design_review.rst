@@ -265,8 +265,11 @@ work that will cover it.
      - One shifter for TRK drives both sampler gates through matched hv stages. The shifters are
        sized at DVDD 1.08 V, VDDH 3.6 V, sf and -40 C, and rows ``ls_flip`` and ``ls_delay`` (fs,
        DVDD 1.32 V, VDDH 3.0 V, 85 C) are added to ``signoff/kudzu_hv.toml``.
-     - Open. The work that builds the level shifter of the 3.3 V variant adds the ``ls`` bench,
-       which prints flip, delay and skew at the sampler at both crossings
+     - ``ls`` bench of ``signoff/kudzu_hv.toml`` (kdh_ls into the sampler's gates), which prints
+       flip, delay and skew at both crossings; rows ``ls_flip`` (4 of 4 edges at sf, DVDD 1.08 V,
+       VDDH 3.6 V, -40 C), ``ls_delay`` (0.611 ns at fs, DVDD 1.32 V, VDDH 3.0 V, 85 C) and
+       ``sampler_skew`` (0.046 ns or less at the four corners and both crossings), schematic, signoff
+       run of ``signoff/kudzu_hv.toml`` on commit bc863ab
    * - DR-18
      - The routed kd_seq in every whole-circuit bench. The pd bench on it took about four times as
        long, and ``top`` and ``top_pd`` take 4 to 5.3 minutes a corner already, so CI would reach 27 to

@@ -212,7 +212,7 @@ def plot_step(args, entries, plt):
     axes[0].legend(fontsize=7)
     figure.suptitle(f"Steps between 0.10 and 0.40 V on CS at {corner}, {args.run}", fontsize=9)
     figure.tight_layout()
-    save(figure, os.path.join(args.doc, "step.png"))
+    save(figure, os.path.join(args.doc, args.prefix + "step.png"))
     plt.close(figure)
 
 
@@ -236,7 +236,7 @@ def plot_loop(args, entries, plt):
         axis.grid(alpha=0.3, which="both")
     magnitude_axis.set_title(f"Loop gain at {corner} ({folder_view(folder)}), {args.run}", fontsize=9)
     figure.tight_layout()
-    save(figure, os.path.join(args.doc, "loop_gain.png"))
+    save(figure, os.path.join(args.doc, args.prefix + "loop_gain.png"))
     plt.close(figure)
 
 
@@ -263,9 +263,9 @@ def plot_wake(args, entries, plt):
     request_axis.set_ylabel("PD_REQ (V)", color="grey")
     axis.legend(fontsize=7, loc="center right")
     axis.grid(alpha=0.3)
-    axis.set_title(f"Wake-up towards 0.10 V at {corner} ({folder_view(folder)}), {args.run}", fontsize=9)
+    axis.set_title(f"Wake-up towards {final:.2f} V at {corner} ({folder_view(folder)}), {args.run}", fontsize=9)
     figure.tight_layout()
-    save(figure, os.path.join(args.doc, "wake.png"))
+    save(figure, os.path.join(args.doc, args.prefix + "wake.png"))
     plt.close(figure)
 
 
@@ -293,7 +293,7 @@ def plot_grid(args, entries, plt):
         axis.axis("off")
     figure.colorbar(image, ax=axes, label="settling error at 50 ns (%)")
     figure.suptitle(f"Model settling error on every step of the grid, {args.grid_run}", fontsize=9)
-    save(figure, os.path.join(args.doc, "model_grid.png"))
+    save(figure, os.path.join(args.doc, args.prefix + "model_grid.png"))
     plt.close(figure)
 
 
@@ -308,7 +308,7 @@ def plot_offset(args, entries, plt):
     axis.set_title(f"Offset of {len(values)} mismatch samples ({folder_view(folder)}),\n"
                    f"mean {values.mean():.2f} mV, sigma {sigma:.2f} mV, {args.run}", fontsize=9)
     figure.tight_layout()
-    save(figure, os.path.join(args.doc, "offset.png"))
+    save(figure, os.path.join(args.doc, args.prefix + "offset.png"))
     plt.close(figure)
 
 
@@ -329,6 +329,7 @@ def main(argv=None):
     parser.add_argument("--grid", default="doc/model_grid.csv")
     parser.add_argument("--grid-run", default="model grid of doc/model_grid.csv")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--prefix", default="", help="put before each plot's file name, such as hv_")
     args = parser.parse_args(argv)
 
     makers = {"step": plot_step, "loop": plot_loop, "wake": plot_wake, "grid": plot_grid,

@@ -342,14 +342,14 @@ make plots RUN_NAME="the CI run of commit abc1234"
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels |
+| cells/ | one hand-written subcircuit a block, with the reason for each size beside the device; kd_opamp and kd_top are the levels; cells/hv/ holds the 3.3 V variant's blocks, with kdh_opamp and kdh_top as its levels |
 | rtl/ | kd_seq in SystemVerilog |
 | model/ | the driver's Verilog-A model |
 | flow/ | the OpenROAD flow settings, constraints and timing report script for kd_seq |
 | layout/ | the scripts that draw kd_core and kd_boost from the kit's PCells, their rule measures and their pictures |
 | scripts/ | sequencer synthesis and its SPICE writer with the SPEF reader, waveform measurements, the model bench and its grid, the logic bench and the flow, crossing runs, extracted wiring, the datasheet's results table and plots |
-| benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml` |
-| signoff/ | the sign-off configurations (the driver, and each drawn block), the locked limits and the pending list |
+| benches/ | ngspice testbenches, one a bench of `signoff/kudzu.toml`; benches/hv/ those of `signoff/kudzu_hv.toml` |
+| signoff/ | the sign-off configurations (the driver, each drawn block and the 3.3 V variant), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet with its plots, the model's description and grid table, design review, design failures and the crossing table |
