@@ -37,6 +37,12 @@ xs VDD 0 OUT CS TRK TRK_N kd_sampler
 * KLU factors this matrix far faster than the default solver, most of all at ss_cold,
 * and gives the same figures
 .options klu
+* A relative tolerance of 1e-3 here about halves the time of this deck, which CI's 25 minutes need
+* beside the 3.3 V variant. Run by signoff sim at each corner on the tree of commit 1606745, against
+* its clean-clone CI run at the configuration's 1e-4, the five whole-circuit decks moved main by
+* 0.0003 % at most, main_pd_request by 0.02 % (ff_hot), wake_up_rising by 4.7 ns (ff_hot) and
+* pd_logic_current by 3.6 %, far inside every limit.
+.options reltol=1e-3
 
 .control
 set num_threads=1

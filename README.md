@@ -37,7 +37,11 @@ transistors at each corner and compare it with them. The sequencer's bench runs 
 its flow times the routed netlist. CI repeats the run on every landing and leaves the full table in
 `build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed
-mismatch samples.
+mismatch samples. The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
+relative tolerance of 1e-3, which about halves their time, so that CI stays within 25 minutes with the
+3.3 V variant beside the driver; the figures that this moved are in `doc/failures.md` (CI over its 25
+minutes), the largest being main_pd_request at ff_hot (0.0247 to 0.00438 %) and wake_up_rising at
+ff_hot (43.8 to 48.5 ns).
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -269,6 +273,86 @@ The figures in brackets are the schematics' (`signoff sim` of both benches at ea
 aabdd80 with `--schematic --samples 0`). The drawn blocks cost at most 2.2 degrees of phase margin and
 add 0.9 to 2.5 ns of settling, while their wiring raises the crossover by 4 to 10 %.
 
+## The 3.3 V variant (kudzu-drive hv)
+
+Kudzu-drive hv is the same column driver for sensors whose pixel array and column lines run at 3.3 V.
+It is built from sg13_hv devices on an analog supply VDDH of 3.0 to 3.6 V and buffers a column range of
+0.30 to 1.70 V onto the ADC's 2 pF sample, held to the 1.2 V driver's rows with the same limits. Stage 1
+is a folded cascode with an hv PMOS tail, two hv self-cascode composites (each upper device in an n-well
+of its own tied to its source), plain NMOS folding cascodes, since the gain row needs no boosters, and
+a wide-swing PMOS mirror. Stage 2 is an hv NMOS common source with an hv PMOS load, a cap_cmim Miller
+capacitor and an rppd nulling resistor. The sequencer kd_seq is the 1.2 V driver's, unchanged, on its
+own logic supply DVDD of 1.08 to 1.32 V. Two level shifters (kdh_ls) carry its PD and TRK up to VDDH,
+and the sampler's two gates both come from the TRK shifter through matched hv inverters, so that their
+edges stay together. Every block is a hand-written schematic in `cells/hv/`. None is drawn yet and the
+model has no hv card; both stand in `signoff/pending`.
+
+```
+         10 kOhm (bench)    stage 1                  stage 2
+ column --/\/\/-- VIN --->+----------------+        +--------------+
+                          | kdh_core       |--O1--->| kdh_stage2   |---+--- OUT ---[ kdh_sampler ]--- CS
+                 +- INN ->| hv composite   |        | hv NMOS CS,  |   |           hv TG + 2 pF cap_cmim
+                 |        | PMOS pair,     |        | Cc + Rz      |   |               ^ TRK, TRK_N (VDDH)
+                 |        | folded cascode |        +--------------+   |               |
+                 |        +----------------+                           |          [ kdh_ls ]
+                 +-----------------------------------------------------+               ^ TRK (DVDD)
+                                                                                        |
+  IREF 10 uA -->[ kdh_bias ]-- VBN VCASN VBP VCASP   [ kdh_startup ]           [ kd_seq ] on DVDD <- CLK RST_N
+                                                                                        | PD (DVDD)   PD_REQ TRK_REQ
+                  PD (VDDH) to every block of the driver <------------------- [ kdh_ls ]
+```
+
+Every figure below comes from the clean-clone CI run of commit 1606745 (`.ci/run` with an empty HOME,
+`signoff run signoff/kudzu_hv.toml` inside `make test`), with every block simulated as its schematic
+and the kit's ngspice models. That run ends SIGNOFF PASS on this configuration, with the unmet
+input-noise stretch row as a note. A row with a single figure is taken at tt alone, and the level
+shifter's rows at the supply crossings.
+
+| row | view | limit | tt | ss_cold | ss_hot | ff_hot | supply crossings |
+|---|---|---|---|---|---|---|---|
+| main_tt | schematic | at most 0.1 % | 0.00466 % |  |  |  |  |
+| main | schematic | at most 0.1 % | 0.00466 % | 0.00306 % | 0.0197 % | 0.00733 % |  |
+| main_pd_request | schematic | at most 0.1 % | 0.0287 % | 0.0372 % | 0.0148 % | 0.0101 % |  |
+| pd_current (85 C) | schematic | at most 1 uA | 0.0176 uA | 0.0209 uA | 0.0209 uA | 0.0284 uA |  |
+| wake_up | schematic | at most 200 ns | 64.5 ns | 66.5 ns | 68.0 ns | 66.9 ns |  |
+| wake_up_rising | schematic | at most 200 ns | 72.8 ns | 76.5 ns | 83.8 ns | 71.0 ns |  |
+| settling | schematic | at most 50 ns | 38.0 ns | 34.1 ns | 42.8 ns | 39.9 ns |  |
+| ugb | schematic | at least 40 MHz | 72.5 MHz | 78.7 MHz | 61.4 MHz | 67.4 MHz |  |
+| phase_margin | schematic | at least 55 deg | 72.7 deg | 77.5 deg | 78.0 deg | 65.9 deg |  |
+| dc_gain | schematic | at least 66 dB | 82.9 dB | 83.1 dB | 81.4 dB | 81.0 dB |  |
+| active_current | schematic | at most 1.6 mA | 1.06 mA |  |  |  |  |
+| startup | schematic | at most 5 mV | 2.87 mV | 2.32 mV | 2.31 mV | 3.59 mV |  |
+| ls_flip | schematic | at least 4 |  |  |  |  | 4.00 at ls_flip |
+| ls_delay | schematic | at most 2 ns |  |  |  |  | 0.611 ns at ls_delay |
+| sampler_skew | schematic | at most 0.2 ns | 0.0272 ns | 0.0133 ns | 0.0139 ns | 0.0224 ns | 0.0460 ns at ls_flip, 0.0346 ns at ls_delay |
+| offset_sigma (stretch) | schematic | at most 4 mV | 3.79 mV (sigma of 30) |  |  |  |  |
+| input_noise (stretch) | schematic | at most 15 nV/rtHz | **20.0 nV/rtHz (unmet)** | **17.6 nV/rtHz (unmet)** | **22.9 nV/rtHz (unmet)** | **21.8 nV/rtHz (unmet)** |  |
+
+The input-noise stretch row is unmet at every corner: two thirds of the noise power comes from the
+folding sinks, and the three recorded attempts at it (`doc/failures.md`) cost phase margin or
+crossover that the rows need. It stands in `signoff/pending` and gates nothing. The level shifters flip at the weak
+crossing, stay within 0.611 ns of delay at the slow one, and keep TRK and TRK_N within 0.046 ns of each
+other at the sampler's gates at every corner and crossing.
+
+Its configuration, `signoff/kudzu_hv.toml`, holds rows of the project's own, since the specification
+sets no figure for the variant, and has no lock. Its corners are tt (VDDH 3.3 V, DVDD 1.2 V, 27 C),
+ss_cold (3.0 V, 1.08 V, -40 C), ss_hot (3.0 V, 1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C), with
+passives as for the 1.2 V driver, and two supply crossings that only the level shifter's rows name:
+ls_flip (sf, DVDD 1.08 V, VDDH 3.6 V, -40 C), where the weakest pull-down meets the strongest
+cross-coupled PMOS, and ls_delay (fs, DVDD 1.32 V, VDDH 3.0 V, 85 C). The benches in `benches/hv/` are
+the 1.2 V driver's with the range scaled, and each drives PD and the sampler's gates through kdh_ls
+from kit buffers. `top`, `top_pd`, `wake`, `wake_rise` and `pd` run all of kdh_top with the
+synthesised kd_seq as kit cells. They run at a relative tolerance of 1e-3, which halves their time:
+the top deck at tt, run outside the sign-off on the tree of commit c921aa8, read a held error of
+0.00466 % in 5479 time points at 1e-3 against 0.00472 % in 12963 at the configuration's 1e-4.
+
+The loop gain at the corner of the least phase margin (ff_hot) and the wake-up towards 0.30 V at the
+corner of the slowest wake-up (ss_hot), from the same run:
+
+![Loop gain of the 3.3 V variant](doc/hv_loop_gain.png)
+
+![Wake-up of the 3.3 V variant](doc/hv_wake.png)
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim code model, Yosys with
@@ -336,6 +420,18 @@ carry that name. The plots of the model need a run with the model bench.
 ```
 make -s results RUN_NAME="the CI run of commit abc1234"
 make plots RUN_NAME="the CI run of commit abc1234"
+```
+
+Run the 3.3 V variant's whole circuit at the typical corner, or its whole sign-off (about 4 minutes
+on 8 cores alone). `make test` runs `signoff run signoff/kudzu_hv.toml` in the background at the lowest
+priority beside the other configurations and prints its log after theirs. Print the variant's results
+table and redraw its plots (`doc/hv_loop_gain.png`, `doc/hv_wake.png`) from that run, naming it:
+
+```
+signoff sim signoff/kudzu_hv.toml top top_pd --corner tt
+signoff run signoff/kudzu_hv.toml
+make -s hv_results HV_RUN_NAME="the CI run of commit abc1234"
+make hv_plots HV_RUN_NAME="the CI run of commit abc1234"
 ```
 
 ## Layout of the tree

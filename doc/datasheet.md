@@ -78,7 +78,11 @@ from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s on 
 clean-clone CI run of commit f26174e gave the same figures. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed mismatch samples. The table
 is written by `scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as
-shown in Regenerating the figures.
+shown in Regenerating the figures. The five whole-circuit benches (top, top_pd, wake, wake_rise and pd)
+have since run at a relative tolerance of 1e-3 in place of 1e-4, which about halves their time. Run so at
+each corner, they moved main_pd_request at ff_hot from 0.0247 to 0.00438 % and wake_up_rising at ff_hot
+from 43.8 to 48.5 ns, and every other whole-circuit figure by less (design failures, "CI over its 25
+minutes"); every row stays met.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot | verdict | sign-off report |
 |---|---|---|---|---|---|---|---|---|
@@ -353,6 +357,137 @@ above runs as shown in ngspice 45 from the project's root after `make model`, an
 transistors but the 20 mV steps up to 34 % away from them (see Driver model), so keep that margin on
 any settling figure that you take from it.
 
+## The 3.3 V variant (kudzu-drive hv)
+
+Kudzu-drive hv buffers a column line of a sensor whose pixel array and column lines run at 3.3 V onto
+the 2 pF sample of a column ADC. It is the same two-stage driver built from IHP SG13G2 sg13_hv devices,
+on an analog supply VDDH of 3.0 to 3.6 V, over a column range of 0.30 to 1.70 V, between -40 and 85 C.
+The sequencer kd_seq is the 1.2 V driver's, unchanged, on its own logic supply DVDD, and two level
+shifters carry its PD and TRK up to VDDH. Every block of the variant is a schematic: none is drawn, and
+the Verilog-A model has no card for it. Its rows are the project's own, with the 1.2 V driver's limits,
+in `signoff/kudzu_hv.toml`.
+
+### Pins of kdh_top
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDH, VSS | supply | 3.0 to 3.6 V | analog supply, also of the level shifters' outputs and of the sampler's gates; every current figure of the variant measures it |
+| DVDD | supply | 1.08 to 1.32 V | sequencer and the level shifters' input stages, on its own pin; its current is printed apart |
+| VIN | input | 0.30 to 1.70 V | column line, through its source resistance |
+| OUT | output | 0.30 to 1.70 V | driver output, to the sampling switch |
+| IREF | input | 10 uA into the pin | reference current from your own supply, kept on while parked |
+| CLK, RST_N, PD_REQ, TRK_REQ | input | DVDD | as for the 1.2 V driver |
+| TRK, TRK_N | output | VDDH | sampling switch gates, both from the TRK level shifter |
+| RDY | output | DVDD | as for the 1.2 V driver |
+
+### Operation
+
+A row runs through the same release, track, hold and park as on the 1.2 V driver, from the same
+sequencer and clock. PD and TRK leave kd_seq at DVDD levels. Each goes through a level shifter of its
+own (kdh_ls: an inverter on DVDD, two hv NMOS pull-downs, a cross-coupled hv PMOS pair and three
+matched hv inverters on each output), which draws no static current in either state. PD drives the
+park switches and the bias of every block of the driver. TRK and TRK_N both come from the TRK shifter,
+whose two outputs are the complements of one latch, so the sampler's gates switch together; kd_seq's
+own TRK_N output is left unloaded. The shifter adds its delay (0.47 to 1.03 ns at the four corners) to
+the release and to each edge of the track.
+
+DVDD and VDDH may sit anywhere in their ranges against each other: the ls bench runs the shifters at
+the two crossings, DVDD 1.08 V against VDDH 3.6 V (sf, -40 C, where a shifter could stick) and DVDD
+1.32 V against VDDH 3.0 V (fs, 85 C, the slowest edge). The start-up bench ramps VDDH and DVDD together
+from 0 V in 10 us; other power-up orders are not simulated.
+
+During a wake the switch closes as soon as the driver is released, while OUT is still parked at VSS, so
+the sample first falls towards VSS (to between 0.009 and 0.216 V at the four corners, in both wake
+benches) before the driver takes it to the input; on the way up to 1.70 V it overshoots to at most
+2.13 V (ff_hot). The wake-up figures below are taken on the sample and include both.
+
+### Figures
+
+Every figure of the variant comes from a simulation in ngspice with the kit's models, with every block
+simulated as its schematic (the view column says "schematic"), and kd_seq as the synthesised netlist of
+kit cells in the whole-circuit rows. The table comes from the clean-clone CI run of commit 1606745
+(`signoff run signoff/kudzu_hv.toml` inside `make test`, which ended SIGNOFF PASS on this
+configuration). It is written by `scripts/results.py` (`make -s hv_results`) and is not edited by hand.
+The corners are tt (VDDH 3.3 V, DVDD 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C), ss_hot (3.0 V,
+1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C), and the supply crossings ls_flip (sf, DVDD 1.08 V, VDDH
+3.6 V, -40 C) and ls_delay (fs, DVDD 1.32 V, VDDH 3.0 V, 85 C) serve the level shifter's rows alone.
+The whole-circuit benches run at a relative tolerance of 1e-3 and the others at 1e-4.
+
+| row | view | limit | tt | ss_cold | ss_hot | ff_hot | ls_flip | ls_delay | verdict | sign-off report |
+|---|---|---|---|---|---|---|---|---|---|---|
+| main_tt | schematic | at most 0.1 % | 0.00466 % |  |  |  |  |  | met | 0.0046613 % (at most 0.1) at tt |
+| main | schematic | at most 0.1 % | 0.00466 % | 0.00306 % | 0.0197 % | 0.00733 % |  |  | met | 0.0196843 % (at most 0.1) at ss_hot; 4 values from 0.0030648 to 0.019684 |
+| main_pd_request | schematic | at most 0.1 % | 0.0287 % | 0.0372 % | 0.0148 % | 0.0101 % |  |  | met | 0.037236 % (at most 0.1) at ss_cold; 4 values from 0.01012 to 0.037236 |
+| pd_current (85 C) | schematic | at most 1 uA | 0.0176 uA | 0.0209 uA | 0.0209 uA | 0.0284 uA |  |  | met | 0.0284486 uA (at most 1) at ff_hot temp=85; 4 values from 0.0176 to 0.028449 |
+| wake_up | schematic | at most 200 ns | 64.5 ns | 66.5 ns | 68.0 ns | 66.9 ns |  |  | met | 68.0106 ns (at most 200) at ss_hot; 4 values from 64.465 to 68.011 |
+| wake_up_rising | schematic | at most 200 ns | 72.8 ns | 76.5 ns | 83.8 ns | 71.0 ns |  |  | met | 83.8225 ns (at most 200) at ss_hot; 4 values from 71.006 to 83.823 |
+| settling | schematic | at most 50 ns | 38.0 ns | 34.1 ns | 42.8 ns | 39.9 ns |  |  | met | 42.8177 ns (at most 50) at ss_hot; 4 values from 34.111 to 42.818 |
+| ugb | schematic | at least 40 MHz | 72.5 MHz | 78.7 MHz | 61.4 MHz | 67.4 MHz |  |  | met | 61.4263 MHz (at least 40) at ss_hot; 4 values from 61.426 to 78.656 |
+| phase_margin | schematic | at least 55 deg | 72.7 deg | 77.5 deg | 78.0 deg | 65.9 deg |  |  | met | 65.8729 deg (at least 55) at ff_hot; 4 values from 65.873 to 77.96 |
+| dc_gain | schematic | at least 66 dB | 82.9 dB | 83.1 dB | 81.4 dB | 81.0 dB |  |  | met | 80.9798 dB (at least 66) at ff_hot; 4 values from 80.98 to 83.086 |
+| active_current | schematic | at most 1.6 mA | 1.06 mA |  |  |  |  |  | met | 1.0573 mA (at most 1.6) at tt |
+| startup | schematic | at most 5 mV | 2.87 mV | 2.32 mV | 2.31 mV | 3.59 mV |  |  | met | 3.5941 mV (at most 5) at ff_hot; 4 values from 2.3091 to 3.5941 |
+| ls_flip | schematic | at least 4 |  |  |  |  | 4.00 |  | met | 4 (at least 4) at ls_flip |
+| ls_delay | schematic | at most 2 ns |  |  |  |  |  | 0.611 ns | met | 0.6106 ns (at most 2) at ls_delay |
+| sampler_skew | schematic | at most 0.2 ns | 0.0272 ns | 0.0133 ns | 0.0139 ns | 0.0224 ns | 0.0460 ns | 0.0346 ns | met | 0.04598 ns (at most 0.2) at ls_flip; 6 values from 0.0133 to 0.04598 |
+| offset_sigma (stretch) | schematic | at most 4 mV | 3.79 mV (sigma of 30) |  |  |  |  |  | met, gates nothing | 3.786153 mV (at most 4) at tt, sigma of 30 samples |
+| input_noise (stretch) | schematic | at most 15 nV/rtHz | 20.0 nV/rtHz | 17.6 nV/rtHz | 22.9 nV/rtHz | 21.8 nV/rtHz |  |  | unmet, gates nothing | 22.8834 nV/rtHz (at most 15) at ss_hot; 4 values from 17.588 to 22.883, 4 outside |
+
+The level shifters, from the ls bench of the same run (kdh_ls from a kit buffer into the sampler's
+gates): delay from the input's edge at half DVDD to TRK or TRK_N at half VDDH, skew between TRK and
+TRK_N at the sampler's gates over both edges, and the static current of one shifter from each supply
+while it holds its state.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ls_flip | ls_delay |
+|---|---|---|---|---|---|---|
+| t_delay_ns | 0.584 | 0.873 | 1.03 | 0.470 | 0.929 | 0.611 |
+| skew_ns | 0.0272 | 0.0133 | 0.0139 | 0.0224 | 0.0460 | 0.0346 |
+| i_vddh_static_ua | 0.000162 | 0.000142 | 0.000170 | 0.000838 | 0.000196 | 0.000282 |
+| i_dvdd_static_ua | 8e-05 | 4.87e-06 | 0.000108 | 0.00752 | 2.75e-05 | 0.000887 |
+
+The DVDD current of the whole circuit, from the pd bench of the same run (85 C, synthesised kd_seq, which
+has no clock tree): awake 52.6 uA at tt, 43.9 uA at ss_cold and ss_hot and 62.7 uA at ff_hot, and parked
+(the worst of parked from reset at both input levels and after a release, track and park) 5.90, 5.13,
+5.13 and 7.76 uA. The variant has no row on it; the routed sequencer is not simulated in the variant.
+
+The held sample, from the top_pd bench of the same run: the sample held after a 200 ns track at 0.30 V
+(pedestal_low_mv) and after a 50 ns track at 1.70 V (pedestal_high_mv) against the input, and the ratio
+of the held swing to the input's (held_gain). The switch's charge, as it opens, sets most of it.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ls_flip | ls_delay |
+|---|---|---|---|---|---|---|
+| pedestal_low_mv | -14.0 | -10.8 | -10.5 | -18.4 | not run | not run |
+| pedestal_high_mv | -5.12 | -3.28 | -2.88 | -7.71 | not run | not run |
+| held_gain | 1.01 | 1.01 | 1.01 | 1.01 | not run | not run |
+
+The settle bench of the same run prints the worst overshoot of the sample beyond its final value and the
+worst kick of the column line at VIN, over the nine steps. Both come from the full-range steps: the
+driver slews and overshoots as it takes the 1.4 V step, and its input capacitance kicks the column line
+through the source's 10 kOhm.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ls_flip | ls_delay |
+|---|---|---|---|---|---|---|
+| overshoot_mv | 73.2 | 12.7 | 6.60 | 132 | not run | not run |
+| kick_mv | 240 | 247 | 238 | 219 | not run | not run |
+
+The noise at 1 MHz, from `.noise` with the sampler closed at VIN = 1.00 V (noise bench of the same run),
+input-referred with the source resistor noiseless, and the 10 kOhm resistor's own noise apart. As for the
+1.2 V driver, the noise of the switched sample is not simulated.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ls_flip | ls_delay |
+|---|---|---|---|---|---|---|
+| en_nv | 20.0 | 17.6 | 22.9 | 21.8 | not run | not run |
+| en_source_nv | 12.9 | 11.3 | 14.1 | 14.1 | not run | not run |
+
+### What is not met
+
+| item | state | reason |
+|---|---|---|
+| input_noise (stretch) | 17.6 to 22.9 nV/rtHz against 15 | two thirds of the noise power comes from the folding sinks; three recorded attempts (wider composites, a longer mirror) cost phase margin or crossover that the rows need; a stretch row gates nothing |
+| drawn blocks and model card | none | every block of the variant is a schematic and the model has no hv card |
+
+Both stand in `signoff/pending`.
+
 ## Regenerating the figures
 
 After a whole run (`make test`, or `signoff run signoff/kudzu.toml`), the run folder is
@@ -372,3 +507,12 @@ python3 scripts/results.py figures build/signoff/kudzu model t_tr_up_ns t_model_
 `make plots` writes `loop_gain.png`, `wake.png`, `offset.png`, `step.png` and `model_grid.png` in
 `doc/` and checks that `kd_core.png` is there. You can choose plots with `PLOTS="loop wake offset
 layout"`, and another run folder with `RUN_FOLDER=...`. A missing input stops the script with its path.
+
+For the 3.3 V variant, after `make test` or `signoff run signoff/kudzu_hv.toml`, the run folder is
+`build/signoff/kudzu_hv`:
+
+```
+make -s hv_results HV_RUN_NAME="the CI run of commit abc1234"
+make hv_plots HV_RUN_NAME="the CI run of commit abc1234"
+python3 scripts/results.py --config signoff/kudzu_hv.toml figures build/signoff/kudzu_hv ls t_delay_ns skew_ns i_vddh_static_ua i_dvdd_static_ua
+```

@@ -738,3 +738,23 @@ and 42.8 ns of settling at ss_hot (signoff sim of the loop and settle benches at
 input_noise stretch row stays unmet, listed in signoff/pending; it gates nothing. Meeting it needs the
 sinks' noise cut by more than half, for example by degenerated sinks with F raised into the folding
 cascode's spare margin (328 mV at OUT = 0.30 V, tt), which is a change of the bias as well as the core.
+
+## CI over its 25 minutes with the 3.3 V variant
+
+The first sign-off of the variant took 3520 s of CPU on 8 cores (585 s alone, seven jobs), most of it in
+the whole-circuit benches (top, top_pd and pd at about 250, 245 and 175 s a corner), whose kit-cell
+sequencer steps every clock edge. Run beside the driver's own sign-off at four jobs, it slowed that run
+to 1800 s. At the lowest priority (nice 19) it took only the cores that the driver's runs left idle,
+which were few: the driver's runs kept all eight cores busy for all but about three of their 22
+minutes. With the variant's pd bench cut from 950 to 750 ns and its five whole-circuit decks at a
+relative tolerance of 1e-3 (1700 s of CPU, 218 s alone), the clean-clone CI run of commit 1606745 still
+took 1706 s, of which the driver's sign-off took 1516 s. The driver's five whole-circuit decks now run
+at 1e-3 as well. Against that CI run at 1e-4, signoff sim of those decks at each corner at 1e-3 gave
+main 0.00112, 0.00107, 0.00165 and 0.000726 % (tt, ss_cold, ss_hot, ff_hot; 0.000848, 0.00102,
+0.00162 and 0.000676 % before), main_pd_request 0.00388, 0.00372, 0.00975 and 0.00438 % (0.0112,
+0.00452, 0.00545 and 0.0247 %), wake_up 72.7, 67.5, 68.7 and 75.7 ns (72.6, 67.2, 68.2 and 75.7),
+wake_up_rising 54.7, 62.6, 57.5 and 48.5 ns (54.5, 62.6, 57.6 and 43.8), pd_current unchanged and
+pd_logic_current 5.84, 5.00, 5.00 and 7.66 uA (5.77, 4.90, 4.90 and 7.39), with kd_core and kd_boost
+extracted. The held error after a mid-track park request (main_pd_request) and the rising wake at
+ff_hot are the figures that the tolerance moves most, by 0.02 % and 4.7 ns against limits of 0.1 %
+and 200 ns.
