@@ -37,7 +37,8 @@ transistors at each corner and compare it with them. The sequencer's bench runs 
 its flow times the routed netlist. CI repeats the run on every landing and leaves the full table in
 `build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed
-mismatch samples. The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
+mismatch samples. The clean-clone CI run of commit c7f40fa, with the 3.3 V variant's sign-off in the
+background beside the driver's, took 1459 s in all, of which the driver's sign-off took 1247 s. The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
 relative tolerance of 1e-3, which about halves their time, so that CI stays within 25 minutes with the
 3.3 V variant beside the driver; the figures that this moved are in `doc/failures.md` (CI over its 25
 minutes), the largest being main_pd_request at ff_hot (0.0247 to 0.00438 %) and wake_up_rising at
@@ -302,9 +303,9 @@ model has no hv card; both stand in `signoff/pending`.
                   PD (VDDH) to every block of the driver <------------------- [ kdh_ls ]
 ```
 
-Every figure below comes from the clean-clone CI run of commit 1606745 (`.ci/run` with an empty HOME,
-`signoff run signoff/kudzu_hv.toml` inside `make test`), with every block simulated as its schematic
-and the kit's ngspice models. That run ends SIGNOFF PASS on this configuration, with the unmet
+Every figure below comes from the clean-clone CI run of commit c7f40fa (`.ci/run` with an empty HOME,
+`signoff run signoff/kudzu_hv.toml` inside `make test`; the run of commit 1606745 gave the same
+figures), with every block simulated as its schematic and the kit's ngspice models. That run ends SIGNOFF PASS on this configuration, with the unmet
 input-noise stretch row as a note. A row with a single figure is taken at tt alone, and the level
 shifter's rows at the supply crossings.
 

@@ -391,10 +391,11 @@ whose two outputs are the complements of one latch, so the sampler's gates switc
 own TRK_N output is left unloaded. The shifter adds its delay (0.47 to 1.03 ns at the four corners) to
 the release and to each edge of the track.
 
-DVDD and VDDH may sit anywhere in their ranges against each other: the ls bench runs the shifters at
-the two crossings, DVDD 1.08 V against VDDH 3.6 V (sf, -40 C, where a shifter could stick) and DVDD
-1.32 V against VDDH 3.0 V (fs, 85 C, the slowest edge). The start-up bench ramps VDDH and DVDD together
-from 0 V in 10 us; other power-up orders are not simulated.
+DVDD and VDDH are separate pins. The ls bench runs the shifters alone at the two crossings of their
+ranges, DVDD 1.08 V against VDDH 3.6 V (sf, -40 C, where a shifter could stick) and DVDD 1.32 V against
+VDDH 3.0 V (fs, 85 C, the slowest edge); the rest of the circuit is simulated at the four corners only,
+where DVDD is low when VDDH is low. The start-up bench ramps VDDH and DVDD together from 0 V in 10 us;
+other power-up orders are not simulated.
 
 During a wake the switch closes as soon as the driver is released, while OUT is still parked at VSS, so
 the sample first falls towards VSS (to between 0.009 and 0.216 V at the four corners, in both wake
@@ -405,9 +406,9 @@ benches) before the driver takes it to the input; on the way up to 1.70 V it ove
 
 Every figure of the variant comes from a simulation in ngspice with the kit's models, with every block
 simulated as its schematic (the view column says "schematic"), and kd_seq as the synthesised netlist of
-kit cells in the whole-circuit rows. The table comes from the clean-clone CI run of commit 1606745
+kit cells in the whole-circuit rows. The table comes from the clean-clone CI run of commit c7f40fa
 (`signoff run signoff/kudzu_hv.toml` inside `make test`, which ended SIGNOFF PASS on this
-configuration). It is written by `scripts/results.py` (`make -s hv_results`) and is not edited by hand.
+configuration); the run of commit 1606745 gave the same figures. It is written by `scripts/results.py` (`make -s hv_results`) and is not edited by hand.
 The corners are tt (VDDH 3.3 V, DVDD 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C), ss_hot (3.0 V,
 1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C), and the supply crossings ls_flip (sf, DVDD 1.08 V, VDDH
 3.6 V, -40 C) and ls_delay (fs, DVDD 1.32 V, VDDH 3.0 V, 85 C) serve the level shifter's rows alone.
@@ -461,9 +462,10 @@ of the held swing to the input's (held_gain). The switch's charge, as it opens, 
 | held_gain | 1.01 | 1.01 | 1.01 | 1.01 | not run | not run |
 
 The settle bench of the same run prints the worst overshoot of the sample beyond its final value and the
-worst kick of the column line at VIN, over the nine steps. Both come from the full-range steps: the
-driver slews and overshoots as it takes the 1.4 V step, and its input capacitance kicks the column line
-through the source's 10 kOhm.
+worst kick of the column line at VIN, over the nine steps. The worst overshoot comes from the rising
+full-range step (0.30 to 1.70 V), where the driver slews and overshoots before it settles, and the worst
+kick from the falling one, where the input capacitance kicks the column line through the source's
+10 kOhm.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | ls_flip | ls_delay |
 |---|---|---|---|---|---|---|

@@ -757,4 +757,5 @@ wake_up_rising 54.7, 62.6, 57.5 and 48.5 ns (54.5, 62.6, 57.6 and 43.8), pd_curr
 pd_logic_current 5.84, 5.00, 5.00 and 7.66 uA (5.77, 4.90, 4.90 and 7.39), with kd_core and kd_boost
 extracted. The held error after a mid-track park request (main_pd_request) and the rising wake at
 ff_hot are the figures that the tolerance moves most, by 0.02 % and 4.7 ns against limits of 0.1 %
-and 200 ns.
+and 200 ns. With both, the clean-clone CI run of commit c7f40fa took 1459 s (the driver's sign-off
+1247 s), every row of both configurations giving the figures above.
