@@ -758,4 +758,8 @@ pd_logic_current 5.84, 5.00, 5.00 and 7.66 uA (5.77, 4.90, 4.90 and 7.39), with 
 extracted. The held error after a mid-track park request (main_pd_request) and the rising wake at
 ff_hot are the figures that the tolerance moves most, by 0.02 % and 4.7 ns against limits of 0.1 %
 and 200 ns. With both, the clean-clone CI run of commit c7f40fa took 1459 s (the driver's sign-off
-1247 s), every row of both configurations giving the figures above.
+1247 s), every row of both configurations giving the figures above. Two more clean-clone runs, of
+commit 84211a1, took 1561 s and 1386 s (the driver's sign-off 1328 and 1184 s), so the machine's own
+speed moves the whole run across its 25 minutes. The variant still adds about 120 to 150 s after the
+driver's sign-off ends: it gets only about a third of its 1700 s of CPU while the driver's runs hold
+the cores (an estimate from the length of that tail on 8 cores).
