@@ -103,9 +103,9 @@ pytest: rtl routed layout model
 	python3 -m pytest -q tests
 
 # Print the wall time of each configuration, because CI has a time budget. The 3.3 V variant's
-# configuration runs in the background at the lowest priority beside the others, so that it takes
-# the cores that their long single-threaded decks leave idle and does not slow them; its log is
-# printed once all are done.
+# configuration runs in the background at the lowest priority beside the others, so that the
+# driver's runs keep the cores first and the variant's take what they leave; most of the variant's
+# runs finish after the driver's sign-off. Its log is printed once all are done.
 HV_CONFIGS := signoff/kudzu_hv.toml
 HV_JOBS ?= 8
 SERIAL_CONFIGS := $(filter-out $(HV_CONFIGS),$(CONFIGS))

@@ -33,8 +33,9 @@ xs VDDH 0 OUT CS TRK TRK_N kdh_sampler
 * KLU factors this matrix far faster than the default solver
 .options klu
 * A relative tolerance of 1e-3 here halves the time points of this deck. With the sequencer's kit
-* cells stepping every clock edge, the top bench at tt read a held error of 0.00466 % with it against
-* 0.00472 % with the configuration's 1e-4, in 93 s against 196 s.
+* cells stepping every clock edge, the top bench at tt (run in ngspice on the tree of commit c921aa8)
+* read a held error of 0.00466 % with it against 0.00472 % with the configuration's 1e-4, in 93 s
+* against 196 s.
 .options reltol=1e-3
 
 .control

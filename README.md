@@ -44,7 +44,8 @@ over by 61 s. The five whole-circuit decks (top, top_pd, wake, wake_rise and pd)
 relative tolerance of 1e-3, which about halves their time, so that CI stays within 25 minutes with the
 3.3 V variant beside the driver; the figures that this moved are in `doc/failures.md` (CI over its 25
 minutes), the largest being main_pd_request at ff_hot (0.0247 to 0.00438 %) and wake_up_rising at
-ff_hot (43.8 to 48.5 ns).
+ff_hot (43.8 to 48.5 ns), from signoff sim of those decks at each corner with kd_core and kd_boost
+extracted, against the clean-clone CI run of commit 1606745 at 1e-4.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -333,9 +334,9 @@ shifter's rows at the supply crossings.
 
 The input-noise stretch row is unmet at every corner: two thirds of the noise power comes from the
 folding sinks, and the three recorded attempts at it (`doc/failures.md`) cost phase margin or
-crossover that the rows need. It stands in `signoff/pending` and gates nothing. The level shifters flip at the weak
-crossing, stay within 0.611 ns of delay at the slow one, and keep TRK and TRK_N within 0.046 ns of each
-other at the sampler's gates at every corner and crossing.
+crossover that the rows need. It stands in `signoff/pending` and gates nothing. In the same run the level shifters flip
+at the weak crossing, stay within 0.611 ns of delay at the slow one, and keep TRK and TRK_N within
+0.046 ns of each other at the sampler's gates at every corner and crossing (schematic).
 
 Its configuration, `signoff/kudzu_hv.toml`, holds rows of the project's own, since the specification
 sets no figure for the variant, and has no lock. Its corners are tt (VDDH 3.3 V, DVDD 1.2 V, 27 C),
@@ -346,8 +347,9 @@ cross-coupled PMOS, and ls_delay (fs, DVDD 1.32 V, VDDH 3.0 V, 85 C). The benche
 the 1.2 V driver's with the range scaled, and each drives PD and the sampler's gates through kdh_ls
 from kit buffers. `top`, `top_pd`, `wake`, `wake_rise` and `pd` run all of kdh_top with the
 synthesised kd_seq as kit cells. They run at a relative tolerance of 1e-3, which halves their time:
-the top deck at tt, run outside the sign-off on the tree of commit c921aa8, read a held error of
-0.00466 % in 5479 time points at 1e-3 against 0.00472 % in 12963 at the configuration's 1e-4.
+the top deck at tt (schematic), run in ngspice outside the sign-off on the tree of commit c921aa8,
+read a held error of 0.00466 % in 5479 time points at 1e-3 against 0.00472 % in 12963 at the
+configuration's 1e-4.
 
 The loop gain at the corner of the least phase margin (ff_hot) and the wake-up towards 0.30 V at the
 corner of the slowest wake-up (ss_hot), from the same run:

@@ -80,7 +80,8 @@ ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed mismat
 is written by `scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as
 shown in Regenerating the figures. The five whole-circuit benches (top, top_pd, wake, wake_rise and pd)
 have since run at a relative tolerance of 1e-3 in place of 1e-4, which about halves their time. Run so at
-each corner, they moved main_pd_request at ff_hot from 0.0247 to 0.00438 % and wake_up_rising at ff_hot
+each corner by signoff sim (kd_core and kd_boost extracted, on the tree of commit 1606745, against its
+clean-clone CI run at 1e-4), they moved main_pd_request at ff_hot from 0.0247 to 0.00438 % and wake_up_rising at ff_hot
 from 43.8 to 48.5 ns, and every other whole-circuit figure by less (design failures, "CI over its 25
 minutes"); every row stays met.
 
@@ -400,7 +401,9 @@ other power-up orders are not simulated.
 During a wake the switch closes as soon as the driver is released, while OUT is still parked at VSS, so
 the sample first falls towards VSS (to between 0.009 and 0.216 V at the four corners, in both wake
 benches) before the driver takes it to the input; on the way up to 1.70 V it overshoots to at most
-2.13 V (ff_hot). The wake-up figures below are taken on the sample and include both.
+2.13 V (ff_hot). These are the extremes of the sample in the wake and wake_rise benches of the
+clean-clone CI run of commit c7f40fa (schematic). The wake-up figures below are taken on the sample
+and include both.
 
 ### Figures
 
@@ -446,8 +449,8 @@ while it holds its state.
 | i_vddh_static_ua | 0.000162 | 0.000142 | 0.000170 | 0.000838 | 0.000196 | 0.000282 |
 | i_dvdd_static_ua | 8e-05 | 4.87e-06 | 0.000108 | 0.00752 | 2.75e-05 | 0.000887 |
 
-The DVDD current of the whole circuit, from the pd bench of the same run (85 C, synthesised kd_seq, which
-has no clock tree): awake 52.6 uA at tt, 43.9 uA at ss_cold and ss_hot and 62.7 uA at ff_hot, and parked
+The DVDD current of the whole circuit, from the pd bench of the same run (schematic, 85 C, synthesised
+kd_seq, which has no clock tree): awake 52.6 uA at tt, 43.9 uA at ss_cold and ss_hot and 62.7 uA at ff_hot, and parked
 (the worst of parked from reset at both input levels and after a release, track and park) 5.90, 5.13,
 5.13 and 7.76 uA. The variant has no row on it; the routed sequencer is not simulated in the variant.
 

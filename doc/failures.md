@@ -702,7 +702,8 @@ of signoff/kudzu_hv.toml, ls bench, schematic). Against the 1u/0.4u cross-couple
 pull-downs of 3u/0.45u did not flip, and 4u flipped only after 10.8 ns. The pull-downs are 8u/0.45u
 (two fingers), twice the least width that flips: the ls bench then prints all four edges flipped with
 0.930 ns of delay at ls_flip and 0.611 ns at ls_delay (fs, DVDD 1.32 V, VDDH 3.0 V, 85 C), and at most
-0.046 ns of skew between TRK and TRK_N at the sampler's gates.
+0.046 ns of skew between TRK and TRK_N at the sampler's gates (schematic, signoff run of
+signoff/kudzu_hv.toml on commit bc863ab).
 
 ## 3.3 V variant: start-up bench stopped at its first time point
 
@@ -741,13 +742,16 @@ cascode's spare margin (328 mV at OUT = 0.30 V, tt), which is a change of the bi
 
 ## CI over its 25 minutes with the 3.3 V variant
 
-The first sign-off of the variant took 3520 s of CPU on 8 cores (585 s alone, seven jobs), most of it in
-the whole-circuit benches (top, top_pd and pd at about 250, 245 and 175 s a corner), whose kit-cell
-sequencer steps every clock edge. Run beside the driver's own sign-off at four jobs, it slowed that run
-to 1800 s. At the lowest priority (nice 19) it took only the cores that the driver's runs left idle,
-which were few: the driver's runs kept all eight cores busy for all but about three of their 22
-minutes. With the variant's pd bench cut from 950 to 750 ns and its five whole-circuit decks at a
-relative tolerance of 1e-3 (1700 s of CPU, 218 s alone), the clean-clone CI run of commit 1606745 still
+The first sign-off of the variant (signoff run of signoff/kudzu_hv.toml on commit bc863ab, seven jobs)
+took 3520 s of CPU on 8 cores and 585 s alone, most of it in the whole-circuit benches (top, top_pd
+and pd at about 250, 245 and 175 s a corner), whose kit-cell sequencer steps every clock edge. Run
+beside the driver's own sign-off at four jobs (make test on commit 47c6fbd), it slowed that run to
+1800 s. At the lowest priority (nice 19) it took only the cores that the driver's runs left idle,
+which were few: in the clean-clone CI run of commit 1606745 the driver's runs kept all eight cores
+busy for all but about three of their 22 minutes (read from the start and end times of its run
+folders). With the variant's pd bench cut from 950 to 750 ns and its five whole-circuit decks at a
+relative tolerance of 1e-3 (1700 s of CPU and 218 s alone, signoff run of signoff/kudzu_hv.toml on the
+tree of commit 1606745), the clean-clone CI run of commit 1606745 still
 took 1706 s, of which the driver's sign-off took 1516 s. The driver's five whole-circuit decks now run
 at 1e-3 as well. Against that CI run at 1e-4, signoff sim of those decks at each corner at 1e-3 gave
 main 0.00112, 0.00107, 0.00165 and 0.000726 % (tt, ss_cold, ss_hot, ff_hot; 0.000848, 0.00102,
@@ -755,7 +759,7 @@ main 0.00112, 0.00107, 0.00165 and 0.000726 % (tt, ss_cold, ss_hot, ff_hot; 0.00
 0.00452, 0.00545 and 0.0247 %), wake_up 72.7, 67.5, 68.7 and 75.7 ns (72.6, 67.2, 68.2 and 75.7),
 wake_up_rising 54.7, 62.6, 57.5 and 48.5 ns (54.5, 62.6, 57.6 and 43.8), pd_current unchanged and
 pd_logic_current 5.84, 5.00, 5.00 and 7.66 uA (5.77, 4.90, 4.90 and 7.39), with kd_core and kd_boost
-extracted. The held error after a mid-track park request (main_pd_request) and the rising wake at
+extracted (the 1e-4 figures from that CI run). The held error after a mid-track park request (main_pd_request) and the rising wake at
 ff_hot are the figures that the tolerance moves most, by 0.02 % and 4.7 ns against limits of 0.1 %
 and 200 ns. With both, the clean-clone CI run of commit c7f40fa took 1459 s (the driver's sign-off
 1247 s), every row of both configurations giving the figures above. Two more clean-clone runs, of
