@@ -38,9 +38,9 @@ its flow times the routed netlist. CI repeats the run on every landing and leave
 `build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed
 mismatch samples. With the 3.3 V variant's sign-off in the background beside the driver's, three clean-clone CI
-runs took 1459 s (commit c7f40fa), 1561 s and 1386 s (both of commit 84211a1), of which the driver's
-sign-off took 1247, 1328 and 1184 s: the whole run sits at its 25 minutes, and one of the three went
-over by 61 s. The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
+runs took 1459 s (commit c7f40fa), 1561 s and 1386 s (both of commit 84211a1) and 1504 s (commit
+0d530b3), of which the driver's sign-off took 1247, 1328, 1184 and 1281 s: the whole run sits at its
+25 minutes, and two of the four went over, by 61 and 4 s (listed in `signoff/pending` as ci_time). The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
 relative tolerance of 1e-3, which about halves their time, so that CI stays within 25 minutes with the
 3.3 V variant beside the driver; the figures that this moved are in `doc/failures.md` (CI over its 25
 minutes), the largest being main_pd_request at ff_hot (0.0247 to 0.00438 %) and wake_up_rising at

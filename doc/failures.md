@@ -763,7 +763,8 @@ extracted (the 1e-4 figures from that CI run). The held error after a mid-track 
 ff_hot are the figures that the tolerance moves most, by 0.02 % and 4.7 ns against limits of 0.1 %
 and 200 ns. With both, the clean-clone CI run of commit c7f40fa took 1459 s (the driver's sign-off
 1247 s), every row of both configurations giving the figures above. Two more clean-clone runs, of
-commit 84211a1, took 1561 s and 1386 s (the driver's sign-off 1328 and 1184 s), so the machine's own
-speed moves the whole run across its 25 minutes. The variant still adds about 120 to 150 s after the
+commit 84211a1, took 1561 s and 1386 s (the driver's sign-off 1328 and 1184 s), and one of commit
+0d530b3 1504 s (1281 s), so the machine's own speed moves the whole run across its 25 minutes. The
+miss stays in signoff/pending (ci_time). The variant still adds about 120 to 150 s after the
 driver's sign-off ends: it gets only about a third of its 1700 s of CPU while the driver's runs hold
 the cores (an estimate from the length of that tail on 8 cores).
