@@ -1,6 +1,10 @@
 Kudzu-drive loop-gain testbench
 .include cells/kd_opamp.spice
 
+* every op of this circuit ends in dynamic gmin stepping, which starts from zero; skip the direct
+* Newton solve that always fails before it (the same solution, a tenth fewer iterations)
+.options noopiter
+
 * supplies and reference
 vdd VDD 0 {vdd}
 vdbench DBENCH 0 {dvdd}
@@ -58,9 +62,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* saturation margins (vds - vdss) at five output levels
-* Read the devices of the core and the boosters through bench replicas biased from their node
-* voltages, because an extracted block renumbers its devices and a direct probe would void the run.
+* loop gain by Middlebrook's two injections and the saturation margins (vds - vdss) at five
+* output levels. Read the devices of the core and the boosters through bench replicas biased from
+* their node voltages, because an extracted block renumbers its devices and a direct probe would void
+* the run. The replicas are read after the first ac, whose operating point has them biased, so a
+* level takes two ops of the whole circuit and not three.
 foreach level 100 175 250 325 400
   let source = $level / 1000
   alter vsrc dc = $&source
@@ -95,7 +101,11 @@ foreach level 100 175 250 325 400
   alter vrinp dc = $&node
   let node = v(y)
   alter vrinn dc = $&node
-  op
+
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  ac dec 20 10 10g
+  wrdata loop_p{$level}_v.txt v(x) v(y)
 
   let sink1 = 1e3 * @n.xrsk1.nsg13_lv_nmos[vsat]
   let sink2 = 1e3 * @n.xrsk2.nsg13_lv_nmos[vsat]
@@ -136,61 +146,11 @@ foreach level 100 175 250 325 400
   if $level = 400
     echo "margin_top_mv = $&high"
   end
+
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 10 10g
+  wrdata loop_p{$level}_i.txt i(vinj)
 end
-
-* output at 0.10 V
-alter vsrc dc = 0.10
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 10 10g
-wrdata loop_p100_v.txt v(x) v(y)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 10 10g
-wrdata loop_p100_i.txt i(vinj)
-
-* output at 0.175 V
-alter vsrc dc = 0.175
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 10 10g
-wrdata loop_p175_v.txt v(x) v(y)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 10 10g
-wrdata loop_p175_i.txt i(vinj)
-
-* output at 0.25 V
-alter vsrc dc = 0.25
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 10 10g
-wrdata loop_p250_v.txt v(x) v(y)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 10 10g
-wrdata loop_p250_i.txt i(vinj)
-
-* output at 0.325 V
-alter vsrc dc = 0.325
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 10 10g
-wrdata loop_p325_v.txt v(x) v(y)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 10 10g
-wrdata loop_p325_i.txt i(vinj)
-
-* output at 0.40 V
-alter vsrc dc = 0.40
-alter vinj acmag = 1
-alter iinj acmag = 0
-ac dec 20 10 10g
-wrdata loop_p400_v.txt v(x) v(y)
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 10 10g
-wrdata loop_p400_i.txt i(vinj)
 .endc
 .end

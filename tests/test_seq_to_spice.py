@@ -102,7 +102,7 @@ def test_built_sequencer_passes_the_smoke_deck(tmp_path):
     shutil.copy(kit / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
 
     # Run the deck from the scratch folder, where the kit's .spiceinit is read
-    print("seq_smoke: running tests/cases/seq_smoke.sp in ngspice, about three minutes", flush=True)
+    print("seq_smoke: running tests/cases/seq_smoke.sp in ngspice, about four minutes", flush=True)
     environment = dict(os.environ, PDK_ROOT=str(kit), PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", str(CASES / "seq_smoke.sp")], cwd=tmp_path, env=environment,
                             capture_output=True, text=True, errors="replace")
