@@ -39,8 +39,11 @@ its flow times the routed netlist. CI repeats the run on every landing and leave
 ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed
 mismatch samples. With the 3.3 V variant's sign-off in the background beside the driver's, three clean-clone CI
 runs took 1459 s (commit c7f40fa), 1561 s and 1386 s (both of commit 84211a1) and 1504 s (commit
-0d530b3), of which the driver's sign-off took 1247, 1328, 1184 and 1281 s: the whole run sits at its
-25 minutes, and two of the four went over, by 61 and 4 s (listed in `signoff/pending` as ci_time). The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
+0d530b3), of which the driver's sign-off took 1247, 1328, 1184 and 1281 s: two of the four went over
+25 minutes, by 61 and 4 s. With the loop bench reading its saturation margins from the first ac's
+operating point and skipping a direct Newton solve that never converges there (`doc/failures.md`, CI
+over its 25 minutes), the clean-clone CI run of commit 250bf9d took 1288 s, the driver's sign-off
+1103 s, with the driver's table unchanged. The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
 relative tolerance of 1e-3, which about halves their time, so that CI stays within 25 minutes with the
 3.3 V variant beside the driver; the figures that this moved are in `doc/failures.md` (CI over its 25
 minutes), the largest being main_pd_request at ff_hot (0.0247 to 0.00438 %) and wake_up_rising at
@@ -378,7 +381,7 @@ make main
 
 Run the tests and the whole sign-off on every configuration in `signoff/`, which prints the time that
 each configuration took. The tests run in the background beside the sign-off, because the sequencer's
-transistor-level smoke deck alone takes three to four minutes, and their log is printed at the end:
+transistor-level smoke deck alone takes about four minutes, and their log is printed at the end:
 
 ```
 make test

@@ -765,6 +765,21 @@ and 200 ns. With both, the clean-clone CI run of commit c7f40fa took 1459 s (the
 1247 s), every row of both configurations giving the figures above. Two more clean-clone runs, of
 commit 84211a1, took 1561 s and 1386 s (the driver's sign-off 1328 and 1184 s), and one of commit
 0d530b3 1504 s (1281 s), so the machine's own speed moves the whole run across its 25 minutes. The
-miss stays in signoff/pending (ci_time). The variant still adds about 120 to 150 s after the
+miss stood in signoff/pending (ci_time) until the cut below. The variant added about 120 to 150 s after the
 driver's sign-off ends: it gets only about a third of its 1700 s of CPU while the driver's runs hold
 the cores (an estimate from the length of that tail on 8 cores).
+
+The cut came from the driver's loop bench. Every operating point of that deck ends in dynamic gmin
+stepping, which starts from zero: the direct Newton solve before it failed in all 20 operating points
+of each of the 98 loop runs of the clean-clone CI run of commit 0d530b3 (read from their logs), and
+each output level took three operating points of the whole circuit (one to read the node voltages,
+one to bias the replicas and one before each ac). The bench now skips the direct solve (noopiter) and
+reads the replicas after the first ac, whose operating point has them biased: 15 operating points a
+run instead of 20, each with about 9 % fewer iterations, 23.5 s against 34.3 s alone at tt. Rerun
+from that CI run's decks at tt, ss_cold, ff_hot and two mismatch samples, the margins and the loop
+figures printed the same digits. The sequencer's smoke deck in the tests had a 100 ps output step,
+which ngspice also takes as its largest time step; at 1 ns its measures moved by 0.02 ps or less, and
+it took 250 s against 350 s (two trial runs of a scratch copy, beside two other runs). The clean-clone
+CI run of commit 250bf9d then took 1288 s, of which the driver's sign-off took 1103 s and the
+variant's 1235 s, and the driver's table and values were the same, byte for byte, as in the run of
+commit 0d530b3.
