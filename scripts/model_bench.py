@@ -43,6 +43,7 @@ RETURN_HOLD = 55e-9
 RETURN_SLOWER = 2.0
 WIDE_WINDOW = (0.9, 0.1)
 FIT_BAND = (0.5, 3.0)
+INPUT_BAND = (1.0, 2.0)
 FITS = ("point", "band")
 STAGE_ONE_FIT = "point"
 C1_FREQUENCY = 10e6
@@ -638,13 +639,15 @@ def stage_one(folder, crossover):
     point_error, _, _ = mm.band_fit(freq, transconductance, crossover, q1, FIT_BAND)
     fits = {"point": {"gm1": gm1, "fp1": fp1, "q1": q1, "scale": 1.0, "band_error": point_error},
             "band": {"gm1": gm1 * scale, "fp1": fp1_band, "q1": q1_band, "scale": scale, "band_error": band_error}}
-    # The pair's input admittance is taken at the crossover too, because the column line's
-    # 10 kOhm source makes the loop there hang on it.
+    # The pair's input admittance is fitted from the crossover to twice it, because the column line's
+    # 10 kOhm source makes the loop at the crossover hang on it, and a step rings near twice the
+    # crossover, where the loop's sensitivity peaks and the capacitance between the inputs has grown.
     names, data = mm.read_table(os.path.join(folder, "s1_gm.txt"))
     if not np.allclose(freq, mm.column(names, data, "frequency")):
         raise BenchError("the AC runs of stage 1 have different frequencies")
-    inputs, tin = mm.input_lead(freq, -mm.complex_column(names, data, "i(vinp)"), crossover)
-    cdiff = mm.node_capacitance(freq, mm.complex_column(names, data, "i(vinn)"), crossover)
+    low, high = INPUT_BAND[0] * crossover, INPUT_BAND[1] * crossover
+    inputs, tin = mm.input_lead_band(freq, -mm.complex_column(names, data, "i(vinp)"), low, high)
+    cdiff = mm.node_capacitance_band(freq, mm.complex_column(names, data, "i(vinn)"), low, high)
     if inputs <= cdiff:
         raise BenchError(f"input capacitance {inputs:.3g} F is no more than the one between the inputs {cdiff:.3g} F")
 

@@ -251,6 +251,48 @@ def input_lead(freq, admittance, frequency):
     return float(value.imag / omega), float(lead)
 
 
+def band_points(freq, admittance, low, high):
+    """Angular frequencies and admittances of the analysis points from low to high."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(freq) != len(admittance):
+        raise MeasureError("frequencies and admittances differ in length")
+    if not 0 < low < high:
+        raise MeasureError(f"band {low:.4g} to {high:.4g} Hz is empty")
+    if not (freq[0] <= low and high <= freq[-1]):
+        raise MeasureError(f"band {low:.4g} to {high:.4g} Hz lies outside the analysis")
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three points from {low:.4g} to {high:.4g} Hz")
+    values = admittance[inside]
+    if not np.all(np.isfinite(values)) or np.any(values.imag <= 0):
+        raise MeasureError(f"admittance from {low:.4g} to {high:.4g} Hz is not capacitive")
+    return 2 * math.pi * freq[inside], values
+
+
+def input_lead_band(freq, admittance, low, high):
+    """Capacitance and lead time of an input admittance j w C (1 + j w tin), fitted from low to high.
+
+    C is fitted to the imaginary part and C tin to the real part, each by least squares of the error
+    relative to the admittance's magnitude.
+    """
+    omega, values = band_points(freq, admittance, low, high)
+    weight = 1 / np.abs(values) ** 2
+    capacitance = np.sum(weight * omega * values.imag) / np.sum(weight * omega ** 2)
+    product = -np.sum(weight * omega ** 2 * values.real) / np.sum(weight * omega ** 4)
+    lead = product / capacitance
+    if lead < 0:
+        raise MeasureError(f"input current lags its voltage from {low:.4g} to {high:.4g} Hz ({lead:.3g} s)")
+    return float(capacitance), float(lead)
+
+
+def node_capacitance_band(freq, admittance, low, high):
+    """Capacitance of an admittance, fitted to its imaginary part from low to high."""
+    omega, values = band_points(freq, admittance, low, high)
+    weight = 1 / np.abs(values) ** 2
+    return float(np.sum(weight * omega * values.imag) / np.sum(weight * omega ** 2))
+
+
 def level_ratios(freq, base, other, frequency, span=(0.5, 2.0)):
     """gm1, cin and cdiff of stage 1 at another input level over those at the card's level, at one frequency.
 

@@ -686,6 +686,54 @@ def test_input_lead_of_a_leading_capacitor():
         mm.input_lead(freq, 1j * omega * 190e-15 / (1 + 1j * omega * 100e-12), 100e6)
 
 
+@pytest.mark.parametrize("capacitance, lead", [(190e-15, 60e-12), (380e-15, 30e-12)])
+def test_input_lead_band_of_a_leading_capacitor(capacitance, lead):
+    freq = np.logspace(1, 10, 181)
+    omega = 2 * np.pi * freq
+    fitted, fitted_lead = mm.input_lead_band(freq, 1j * omega * capacitance * (1 + 1j * omega * lead), 100e6, 200e6)
+    assert fitted == pytest.approx(capacitance, rel=1e-9)
+    assert fitted_lead == pytest.approx(lead, rel=1e-9)
+
+
+def test_input_lead_band_takes_the_whole_band():
+    # A capacitance that grows from 190 fF at 100 MHz to 209 fF at 200 MHz: the band fit lies between
+    # the values at the ends, where a fit at one end would give that end's value.
+    freq = np.logspace(1, 10, 181)
+    omega = 2 * np.pi * freq
+    capacitance = 190e-15 * (1 + 0.1 * (freq - 100e6) / 100e6)
+    fitted, _ = mm.input_lead_band(freq, 1j * omega * capacitance * (1 + 1j * omega * 50e-12), 100e6, 200e6)
+    assert 192e-15 < fitted < 207e-15
+
+
+def test_input_lead_band_fails_on_a_lag_or_a_bad_band():
+    freq = np.logspace(1, 10, 181)
+    omega = 2 * np.pi * freq
+    with pytest.raises(mm.MeasureError, match="lags"):
+        mm.input_lead_band(freq, 1j * omega * 190e-15 / (1 + 1j * omega * 100e-12), 100e6, 200e6)
+    admittance = 1j * omega * 190e-15
+    with pytest.raises(mm.MeasureError, match="outside"):
+        mm.input_lead_band(freq, admittance, 5e9, 20e9)
+    with pytest.raises(mm.MeasureError, match="empty"):
+        mm.input_lead_band(freq, admittance, 200e6, 100e6)
+    with pytest.raises(mm.MeasureError, match="three points"):
+        mm.input_lead_band(freq, admittance, 100e6, 105e6)
+    with pytest.raises(mm.MeasureError, match="length"):
+        mm.input_lead_band(freq[:-1], admittance, 100e6, 200e6)
+
+
+def test_node_capacitance_band_known_answer_and_failures():
+    freq = np.logspace(1, 10, 181)
+    omega = 2 * np.pi * freq
+    assert mm.node_capacitance_band(freq, 1j * omega * 130e-15, 100e6, 200e6) == pytest.approx(130e-15, rel=1e-9)
+    assert mm.node_capacitance_band(freq, 2j * omega * 130e-15, 100e6, 200e6) == pytest.approx(260e-15, rel=1e-9)
+    with pytest.raises(mm.MeasureError, match="not capacitive"):
+        mm.node_capacitance_band(freq, 1 / (1j * omega * 1e-6), 100e6, 200e6)
+    garbled = 1j * omega * 130e-15
+    garbled[np.argmin(abs(freq - 150e6))] = np.nan
+    with pytest.raises(mm.MeasureError, match="not capacitive"):
+        mm.node_capacitance_band(freq, garbled, 100e6, 200e6)
+
+
 # Stage 1 at other input levels
 
 def stage_one_run(freq, gm, cin, cdiff, lead=100e-12):
