@@ -298,7 +298,8 @@ work that will cover it.
      - The band fit keeps the pair's magnitude and phase at the crossover and fits only its quality
        factor over the band. Every refit runs at ff_hot first, and a refit that misses the loop check
        or model_agreement is recorded and not kept. The band fit missed model_agreement at ff_hot
-       (``doc/failures.md``), so the card keeps the fit at the crossover.
+       (``doc/failures.md``), so the card keeps the fit at the crossover. The pair's input
+       capacitances, later fitted over the crossover to twice it, met both at every corner and are kept.
      - ``model`` bench at every corner (rows ``model_card_loop`` and ``model_agreement``), which
        prints both fits and the replay errors of stage 1
    * - DR-21

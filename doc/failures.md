@@ -655,6 +655,27 @@ capacitance between its inputs at one frequency, while the transistors' grows by
 crossover to twice it and turns from a negative to a positive conductance there, which a passive
 branch of fixed value cannot follow.
 
+4. With both pieces of the specification built (the 3.3 V variant and the folded cascode drawn
+   whole), the row was taken up again. Replayed at tt, the model's rising step after the slew is not
+   held back by a slew: its stage-1 current returns as gm1 times the input difference, and the whole
+   loop creeps up from below with a time constant of about 3 ns (2.2 mV under the final value at
+   14 ns, 0.34 mV at 20 ns), while the transistors' input overshoots by 57 mV against the model's
+   44 mV, their output overshoots by 22 mV and rings out by 18 ns (a scratch replay of the bench's
+   step decks to 80 ns with O1 and the model's internal nodes saved). Setting the return slews equal
+   to the outward ones, dropping cb2 or the input lead each moved the settling time by 0.31 ns or
+   less; a larger capacitance between the inputs shortened it, as in the second attempt. The pair's
+   input capacitances and lead are now fitted by least squares over the band from the crossover to
+   twice it instead of at one end, which takes in both where the loop check reads the loop and where
+   the loop's sensitivity peaks. At tt cdiff went from 130 to 136 fF and tin from 69 to 54 ps, with
+   cin at 58 fF. model_agreement became 14.1 % at tt (model 19.35 ns against 16.96 ns), 3.8 % at
+   ss_cold, 5.0 % at ss_hot and 12.1 % at ff_hot (falling step, model 15.87 against 18.06 ns; 1.8 %
+   before), every card standing with its crossover within 2 % of the transistors' at every level
+   (1.8 to 4.3 % before at tt) and its phase margin within 1.3 deg (signoff sim of the model bench at
+   each corner on commit 7ce395d, kd_core and kd_boost extracted). This fit is kept: the row is met at
+   every corner, with the least margin at tt. model_small_step_agreement moved to 24.6 % at tt
+   (0.40 to 0.38 V, model 11.03 against 8.85 ns), 5.4 % at ss_cold, 3.2 % at ss_hot and 31.5 % at
+   ff_hot (0.38 to 0.40 V, 7.82 against 5.95 ns) and stays in signoff/pending.
+
 ## Booster loops ringing after the large steps
 
 With kd_boost drawn as first sized (96 fF on each cascode gate, mirror loads 4u/2u, tails 16u), the
