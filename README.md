@@ -26,29 +26,30 @@ the kit's DRC and LVS, and every testbench simulates them as extracted.
 
 ## Results
 
-Every figure below comes from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s
-on 8 cores with the tests running beside it). The clean-clone CI run of commit f26174e (`.ci/run` with
-an empty HOME) gave the same figures in 1317 s in all, of which the driver's sign-off took 1258 s. kd_core and kd_boost are simulated as extracted from
-their drawn layouts (capacitance only, coupling included) and every other block as its schematic, with
-the kit's ngspice models. The sign-off's own table marks these figures "on the schematic" because
-kd_stage2, kd_bias and kd_startup are not drawn yet, while the netlists of the run hold both drawn
-blocks as extracted. Rows of the Verilog-A model take its card from block runs of those same
-transistors at each corner and compare it with them. The sequencer's bench runs its RTL in Icarus and
-its flow times the routed netlist. CI repeats the run on every landing and leaves the full table in
-`build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed
-mismatch samples. With the 3.3 V variant's sign-off in the background beside the driver's, three clean-clone CI
-runs took 1459 s (commit c7f40fa), 1561 s and 1386 s (both of commit 84211a1) and 1504 s (commit
-0d530b3), of which the driver's sign-off took 1247, 1328, 1184 and 1281 s: two of the four went over
-25 minutes, by 61 and 4 s. With the loop bench reading its saturation margins from the first ac's
-operating point and skipping a direct Newton solve that never converges there (`doc/failures.md`, CI
-over its 25 minutes), the clean-clone CI run of commit 250bf9d took 1288 s, the driver's sign-off
-1103 s, with the driver's table unchanged. The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) have since run at a
-relative tolerance of 1e-3, which about halves their time, so that CI stays within 25 minutes with the
-3.3 V variant beside the driver; the figures that this moved are in `doc/failures.md` (CI over its 25
-minutes), the largest being main_pd_request at ff_hot (0.0247 to 0.00438 %) and wake_up_rising at
-ff_hot (43.8 to 48.5 ns), from signoff sim of those decks at each corner with kd_core and kd_boost
-extracted, against the clean-clone CI run of commit 1606745 at 1e-4.
+Every figure below comes from the clean-clone CI run of commit a822a92 (`.ci/run` with an empty
+HOME, 1282 s in all on 8 cores, of which the driver's sign-off `signoff run signoff/kudzu.toml` took
+1079 s with the tests and the 3.3 V variant's sign-off running beside it). kd_core and kd_boost are
+simulated as extracted from their drawn layouts (capacitance only, coupling included) and every other
+block as its schematic, with the kit's ngspice models. The sign-off's own table marks these figures
+"on the schematic" because kd_stage2, kd_bias and kd_startup are not drawn yet, while the netlists of
+the run hold both drawn blocks as extracted. Rows of the Verilog-A model take its card from block runs
+of those same transistors at each corner and compare it with them. The sequencer's bench runs its RTL
+in Icarus and its flow times the routed netlist. CI repeats the run on every landing and leaves the
+full table in `build/signoff/kudzu/spec/table.md`. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V,
+-40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). A range with a count in brackets covers
+fixed-seed mismatch samples.
+
+The five whole-circuit decks (top, top_pd, wake, wake_rise and pd) run at a relative tolerance of 1e-3,
+which about halves their time, so that CI stays within 25 minutes with the 3.3 V variant beside the
+driver. Against the clean-clone CI run of commit 1606745 at 1e-4, this moved main_pd_request at ff_hot
+from 0.0247 to 0.00438 % and wake_up_rising at ff_hot from 43.8 to 48.5 ns, and every other
+whole-circuit figure by less (`doc/failures.md`, CI over its 25 minutes). With the 3.3 V variant beside
+the driver, four clean-clone CI runs took 1459 s (commit c7f40fa), 1561 s and 1386 s (both of commit
+84211a1) and 1504 s (commit 0d530b3), of which the driver's sign-off took 1247, 1328, 1184 and 1281 s,
+so two of the four went over 25 minutes, by 61 and 4 s. With the loop bench reading its saturation
+margins from the first ac's operating point and skipping a direct Newton solve that never converges
+there, the clean-clone CI runs of commits 250bf9d and a822a92 took 1288 s and 1282 s (the driver's
+sign-off 1103 and 1079 s), the first with the driver's table unchanged.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -56,13 +57,13 @@ extracted, against the clean-clone CI run of commit 1606745 at 1e-4.
 | ugb | extracted kd_core and kd_boost | at least 40 MHz | 77.6 MHz | 108 MHz | 60.2 MHz | 63.4 MHz |
 | phase_margin | extracted kd_core and kd_boost | at least 55 deg | 71.2 deg | 70.4 deg | 73.3 deg | 65.2 deg |
 | dc_gain | extracted kd_core and kd_boost | at least 66 dB | 76.1 dB | 79.6 dB | 68.9 dB | 70.5 dB |
-| wake_up | extracted kd_core and kd_boost | at most 200 ns | 72.6 ns | 67.2 ns | 68.2 ns | 75.7 ns |
+| wake_up | extracted kd_core and kd_boost | at most 200 ns | 72.7 ns | 67.5 ns | 68.7 ns | 75.7 ns |
 | pd_current (85 C) | extracted kd_core and kd_boost | at most 1 uA | 0.0295 uA | 0.00843 uA | 0.00843 uA | 0.112 uA |
 | active_current | extracted kd_core and kd_boost | at most 1.6 mA | 0.844 mA |  |  |  |
-| main_tt | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % |  |  |  |
-| main | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % | 0.00102 % | 0.00162 % | 0.000676 % |
+| main_tt | extracted kd_core and kd_boost | at most 0.1 % | 0.00112 % |  |  |  |
+| main | extracted kd_core and kd_boost | at most 0.1 % | 0.00112 % | 0.00107 % | 0.00165 % | 0.000726 % |
 | startup | extracted kd_core and kd_boost | at most 5 mV | 0.161 mV | 0.00860 mV | 0.0898 mV | 0.451 mV |
-| model_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | **15.9 % (unmet)** | 5.02 % | 6.37 % | 1.78 % |
+| model_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | 14.1 % | 3.77 % | 4.95 % | 12.1 % |
 | logic_bench | RTL | at most 0 | 0 |  |  |  |
 | logic_setup_slack | routed | at least 0 ns | 4.47 ns |  |  |  |
 | logic_hold_slack | routed | at least 0 ns | 0.0956 ns |  |  |  |
@@ -71,33 +72,33 @@ extracted, against the clean-clone CI run of commit 1606745 at 1e-4.
 | input_noise (stretch) | extracted kd_core and kd_boost | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | **15.6 nV/rtHz (unmet)** | 14.3 nV/rtHz |
 | headroom_bottom | extracted kd_core and kd_boost | at least 30 mV | 32.1 mV | 36.8 mV | 30.1 mV | **26.6 mV (unmet)** |
 | headroom_top | extracted kd_core and kd_boost | at least 30 mV | 190 mV | **20.1 mV (unmet)** | 35.0 mV | 365 mV |
-| wake_up_rising | extracted kd_core and kd_boost | at most 200 ns | 54.5 ns | 62.6 ns | 57.6 ns | 43.8 ns |
-| pd_logic_current (85 C) | extracted kd_core and kd_boost | at most 10 uA | 5.77 uA | 4.90 uA | 4.90 uA | 7.39 uA |
-| main_pd_request | extracted kd_core and kd_boost | at most 0.1 % | 0.0112 % | 0.00452 % | 0.00545 % | 0.0247 % |
+| wake_up_rising | extracted kd_core and kd_boost | at most 200 ns | 54.7 ns | 62.6 ns | 57.5 ns | 48.5 ns |
+| pd_logic_current (85 C) | extracted kd_core and kd_boost | at most 10 uA | 5.84 uA | 5.00 uA | 5.00 uA | 7.66 uA |
+| main_pd_request | extracted kd_core and kd_boost | at most 0.1 % | 0.00388 % | 0.00372 % | 0.00975 % | 0.00438 % |
 | dc_gain_mismatch | extracted kd_core and kd_boost | at least 66 dB |  |  | 67.9 to 69.4 dB (30) | 69.8 to 71.0 dB (30) |
 | dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core and kd_boost | at least 66 dB |  |  |  | 67.6 to 68.8 dB (30) |
 | booster_phase_margin | extracted kd_core and kd_boost | at least 45 deg | 49.0 deg | 49.8 deg | 52.4 deg | 49.9 deg |
 | booster_crossover | extracted kd_core and kd_boost | at least 1.5 | 1.88 | 1.68 | 1.80 | 1.88 |
 | all_code_settling | model (against extracted kd_core and kd_boost) | at most 0.1 % | below 0.01 % | below 0.01 % | below 0.01 % | below 0.01 % |
-| model_small_step_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | **26.3 % (unmet)** | 6.51 % | 2.84 % | **33.9 % (unmet)** |
+| model_small_step_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | **24.6 % (unmet)** | 5.37 % | 3.17 % | **31.5 % (unmet)** |
 | model_card_loop | model (against extracted kd_core and kd_boost) | at most 0 | 0 | 0 | 0 | 0 |
 
 Every locked transistor row is met at the four corners with kd_core and kd_boost extracted, and so
 are the sequencer's bench, slack and routing rows. The rows from `headroom_bottom` down are the
-project's own. The figures of all_code_settling lie between 5e-7 and 0.004 %, below what the solver
+project's own. The figures of all_code_settling lie between 5e-7 and 0.0037 %, below what the solver
 resolves with its relative tolerance of 1e-4 on a 0.1 to 0.4 V sample, so they say only that the row
 is met.
 
-The two-stage model misses the locked row model_agreement at tt with 15.9 %, and it stands in
-`signoff/pending` after three recorded attempts. When kd_boost was drawn and its loops were made
-faster, the transistors' rising 0.10 to 0.40 V step at tt shortened from 18.6 to 17.0 ns, while the
-model still reaches the 0.1 % band at 19.7 ns. The model's loop-break stands within 5 % and 3 degrees
-of the transistors' at three levels at every corner (row model_card_loop), but above the crossover it
-has about 1 dB more gain than theirs at 200 MHz, where both ring. The same excess sets the 20 mV steps
-at tt (26.3 %) and ff_hot (33.9 %) against the project's 15 %. The two headroom rows miss (26.6 mV at
-ff_hot and 20.1 mV at ss_cold against 30 mV) and stand in `signoff/pending` after three recorded
-attempts each, because no locked row is lost there. The input noise misses its stretch row at ss_hot,
-which gates nothing.
+The two-stage model meets the locked row model_agreement at every corner, with 14.1 % at tt its
+closest. It missed at tt with 15.9 % after kd_boost was drawn and its loops made faster, which took
+the transistors' rising 0.10 to 0.40 V step at tt from 18.6 to 17.0 ns; its input capacitances and
+lead are now fitted over the crossover to twice it, where a step rings, and not at the crossover alone
+(`doc/failures.md`, fourth attempt). The model's loop-break stands within 2 % and 1.3 degrees of the
+transistors' at three levels at every corner (row model_card_loop), but its closed loop still peaks
+higher than theirs near twice the crossover, which sets the 20 mV steps at tt (24.6 %) and ff_hot
+(31.5 %) against the project's 15 %. The two headroom rows miss (26.6 mV at ff_hot and 20.1 mV at
+ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each, because no
+locked row is lost there. The input noise misses its stretch row at ss_hot, which gates nothing.
 
 The settle bench prints, for each step, the peak overshoot of the sample beyond its final value
 (`os_STEP_mv`) and the excursion of VIN beyond the new source level in the direction of the step

@@ -74,16 +74,16 @@ compared with. The sequencer's bench is marked "RTL" and its flow "routed". The 
 whole-circuit rows on the synthesised one.
 
 The table holds every row of the specification and the project's own rows at every corner. It comes
-from `make test` on commit aabdd80 (`signoff run signoff/kudzu.toml`, 1366 s on 8 cores), and the
-clean-clone CI run of commit f26174e gave the same figures. The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
+from the clean-clone CI run of commit a822a92 (`.ci/run` with an empty HOME; the driver's sign-off,
+`signoff run signoff/kudzu.toml`, took 1079 s on 8 cores beside the tests and the 3.3 V variant's
+sign-off). The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C). A range with a count in brackets covers fixed-seed mismatch samples. The table
 is written by `scripts/results.py` and is not edited by hand. After a whole run you can rewrite it as
 shown in Regenerating the figures. The five whole-circuit benches (top, top_pd, wake, wake_rise and pd)
-have since run at a relative tolerance of 1e-3 in place of 1e-4, which about halves their time. Run so at
-each corner by signoff sim (kd_core and kd_boost extracted, on the tree of commit 1606745, against its
-clean-clone CI run at 1e-4), they moved main_pd_request at ff_hot from 0.0247 to 0.00438 % and wake_up_rising at ff_hot
-from 43.8 to 48.5 ns, and every other whole-circuit figure by less (design failures, "CI over its 25
-minutes"); every row stays met.
+run at a relative tolerance of 1e-3 in place of 1e-4, which about halves their time. Against the
+clean-clone CI run of commit 1606745 at 1e-4, this moved main_pd_request at ff_hot from 0.0247 to
+0.00438 % and wake_up_rising at ff_hot from 43.8 to 48.5 ns, and every other whole-circuit figure by
+less (design failures, "CI over its 25 minutes"); every row stays met.
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot | verdict | sign-off report |
 |---|---|---|---|---|---|---|---|---|
@@ -91,13 +91,13 @@ minutes"); every row stays met.
 | ugb | extracted kd_core and kd_boost | at least 40 MHz | 77.6 MHz | 108 MHz | 60.2 MHz | 63.4 MHz | met | 60.1879 MHz (at least 40) at ss_hot; 4 values from 60.188 to 108.44 |
 | phase_margin | extracted kd_core and kd_boost | at least 55 deg | 71.2 deg | 70.4 deg | 73.3 deg | 65.2 deg | met | 65.2401 deg (at least 55) at ff_hot; 4 values from 65.24 to 73.343 |
 | dc_gain | extracted kd_core and kd_boost | at least 66 dB | 76.1 dB | 79.6 dB | 68.9 dB | 70.5 dB | met | 68.8695 dB (at least 66) at ss_hot; 4 values from 68.87 to 79.563 |
-| wake_up | extracted kd_core and kd_boost | at most 200 ns | 72.6 ns | 67.2 ns | 68.2 ns | 75.7 ns | met | 75.6667 ns (at most 200) at ff_hot; 4 values from 67.241 to 75.667 |
-| pd_current (85 C) | extracted kd_core and kd_boost | at most 1 uA | 0.0295 uA | 0.00843 uA | 0.00843 uA | 0.112 uA | met | 0.111552 uA (at most 1) at ff_hot temp=85; 4 values from 0.0084315 to 0.11155 |
+| wake_up | extracted kd_core and kd_boost | at most 200 ns | 72.7 ns | 67.5 ns | 68.7 ns | 75.7 ns | met | 75.6751 ns (at most 200) at ff_hot; 4 values from 67.459 to 75.675 |
+| pd_current (85 C) | extracted kd_core and kd_boost | at most 1 uA | 0.0295 uA | 0.00843 uA | 0.00843 uA | 0.112 uA | met | 0.111552 uA (at most 1) at ff_hot temp=85; 4 values from 0.0084316 to 0.11155 |
 | active_current | extracted kd_core and kd_boost | at most 1.6 mA | 0.844 mA |  |  |  | met | 0.843675 mA (at most 1.6) at tt |
-| main_tt | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % |  |  |  | met | 0.000847628 % (at most 0.1) at tt |
-| main | extracted kd_core and kd_boost | at most 0.1 % | 0.000848 % | 0.00102 % | 0.00162 % | 0.000676 % | met | 0.00161982 % (at most 0.1) at ss_hot; 4 values from 0.00067598 to 0.0016198 |
+| main_tt | extracted kd_core and kd_boost | at most 0.1 % | 0.00112 % |  |  |  | met | 0.00112186 % (at most 0.1) at tt |
+| main | extracted kd_core and kd_boost | at most 0.1 % | 0.00112 % | 0.00107 % | 0.00165 % | 0.000726 % | met | 0.00164509 % (at most 0.1) at ss_hot; 4 values from 0.00072553 to 0.0016451 |
 | startup | extracted kd_core and kd_boost | at most 5 mV | 0.161 mV | 0.00860 mV | 0.0898 mV | 0.451 mV | met | 0.4509 mV (at most 5) at ff_hot; 4 values from 0.0086 to 0.4509 |
-| model_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | 15.9 % | 5.02 % | 6.37 % | 1.78 % | unmet, pending | 15.9371 % (at most 15) at tt; 4 values from 1.7826 to 15.937, 1 outside |
+| model_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | 14.1 % | 3.77 % | 4.95 % | 12.1 % | met | 14.0505 % (at most 15) at tt; 4 values from 3.7665 to 14.05 |
 | logic_bench | RTL | at most 0 | 0 |  |  |  | met | 0 (at most 0) at tt |
 | logic_setup_slack | routed | at least 0 ns | 4.47 ns |  |  |  | met | 4.468 ns (at least 0) at tt |
 | logic_hold_slack | routed | at least 0 ns | 0.0956 ns |  |  |  | met | 0.0956 ns (at least 0) at tt |
@@ -106,15 +106,15 @@ minutes"); every row stays met.
 | input_noise (stretch) | extracted kd_core and kd_boost | at most 15 nV/rtHz | 13.4 nV/rtHz | 11.7 nV/rtHz | 15.6 nV/rtHz | 14.3 nV/rtHz | unmet, gates nothing | 15.6179 nV/rtHz (at most 15) at ss_hot; 4 values from 11.709 to 15.618, 1 outside |
 | headroom_bottom | extracted kd_core and kd_boost | at least 30 mV | 32.1 mV | 36.8 mV | 30.1 mV | 26.6 mV | unmet, pending | 26.5921 mV (at least 30) at ff_hot; 4 values from 26.592 to 36.845, 1 outside |
 | headroom_top | extracted kd_core and kd_boost | at least 30 mV | 190 mV | 20.1 mV | 35.0 mV | 365 mV | unmet, pending | 20.1278 mV (at least 30) at ss_cold; 4 values from 20.128 to 364.65, 1 outside |
-| wake_up_rising | extracted kd_core and kd_boost | at most 200 ns | 54.5 ns | 62.6 ns | 57.6 ns | 43.8 ns | met | 62.6016 ns (at most 200) at ss_cold; 4 values from 43.787 to 62.602 |
-| pd_logic_current (85 C) | extracted kd_core and kd_boost | at most 10 uA | 5.77 uA | 4.90 uA | 4.90 uA | 7.39 uA | met | 7.38814 uA (at most 10) at ff_hot temp=85; 4 values from 4.8965 to 7.3881 |
-| main_pd_request | extracted kd_core and kd_boost | at most 0.1 % | 0.0112 % | 0.00452 % | 0.00545 % | 0.0247 % | met | 0.0247132 % (at most 0.1) at ff_hot; 4 values from 0.0045239 to 0.024713 |
+| wake_up_rising | extracted kd_core and kd_boost | at most 200 ns | 54.7 ns | 62.6 ns | 57.5 ns | 48.5 ns | met | 62.635 ns (at most 200) at ss_cold; 4 values from 48.492 to 62.635 |
+| pd_logic_current (85 C) | extracted kd_core and kd_boost | at most 10 uA | 5.84 uA | 5.00 uA | 5.00 uA | 7.66 uA | met | 7.65696 uA (at most 10) at ff_hot temp=85; 4 values from 5.0022 to 7.657 |
+| main_pd_request | extracted kd_core and kd_boost | at most 0.1 % | 0.00388 % | 0.00372 % | 0.00975 % | 0.00438 % | met | 0.00974653 % (at most 0.1) at ss_hot; 4 values from 0.0037231 to 0.0097465 |
 | dc_gain_mismatch | extracted kd_core and kd_boost | at least 66 dB |  |  | 67.9 to 69.4 dB (30) | 69.8 to 71.0 dB (30) | met | 67.9054 dB (at least 66) at ss_hot sample 11; 60 values from 67.905 to 70.966 |
 | dc_gain_mismatch_low_supply (VDD 1.08 V, DVDD 1.08 V) | extracted kd_core and kd_boost | at least 66 dB |  |  |  | 67.6 to 68.8 dB (30) | met | 67.6036 dB (at least 66) at ff_hot dvdd=1.08 vdd=1.08 sample 11; 30 values from 67.604 to 68.819 |
 | booster_phase_margin | extracted kd_core and kd_boost | at least 45 deg | 49.0 deg | 49.8 deg | 52.4 deg | 49.9 deg | met | 48.9716 deg (at least 45) at tt; 4 values from 48.972 to 52.409 |
 | booster_crossover | extracted kd_core and kd_boost | at least 1.5 | 1.88 | 1.68 | 1.80 | 1.88 | met | 1.68065 (at least 1.5) at ss_cold; 4 values from 1.6806 to 1.8784 |
-| all_code_settling | model (against extracted kd_core and kd_boost) | at most 0.1 % | below 0.01 % | below 0.01 % | below 0.01 % | below 0.01 % | met | 0.0042269 % (at most 0.1) at ss_hot; 4 values from 5.4248e-07 to 0.0042269 |
-| model_small_step_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | 26.3 % | 6.51 % | 2.84 % | 33.9 % | unmet, pending | 33.9197 % (at most 15) at ff_hot; 4 values from 2.8411 to 33.92, 2 outside |
+| all_code_settling | model (against extracted kd_core and kd_boost) | at most 0.1 % | below 0.01 % | below 0.01 % | below 0.01 % | below 0.01 % | met | 0.00370624 % (at most 0.1) at ss_hot; 4 values from 5.1765e-07 to 0.0037062 |
+| model_small_step_agreement | model (against extracted kd_core and kd_boost) | at most 15 % | 24.6 % | 5.37 % | 3.17 % | 31.5 % | unmet, pending | 31.5074 % (at most 15) at ff_hot; 4 values from 3.1748 to 31.507, 2 outside |
 | model_card_loop | model (against extracted kd_core and kd_boost) | at most 0 | 0 | 0 | 0 | 0 | met | 0 (at most 0) at tt; 4 values from 0 to 0 |
 
 The sequencer's bench, reset test and flow run once, at the flow's own slow and fast library corners
@@ -129,13 +129,12 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 
 | item | state | reason |
 |---|---|---|
-| model_agreement | 15.9 % at tt against 15 % | the transistors' rising step at tt got faster when kd_boost's loops were sped up, and the model's loop has about 1 dB more gain than theirs at twice the crossover; three recorded attempts (see Driver model) |
-| model_small_step_agreement | 26.3 % at tt and 33.9 % at ff_hot against 15 % | the same excess of the model's loop above the crossover, on the 20 mV steps; three recorded attempts |
+| model_small_step_agreement | 24.6 % at tt and 31.5 % at ff_hot against 15 % | the model's closed loop peaks higher than the transistors' near twice the crossover, where the 20 mV steps ring; three recorded attempts and a fourth that moved it |
 | headroom_bottom | 26.6 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 70.5 dB at ff_hot) |
 | headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 79.6 dB at ss_cold) |
 | input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
 
-The figures of all_code_settling (5e-7 to 0.004 %) lie below what the solver resolves with its relative
+The figures of all_code_settling (5e-7 to 0.0037 %) lie below what the solver resolves with its relative
 tolerance of 1e-4 on a 0.1 to 0.4 V sample, so they say only that the row is met. The headroom windows
 also fall short at three crossings (see Crossings), where none of the rows of the specification that
 ran there is missed. The four planted faults are each caught by the run above: a missing nulling
@@ -170,31 +169,32 @@ fitted from a block run of stage 1 with INN ramped behind a step on INP as OUT f
 It keeps stage 1's current flowing for a few nanoseconds after INN has caught up. Its outward slews
 come from steps that start with the inputs equal.
 
-The figures below come from the model bench in `make test` on commit aabdd80, with kd_core and kd_boost
-extracted. The settling times are to 0.1 % on CS, and each error compares a step of the model with the
+The figures below come from the model bench in the clean-clone CI run of commit a822a92, with kd_core
+and kd_boost extracted. The settling times are to 0.1 % on CS, and each error compares a step of the model with the
 same step of the transistors.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | transistors, 0.10 to 0.40 V up, down (ns) | 17.0, 26.2 | 23.4, 30.9 | 24.4, 34.9 | 15.7, 18.1 |
-| model, 0.10 to 0.40 V up, down (ns) | 19.7, 25.5 | 24.5, 30.2 | 26.0, 34.9 | 15.8, 17.7 |
-| error up, down (%) | **15.9**, 2.6 | 5.0, 2.4 | 6.4, 0.1 | 0.9, 1.8 |
-| worst error on the 20 mV steps (%) | **26.3** | 6.5 | 2.8 | **33.9** |
+| model, 0.10 to 0.40 V up, down (ns) | 19.3, 25.0 | 24.2, 29.7 | 25.6, 34.5 | 14.0, 15.9 |
+| error up, down (%) | 14.1, 4.6 | 3.6, 3.8 | 5.0, 1.3 | 10.6, 12.1 |
+| worst error on the 20 mV steps (%) | **24.6** | 5.4 | 3.2 | **31.5** |
 | loop apart at (levels) | none | none | none | none |
 | worst error at 50 ns, 240 steps between 16 levels | below 0.01 % | below 0.01 % | below 0.01 % | below 0.01 % |
 
-The large step agrees within 15 % in both directions at ss_cold, ss_hot and ff_hot, and misses the
-locked row model_agreement at tt on the rising step. On the 20 mV steps the model misses the 15 % of
-the project's row at tt and ff_hot. The model's loop-break stands within 5 % and 3 degrees of the
-transistors' at every level and corner, but above the crossover it has about 1 dB more gain than
-theirs at 200 MHz, where both ring, so its steps settle later than theirs there. Both rows stand in
-`signoff/pending`, and the attempts are recorded in `doc/failures.md`. The all-code figures rest on the
-same model, so you should read them as the model's settling, to within the 16 % that it stands off the
-transistors on the large step at tt. Their values (5e-7 to 0.004 %) lie below what the solver resolves
-with its relative tolerance of 1e-4, so they show only that every step is far inside 0.1 %.
+The large step agrees within 15 % in both directions at every corner, which meets the locked row
+model_agreement, with the least margin at tt on the rising step (14.1 %). On the 20 mV steps the model
+misses the 15 % of the project's row at tt and ff_hot. The model's loop-break stands within 2 % and 1.3
+degrees of the transistors' at every level and corner, but its closed loop peaks higher than theirs
+near twice the crossover, where the 20 mV steps ring, so those settle later than theirs. That row
+stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The all-code figures
+rest on the same model, so you should read them as the model's settling, to within the 15 % that it
+stands off the transistors on the large step. Their values (5e-7 to 0.0037 %) lie below what the
+solver resolves with its relative tolerance of 1e-4, so they show only that every step is far inside
+0.1 %.
 
 The model's settling error 50 ns after the edge on every step of a 64-level grid (4032 steps at each
-corner, `make model_grid` on commit 9fb3aaa, kd_core and kd_boost extracted in the block runs) lies
+corner, `make model_grid` on commit 7ce395d, kd_core and kd_boost extracted in the block runs) lies
 below 0.01 % at every corner, the solver's resolution, and no step comes near 0.1 %. The full table
 is in the model grid table beside this datasheet.
 
@@ -206,19 +206,19 @@ at 0.10 V and of a 50 ns track at 0.40 V (just before the next track closes the 
 pedestal at each level and the gain between them, (high sample - low sample) / 0.30 V. The offset and the
 injection are common to every row of one column, so they are not counted as settling error.
 
-These figures come from the `top_pd` testbench in `make test` on commit aabdd80, the whole circuit with
+These figures come from the `top_pd` testbench in the clean-clone CI run of commit a822a92, the whole circuit with
 kd_core and kd_boost extracted, the other blocks as schematics and kd_seq as kit cells. The table was
 written by `scripts/results.py figures` from that run.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| pedestal_low_mv | -3.498 | -1.412 | -1.881 | -6.609 |
-| pedestal_high_mv | 1.115 | 1.355 | 1.264 | -0.6054 |
-| held_gain | 1.015 | 1.009 | 1.010 | 1.020 |
+| pedestal_low_mv | -3.146 | -1.157 | -1.709 | -6.328 |
+| pedestal_high_mv | 1.114 | 1.242 | 1.179 | -0.3160 |
+| held_gain | 1.014 | 1.008 | 1.010 | 1.020 |
 
-At tt the held sample sits 3.5 mV under a 0.10 V input and 1.1 mV over a 0.40 V input, which gives a
-gain of 1.015 from the column line to the sample. The pedestal is largest at ff_hot, 6.6 mV under a
-0.10 V input, and the gain lies between 1.009 and 1.020 at the four corners. If your ADC's conversion
+At tt the held sample sits 3.1 mV under a 0.10 V input and 1.1 mV over a 0.40 V input, which gives a
+gain of 1.014 from the column line to the sample. The pedestal is largest at ff_hot, 6.3 mV under a
+0.10 V input, and the gain lies between 1.008 and 1.020 at the four corners. If your ADC's conversion
 must be absolute, you should calibrate this offset and gain per column.
 
 ## Column line kick
@@ -257,8 +257,8 @@ The driver misses the stretch row of 15 nV/rtHz at ss_hot only.
 ## Plots
 
 The plots are made by `make plots` from a whole sign-off run (see Regenerating the figures). Each names
-its run and view in its title. Every plot below except the layouts and the grid comes from `make test`
-on commit aabdd80.
+its run and view in its title. Every plot below except the layouts and the grid comes from the
+clean-clone CI run of commit a822a92.
 
 The 0.10 to 0.40 V step and its reverse on CS, on the transistors and on the model, at the corner of
 the worst agreement (tt):
@@ -286,7 +286,7 @@ The drawn blocks, kd_core and kd_boost, from their GDS (`make image`):
 ![kd_boost](kd_boost.png)
 
 The model's settling error 50 ns after the edge on every step of the 64-level grid at each corner
-(`make model_grid` on commit 9fb3aaa). The diagonal holds no step:
+(`make model_grid` on commit 7ce395d). The diagonal holds no step:
 
 ![Model settling error on every step between codes](model_grid.png)
 
@@ -354,8 +354,8 @@ meas tran v_end find v(out) at=120n
 kd_driver`, and its first lines name the commit and the run that made it (`make model_card` writes it
 again). For another corner, take the card from the model bench's run folder (`card.txt`). The deck
 above runs as shown in ngspice 45 from the project's root after `make model`, and OUT ends at 0.3998 V
-(the offset and the finite gain). Note that the model settles the large step within 16 % of the
-transistors but the 20 mV steps up to 34 % away from them (see Driver model), so keep that margin on
+(the offset and the finite gain). Note that the model settles the large step within 15 % of the
+transistors but the 20 mV steps up to 32 % away from them (see Driver model), so keep that margin on
 any settling figure that you take from it.
 
 ## The 3.3 V variant (kudzu-drive hv)

@@ -101,7 +101,7 @@ t_park. On release the bias returns with the time constant t_wake.
 | ip2, gp2 | A, S | load | stage 2, DC sweep of OUT with the device off |
 | cc, rz, cgd2 | F, Ohm, F | Miller branch and overlap | stage 2, AC, admittance from OUT into O1 |
 | cout, cb2, rb2 | F, F, Ohm | OUT to VSS | stage 2, AC, admittance of OUT to VSS |
-| cin, cdiff, tin | F, F, s | inputs | stage 1, AC on INP alone, at the transistors' crossover |
+| cin, cdiff, tin | F, F, s | inputs | stage 1, AC on INP alone, fitted by least squares from the transistors' crossover to twice it |
 | vcm_low, vcm_high | V | input levels of the fit, 0.10 and 0.40 V | the loop check's lowest and highest level |
 | gm1_low, gm1_high, cin_low, cin_high, cdiff_low, cdiff_high | - | gm1, cin and cdiff at vcm_low and vcm_high over their values at 0.25 V | stage 1, AC on INP at 0.10 and 0.40 V with O1 held where stage 2 puts it, each against the run at 0.25 V at the transistors' crossover of that level |
 | t_cm | s | time constant of the input level | not fitted, default 1 ns |
@@ -189,52 +189,52 @@ not 0 or whose `loop_misses.txt` is missing, unparsed or not 0.
 
 ## Results
 
-The tables give the figures of the model bench in `make test` on commit aabdd80, with kd_core and
-kd_boost extracted and the other blocks as schematics. The settling times come from the transistors and
+The tables give the figures of the model bench in the clean-clone CI run of commit a822a92, with
+kd_core and kd_boost extracted and the other blocks as schematics. The settling times come from the transistors and
 the model as named. Each loop entry gives the transistors' crossover and margin, then the model's, then
 the model's deviation.
 
 | corner | loop at 0.10 V (MHz, deg) | at 0.25 V | at 0.40 V | loop_misses |
 |---|---|---|---|---|
-| tt | 77.6, 77.4 and 79.0, 78.4 (+1.8 %, +1.0 deg) | 103, 71.2 and 106, 70.7 (+3.4 %, -0.5 deg) | 102, 71.7 and 107, 71.3 (+4.3 %, -0.4 deg) | 0 |
-| ss_cold | 108, 74.9 and 111, 75.3 (+2.5 %, +0.4 deg) | 126, 71.1 and 130, 70.3 (+3.1 %, -0.9 deg) | 115, 78.0 and 120, 77.6 (+3.6 %, -0.4 deg) | 0 |
-| ss_hot | 60.2, 83.4 and 60.3, 85.0 (+0.2 %, +1.6 deg) | 91.0, 73.3 and 94.6, 72.4 (+3.9 %, -0.9 deg) | 87.9, 76.1 and 89.7, 75.8 (+2.0 %, -0.3 deg) | 0 |
-| ff_hot | 63.4, 73.5 and 64.1, 75.1 (+1.2 %, +1.6 deg) | 94.5, 65.8 and 98.0, 65.5 (+3.6 %, -0.3 deg) | 96.3, 65.2 and 98.5, 65.2 (+2.3 %, -0.1 deg) | 0 |
+| tt | 77.6, 77.4 and 77.5, 78.0 (-0.2 %, +0.6 deg) | 103, 71.2 and 103, 70.9 (+0.7 %, -0.3 deg) | 102, 71.7 and 104, 71.5 (+1.6 %, -0.3 deg) | 0 |
+| ss_cold | 108, 74.9 and 107, 75.6 (-1.0 %, +0.7 deg) | 126, 71.1 and 125, 71.1 (-0.6 %, 0.0 deg) | 115, 78.0 and 116, 77.8 (+0.3 %, -0.2 deg) | 0 |
+| ss_hot | 60.2, 83.4 and 59.3, 84.4 (-1.5 %, +1.0 deg) | 91.0, 73.3 and 92.0, 72.7 (+1.1 %, -0.7 deg) | 87.9, 76.1 and 87.5, 75.8 (-0.5 %, -0.4 deg) | 0 |
+| ff_hot | 63.4, 73.5 and 63.4, 74.8 (+0.1 %, +1.3 deg) | 94.5, 65.8 and 96.3, 65.7 (+1.9 %, -0.1 deg) | 96.3, 65.2 and 96.8, 65.3 (+0.6 %, +0.1 deg) | 0 |
 
 | corner | t_tr up, down (ns) | t_model up, down (ns) | error up, down | t_err_small_pct | code_err_pct | bench time (s) |
 |---|---|---|---|---|---|---|
-| tt | 17.0, 26.2 | 19.7, 25.5 | **15.9 %**, 2.6 % | **26.3 %** | below 0.01 % | 138 |
-| ss_cold | 23.4, 30.9 | 24.5, 30.2 | 5.0 %, 2.4 % | 6.5 % | below 0.01 % | 136 |
-| ss_hot | 24.4, 34.9 | 26.0, 34.9 | 6.4 %, 0.1 % | 2.8 % | below 0.01 % | 121 |
-| ff_hot | 15.7, 18.1 | 15.8, 17.7 | 0.9 %, 1.8 % | **33.9 %** | below 0.01 % | 138 |
+| tt | 17.0, 26.2 | 19.3, 25.0 | 14.1 %, 4.6 % | **24.6 %** | below 0.01 % | 166 |
+| ss_cold | 23.4, 30.9 | 24.2, 29.7 | 3.6 %, 3.8 % | 5.4 % | below 0.01 % | 174 |
+| ss_hot | 24.4, 34.9 | 25.6, 34.5 | 5.0 %, 1.3 % | 3.2 % | below 0.01 % | 148 |
+| ff_hot | 15.7, 18.1 | 14.0, 15.9 | 10.6 %, 12.1 % | **31.5 %** | below 0.01 % | 164 |
 
 | corner | sr1_up, sr1_dn (uA/ns) | sr1_return_up, sr1_return_dn (uA/ns) | the same, 90 to 10 % | the same, slower ramp | replay rms, steps and ramp (%) | q1 point, band |
 |---|---|---|---|---|---|---|
 | tt | 121, 124 | 81.2, 50.9 | 75.3, 46.3 | 74.9, 45.2 | 5.8, 5.2 | 0.876, 0.850 |
 | ss_cold | 126, 131 | 88.4, 65.5 | 81.1, 63.1 | 64.0, 18.9 | 3.2, 5.5 | 0.872, 0.830 |
-| ss_hot | 115, 107 | 76.8, 52.6 | 74.9, 50.1 | 10.4, 17.9 | 4.0, 4.2 | 0.864, 0.830 |
-| ff_hot | 125, 127 | 91.4, 36.6 | 86.8, 35.4 | 74.6, 44.1 | 5.1, 3.7 | 0.802, 0.784 |
+| ss_hot | 115, 107 | 76.8, 52.6 | 74.9, 50.1 | 10.4, 17.9 | 3.9, 4.2 | 0.864, 0.830 |
+| ff_hot | 125, 127 | 91.3, 36.6 | 86.8, 35.4 | 74.6, 44.1 | 5.1, 3.7 | 0.802, 0.784 |
 
-The values of `code_err_pct` (5e-7 to 0.004 %) lie below what the solver resolves with its relative
+The values of `code_err_pct` (5e-7 to 0.0037 %) lie below what the solver resolves with its relative
 tolerance of 1e-4 on a 0.1 to 0.4 V sample, so the table gives them as below 0.01 %, and row
 all_code_settling is met at every corner.
 
-Every card stands, but row model_agreement misses at tt (15.9 % on the rising step) and row
-model_small_step_agreement at tt and ff_hot. When kd_boost was drawn and its loops made faster, the
-transistors' rising step at tt got 1.6 ns shorter and now overshoots by 22 mV before it settles, while
-the model approaches from below and reaches the band 2.7 ns later. The model's loop-break matches the
-transistors' within 0.3 dB up to the crossover, but has 1.1 dB more gain at 200 MHz and 2.7 dB at
-316 MHz, where both loops ring. The stage-1 transconductance fits within 3 % over 0.5 to 3 times the
-crossover and stage 2's block run matches its card within 0.1 % up to 1 GHz, so the excess comes from
-what the blocks see in the loop and not on the bench: the capacitance between the inputs grows by 11 %
-from the crossover to twice it, and stage 1's output capacitance by a third, which the card's single
-values cannot follow. `doc/failures.md` records the attempts.
+Every card stands, row model_agreement is met at every corner with 14.1 % at tt its closest, and row
+model_small_step_agreement misses at tt and ff_hot. When kd_boost was drawn and its loops made faster,
+the transistors' rising step at tt got 1.6 ns shorter and now overshoots by 22 mV before it settles,
+while the model, with its input capacitances taken at the crossover alone, approached from below and
+missed model_agreement at tt with 15.9 %. The capacitance between the inputs grows by 11 % from the
+crossover to twice it, where a step rings, and the card now fits the input capacitances and their lead
+over that band: cdiff at tt rose from 130 to 136 fF, the model's crossover came within 2 % of the
+transistors' at every level and corner (within 4.3 % before), and the rising step at tt came to
+14.1 %. On the 20 mV steps the model still rings more than the transistors near twice the crossover,
+so those settle later than theirs. `doc/failures.md` records the attempts.
 
 The return slews move little with the window (4 to 8 %), but up to a factor of seven with the slower
 ramp (ss_hot), because a pair held steered for longer pulls the booster nodes further away. The card
 keeps the ramp at the slew that Cc allows, the slew of the closed loop.
 
-`make model_grid` on commit 9fb3aaa ran all 4032 steps at every corner, each card standing, and every
+`make model_grid` on commit 7ce395d ran all 4032 steps at every corner, each card standing, and every
 corner's worst error lies below 0.01 % (`doc/model_grid.md`), so no step comes near 0.1 %.
 
 The planted fault `miller_cap_doubled` draws Cc at twice its area. The stage 2 block run carries it
