@@ -803,4 +803,5 @@ which ngspice also takes as its largest time step; at 1 ns its measures moved by
 it took 250 s against 350 s (two trial runs of a scratch copy, beside two other runs). The clean-clone
 CI run of commit 250bf9d then took 1288 s, of which the driver's sign-off took 1103 s and the
 variant's 1235 s, and the driver's table and values were the same, byte for byte, as in the run of
-commit 0d530b3.
+commit 0d530b3. The clean-clone CI run of commit a822a92, with the model's new input fit,
+took 1282 s (the driver's sign-off 1079 s, the variant's 1217 s).
