@@ -47,7 +47,8 @@ set num_threads=1
 save clk rst_n pd_req trk_req pd trk trk_n rdy i(vdd)
 * A 1 ns output step lets the solver take 1 ns steps between edges, where 100 ps forced them
 * (ngspice caps the step at the output step); the edges are still resolved by the truncation error
-* control, and every measure below moved by 0.02 ps or less against 100 ps in a trial run
+* control; in a trial run every time measured below moved by 0.2 ps or less against 100 ps, and the
+* mean supply current by 0.002 %
 tran 1n 1060n
 
 echo "seq_smoke: measuring reset"

@@ -90,12 +90,12 @@ resolves with its relative tolerance of 1e-4 on a 0.1 to 0.4 V sample, so they s
 is met.
 
 The two-stage model meets the locked row model_agreement at every corner, with 14.1 % at tt its
-closest. It missed at tt with 15.9 % after kd_boost was drawn and its loops made faster, which took
-the transistors' rising 0.10 to 0.40 V step at tt from 18.6 to 17.0 ns; its input capacitances and
+closest. It missed at tt with 15.9 % (model bench in `make test` on commit aabdd80, kd_core and
+kd_boost extracted) after kd_boost was drawn and its loops made faster, which took the transistors'
+rising 0.10 to 0.40 V step at tt from 18.6 to 17.0 ns; its input capacitances and
 lead are now fitted over the crossover to twice it, where a step rings, and not at the crossover alone
 (`doc/failures.md`, fourth attempt). The model's loop-break stands within 2 % and 1.3 degrees of the
-transistors' at three levels at every corner (row model_card_loop), but its closed loop still peaks
-higher than theirs near twice the crossover, which sets the 20 mV steps at tt (24.6 %) and ff_hot
+transistors' at three levels at every corner (row model_card_loop), but its closed loop still passes more of the source than theirs near twice the crossover (0.77 against 0.72 of the source at 196 MHz, OUT = 0.40 V, tt; an AC run of the model bench's step decks outside the benches, with the card of the clean-clone CI run of commit a822a92), which sets the 20 mV steps at tt (24.6 %) and ff_hot
 (31.5 %) against the project's 15 %. The two headroom rows miss (26.6 mV at ff_hot and 20.1 mV at
 ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each, because no
 locked row is lost there. The input noise misses its stretch row at ss_hot, which gates nothing.

@@ -129,7 +129,7 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 
 | item | state | reason |
 |---|---|---|
-| model_small_step_agreement | 24.6 % at tt and 31.5 % at ff_hot against 15 % | the model's closed loop peaks higher than the transistors' near twice the crossover, where the 20 mV steps ring; three recorded attempts and a fourth that moved it |
+| model_small_step_agreement | 24.6 % at tt and 31.5 % at ff_hot against 15 % | the model's closed loop passes more of the source than the transistors' near twice the crossover (0.77 against 0.72 at 196 MHz, OUT = 0.40 V, tt, an AC run outside the benches with the card of the CI run of commit a822a92), where the 20 mV steps ring; three recorded attempts and a fourth that moved it |
 | headroom_bottom | 26.6 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 70.5 dB at ff_hot) |
 | headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 79.6 dB at ss_cold) |
 | input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
@@ -185,8 +185,8 @@ same step of the transistors.
 The large step agrees within 15 % in both directions at every corner, which meets the locked row
 model_agreement, with the least margin at tt on the rising step (14.1 %). On the 20 mV steps the model
 misses the 15 % of the project's row at tt and ff_hot. The model's loop-break stands within 2 % and 1.3
-degrees of the transistors' at every level and corner, but its closed loop peaks higher than theirs
-near twice the crossover, where the 20 mV steps ring, so those settle later than theirs. That row
+degrees of the transistors' at every level and corner, but its closed loop passes more of the source than theirs
+near twice the crossover (0.77 against 0.72 of the source at 196 MHz, OUT = 0.40 V, tt; an AC run of the model bench's step decks outside the benches, with the card of the clean-clone CI run of commit a822a92), where the 20 mV steps ring, so those settle later than theirs. That row
 stands in `signoff/pending`, and the attempts are recorded in `doc/failures.md`. The all-code figures
 rest on the same model, so you should read them as the model's settling, to within the 15 % that it
 stands off the transistors on the large step. Their values (5e-7 to 0.0037 %) lie below what the

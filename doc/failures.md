@@ -663,7 +663,9 @@ branch of fixed value cannot follow.
    44 mV, their output overshoots by 22 mV and rings out by 18 ns (a scratch replay of the bench's
    step decks to 80 ns with O1 and the model's internal nodes saved). Setting the return slews equal
    to the outward ones, dropping cb2 or the input lead each moved the settling time by 0.31 ns or
-   less; a larger capacitance between the inputs shortened it, as in the second attempt. The pair's
+   less; a larger capacitance between the inputs shortened it, as in the second attempt (the model
+   and transistor step decks of the clean-clone CI run of commit 0d530b3, cut to 80 ns, with the card
+   at tt of that run). The pair's
    input capacitances and lead are now fitted by least squares over the band from the crossover to
    twice it instead of at one end, which takes in both where the loop check reads the loop and where
    the loop's sensitivity peaks. At tt cdiff went from 130 to 136 fF and tin from 69 to 54 ps, with
@@ -798,8 +800,18 @@ one to bias the replicas and one before each ac). The bench now skips the direct
 reads the replicas after the first ac, whose operating point has them biased: 15 operating points a
 run instead of 20, each with about 9 % fewer iterations, 23.5 s against 34.3 s alone at tt. Rerun
 from that CI run's decks at tt, ss_cold, ff_hot and two mismatch samples, the margins and the loop
-figures printed the same digits. The sequencer's smoke deck in the tests had a 100 ps output step,
-which ngspice also takes as its largest time step; at 1 ns its measures moved by 0.02 ps or less, and
+figures printed the same digits. Other
+routes to a faster operating point did not help, each tried on a scratch copy of the tt deck of that CI
+run with its ten operating points alone (about 11 600 Newton iterations): a longer direct solve
+(itl1 = 300 or 1000) still failed and only added iterations, source stepping in place of gmin stepping
+(gminsteps = 0) took 19 700, the fixed gmin ladder (gminsteps = 5 or 12) fell through to source
+stepping with about 20 500, and with noopiter (10 600 alone) a step limit of 200 iterations (itl2)
+doubled the count, one of 20 cut it by 8 %, and a gmin factor of 3 or 100 or the KLU solver moved it by
+less than 10 %. A .nodeset, on one node or on several, made ngspice 45 stop with a
+segmentation fault on a reduced copy of the loop deck (the driver alone); a small deck with a kit MOSFET or rppd and a .nodeset ran, so the cause was not
+isolated and no starting guess was used. The sequencer's smoke deck in the tests had a 100 ps output step,
+which ngspice also takes as its largest time step; at 1 ns its times moved by 0.2 ps or less and its mean
+supply current by 0.002 %, and
 it took 250 s against 350 s (two trial runs of a scratch copy, beside two other runs). The clean-clone
 CI run of commit 250bf9d then took 1288 s, of which the driver's sign-off took 1103 s and the
 variant's 1235 s, and the driver's table and values were the same, byte for byte, as in the run of

@@ -223,11 +223,13 @@ Every card stands, row model_agreement is met at every corner with 14.1 % at tt 
 model_small_step_agreement misses at tt and ff_hot. When kd_boost was drawn and its loops made faster,
 the transistors' rising step at tt got 1.6 ns shorter and now overshoots by 22 mV before it settles,
 while the model, with its input capacitances taken at the crossover alone, approached from below and
-missed model_agreement at tt with 15.9 %. The capacitance between the inputs grows by 11 % from the
+missed model_agreement at tt with 15.9 % (model bench in `make test` on commit aabdd80, both blocks
+extracted, for every figure here marked before). The capacitance between the inputs grows by 11 % from the
 crossover to twice it, where a step rings, and the card now fits the input capacitances and their lead
-over that band: cdiff at tt rose from 130 to 136 fF, the model's crossover came within 2 % of the
+over that band: cdiff at tt rose from 130 fF before to 136 fF, the model's crossover came within 2 % of the
 transistors' at every level and corner (within 4.3 % before), and the rising step at tt came to
-14.1 %. On the 20 mV steps the model still rings more than the transistors near twice the crossover,
+14.1 %. On the 20 mV steps the model's closed loop still passes more of the source than the transistors' near
+twice the crossover (0.77 against 0.72 of the source at 196 MHz, OUT = 0.40 V, tt; an AC run of the model bench's step decks outside the benches, with the card of the clean-clone CI run of commit a822a92),
 so those settle later than theirs. `doc/failures.md` records the attempts.
 
 The return slews move little with the window (4 to 8 %), but up to a factor of seven with the slower
