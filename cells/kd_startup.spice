@@ -8,7 +8,7 @@ XMPULL VBP KICK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ pulls VBP down until 
 
 * sense the running loop
 XMSENSE SENSE VBP VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ one VBP unit, about 10 uA once the loop runs
-XMKEEP SENSE KICK VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 $ about 10 uA until KICK falls, so the latch trips only with the loop running
+XMKEEP SENSE KICK VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 $ about 10 uA until KICK falls, so the latch trips once VBP is down at its running level; the kick alone takes it there if IREF is off
 XMRST SENSE PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ its leakage outweighs the sense device while VDD ramps
 
 * kick enable

@@ -310,3 +310,9 @@ work that will cover it.
      - ``layout/rules.py`` measures both rules on every drawn GDS, kd_boost's included, before the GDS
        takes its place.
      - ``make layout``, which ``.ci/run`` runs and which prints each measure
+   * - DR-22
+     - Released with IREF off, the start-up's kick trips its own latch; the bias stays off until
+       the next park and release.
+     - Breaks a function
+     - Datasheet requires IREF before release.
+     - Datasheet pins and Release; no bench releases without IREF

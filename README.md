@@ -98,7 +98,8 @@ lead are now fitted over the crossover to twice it, where a step rings, and not 
 transistors' at three levels at every corner (row model_card_loop), but its closed loop still passes more of the source than theirs near twice the crossover (0.77 against 0.72 of the source at 196 MHz, OUT = 0.40 V, tt; an AC run of the model bench's step decks outside the benches, with the card of the clean-clone CI run of commit a822a92), which sets the 20 mV steps at tt (24.6 %) and ff_hot
 (31.5 %) against the project's 15 %. The two headroom rows miss (26.6 mV at ff_hot and 20.1 mV at
 ss_cold against 30 mV) and stand in `signoff/pending` after three recorded attempts each, because no
-locked row is lost there. The input noise misses its stretch row at ss_hot, which gates nothing.
+locked row is lost there. The input noise misses its stretch row at ss_hot, and at 85 C also
+with typical transistors at 1.08 V and with slow transistors at 1.32 V; a stretch row gates nothing.
 
 The settle bench prints, for each step, the peak overshoot of the sample beyond its final value
 (`os_STEP_mv`) and the excursion of VIN beyond the new source level in the direction of the step

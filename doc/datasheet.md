@@ -20,7 +20,7 @@ give the driver a 10 uA reference current and a 100 MHz clock, and control it wi
 | DVDD | supply | equal to VDD | sequencer supply, on its own pin; while parked only the synchroniser and the two clock gates see the clock |
 | VIN | input | 0.10 to 0.40 V | column line, through its source resistance |
 | OUT | output | 0.10 to 0.40 V | driver output, to the sampling switch |
-| IREF | input | 10 uA into the pin | reference current from your own supply, kept on while parked |
+| IREF | input | 10 uA into the pin | reference current from your own supply; must be on before PD_REQ falls (or RST_N rises with PD_REQ low) and while the driver is released, and kept on while parked. A release without it leaves the bias off until the driver is parked and released again |
 | CLK | input | 100 MHz | sequencer clock |
 | RST_N | input | low resets | asynchronous reset, parks the driver and opens the switch at once |
 | PD_REQ | input | high parks | park request, synchronised by two flops |
@@ -33,7 +33,9 @@ give the driver a 10 uA reference current and a 100 MHz clock, and control it wi
 A row runs through four phases: release, track, hold and park.
 
 **Release.** While PD_REQ is high the driver is parked. When PD_REQ falls, two flops synchronise it and
-the driver is released two to three clocks later. The bias start-up runs on every release. The sample
+the driver is released two to three clocks later. The bias start-up runs on every release, and IREF
+must be on before it: its single kick is spent on a release without IREF, and the bias then stays off
+until the driver is parked and released again. The sample
 is within 1 % of its final value within 200 ns of PD_REQ falling (74 ns or less in the figures
 below). RDY rises 16 clocks after the release, so at most 19 clocks (190 ns at 100 MHz) after
 PD_REQ falls. The sample does not need to wait for it.
@@ -132,7 +134,7 @@ The following rows are unmet or open, and each stands in `signoff/pending` with 
 | model_small_step_agreement | 24.6 % at tt and 31.5 % at ff_hot against 15 % | the model's closed loop passes more of the source than the transistors' near twice the crossover (0.77 against 0.72 at 196 MHz, OUT = 0.40 V, tt, an AC run outside the benches with the card of the CI run of commit a822a92), where the 20 mV steps ring; three recorded attempts and a fourth that moved it |
 | headroom_bottom | 26.6 mV at ff_hot against 30 mV | the folding cascode under O1 at OUT = 0.10 V; three recorded attempts, and no locked row is lost (dc_gain 70.5 dB at ff_hot) |
 | headroom_top | 20.1 mV at ss_cold against 30 mV | the tail's saturation margin with VIN = 0.40 V; three recorded attempts, and no locked row is lost (dc_gain 79.6 dB at ss_cold) |
-| input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15 | set by the input pair's transconductance at ss_hot; a stretch row gates nothing |
+| input_noise (stretch) | 15.6 nV/rtHz at ss_hot against 15, and also missed at 85 C with typical transistors at 1.08 V and with slow transistors at 1.32 V (no figure, the crossing runs leave out the noise testbench) | set by the input pair's transconductance, which falls when hot; a stretch row gates nothing |
 
 The figures of all_code_settling (5e-7 to 0.0037 %) lie below what the solver resolves with its relative
 tolerance of 1e-4 on a 0.1 to 0.4 V sample, so they say only that the row is met. The headroom windows
@@ -252,7 +254,9 @@ kd_boost extracted).
 | driver, input-referred (nV/rtHz) | 13.4 | 11.7 | 15.6 | 14.3 |
 | 10 kOhm source resistor (nV/rtHz) | 12.9 | 11.3 | 14.1 | 14.1 |
 
-The driver misses the stretch row of 15 nV/rtHz at ss_hot only.
+The driver misses the stretch row of 15 nV/rtHz at ss_hot, and at 85 C also with typical transistors at
+1.08 V and with slow transistors at 1.32 V, because the input pair's transconductance falls when hot.
+The crossing runs leave out the noise testbench, so no figure is given for these crossings.
 
 ## Plots
 

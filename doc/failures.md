@@ -817,3 +817,15 @@ CI run of commit 250bf9d then took 1288 s, of which the driver's sign-off took 1
 variant's 1235 s, and the driver's table and values were the same, byte for byte, as in the run of
 commit 0d530b3. The clean-clone CI run of commit a822a92, with the model's new input fit,
 took 1282 s (the driver's sign-off 1079 s, the variant's 1217 s).
+
+## Release without the reference current
+
+With VDD and DVDD up, a release (PD falling) made while IREF is still off leaves the bias off. The
+start-up's kick pulls VBP down, which turns the sense device on as if the loop ran, so SENSE rises and
+KICK falls with no loop current. The one-shot is then spent, and when the reference arrives the VBP and
+VCASN loop stays off when cold (ss_cold, and fast transistors at 1.32 V and -40 C) and starts only
+late, through leakage, at the hotter cases tried; only a park re-arms the latch. The start-up bench has IREF on from time zero while the supplies ramp, so it never
+released without it. This came from a transient outside the project's benches (the driver in unity
+gain, the sampler closed, the reference 1 us after the release), which is not committed. Fix: no
+circuit change; the datasheet's IREF pin and its Release paragraph require IREF before the release and
+while the driver is released.
