@@ -49,7 +49,10 @@ the driver, four clean-clone CI runs took 1459 s (commit c7f40fa), 1561 s and 13
 so two of the four went over 25 minutes, by 61 and 4 s. With the loop bench reading its saturation
 margins from the first ac's operating point and skipping a direct Newton solve that never converges
 there, the clean-clone CI runs of commits 250bf9d and a822a92 took 1288 s and 1282 s (the driver's
-sign-off 1103 and 1079 s), the first with the driver's table unchanged.
+sign-off 1103 and 1079 s), the first with the driver's table unchanged. The clean-clone CI run of
+commit 2cdade3, with every figure of the driver's and the variant's tables the same, took 1959 s (the
+driver's sign-off 1654 s) on a machine that ran the loop bench's tt deck alone in 39.0 s against
+23.5 s, so CI is over its 25 minutes there (`ci_time` in `signoff/pending`).
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

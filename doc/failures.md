@@ -816,7 +816,12 @@ it took 250 s against 350 s (two trial runs of a scratch copy, beside two other 
 CI run of commit 250bf9d then took 1288 s, of which the driver's sign-off took 1103 s and the
 variant's 1235 s, and the driver's table and values were the same, byte for byte, as in the run of
 commit 0d530b3. The clean-clone CI run of commit a822a92, with the model's new input fit,
-took 1282 s (the driver's sign-off 1079 s, the variant's 1217 s).
+took 1282 s (the driver's sign-off 1079 s, the variant's 1217 s). The clean-clone CI run of commit
+2cdade3, whose changes were to documents and comments only, took 1959 s (the driver's sign-off 1654 s,
+the variant's 1867 s), every figure of the driver's and the variant's tables in the README the same.
+Its machine ran the loop bench's tt deck of that run alone in 39.0 s, against 23.5 s for the deck of
+the same bench and cells in the trial above, so the miss stands again in signoff/pending (ci_time),
+with no further cut tried.
 
 ## Release without the reference current
 
