@@ -51,8 +51,8 @@ margins from the first ac's operating point and skipping a direct Newton solve t
 there, the clean-clone CI runs of commits 250bf9d and a822a92 took 1288 s and 1282 s (the driver's
 sign-off 1103 and 1079 s), the first with the driver's table unchanged. The clean-clone CI run of
 commit 2cdade3, with every figure of the driver's and the variant's tables the same, took 1959 s (the
-driver's sign-off 1654 s) on a machine that ran the loop bench's tt deck alone in 39.0 s against
-23.5 s, so CI is over its 25 minutes there (`ci_time` in `signoff/pending`).
+driver's sign-off 1654 s) on a machine that ran that run's loop bench tt deck alone in 39.0 s, against
+23.5 s for the same bench and cells in the trial of commit 250bf9d (`doc/failures.md`), so CI is over its 25 minutes there (`ci_time` in `signoff/pending`).
 
 | row | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

@@ -256,7 +256,8 @@ kd_boost extracted).
 
 The driver misses the stretch row of 15 nV/rtHz at ss_hot, and at 85 C also with typical transistors at
 1.08 V and with slow transistors at 1.32 V, because the input pair's transconductance falls when hot.
-The crossing runs leave out the noise testbench, so no figure is given for these crossings.
+These misses come from runs of the noise testbench at those crossings outside the project's own runs;
+the crossing runs leave the noise testbench out, so no figure is given for them.
 
 ## Plots
 

@@ -829,8 +829,8 @@ With VDD and DVDD up, a release (PD falling) made while IREF is still off leaves
 start-up's kick pulls VBP down, which turns the sense device on as if the loop ran, so SENSE rises and
 KICK falls with no loop current. The one-shot is then spent, and when the reference arrives the VBP and
 VCASN loop stays off when cold (ss_cold, and fast transistors at 1.32 V and -40 C) and starts only
-late, through leakage, at the hotter cases tried; only a park re-arms the latch. The start-up bench has IREF on from time zero while the supplies ramp, so it never
-released without it. This came from a transient outside the project's benches (the driver in unity
+late, through leakage, at the hotter cases tried; only a park re-arms the latch. The start-up bench
+has IREF on from time zero while the supplies ramp, so it never released without it. This came from a transient outside the project's benches (the driver in unity
 gain, the sampler closed, the reference 1 us after the release), which is not committed. Fix: no
 circuit change; the datasheet's IREF pin and its Release paragraph require IREF before the release and
 while the driver is released.
